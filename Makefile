@@ -1,0 +1,42 @@
+# hakdropsizer: the embedded sky130 target by default; SPEC=specs/NAME.tcl for another
+SPEC ?=
+NAME := dldo_sky130
+BUILD := build/$(NAME)
+TOOL := bin/hakdropsizer
+SIZING_SOURCES := $(addprefix lib/hakdropsizer/,target.tcl ngspice.tcl stats.tcl circuit.tcl comparator.tcl) \
+	kits/sky130.tcl specs/dldo_sky130.tcl
+
+.PHONY: all size views layout check-centroid test tests signoff clean
+
+all: layout
+
+$(BUILD)/sizing.tcl: $(SIZING_SOURCES)
+	$(TOOL) size $(SPEC)
+
+size: $(BUILD)/sizing.tcl
+
+views: size
+	$(TOOL) views $(SPEC)
+
+layout: views
+	$(TOOL) layout $(SPEC)
+
+check-centroid:
+	$(TOOL) centroid $(SPEC)
+
+tests:
+	tclsh tests/all.tcl
+
+signoff:
+	signoff run signoff/$(NAME).toml
+
+# All that CI runs: the build, our tests, the sign-off and the open items
+test:
+	$(MAKE) all
+	$(MAKE) tests
+	$(MAKE) signoff
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
+
+clean:
+	rm -rf build

@@ -1,0 +1,15 @@
+# hakdropsizer: sizes a comparator-based digital LDO and writes its views
+package require Tcl 8.6
+package require json
+package require math::statistics
+
+namespace eval ::hakdropsizer {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable version 0.1
+}
+
+foreach part {target ngspice stats circuit comparator xschem layout views benches centroid cli} {
+    source [file join [file dirname [info script]] $part.tcl]
+}
+
+package provide hakdropsizer $::hakdropsizer::version

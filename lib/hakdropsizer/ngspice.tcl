@@ -1,0 +1,177 @@
+# ngspice in batch: one folder, one thread and a fixed seed per run, a pool
+# as wide as the machine, and results read only from 'name = value' lines.
+namespace eval ::hakdropsizer::ngspice {
+    variable running 0
+    variable finished {}
+    # Lines of a log that void its run
+    variable error_pattern {(?i)^\s*(error\M|fatal\M)|simulation\(s\) aborted|timestep too small|no such command|is not a valid .* line, ignored|^\s*undefined parameter|unable to open input file|too (few|many) parameters for subcircuit|could not find a valid modelname|\.meas.* failed!|^\s*\S+\s*=\s*failed}
+}
+
+proc ::hakdropsizer::ngspice::cores {} {
+    if {[info exists ::env(HAKDROPSIZER_JOBS)] && [string is integer -strict $::env(HAKDROPSIZER_JOBS)] && $::env(HAKDROPSIZER_JOBS) > 0} {
+        return $::env(HAKDROPSIZER_JOBS)
+    }
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+proc ::hakdropsizer::ngspice::runs_dir {} {
+    set folder [file join $::hakdropsizer::root build runs]
+    if {[info exists ::env(HAKDROPSIZER_RUNS)] && $::env(HAKDROPSIZER_RUNS) ne ""} {
+        set folder $::env(HAKDROPSIZER_RUNS)
+    }
+    file mkdir $folder
+    return $folder
+}
+
+# Write a run's folder: the deck and the start-up file that sets one thread
+proc ::hakdropsizer::ngspice::prepare {folder deck} {
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    close $channel
+    set channel [open [file join $folder deck.sp] w]
+    puts -nonewline $channel $deck
+    if {![regexp {(?i)\n\.end\s*$} $deck]} {
+        puts $channel "\n.end"
+    }
+    close $channel
+}
+
+# {name {values}} of every 'name = value' line; a value that is no number is kept as text
+proc ::hakdropsizer::ngspice::parse {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)} $line -> name value]} {
+            dict lappend found [string tolower $name] $value
+        }
+    }
+    return $found
+}
+
+# The error lines of a log, the first few
+proc ::hakdropsizer::ngspice::errors {text} {
+    variable error_pattern
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -- $error_pattern $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    lrange $found 0 2
+}
+
+# The last numeric value of each wanted figure; a missing or unparsed one fails
+proc ::hakdropsizer::ngspice::figures {results wanted folder} {
+    set values {}
+    foreach name $wanted {
+        set key [string tolower $name]
+        if {![dict exists $results $key]} {
+            error "ngspice run $folder printed no figure $name"
+        }
+        set value [lindex [dict get $results $key] end]
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "ngspice run $folder printed $name = $value, which is not a number"
+        }
+        dict set values $key $value
+    }
+    return $values
+}
+
+proc ::hakdropsizer::ngspice::judge {folder status wanted} {
+    set channel [open [file join $folder run.log]]
+    set text [read $channel]
+    close $channel
+    set found [errors $text]
+    if {[llength $found]} {
+        error "ngspice run $folder failed: [join $found {; }]"
+    }
+    if {$status != 0} {
+        error "ngspice run $folder failed: exit status $status"
+    }
+    dict create log $text results [parse $text] figures [figures [parse $text] $wanted $folder]
+}
+
+# Run one deck in build/runs/NAME; returns {log results figures}
+proc ::hakdropsizer::ngspice::run {name deck {wanted {}}} {
+    lindex [pool [list [list $name $deck $wanted]]] 0
+}
+
+# Run decks {name deck wanted} at most one per core at a time; returns their
+# outcomes in order. Every run is waited for, and the first failure is raised.
+proc ::hakdropsizer::ngspice::pool {jobs} {
+    variable running
+    variable finished
+    set width [cores]
+    set waiting {}
+    set index 0
+    foreach job $jobs {
+        lassign $job name deck wanted
+        set folder [file join [runs_dir] $name]
+        prepare $folder $deck
+        lappend waiting [list $index $folder $wanted]
+        incr index
+    }
+    set finished {}
+    set running 0
+    set outcomes [lrepeat [llength $jobs] {}]
+    while {[llength $waiting] || $running} {
+        while {[llength $waiting] && $running < $width} {
+            set waiting [lassign $waiting next]
+            start {*}$next
+        }
+        vwait ::hakdropsizer::ngspice::running
+    }
+    set failures {}
+    foreach {index folder wanted status} $finished {
+        if {[catch {judge $folder $status $wanted} outcome]} {
+            lappend failures $outcome
+        } else {
+            lset outcomes $index $outcome
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    return $outcomes
+}
+
+proc ::hakdropsizer::ngspice::start {index folder wanted} {
+    variable running
+    set command [list sh -c "OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=. exec ngspice -b deck.sp > run.log 2>&1"]
+    set here [pwd]
+    cd $folder
+    try {
+        set channel [open |$command r]
+    } on error message {
+        cd $here
+        error "ngspice can't be started in $folder: $message"
+    }
+    cd $here
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list ::hakdropsizer::ngspice::done $channel $index $folder $wanted]
+    incr running
+}
+
+proc ::hakdropsizer::ngspice::done {channel index folder wanted} {
+    variable running
+    variable finished
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [lindex [dict get $options -errorcode] 0]
+        set status [expr {$code eq "CHILDSTATUS" ? [lindex [dict get $options -errorcode] 2] : 1}]
+        if {$code eq "NONE"} {
+            set status 0
+        }
+    }
+    lappend finished $index $folder $wanted $status
+    incr running -1
+}

@@ -1,0 +1,130 @@
+# Kit tables and targets
+namespace eval ::hakdropsizer::target {
+    # key {kind bound}: a spec's numbers, with the least value each may take
+    variable schema {
+        name      {word {}}
+        kit       {word {}}
+        vin       {number 0}
+        vref      {number 0}
+        fclk      {number 0}
+        cout      {number 0}
+        iload_max {number 0}
+    }
+    variable comparator_schema {
+        pair_sigma_mv   {number 0}
+        vout_error_mv   {number 0}
+        mean_error_allowance_mv {number 0}
+        noise_target_mv {number 0}
+        offset_limit_mv {number 0}
+        noise_limit_mv  {number 0}
+        matching_pairs  {integer 2}
+        matching_seed   {integer 1}
+        decision_ns     {number 0}
+        input_l         {number 0}
+    }
+}
+
+proc ::hakdropsizer::target::default_spec {} {
+    file join $::hakdropsizer::root specs dldo_sky130.tcl
+}
+
+# The dict that a Tcl file returns, read in a safe interpreter
+proc ::hakdropsizer::target::read_dict {path what} {
+    if {![file readable $path]} {
+        error "$what $path can't be read"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set safe [interp create -safe]
+    try {
+        set value [interp eval $safe $text]
+    } on error message {
+        error "$what $path is garbled: $message"
+    } finally {
+        interp delete $safe
+    }
+    if {[catch {dict size $value}] || [dict size $value] == 0} {
+        error "$what $path does not return a dict"
+    }
+    return $value
+}
+
+proc ::hakdropsizer::target::check_keys {path table schema prefix} {
+    dict for {key rule} $schema {
+        lassign $rule kind bound
+        if {![dict exists $table $key]} {
+            error "spec $path has no key $prefix$key"
+        }
+        set value [dict get $table $key]
+        switch $kind {
+            word {
+                if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+                    error "spec $path: key $prefix$key is '$value', not a name"
+                }
+            }
+            number {
+                if {![string is double -strict $value] || $value <= $bound} {
+                    error "spec $path: key $prefix$key is '$value', not a number above $bound"
+                }
+            }
+            integer {
+                if {![string is entier -strict $value] || $value < $bound} {
+                    error "spec $path: key $prefix$key is '$value', not a whole number of at least $bound"
+                }
+            }
+        }
+    }
+}
+
+proc ::hakdropsizer::target::load_spec {path} {
+    variable schema
+    variable comparator_schema
+    set spec [read_dict $path spec]
+    check_keys $path $spec $schema ""
+    if {![dict exists $spec comparator]} {
+        error "spec $path has no key comparator"
+    }
+    if {[catch {dict size [dict get $spec comparator]}]} {
+        error "spec $path: key comparator is not a dict"
+    }
+    check_keys $path [dict get $spec comparator] $comparator_schema comparator.
+    dict set spec path $path
+    return $spec
+}
+
+# The kit table, with $PDK_ROOT put in; a kit that has no table or is not
+# installed under PDK_ROOT stops the tool
+proc ::hakdropsizer::target::load_kit {name} {
+    set folder [file join $::hakdropsizer::root kits]
+    set path [file join $folder $name.tcl]
+    if {![file exists $path]} {
+        set known [lmap file [lsort [glob -nocomplain -directory $folder *.tcl]] {file rootname [file tail $file]}]
+        error "kit '$name' is not known: there is no kits/$name.tcl (known kits: [join $known {, }])"
+    }
+    set kit [read_dict $path "kit table"]
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "kit '$name' is not installed: PDK_ROOT is not set"
+    }
+    dict for {key value} $kit {
+        dict set kit $key [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $value]
+    }
+    set pdk [file join $::env(PDK_ROOT) [dict get $kit pdk]]
+    if {![file isdirectory $pdk] || ![file exists [dict get $kit models]]} {
+        error "kit '$name' is not installed: $pdk or its models [dict get $kit models] are missing"
+    }
+    return $kit
+}
+
+# The spec and its kit, from a path or the embedded default
+proc ::hakdropsizer::target::load {args} {
+    set path [expr {[llength $args] ? [lindex $args 0] : [default_spec]}]
+    set spec [load_spec $path]
+    list $spec [load_kit [dict get $spec kit]]
+}
+
+proc ::hakdropsizer::target::build_dir {spec} {
+    set folder [file join $::hakdropsizer::root build [dict get $spec name]]
+    file mkdir $folder
+    return $folder
+}

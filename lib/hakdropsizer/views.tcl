@@ -1,0 +1,116 @@
+# Views of a target: xschem schematics, symbol and benches, their netlists,
+# and the Magic layout
+namespace eval ::hakdropsizer::views {
+    variable slots {XDL 0 XA1 1 XB1 2 XB2 3 XA2 4 XDR 5}
+}
+
+# Write a file whole or not at all, so a failed step leaves the old one
+proc ::hakdropsizer::views::write_file {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.part
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+}
+
+proc ::hakdropsizer::views::sizing {spec} {
+    set path [file join [::hakdropsizer::target::build_dir $spec] sizing.tcl]
+    if {![file exists $path]} {
+        error "there is no sizing at $path: run hakdropsizer size first"
+    }
+    set sizing [::hakdropsizer::target::read_dict $path sizing]
+    if {![dict exists $sizing comparator] || [dict get $sizing kit] ne [dict get $spec kit]} {
+        error "sizing $path is not one of kit [dict get $spec kit]: run hakdropsizer size again"
+    }
+    return $sizing
+}
+
+# Folder of the committed views of a kit
+proc ::hakdropsizer::views::view_dir {kit} {
+    file join $::hakdropsizer::root [dict get $kit name]
+}
+
+proc ::hakdropsizer::views::write {spec kit} {
+    set sizing [sizing $spec]
+    set cell [::hakdropsizer::circuit::comparator $kit [dict get $sizing comparator]]
+    set views [view_dir $kit]
+    set build [::hakdropsizer::target::build_dir $spec]
+    set command "hakdropsizer views from [file tail [dict get $spec path]]"
+
+    write_file [file join $views dldo_comparator.sch] [::hakdropsizer::xschem::schematic $kit $cell $command]
+    write_file [file join $views dldo_comparator.sym] [::hakdropsizer::xschem::symbol $cell $command]
+    foreach {name body} [::hakdropsizer::benches::testbenches $spec $kit [file join $views dldo_comparator.sym]] {
+        write_file [file join $views $name.sch] [::hakdropsizer::xschem::testbench $name $command $body]
+    }
+
+    foreach name {dldo_comparator comparator_offset comparator_noise comparator_noise_static} {
+        ::hakdropsizer::xschem::netlist [file join $views $name.sch] [file join $build $name.spice.part]
+        file rename -force [file join $build $name.spice.part] [file join $build $name.spice]
+        puts "wrote [file join $views $name.sch] and [file join $build $name.spice]"
+    }
+}
+
+proc ::hakdropsizer::views::layout {spec kit {slots {}}} {
+    variable slots
+    set sizing [sizing $spec]
+    set cell [::hakdropsizer::circuit::comparator $kit [dict get $sizing comparator]]
+    set build [::hakdropsizer::target::build_dir $spec]
+    set place [expr {[dict exists $sizing slots] ? [dict get $sizing slots] : $slots}]
+    set script [file join $build dldo_comparator_layout.tcl]
+    write_file $script [::hakdropsizer::layout::comparator_script $kit $cell [dict get $sizing comparator] $place $build]
+    ::hakdropsizer::layout::run_magic $script $build
+    puts "wrote [file join $build dldo_comparator.gds]"
+}
+
+proc ::hakdropsizer::views::sizing_report {spec kit result} {
+    set study [dict get $result study]
+    set chosen [dict get $result chosen]
+    set size [dict get $chosen size]
+    set comparator [dict get $spec comparator]
+    set lines [list "Sizing of [dict get $spec name] on [dict get $kit name], written by hakdropsizer size" ""]
+    lappend lines "Matching study: [dict get $study pairs] pairs of [dict get $kit nfet] W [dict get $study test_w] um L [dict get $study test_l] um in one deck, seed [dict get $comparator matching_seed], at tt 27 C"
+    lappend lines [format "  pair sigma %.3f mV, mean %.3f mV, matching coefficient %.3f mV um" \
+        [expr {[dict get $study sigma_v] * 1e3}] [expr {[dict get $study mean_v] * 1e3}] [expr {[dict get $study avt_vum] * 1e3}]]
+    set area [expr {2 * [dict get $size in_w] * [dict get $size in_l]}]
+    lappend lines [format "  offset sigma allowed by the VOUT budget: (%s - %s) / 3 = %.2f mV; pair sigma target %.2f mV" \
+        [dict get $comparator vout_error_mv] [dict get $comparator mean_error_allowance_mv] \
+        [::hakdropsizer::comparator::offset_target $spec] [::hakdropsizer::comparator::pair_target $spec]]
+    lappend lines [format "  input device: two units of W %s um L %s um (%.3f um2), pair sigma %.2f mV" \
+        [dict get $size in_w] [dict get $size in_l] $area [expr {[dict get $study avt_vum] / sqrt($area) * 1e3}]]
+    lappend lines "" "Candidates: estimated noise sqrt(P/2) and decision time at 1 mV, worst of tt, ss -40 C and ff 125 C"
+    lappend lines [format "  %-8s %-8s %-10s %-12s %-14s" tail_l cap_l noise_mv decision_ns integration_ps]
+    foreach row [dict get $result candidates] {
+        lappend lines [format "  %-8s %-8s %-10.3f %-12.3f %-14.1f" [dict get $row size tail_l] [dict get $row size cap_l] \
+            [dict get $row noise_mv] [dict get $row decision_ns] [expr {[dict get $row integration_s] * 1e12}]]
+    }
+    lappend lines "" [format "Chosen: tail L %s um, integration capacitors W %s L %s um, noise %.3f mV (target %s mV, %s), decision %.3f ns (limit %s ns)" \
+        [dict get $size tail_l] [dict get $size cap_w] [dict get $size cap_l] [dict get $chosen noise_mv] \
+        [dict get $comparator noise_target_mv] [expr {[dict get $chosen target_met] ? "met" : "missed"}] \
+        [dict get $chosen decision_ns] [dict get $comparator decision_ns]]
+    lappend lines "Device sizes (um): [join [lmap {key value} $size {string cat $key " " $value}] {, }]" ""
+    join $lines \n
+}
+
+# Magic's flat extraction of the comparator's GDS, for the centroid check
+proc ::hakdropsizer::views::extract_flat {spec kit} {
+    set build [::hakdropsizer::target::build_dir $spec]
+    set gds [file join $build dldo_comparator.gds]
+    if {![file exists $gds]} {
+        error "there is no layout at $gds: run hakdropsizer layout first"
+    }
+    set folder [file join $build centroid]
+    file delete -force $folder
+    file mkdir $folder
+    write_file [file join $folder extract.tcl] [join [list \
+        "gds read [file normalize $gds]" "load dldo_comparator" "flatten dldo_comparator_flat" \
+        "load dldo_comparator_flat" "select top cell" "extract all" "quit -noprompt"] \n]\n
+    set status [catch {
+        exec sh -c "cd '$folder' && exec magic -dnull -noconsole -rcfile '[dict get $kit magicrc]' extract.tcl > extract.log 2>&1 < /dev/null"
+    } message]
+    set ext [file join $folder dldo_comparator_flat.ext]
+    if {$status || ![file exists $ext]} {
+        error "Magic did not extract $gds (see [file join $folder extract.log]): $message"
+    }
+    return $ext
+}

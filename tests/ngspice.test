@@ -1,0 +1,51 @@
+# The ngspice driver
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] helpers.tcl]
+
+set divider "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet half = v(b)\nprint half\necho ratio = 0.75\n.endc\n.end\n"
+
+test ngspice-figures "a run gives its figures from name = value lines" -body {
+    set outcome [::hakdropsizer::ngspice::run driver-good $divider {half ratio}]
+    dict get $outcome figures
+} -result {half 7.5000000000e-01 ratio 0.75}
+
+test ngspice-folder "each run has its own folder with its deck, log and one-thread start-up file" -body {
+    set folder [file join $::env(HAKDROPSIZER_RUNS) driver-good]
+    set channel [open [file join $folder .spiceinit]]
+    set init [read $channel]
+    close $channel
+    list [file exists [file join $folder deck.sp]] [file exists [file join $folder run.log]] [string match *num_threads=1* $init]
+} -result {1 1 1}
+
+test ngspice-missing-figure "a figure that was not printed fails and names the run folder" -body {
+    ::testing::message {::hakdropsizer::ngspice::run driver-missing $divider {half quarter}}
+} -match glob -result "ngspice run */driver-missing printed no figure quarter"
+
+test ngspice-unparsed "a figure that is no number fails" -body {
+    set deck [string map {"echo ratio = 0.75" "echo ratio = unknown"} $divider]
+    ::testing::message {::hakdropsizer::ngspice::run driver-unparsed $deck {ratio}}
+} -match glob -result "ngspice run */driver-unparsed printed ratio = unknown, which is not a number"
+
+test ngspice-error "an ngspice error fails the run and keeps its folder" -body {
+    set deck [string map {"r2 b 0 3k" "r2 b 0 3k\nm1 b b 0 0 nosuchmodel"} $divider]
+    set message [::testing::message {::hakdropsizer::ngspice::run driver-error $deck {half}}]
+    list [string match "ngspice run */driver-error failed:*" $message] [file exists [file join $::env(HAKDROPSIZER_RUNS) driver-error run.log]]
+} -result {1 1}
+
+test ngspice-failed-measure "a measure that finds nothing fails the run" -body {
+    set deck [string map {".control\nop" ".control\ntran 1n 10n\nmeas tran never when v(b)=5 rise=1\nop"} $divider]
+    ::testing::message {::hakdropsizer::ngspice::run driver-measure $deck {half}}
+} -match glob -result "ngspice run */driver-measure failed:*"
+
+test ngspice-pool "a pool returns each run's figures in order" -body {
+    set jobs {}
+    foreach k {1 2 3 4 5} {
+        lappend jobs [list driver-pool$k [string map [list "v1 a 0 1" "v1 a 0 $k"] $divider] half]
+    }
+    lmap outcome [::hakdropsizer::ngspice::pool $jobs] {expr {[dict get $outcome figures half] / 0.75}}
+} -result {1.0 2.0 3.0 4.0 5.0}
+
+test ngspice-pool-failure "one failed run in a pool fails the pool after every run has ended" -body {
+    set jobs [list [list driver-pool-ok $divider half] [list driver-pool-bad $divider nothing]]
+    list [::testing::message {::hakdropsizer::ngspice::pool $jobs}] [file exists [file join $::env(HAKDROPSIZER_RUNS) driver-pool-ok run.log]]
+} -match glob -result {{ngspice run */driver-pool-bad printed no figure nothing} 1}

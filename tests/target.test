@@ -1,0 +1,73 @@
+# Targets and kit tables
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] helpers.tcl]
+
+set folder [::testing::scratch target]
+set good [file join $::testing::root specs dldo_sky130.tcl]
+proc spec_with {folder name text} {
+    ::testing::write [file join $folder $name.tcl] $text
+}
+set reference [::hakdropsizer::target::read_dict $good spec]
+
+test target-default "the embedded target is the sky130 regulator" -body {
+    lassign [::hakdropsizer::target::load] spec kit
+    list [dict get $spec name] [dict get $kit name] [dict get $spec vref]
+} -result {dldo_sky130 sky130 1.5}
+
+test target-nokit "a kit that has no table stops the tool and names the kit" -body {
+    set path [spec_with $folder nokit "dict create [dict replace $reference kit nokit]"]
+    ::testing::message {::hakdropsizer::target::load $path}
+} -match glob -result "kit 'nokit' is not known: there is no kits/nokit.tcl*"
+
+test target-not-installed "a kit whose files are missing under PDK_ROOT stops the tool" -body {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $folder
+    set message [::testing::message {::hakdropsizer::target::load_kit sky130}]
+    set ::env(PDK_ROOT) $saved
+    set message
+} -match glob -result "kit 'sky130' is not installed:*"
+
+test target-missing-file "a missing spec names the file" -body {
+    ::testing::message {::hakdropsizer::target::load [file join $folder absent.tcl]}
+} -match glob -result "spec */absent.tcl can't be read"
+
+test target-garbled "a spec that is no Tcl names the file" -body {
+    set path [spec_with $folder garbled "dict create name \{dldo kit"]
+    ::testing::message {::hakdropsizer::target::load $path}
+} -match glob -result "spec */garbled.tcl is garbled:*"
+
+test target-not-dict "a spec that returns no dict names the file" -body {
+    set path [spec_with $folder notdict "list a b c"]
+    ::testing::message {::hakdropsizer::target::load $path}
+} -match glob -result "spec */notdict.tcl does not return a dict"
+
+test target-missing-key "a missing key is named with the file" -body {
+    set path [spec_with $folder nokey "dict create [dict remove $reference vref]"]
+    ::testing::message {::hakdropsizer::target::load $path}
+} -match glob -result "spec */nokey.tcl has no key vref"
+
+test target-missing-inner-key "a missing comparator key is named with its path" -body {
+    set path [spec_with $folder noinner "dict create [dict replace $reference comparator [dict remove [dict get $reference comparator] input_l]]"]
+    ::testing::message {::hakdropsizer::target::load $path}
+} -match glob -result "spec */noinner.tcl has no key comparator.input_l"
+
+test target-bad-number "a value that is no number is named with the file and key" -body {
+    set path [spec_with $folder badnumber "dict create [dict replace $reference fclk fast]"]
+    ::testing::message {::hakdropsizer::target::load $path}
+} -match glob -result "spec */badnumber.tcl: key fclk is 'fast', not a number above 0"
+
+test target-zero "a zero where a positive number is due fails" -body {
+    set path [spec_with $folder zero "dict create [dict replace $reference cout 0]"]
+    ::testing::message {::hakdropsizer::target::load $path}
+} -match glob -result "*key cout is '0', not a number above 0"
+
+test target-pairs "fewer than two matching pairs fail" -body {
+    set path [spec_with $folder onepair "dict create [dict replace $reference comparator [dict replace [dict get $reference comparator] matching_pairs 1]]"]
+    ::testing::message {::hakdropsizer::target::load $path}
+} -match glob -result "*key comparator.matching_pairs is '1', not a whole number of at least 2"
+
+test target-cli-nokit "the command line reports a kit that is not installed and exits 1" -body {
+    set path [spec_with $folder clinokit "dict create [dict replace $reference kit nokit]"]
+    list [catch {exec tclsh [file join $::testing::root bin hakdropsizer] size $path} message] $message
+} -match glob -result "1 {hakdropsizer size: kit 'nokit' is not known*}"
+

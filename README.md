@@ -1,0 +1,39 @@
+# hakdropsizer
+
+hakdropsizer sizes a comparator-based digital LDO for an SRAM supply domain and writes its views. It is a Tcl tool run under tclsh. It drives ngspice in batch for characterisation, writes xschem schematics, symbols and testbenches, and writes the Magic Tcl that draws the layout. The first target is the sky130 regulator (VIN 1.8 V, VREF 1.5 V, 10 MHz clock, 100 pF MIM output capacitor). Its first cell, the StrongARM comparator `dldo_comparator`, is sized, drawn, laid out and signed off today.
+
+## Set-up
+
+    make          # size the comparator and write its views and layout (embedded sky130 target)
+    make test     # all that CI runs: the build, our tests, signoff run, and the open items
+
+`make SPEC=specs/NAME.tcl` takes another target. Generated GDS, netlists and runs stay under `build/`.
+
+## Tools
+
+The project needs tclsh 8.6 with tcllib, ngspice 45, xschem 3.4, Magic 8.3, Netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. `.ci/run` installs the Debian packages that are missing.
+
+`signoff run signoff/dldo_sky130.toml` judges the design: DRC, LVS and extraction of each cell, and our benches on the extracted netlists over corners and mismatch. Its last line is the verdict. Only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell and fault of the specification that is not built or not met yet.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `bin/hakdropsizer size [SPEC]` | matching study and comparator sizing; writes `build/NAME/sizing.tcl` and `sizing.rpt` |
+| `bin/hakdropsizer views [SPEC]` | xschem schematic, symbol and testbenches under `sky130/`, netlists under `build/NAME/` |
+| `bin/hakdropsizer layout [SPEC]` | writes and runs the Magic script; `build/NAME/dldo_comparator.gds` |
+| `bin/hakdropsizer centroid [SPEC]` | the centroid check of the input quad on Magic's flat extraction |
+| `bin/hakdropsizer bench comparator_noise` | the noise bench, run by `signoff` as a command bench |
+
+A target (`specs/*.tcl`) is a Tcl dict. Without one the tool takes `specs/dldo_sky130.tcl`. Kit tables are in `kits/`.
+
+## Layout of the repository
+
+| Path | Holds |
+|---|---|
+| `bin/`, `lib/hakdropsizer/` | the tool |
+| `kits/`, `specs/` | kit tables and targets |
+| `sky130/` | generated xschem views, committed; each says which command wrote it |
+| `signoff/` | sign-off configuration, the locked limits and `pending` |
+| `tests/` | tcltest files; `cases/` for inputs we write, `faults/` for planted test bugs |
+| `doc/` | design review table, measurements and notes |
