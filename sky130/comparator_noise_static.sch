@@ -43,6 +43,7 @@ C {capa.sym} 2100 0 0 0 {name=C2 value=\{cload\}}
 C {devices/lab_pin.sym} 2100 -30 0 1 {name=l24 lab=outn}
 C {devices/lab_pin.sym} 2100 30 0 1 {name=l25 lab=0}
 C {devices/code_shown.sym} 0 160 0 0 {name=NGSPICE only_toplevel=true value=".param vdd=1.8 vcm=1.5 per=8e-09 tedge=5e-11 cload=5e-15 vd=0 vos=0 ts=50p nsigma=0
+.option method=gear
 * the four precharged nodes held at vccd; nd carries their differential current
 VH1 x1.intp 0 \{vdd\}
 VH2 x1.intn 0 \{vdd\}

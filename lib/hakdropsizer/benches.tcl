@@ -27,11 +27,15 @@ proc ::hakdropsizer::benches::sample_offset {} {
     expr {$period - $edge - 100e-12}
 }
 
+# Bench parameters. Gear integration, because the trapezoidal rule rings on
+# the capacitive currents at each step of the trrandom source, which sets
+# no breakpoints; on the held nodes of the static case the ringing took
+# nanoseconds to decay.
 proc ::hakdropsizer::benches::parameters {spec kit} {
     variable period
     variable edge
     variable load
-    format ".param vdd=%s vcm=%s per=%s tedge=%s cload=%s vd=0 vos=0 ts=50p nsigma=0" \
+    format ".param vdd=%s vcm=%s per=%s tedge=%s cload=%s vd=0 vos=0 ts=50p nsigma=0\n.option method=gear" \
         [dict get $kit vdd] [dict get $spec vref] [number $period] [number $edge] [number $load]
 }
 
@@ -132,9 +136,12 @@ proc ::hakdropsizer::benches::body {path} {
 # A deck of a bench body at a corner: the header (models, .temp, vdd), the
 # cell netlist, the body, parameters and control
 proc ::hakdropsizer::benches::deck {title header netlist body parameters control} {
-    join [list "* $title" ".include \"$header\"" ".include \"$netlist\"" $body \
-        {*}[lmap {name value} $parameters {format ".param %s=%s" $name $value}] \
-        .control {*}$control .endc .end] \n
+    set lines [list "* $title" ".include \"$header\"" ".include \"$netlist\"" $body \
+        {*}[lmap {name value} $parameters {format ".param %s=%s" $name $value}]]
+    if {[llength $control]} {
+        lappend lines .control {*}$control .endc
+    }
+    join [list {*}$lines .end] \n
 }
 
 # Header for our own runs, as signoff writes it for its own
@@ -274,6 +281,8 @@ proc ::hakdropsizer::benches::noise_figures {cases} {
     }
 }
 
+# The source sets no breakpoints, so the time step is held to a quarter of
+# its step: at a whole step, Gear integration moved the shares by a third.
 proc ::hakdropsizer::benches::counts_job {case try} {
     variable period
     variable edge
@@ -283,7 +292,7 @@ proc ::hakdropsizer::benches::counts_job {case try} {
     set control {}
     foreach part {1 2} dv [list [expr {$trip - $spread}] [expr {$trip + $spread}]] {
         lappend control "alter vd dc = [format %.9g $dv]" \
-            "tran [number $period] $stop $start [number $step]" \
+            "tran [number $period] $stop $start [number [expr {$step / 4}]]" \
             "linearize v(outp) v(outn)" \
             "let high = v(outp) gt v(outn)" \
             "let count$part = mean(high) * length(high)" \
@@ -326,18 +335,20 @@ proc ::hakdropsizer::benches::command {args} {
     }
 }
 
-# The static case in transient under the emulated source: the rms of the
-# held nodes' differential current, referred to the input by the gain at
-# 1 MHz. It should equal the source sigma, the .noise power up to 1/(2 step).
+# The static case in transient under the emulated source, for the noise
+# emulation test: the held nodes' differential current sampled just before
+# each change of the source, referred to the input by the gain at 1 MHz.
+# It should equal the source sigma, the .noise rms up to 1/(2 step).
 proc ::hakdropsizer::benches::static_rms {case steps} {
     dict with case {}
     set stop [number [expr {$steps * $step}]]
     set control [list "ac lin 1 1e6 1e6" "let gain = mag(v(nd))" "print gain" "set gain = \$&gain" \
-        "tran [number $step] $stop 0 [number $step]" \
-        "meas tran nd_rms rms v(nd) from=0 to=$stop" "meas tran nd_avg avg v(nd) from=0 to=$stop" \
-        "let input_rms = sqrt(nd_rms^2 - nd_avg^2) / \$gain" "print input_rms"]
+        "tran [number $step] $stop [number [expr {0.45 * $step}]] [number [expr {$step / 8}]]" \
+        "linearize v(nd)" "let deviation = v(nd) - mean(v(nd))" \
+        "let input_rms = sqrt(mean(deviation * deviation)) / \$gain" "let samples = length(deviation)" \
+        "print input_rms samples"]
     set outcome [::hakdropsizer::ngspice::run $prefix-static-transient \
         [deck "static case under the source" $header $netlist [dict get $bodies comparator_noise_static] \
-            [list ts [number $step] nsigma [format %.9g $source_sigma]] $control] {gain input_rms}]
+            [list ts [number $step] nsigma [format %.9g $source_sigma]] $control] {gain input_rms samples}]
     dict get $outcome figures input_rms
 }

@@ -3,6 +3,7 @@
 namespace eval ::hakdropsizer::ngspice {
     variable running 0
     variable finished {}
+    variable output
     # Lines of a log that void its run
     variable error_pattern {(?i)^\s*(error\M|fatal\M)|simulation\(s\) aborted|timestep too small|no such command|is not a valid .* line, ignored|^\s*undefined parameter|unable to open input file|too (few|many) parameters for subcircuit|could not find a valid modelname|\.meas.* failed!|^\s*\S+\s*=\s*failed}
 }
@@ -139,9 +140,12 @@ proc ::hakdropsizer::ngspice::pool {jobs} {
     return $outcomes
 }
 
+# The shell stays until ngspice ends and then prints its exit status, so
+# the pipe closes only when the run is over
 proc ::hakdropsizer::ngspice::start {index folder wanted} {
     variable running
-    set command [list sh -c "OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=. exec ngspice -b deck.sp > run.log 2>&1"]
+    variable output
+    set command [list sh -c "OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=. ngspice -b deck.sp > run.log 2>&1; echo status=\$?"]
     set here [pwd]
     cd $folder
     try {
@@ -152,6 +156,7 @@ proc ::hakdropsizer::ngspice::start {index folder wanted} {
     }
     cd $here
     fconfigure $channel -blocking 0
+    set output($channel) ""
     fileevent $channel readable [list ::hakdropsizer::ngspice::done $channel $index $folder $wanted]
     incr running
 }
@@ -159,19 +164,16 @@ proc ::hakdropsizer::ngspice::start {index folder wanted} {
 proc ::hakdropsizer::ngspice::done {channel index folder wanted} {
     variable running
     variable finished
-    read $channel
+    variable output
+    append output($channel) [read $channel]
     if {![eof $channel]} {
         return
     }
     fconfigure $channel -blocking 1
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set code [lindex [dict get $options -errorcode] 0]
-        set status [expr {$code eq "CHILDSTATUS" ? [lindex [dict get $options -errorcode] 2] : 1}]
-        if {$code eq "NONE"} {
-            set status 0
-        }
-    }
+    catch {close $channel}
+    set status 1
+    regexp {status=(\d+)} $output($channel) -> status
+    unset output($channel)
     lappend finished $index $folder $wanted $status
     incr running -1
 }

@@ -51,16 +51,23 @@ proc ::hakdropsizer::views::write {spec kit} {
     }
 }
 
-proc ::hakdropsizer::views::layout {spec kit {slots {}}} {
+# The layout in build/NAME, or in another folder with other slots of the
+# input quad (the tests move units)
+proc ::hakdropsizer::views::layout {spec kit {place {}} {folder {}}} {
     variable slots
     set sizing [sizing $spec]
     set cell [::hakdropsizer::circuit::comparator $kit [dict get $sizing comparator]]
-    set build [::hakdropsizer::target::build_dir $spec]
-    set place [expr {[dict exists $sizing slots] ? [dict get $sizing slots] : $slots}]
-    set script [file join $build dldo_comparator_layout.tcl]
-    write_file $script [::hakdropsizer::layout::comparator_script $kit $cell [dict get $sizing comparator] $place $build]
-    ::hakdropsizer::layout::run_magic $script $build
-    puts "wrote [file join $build dldo_comparator.gds]"
+    if {$folder eq ""} {
+        set folder [::hakdropsizer::target::build_dir $spec]
+    }
+    if {$place eq ""} {
+        set place $slots
+    }
+    file mkdir $folder
+    set script [file join $folder dldo_comparator_layout.tcl]
+    write_file $script [::hakdropsizer::layout::comparator_script $kit $cell [dict get $sizing comparator] $place $folder]
+    ::hakdropsizer::layout::run_magic $script $folder
+    puts "wrote [file join $folder dldo_comparator.gds]"
 }
 
 proc ::hakdropsizer::views::sizing_report {spec kit result} {
@@ -93,8 +100,10 @@ proc ::hakdropsizer::views::sizing_report {spec kit result} {
 }
 
 # Magic's flat extraction of the comparator's GDS, for the centroid check
-proc ::hakdropsizer::views::extract_flat {spec kit} {
-    set build [::hakdropsizer::target::build_dir $spec]
+proc ::hakdropsizer::views::extract_flat {spec kit {build {}}} {
+    if {$build eq ""} {
+        set build [::hakdropsizer::target::build_dir $spec]
+    }
     set gds [file join $build dldo_comparator.gds]
     if {![file exists $gds]} {
         error "there is no layout at $gds: run hakdropsizer layout first"
