@@ -1,12 +1,12 @@
 # Magic layout of the comparator
 #
-# The comparator is drawn as four rows inside two guard rings: the input
-# units and dummies at the slot pitch, then the NMOS tail, latch and inverter
-# devices, and in the n-well the PMOS devices. Each device comes from the
-# kit's Magic generator with one finger. Wires run as vertical met1 stubs
-# from the device contacts to horizontal met2 tracks in the channels between
-# the rows, and four met1 lanes carry the integration and latch nodes from
-# the input channel up to the PMOS channel.
+# The input units, dummies and gate capacitors form the bottom row, the
+# NMOS tail, latch and inverter devices the middle row, and the PMOS devices
+# the top row in the n-well, each device from the kit's Magic generator and
+# each NMOS and PMOS group inside its own guard ring. Vertical met1 stubs
+# join the device contacts to horizontal met2 tracks in the channels between
+# the rows, and four met1 lanes carry the integration and latch nodes up
+# through the rows.
 namespace eval ::hakdropsizer::layout {
     # met1 stub and lane width, equal to the via1 size
     variable wire 0.26
@@ -60,10 +60,11 @@ proc ::hakdropsizer::layout::shape {type w l side} {
 
 # Track levels of one channel. Each item is {net x kind}: "below" and
 # "above" are stubs that end on the net's track from that side, "via" is a
-# lane that passes and connects, "through" one that passes. A stub from
-# above must end above any stub of another net from below at its place,
-# and nets whose spans keep apart share a level.
-proc ::hakdropsizer::layout::levels {channel items preference extents} {
+# lane that passes and connects, "through" one that passes. The groups of
+# nets take levels upwards in their order, and the nets of one group share
+# a level where their spans keep apart. A stub from above must end above
+# any stub of another net from below at its place.
+proc ::hakdropsizer::layout::levels {channel items groups extents} {
     variable reach
     variable space
 
@@ -91,11 +92,41 @@ proc ::hakdropsizer::layout::levels {channel items preference extents} {
         }
     }
 
-    # order constraints from stubs that meet
-    set below_of [dict create]
-    foreach net [dict keys $spans] {
-        dict set below_of $net {}
+    # levels by groups
+    set level [dict create]
+    set next 0
+    foreach group $groups {
+        set first $next
+        foreach net $group {
+            if {![dict exists $spans $net]} {
+                continue
+            }
+            lassign [dict get $spans $net] low high
+            set index $first
+            while 1 {
+                set clash 0
+                dict for {other other_index} $level {
+                    lassign [dict get $spans $other] other_low other_high
+                    if {$other_index == $index && $low < $other_high + $space && $other_low < $high + $space} {
+                        set clash 1
+                    }
+                }
+                if {!$clash} {
+                    break
+                }
+                incr index
+            }
+            dict set level $net $index
+            set next [expr {max($next, $index + 1)}]
+        }
     }
+    foreach net [dict keys $spans] {
+        if {![dict exists $level $net]} {
+            error "layout: channel $channel has no track for $net"
+        }
+    }
+
+    # stubs that meet
     set count [llength $items]
     for {set i 0} {$i < $count} {incr i} {
         lassign [lindex $items $i] net_i x_i kind_i
@@ -105,72 +136,16 @@ proc ::hakdropsizer::layout::levels {channel items preference extents} {
                 continue
             }
             if {$kind_i eq "below" && $kind_j eq "above"} {
-                dict lappend below_of $net_j $net_i
+                set fits [expr {[dict get $level $net_i] < [dict get $level $net_j]}]
             } elseif {$kind_i eq "above" && $kind_j eq "below"} {
-                dict lappend below_of $net_i $net_j
+                set fits [expr {[dict get $level $net_j] < [dict get $level $net_i]}]
             } else {
+                set fits 0
+            }
+            if {!$fits} {
                 error "layout: in channel $channel the $kind_i wire of $net_i at x=$x_i meets the $kind_j wire of $net_j at x=$x_j"
             }
         }
-    }
-
-    # nets in preferred order that respects the constraints
-    set order {}
-    set left [dict keys $spans]
-    while {[llength $left] > 0} {
-        set ready {}
-        foreach net $left {
-            set blocked 0
-            foreach lower [dict get $below_of $net] {
-                if {$lower ni $order} {
-                    set blocked 1
-                }
-            }
-            if {!$blocked} {
-                lappend ready $net
-            }
-        }
-        if {[llength $ready] == 0} {
-            error "layout: the tracks of channel $channel cannot be ordered ($left)"
-        }
-        set pick [lindex $ready 0]
-        set best [llength $preference]
-        foreach net $ready {
-            set rank [lsearch $preference $net]
-            if {$rank >= 0 && $rank < $best} {
-                set best $rank
-                set pick $net
-            }
-        }
-        lappend order $pick
-        set left [lsearch -all -inline -not -exact $left $pick]
-    }
-
-    # lowest free level above every constraint
-    set level [dict create]
-    foreach net $order {
-        set lowest 0
-        foreach lower [dict get $below_of $net] {
-            set lowest [expr {max($lowest, [dict get $level $lower] + 1)}]
-        }
-        lassign [dict get $spans $net] low high
-        while 1 {
-            set clash 0
-            dict for {other other_level} $level {
-                if {$other_level != $lowest} {
-                    continue
-                }
-                lassign [dict get $spans $other] other_low other_high
-                if {$low < $other_high + $space && $other_low < $high + $space} {
-                    set clash 1
-                }
-            }
-            if {!$clash} {
-                break
-            }
-            incr lowest
-        }
-        dict set level $net $lowest
     }
     list $level $spans
 }
@@ -253,6 +228,9 @@ proc ::hakdropsizer::layout::merge {rects} {
     return $merged
 }
 
+# The Magic script that draws the comparator cell and writes its .mag and
+# GDS in outdir. W and L come from the cell's device list, which the
+# schematic shares, so size is not read here.
 proc ::hakdropsizer::layout::comparator_script {kit cell size slots outdir} {
     variable wire
     variable single
@@ -281,48 +259,31 @@ proc ::hakdropsizer::layout::comparator_script {kit cell size slots outdir} {
     }
 
     # floorplan of the left half and the centre: row, side of the gate
-    # contact, and the nets of the left and right contacts
+    # contact, and the nets of the gate and of the left and right contacts;
+    # the input units have the drain on the left
     set plan [dict create \
-        XTAIL {row 1 side up   left tail  right vss} \
-        XLNP  {row 1 side up   left latp  right intp} \
-        XINPN {row 1 side down left vss   right outp} \
-        XPIP  {row 2 side down left vccd  right intp} \
-        XPLP  {row 2 side down left vccd  right latp} \
-        XLPP  {row 2 side down left vccd  right latp} \
-        XINPP {row 2 side up   left vccd  right outp}]
-    set mirror_names {XLNP XLNN XINPN XINNN XPIP XPIN XPLP XPLN XLPP XLPN XINPP XINNP}
+        XDL   {row 0 side down gate vss  left vss   right vss} \
+        XA1   {row 0 side down gate inp  left intp  right tail} \
+        XB1   {row 0 side down gate inn  left intn  right tail} \
+        XCIP  {row 0 side up   gate intp left vss   right vss} \
+        XTAIL {row 1 side up   gate clk  left tail  right vss} \
+        XLNP  {row 1 side up   gate latn left latp  right intp} \
+        XINPN {row 1 side down gate latp left vss   right outp} \
+        XPIP  {row 2 side down gate clk  left vccd  right intp} \
+        XPLP  {row 2 side down gate clk  left vccd  right latp} \
+        XLPP  {row 2 side down gate latn left vccd  right latp} \
+        XINPP {row 2 side up   gate latp left vccd  right outp}]
+    set mirror_names {XLNP XLNN XINPN XINNN XPIP XPIN XPLP XPLN XLPP XLPN XINPP XINNP XCIP XCIN}
     set mirror_nets {intp intn intn intp latp latn latn latp outp outn outn outp inp inn inn inp}
     foreach {name twin} $mirror_names {
         dict set plan $twin [dict create row [dict get $plan $name row] \
             side [dict get $plan $name side] \
+            gate [string map $mirror_nets [dict get $plan $name gate]] \
             left [string map $mirror_nets [dict get $plan $name right]] \
             right [string map $mirror_nets [dict get $plan $name left]]]
     }
-
-    # input units in their slots, drain on the left
-    set units {XDL XA1 XB1 XB2 XA2 XDR}
-    if {[lsort [dict keys $slots]] ne [lsort $units]} {
-        error "layout: slots must name exactly $units"
-    }
-    set used {}
-    foreach name $units {
-        set slot [dict get $slots $name]
-        if {![string is integer -strict $slot] || $slot in $used} {
-            error "layout: slot $slot of $name is not a free integer slot"
-        }
-        lappend used $slot
-        set device [dict get $devices $name]
-        if {$name in {XDL XDR}} {
-            dict set plan $name {row 0 side down left vss right vss}
-        } else {
-            dict set plan $name [dict create row 0 side down \
-                left [dict get $device d] right [dict get $device s]]
-        }
-    }
-
-    # gate capacitors beyond the ends of the input row
-    foreach name {XCIP XCIN} {
-        dict set plan $name {row 0 side up left vss right vss}
+    foreach {name twin} {XA1 XA2 XB1 XB2 XDL XDR} {
+        dict set plan $twin [dict get $plan $name]
     }
 
     # every device of the cell, once, with the planned nets
@@ -336,17 +297,31 @@ proc ::hakdropsizer::layout::comparator_script {kit cell size slots outdir} {
         set drawn [lsort [list [dict get $device d] [dict get $device s]]]
         set body [expr {$type eq "n" ? "vss" : "vccd"}]
         set row [dict get $placed row]
-        if {$planned ne $drawn || [dict get $device b] ne $body
-                || ($type eq "n") != ($row < 2)
-                || [dict get $device model] ni [list $nfet $pfet]} {
+        if {$planned ne $drawn || [dict get $device g] ne [dict get $placed gate]
+                || [dict get $device b] ne $body || ($type eq "n") != ($row < 2)
+                || [dict get $device model] ni [list $nfet $pfet]
+                || ($row == 0 && [dict get $placed left] ne [dict get $device d])} {
             error "layout: $name ([dict get $device model] [dict get $device d] [dict get $device g] [dict get $device s] [dict get $device b]) no longer fits the floorplan"
         }
         dict set plan $name type $type
-        dict set plan $name gate [dict get $device g]
         dict set plan $name w [dict get $device w]
         dict set plan $name l [dict get $device l]
         dict set plan $name model [dict get $device model]
         dict set plan $name shape [shape $type [dict get $device w] [dict get $device l] [dict get $placed side]]
+    }
+
+    # input units in their slots
+    set units {XDL XA1 XB1 XB2 XA2 XDR}
+    if {[lsort [dict keys $slots]] ne [lsort $units]} {
+        error "layout: slots must name exactly $units"
+    }
+    set used {}
+    foreach name $units {
+        set slot [dict get $slots $name]
+        if {![string is integer -strict $slot] || $slot in $used} {
+            error "layout: slot $slot of $name is not a free integer slot"
+        }
+        lappend used $slot
     }
 
     # unit pitch: a lane between two slots clears the units' stubs, and
@@ -370,28 +345,43 @@ proc ::hakdropsizer::layout::comparator_script {kit cell size slots outdir} {
     set lane_lat [expr {$lane_int + $reach}]
     set lane_clear [expr {$lane_lat + $reach}]
 
-    # row 2 packed outwards, around the lanes
-    set offsets [dict create XLNP $latch_offset]
-    set previous {}
-    foreach name {XPIP XPLP XLPP} {
+    # row 2: each latch PMOS above its NMOS twin, so that their gates meet
+    # on one line, and the precharge devices in the room left around it
+    # and the lanes
+    set offsets [dict create XLNP $latch_offset XLPP $latch_offset]
+    set taken [list $latch_offset [dict get $plan XLPP shape half]]
+    set offset 0.0
+    foreach name {XPIP XPLP} {
         set half [dict get $plan $name shape half]
         set l [dict get $plan $name l]
-        if {$previous eq ""} {
-            set offset [expr {$half + $space}]
-        } else {
-            set offset [expr {[dict get $offsets $previous] + [dict get $plan $previous shape half] + 0.27 + $half}]
-        }
-        foreach lane [list $lane_int $lane_lat] {
-            if {abs($offset - $lane) < $l / 2.0 + 0.53} {
-                set offset [expr {$lane_lat + $l / 2.0 + 0.53}]
+        set offset [expr {max($offset, $half + $space)}]
+        set moved 1
+        while {$moved} {
+            set moved 0
+            foreach lane [list $lane_int $lane_lat] {
+                if {abs($offset - $lane) < $l / 2.0 + 0.545 - 1e-6} {
+                    set offset [expr {$lane + $l / 2.0 + 0.545}]
+                    set moved 1
+                }
+            }
+            foreach {centre other} $taken {
+                if {abs($offset - $centre) < $half + 0.27 + $other - 1e-6} {
+                    set offset [expr {$centre + $other + 0.27 + $half}]
+                    set moved 1
+                }
             }
         }
-        dict set offsets $name [snap $offset]
-        set previous $name
+        set offset [snap $offset]
+        dict set offsets $name $offset
+        lappend taken $offset $half
     }
 
-    # inverter column, outputs on one line through both rows
-    set column [expr {max($lane_clear, [dict get $offsets XLPP] + [dict get $plan XLPP shape half] + 0.27 + [dict get $plan XINPP shape half] - [dict get $plan XINPP shape stripe])}]
+    # inverter column outside both rows, outputs on one line through both
+    set column $lane_clear
+    set half [dict get $plan XINPP shape half]
+    foreach {centre other} $taken {
+        set column [expr {max($column, $centre + $other + 0.27 + $half - [dict get $plan XINPP shape stripe])}]
+    }
     foreach name {XINPN XINPP} {
         dict set offsets $name [expr {$column + [dict get $plan $name shape stripe]}]
     }
@@ -400,25 +390,21 @@ proc ::hakdropsizer::layout::comparator_script {kit cell size slots outdir} {
         dict set plan $name x [expr {$axis - $offset}]
         dict set plan $twin x [expr {$axis + $offset}]
     }
-    set lanes [list \
-        [list intp [expr {$axis - $lane_int}] {b d e}] \
-        [list latp [expr {$axis - $lane_lat}] {b d e}] \
-        [list intn [expr {$axis + $lane_int}] {b d e}] \
-        [list latn [expr {$axis + $lane_lat}] {b d e}]]
+    set lanes [list intp [expr {$axis - $lane_int}] latp [expr {$axis - $lane_lat}] \
+        intn [expr {$axis + $lane_int}] latn [expr {$axis + $lane_lat}]]
 
     # stubs: contacts toward the channel above or below their row, supply
     # contacts to a guard ring of their net there
     set channel_above {0 b 1 d 2 e}
     set channel_below {0 a 1 b 2 d}
-    set ring_above {1 ptop 2 ntop}
-    set ring_below {0 pbottom 2 nbottom}
+    set ring_above {1 nmos_top 2 pmos_top}
+    set ring_below {0 nmos_bottom 2 pmos_bottom}
     set stubs {}
     dict for {name placed} $plan {
         set x [dict get $placed x]
         set row [dict get $placed row]
         set side [dict get $placed side]
         set stripe [dict get $placed shape stripe]
-        set pad [dict get $placed shape pad]
         if {$name in {XDL XDR}} {
             continue
         }
@@ -438,8 +424,8 @@ proc ::hakdropsizer::layout::comparator_script {kit cell size slots outdir} {
         lappend stubs [list $name gate [dict get $placed gate] $x $gate_channel $gate_kind ""]
         foreach {which sign} {left -1 right 1} {
             set net [dict get $placed $which]
-            set ring [expr {($net eq "vss" && [string match p* $pins_ring])
-                || ($net eq "vccd" && [string match n* $pins_ring]) ? $pins_ring : ""}]
+            set ring [expr {($net eq "vss" && [string match nmos* $pins_ring])
+                || ($net eq "vccd" && [string match pmos* $pins_ring]) ? $pins_ring : ""}]
             lappend stubs [list $name $which $net [expr {$x + $sign * $stripe}] $pins_channel $pins_kind $ring]
         }
     }
@@ -450,12 +436,11 @@ proc ::hakdropsizer::layout::comparator_script {kit cell size slots outdir} {
         lassign $stub name which net x channel kind ring
         if {$ring eq ""} {
             dict lappend items $channel [list $net $x $kind]
-        } elseif {$ring in {pbottom ntop}} {
+        } elseif {$ring in {nmos_bottom pmos_top}} {
             dict lappend items $channel [list $net $x through]
         }
     }
-    foreach lane $lanes {
-        lassign $lane net x channels
+    foreach {net x} $lanes {
         dict lappend items b [list $net $x above]
         dict lappend items d [list $net $x [expr {[string match lat* $net] ? "via" : "through"}]]
         dict lappend items e [list $net $x below]
@@ -477,46 +462,65 @@ proc ::hakdropsizer::layout::comparator_script {kit cell size slots outdir} {
             set pmos_high [expr {max($pmos_high, $high)}]
         }
     }
-    foreach lane $lanes {
-        set x [lindex $lane 1]
+    foreach {net x} $lanes {
         foreach which {nmos pmos} {
             set ${which}_low [expr {min([set ${which}_low], $x - $wire / 2.0)}]
             set ${which}_high [expr {max([set ${which}_high], $x + $wire / 2.0)}]
         }
     }
-    set pring_left [expr {floor(($nmos_low - $margin) * 100.0) / 100.0}]
-    set pring_right [expr {ceil(($nmos_high + $margin) * 100.0) / 100.0}]
-    set nring_left [expr {floor(($pmos_low - $margin) * 100.0) / 100.0}]
-    set nring_right [expr {ceil(($pmos_high + $margin) * 100.0) / 100.0}]
-    set edge_left [expr {min($pring_left, $nring_left) - 0.265}]
-    set edge_right [expr {max($pring_right, $nring_right) + 0.265}]
+    set nmos_ring_left [expr {$axis - [ceil10 [expr {$axis - $nmos_low + $margin}]]}]
+    set nmos_ring_right [expr {$axis + [ceil10 [expr {$nmos_high + $margin - $axis}]]}]
+    set pmos_ring_left [expr {$axis - [ceil10 [expr {$axis - $pmos_low + $margin}]]}]
+    set pmos_ring_right [expr {$axis + [ceil10 [expr {$pmos_high + $margin - $axis}]]}]
+    set edge_left [expr {min($nmos_ring_left, $pmos_ring_left) - 0.265}]
+    set edge_right [expr {max($nmos_ring_right, $pmos_ring_right) + 0.265}]
 
     # track levels
+    # A second track of one net (the twin) gives the two nets of a pair the
+    # same neighbours: vss on either side of the input nets, tail on
+    # either side of the integration nets and clk on either side of the
+    # latch nets.
     set channels {
-        a {single {inp inn} {inp left inn right}}
-        b {mixed {tail intp intn vss latp latn} {vss both}}
-        d {mixed {latp latn clk outp outn} {outp left outn right}}
-        e {single {latp latn intp intn} {}}
+        a {single {inp inn} {inp left inn right} {vss above inn}}
+        b {mixed {tail intp intn vss {latp latn}} {vss both} {tail above intn}}
+        d {mixed {latp latn {clk outp outn}} {outp left outn right} {clk below latp}}
+        e {single {{latp latn} {intp intn}} {} {}}
     }
     set tracks [dict create]
     foreach {channel spec} $channels {
-        lassign $spec kind preference extended
+        lassign $spec kind groups extended twin
         set extents [dict create]
         foreach {net where} $extended {
             if {$net eq "vss"} {
-                dict set extents $net [list [expr {$pring_left - 0.18}] [expr {$pring_right + 0.18}]]
+                dict set extents $net [list [expr {$nmos_ring_left - 0.18}] [expr {$nmos_ring_right + 0.18}]]
             } elseif {$where eq "left"} {
                 dict set extents $net [list $edge_left $edge_left]
             } else {
                 dict set extents $net [list $edge_right $edge_right]
             }
         }
-        lassign [levels $channel [dict get $items $channel] $preference $extents] level spans
+        lassign [levels $channel [dict get $items $channel] $groups $extents] level spans
         set count 0
         dict for {net index} $level {
             set count [expr {max($count, $index + 1)}]
         }
-        dict set tracks $channel [dict create level $level spans $spans count $count \
+        if {[llength $twin]} {
+            lassign $twin net where anchor
+            set index [expr {[dict get $level $anchor] + ($where eq "above" ? 1 : 0)}]
+            dict for {other other_index} $level {
+                if {$other_index >= $index} {
+                    dict set level $other [expr {$other_index + 1}]
+                }
+            }
+            incr count
+            if {$net eq "vss"} {
+                set span [list [expr {$nmos_ring_left - 0.18}] [expr {$nmos_ring_right + 0.18}]]
+            } else {
+                set span [dict get $spans $net]
+            }
+            set twin [list $net $index {*}$span]
+        }
+        dict set tracks $channel [dict create level $level spans $spans count $count twin $twin \
             pitch [expr {$kind eq "single" ? $single : $mixed}]]
     }
 
@@ -524,25 +528,25 @@ proc ::hakdropsizer::layout::comparator_script {kit cell size slots outdir} {
     set row_y(0) 0.0
     set span_a [expr {([dict get $tracks a count] - 1) * [dict get $tracks a pitch]}]
     set base [dict create a [expr {-[extent $plan 0 bottom] - $gap - $span_a}]]
-    set pring_bottom [expr {[dict get $base a] - 0.5}]
+    set nmos_ring_bottom [expr {[dict get $base a] - 0.5}]
     dict set base b [expr {[extent $plan 0 top] + $gap}]
     set top_b [expr {[dict get $base b] + ([dict get $tracks b count] - 1) * [dict get $tracks b pitch]}]
     set row_y(1) [expr {$top_b + $gap + [extent $plan 1 bottom]}]
-    set pring_top [expr {$row_y(1) + [extent $plan 1 top] + $gap}]
-    dict set base d [expr {$pring_top + 0.5}]
+    set nmos_ring_top [expr {$row_y(1) + [extent $plan 1 top] + $gap}]
+    dict set base d [expr {$nmos_ring_top + 0.5}]
     set top_d [expr {[dict get $base d] + ([dict get $tracks d count] - 1) * [dict get $tracks d pitch]}]
-    set nring_bottom [expr {$top_d + 0.5}]
-    set row_y(2) [expr {$nring_bottom + 0.5 + [extent $plan 2 bottom]}]
+    set pmos_ring_bottom [expr {$top_d + 0.5}]
+    set row_y(2) [expr {$pmos_ring_bottom + 0.5 + [extent $plan 2 bottom]}]
     dict set base e [expr {$row_y(2) + [extent $plan 2 top] + $gap}]
     set top_e [expr {[dict get $base e] + ([dict get $tracks e count] - 1) * [dict get $tracks e pitch]}]
-    set nring_top [expr {$top_e + 0.5}]
-    foreach name {pring_bottom pring_top nring_bottom nring_top} {
+    set pmos_ring_top [expr {$top_e + 0.5}]
+    foreach name {nmos_ring_bottom nmos_ring_top pmos_ring_bottom pmos_ring_top} {
         set $name [expr {round([set $name] * 100.0) / 100.0}]
     }
-    set ring_y(pbottom) $pring_bottom
-    set ring_y(ptop) $pring_top
-    set ring_y(ntop) $nring_top
-    set ring_y(nbottom) $nring_bottom
+    set ring_y(nmos_bottom) $nmos_ring_bottom
+    set ring_y(nmos_top) $nmos_ring_top
+    set ring_y(pmos_top) $pmos_ring_top
+    set ring_y(pmos_bottom) $pmos_ring_bottom
 
     # shapes by layer, painted in this order
     set paint [dict create li {} m1 {} m2 {} mcon {} via1 {}]
@@ -557,7 +561,7 @@ proc ::hakdropsizer::layout::comparator_script {kit cell size slots outdir} {
             set sign [expr {[dict get $plan $name side] eq "up" ? 1 : -1}]
             set y [expr {$y + $sign * [dict get $plan $name shape pad]}]
         }
-        if {$ring in {ptop nbottom}} {
+        if {$ring in {nmos_top pmos_bottom}} {
             set end $ring_y($ring)
             dict lappend paint mcon [list [expr {$x - 0.085}] [expr {$end - 0.085}] [expr {$x + 0.085}] [expr {$end + 0.085}]]
             set end [expr {$end + ($end > $y ? 0.145 : -0.145)}]
@@ -571,8 +575,7 @@ proc ::hakdropsizer::layout::comparator_script {kit cell size slots outdir} {
     }
 
     # lanes from the input channel to the PMOS channel
-    foreach lane $lanes {
-        lassign $lane net x channels
+    foreach {net x} $lanes {
         set low [track_y $tracks $base b $net]
         set high [track_y $tracks $base e $net]
         dict lappend paint m1 [list [expr {$x - $half_wire}] $low [expr {$x + $half_wire}] $high $net]
@@ -590,8 +593,28 @@ proc ::hakdropsizer::layout::comparator_script {kit cell size slots outdir} {
             set y [track_y $tracks $base $channel $net]
             dict lappend paint m2 [list $low [expr {$y - $half_wire}] $high [expr {$y + $half_wire}]]
             if {$net eq "vss"} {
-                set paint [via $paint $net $pring_left $y]
-                set paint [via $paint $net $pring_right $y]
+                set paint [via $paint $net $nmos_ring_left $y]
+                set paint [via $paint $net $nmos_ring_right $y]
+            }
+        }
+
+        # the twin joins the stubs of its net that cross it
+        set twin [dict get $tracks $channel twin]
+        if {[llength $twin]} {
+            lassign $twin net index low high
+            set y [expr {[dict get $base $channel] + $index * [dict get $tracks $channel pitch]}]
+            dict lappend paint m2 [list $low [expr {$y - $half_wire}] $high [expr {$y + $half_wire}]]
+            if {$net eq "vss"} {
+                set paint [via $paint $net $nmos_ring_left $y]
+                set paint [via $paint $net $nmos_ring_right $y]
+            } else {
+                set main [dict get $tracks $channel level $net]
+                foreach item [dict get $items $channel] {
+                    lassign $item other x kind
+                    if {$other eq $net && (($kind eq "below" && $main > $index) || ($kind eq "above" && $main < $index))} {
+                        set paint [via $paint $net $x $y]
+                    }
+                }
             }
         }
     }
@@ -599,7 +622,8 @@ proc ::hakdropsizer::layout::comparator_script {kit cell size slots outdir} {
     # close the narrow gaps between wires of one net
     dict set paint m1 [concat [dict get $paint m1] [bridges [dict get $paint m1]]]
 
-    # dummies: gate, drain and source tied in li1 to the ring below
+    # dummies: gate, drain and source tied in li1 to the ring below, and
+    # the gate contact's met1 grown to the minimum area
     foreach name {XDL XDR} {
         set x [dict get $plan $name x]
         set stripe [dict get $plan $name shape stripe]
@@ -609,7 +633,8 @@ proc ::hakdropsizer::layout::comparator_script {kit cell size slots outdir} {
             [list [expr {$x - $stripe - 0.085}] [expr {$pad - 0.085}] [expr {$x + $stripe + 0.085}] [expr {$pad + 0.085}]] \
             [list [expr {$x - $stripe - 0.085}] [expr {$pad - 0.085}] [expr {$x - $stripe + 0.085}] [expr {-$w / 2.0}]] \
             [list [expr {$x + $stripe - 0.085}] [expr {$pad - 0.085}] [expr {$x + $stripe + 0.085}] [expr {-$w / 2.0}]] \
-            [list [expr {$x - 0.085}] $pring_bottom [expr {$x + 0.085}] $pad]
+            [list [expr {$x - 0.085}] $nmos_ring_bottom [expr {$x + 0.085}] $pad]
+        dict lappend paint m1 [list [expr {$x - 0.13}] [expr {$pad - 0.3}] [expr {$x + 0.13}] $pad vss]
     }
 
     # port labels, in the cell's port order
@@ -624,8 +649,8 @@ proc ::hakdropsizer::layout::comparator_script {kit cell size slots outdir} {
     dict set labels outn [list m2 [expr {$edge_right - $wire}] [expr {$y - $half_wire}] $edge_right [expr {$y + $half_wire}]]
     set y [track_y $tracks $base d clk]
     dict set labels clk [list m2 [expr {$axis - $half_wire}] [expr {$y - $half_wire}] [expr {$axis + $half_wire}] [expr {$y + $half_wire}]]
-    dict set labels vss [list m1 [expr {$axis - 0.1}] [expr {$pring_bottom - 0.1}] [expr {$axis + 0.1}] [expr {$pring_bottom + 0.1}]]
-    dict set labels vccd [list m1 [expr {$axis - 0.1}] [expr {$nring_top - 0.1}] [expr {$axis + 0.1}] [expr {$nring_top + 0.1}]]
+    dict set labels vss [list m1 [expr {$axis - 0.1}] [expr {$nmos_ring_bottom - 0.1}] [expr {$axis + 0.1}] [expr {$nmos_ring_bottom + 0.1}]]
+    dict set labels vccd [list m1 [expr {$axis - 0.1}] [expr {$pmos_ring_top - 0.1}] [expr {$axis + 0.1}] [expr {$pmos_ring_top + 0.1}]]
 
     # the Magic script
     set name [dict get $cell name]
@@ -655,8 +680,8 @@ proc ::hakdropsizer::layout::comparator_script {kit cell size slots outdir} {
     # guard rings
     lappend lines "tech unlock *"
     foreach {ring left right bottom top diff contact sub sides} [list \
-        p $pring_left $pring_right $pring_bottom $pring_top psd psc psub {viagb viagl viagr} \
-        n $nring_left $nring_right $nring_bottom $nring_top nsd nsc nwell {viagt viagl viagr}] {
+        p $nmos_ring_left $nmos_ring_right $nmos_ring_bottom $nmos_ring_top psd psc psub {viagb viagl viagr} \
+        n $pmos_ring_left $pmos_ring_right $pmos_ring_bottom $pmos_ring_top nsd nsc nwell {viagt viagl viagr}] {
         set x [expr {($left + $right) / 2.0}]
         set y [expr {($bottom + $top) / 2.0}]
 
@@ -669,7 +694,8 @@ proc ::hakdropsizer::layout::comparator_script {kit cell size slots outdir} {
         lappend lines "box values [um $x] [um $y] [um $x] [um $y]"
         lappend lines "sky130::guard_ring [format %.3f [expr {$right - $left}]] [format %.3f [expr {$top - $bottom}]] \[dict merge \$sky130::ruleset {plus_diff_type $diff plus_contact_type $contact sub_type $sub full_metal 1 $vias}\]"
     }
-    lappend lines "tech revert"
+    # the guard ring procedure leaves its own box as the cell's boundary
+    lappend lines "tech revert" "property FIXED_BBOX {}"
 
     # wiring
     foreach layer {li m1 m2} {
@@ -695,6 +721,15 @@ proc ::hakdropsizer::layout::comparator_script {kit cell size slots outdir} {
         set use [expr {$port eq "vss" ? "ground" : $port eq "vccd" ? "power" : "signal"}]
         lappend lines "box values [um $x1] [um $y1] [um $x2] [um $y2]" \
             "label $port c $layer" "port make $index" "port class [expr {$direction eq "inout" ? "inout" : $direction eq "in" ? "input" : "output"}]" "port use $use"
+    }
+
+    # inner nets named as in the schematic, for probes on the extraction
+    foreach {channel net} {b tail b intp b intn d latp d latn} {
+        lassign [dict get $tracks $channel spans $net] low high
+        set x [expr {($low + $high) / 2.0}]
+        set y [track_y $tracks $base $channel $net]
+        lappend lines "box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]" \
+            "label $net c m2"
     }
 
     lappend lines "select top cell" "save $name" "gds write $name"
