@@ -14,57 +14,57 @@ C {devices/opin.sym} 60 120 0 0 {name=p4 lab=outp}
 C {devices/opin.sym} 60 160 0 0 {name=p5 lab=outn}
 C {devices/iopin.sym} 60 200 0 0 {name=p6 lab=vccd}
 C {devices/iopin.sym} 60 240 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 360 0 0 {name=A1 W=8.91 L=0.500 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 360 0 0 {name=A1 W=11.28 L=0.500 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l1 lab=intp}
 C {devices/lab_pin.sym} 280 360 0 0 {name=l2 lab=inp}
 C {devices/lab_pin.sym} 320 390 0 1 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 320 360 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 540 360 0 0 {name=B1 W=8.91 L=0.500 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 360 0 0 {name=B1 W=11.28 L=0.500 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 330 0 1 {name=l5 lab=intn}
 C {devices/lab_pin.sym} 520 360 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 560 390 0 1 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 560 360 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 780 360 0 0 {name=B2 W=8.91 L=0.500 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 360 0 0 {name=B2 W=11.28 L=0.500 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 330 0 1 {name=l9 lab=intn}
 C {devices/lab_pin.sym} 760 360 0 0 {name=l10 lab=inn}
 C {devices/lab_pin.sym} 800 390 0 1 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 800 360 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 360 0 0 {name=A2 W=8.91 L=0.500 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 360 0 0 {name=A2 W=11.28 L=0.500 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 330 0 1 {name=l13 lab=intp}
 C {devices/lab_pin.sym} 1000 360 0 0 {name=l14 lab=inp}
 C {devices/lab_pin.sym} 1040 390 0 1 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 1040 360 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 360 0 0 {name=DL W=8.91 L=0.500 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 360 0 0 {name=DL W=11.28 L=0.500 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 330 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 1240 360 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 1280 390 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1280 360 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 360 0 0 {name=DR W=8.91 L=0.500 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 360 0 0 {name=DR W=11.28 L=0.500 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 330 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 1480 360 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 1520 390 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1520 360 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 520 0 0 {name=TAIL W=0.84 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 520 0 0 {name=TAIL W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 490 0 1 {name=l25 lab=tail}
 C {devices/lab_pin.sym} 280 520 0 0 {name=l26 lab=clk}
 C {devices/lab_pin.sym} 320 550 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 320 520 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 540 520 0 0 {name=LNP W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 520 0 0 {name=LNP W=2.0 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 490 0 1 {name=l29 lab=latp}
 C {devices/lab_pin.sym} 520 520 0 0 {name=l30 lab=latn}
 C {devices/lab_pin.sym} 560 550 0 1 {name=l31 lab=intp}
 C {devices/lab_pin.sym} 560 520 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 780 520 0 0 {name=LNN W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 520 0 0 {name=LNN W=2.0 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 490 0 1 {name=l33 lab=latn}
 C {devices/lab_pin.sym} 760 520 0 0 {name=l34 lab=latp}
 C {devices/lab_pin.sym} 800 550 0 1 {name=l35 lab=intn}
 C {devices/lab_pin.sym} 800 520 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=LPP W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=LPP W=2.0 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l37 lab=latp}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l38 lab=latn}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l39 lab=vccd}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l40 lab=vccd}
-C {sky130_fd_pr/pfet_01v8.sym} 540 0 0 0 {name=LPN W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 540 0 0 0 {name=LPN W=2.0 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 30 0 1 {name=l41 lab=latn}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l42 lab=latp}
 C {devices/lab_pin.sym} 560 -30 0 1 {name=l43 lab=vccd}

@@ -41,7 +41,7 @@ test comparator-choose-none "no candidate within the decision time fails" -body 
 
 test comparator-offset-target "the VOUT budget allows (20 - 12) / 3 mV of offset sigma" -body {
     list [format %.4f [::hakdropsizer::comparator::offset_target $spec]] [format %.4f [::hakdropsizer::comparator::pair_target $spec]]
-} -result {2.6667 2.4000}
+} -result {2.6667 2.1333}
 
 test comparator-offset-target-none "an allowance that fills the budget fails" -body {
     set tight [dict replace $spec comparator [dict replace [dict get $spec comparator] mean_error_allowance_mv 20.0]]
@@ -49,8 +49,8 @@ test comparator-offset-target-none "an allowance that fills the budget fails" -b
 } -match glob -result "*leaves no room for offset*"
 
 test comparator-input-width "two units of area (Avt / sigma)^2 / 2, at the spec's L" -body {
-    # 7.2 mV um for 2.4 mV gives 9 um2 a device, 4.5 um2 a unit, 9 um at L 0.5 um
-    ::hakdropsizer::comparator::input_width $kit $spec 0.0072
+    # 6.4 mV um for 2.1333 mV gives 9 um2 a device, 4.5 um2 a unit, 9 um at L 0.5 um
+    ::hakdropsizer::comparator::input_width $kit $spec 0.0064
 } -result 9.0
 
 test comparator-input-width-minimum "a small area still gives twice the kit's minimum width" -body {

@@ -12,6 +12,7 @@ proc ::hakdropsizer::circuit::comparator {kit size} {
     set lmin [dict get $size l]
     set in_w [dict get $size in_w]
     set in_l [dict get $size in_l]
+    set latch_l [expr {[dict exists $size latch_l] ? [dict get $size latch_l] : $lmin}]
 
     set devices {}
     foreach {name model d g s b w l} [list \
@@ -22,10 +23,10 @@ proc ::hakdropsizer::circuit::comparator {kit size} {
         XDL    $n vss   vss  vss  vss  $in_w $in_l \
         XDR    $n vss   vss  vss  vss  $in_w $in_l \
         XTAIL  $n tail  clk  vss  vss  [dict get $size tail_w] [dict get $size tail_l] \
-        XLNP   $n latp  latn intp vss  [dict get $size latn_w] $lmin \
-        XLNN   $n latn  latp intn vss  [dict get $size latn_w] $lmin \
-        XLPP   $p latp  latn vccd vccd [dict get $size latp_w] $lmin \
-        XLPN   $p latn  latp vccd vccd [dict get $size latp_w] $lmin \
+        XLNP   $n latp  latn intp vss  [dict get $size latn_w] $latch_l \
+        XLNN   $n latn  latp intn vss  [dict get $size latn_w] $latch_l \
+        XLPP   $p latp  latn vccd vccd [dict get $size latp_w] $latch_l \
+        XLPN   $p latn  latp vccd vccd [dict get $size latp_w] $latch_l \
         XPLP   $p latp  clk  vccd vccd [dict get $size pre_w] $lmin \
         XPLN   $p latn  clk  vccd vccd [dict get $size pre_w] $lmin \
         XPIP   $p intp  clk  vccd vccd [dict get $size pre_w] $lmin \

@@ -10,9 +10,9 @@ namespace eval ::hakdropsizer::comparator {
     variable tail_lengths {0.15 0.3 0.6}
     variable cap_w 2.0
     variable cap_lengths {0.5 1.0 2.0 4.0 8.0}
-    variable fixed {l 0.15 latn_w 1.0 latp_w 1.0 pre_w 0.5 invn_w 0.5 invp_w 1.0}
+    variable fixed {l 0.15 latn_w 2.0 latp_w 2.0 latch_l 0.3 pre_w 0.5 invn_w 0.5 invp_w 1.0}
     # Corners of the candidates: {name section temperature}
-    variable corners {{tt tt 27} {ss_cold ss -40} {ff_hot ff 125}}
+    variable corners {{tt tt 27} {ss_cold ss -40} {ss_hot ss 125} {ff_cold ff -40} {ff_hot ff 125}}
     # Load on each output in the characterisation decks
     variable load_ff 5
 }
@@ -82,10 +82,12 @@ proc ::hakdropsizer::comparator::offset_target {spec} {
     expr {$room / 3.0}
 }
 
-# Pair sigma target: the plan's pair sigma, or 90% of the budget's offset
-# sigma where that is less, which leaves a fifth of the variance to the latch
+# Pair sigma target: the plan's pair sigma, or 80% of the budget's offset
+# sigma where that is less. The rest of the variance is left to the latch,
+# whose devices are 2 um by 0.3 um: at 1 um by 0.15 um they gave as much
+# offset as the pair at ff 125 C.
 proc ::hakdropsizer::comparator::pair_target {spec} {
-    expr {min([dict get $spec comparator pair_sigma_mv], 0.9 * [offset_target $spec])}
+    expr {min([dict get $spec comparator pair_sigma_mv], 0.8 * [offset_target $spec])}
 }
 
 # Unit width of the input devices: two units per device, for the pair sigma

@@ -85,7 +85,7 @@ proc ::hakdropsizer::views::sizing_report {spec kit result} {
         [::hakdropsizer::comparator::offset_target $spec] [::hakdropsizer::comparator::pair_target $spec]]
     lappend lines [format "  input device: two units of W %s um L %s um (%.3f um2), pair sigma %.2f mV" \
         [dict get $size in_w] [dict get $size in_l] $area [expr {[dict get $study avt_vum] / sqrt($area) * 1e3}]]
-    lappend lines "" "Candidates: estimated noise sqrt(P/2) and decision time at 1 mV, worst of tt, ss -40 C and ff 125 C"
+    lappend lines "" "Candidates: estimated noise sqrt(P/2) and decision time at 1 mV, worst of the five corners"
     lappend lines [format "  %-8s %-8s %-10s %-12s %-14s" tail_l cap_l noise_mv decision_ns integration_ps]
     foreach row [dict get $result candidates] {
         lappend lines [format "  %-8s %-8s %-10.3f %-12.3f %-14.1f" [dict get $row size tail_l] [dict get $row size cap_l] \
