@@ -30,9 +30,13 @@ tests:
 signoff:
 	signoff run signoff/$(NAME).toml
 
-# All that CI runs: the build, our tests, the sign-off and the open items
+# All that CI runs: the build (whose committed views must come out unchanged),
+# our tests, the sign-off and the open items
 test:
 	$(MAKE) all
+	@if git rev-parse --git-dir >/dev/null 2>&1; then \
+		git diff --exit-code --stat -- sky130 || { echo "the committed views under sky130/ differ from the built ones"; exit 1; }; \
+	fi
 	$(MAKE) tests
 	$(MAKE) signoff
 	@echo "Open items (signoff/pending):"

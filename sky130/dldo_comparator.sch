@@ -79,12 +79,12 @@ C {devices/lab_pin.sym} 1040 30 0 1 {name=l49 lab=latn}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l50 lab=clk}
 C {devices/lab_pin.sym} 1040 -30 0 1 {name=l51 lab=vccd}
 C {devices/lab_pin.sym} 1040 0 0 1 {name=l52 lab=vccd}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=PIP W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=PIP W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l53 lab=intp}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l54 lab=clk}
 C {devices/lab_pin.sym} 1280 -30 0 1 {name=l55 lab=vccd}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l56 lab=vccd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=PIN W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=PIN W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l57 lab=intn}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l58 lab=clk}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l59 lab=vccd}

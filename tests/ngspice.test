@@ -49,3 +49,15 @@ test ngspice-pool-failure "one failed run in a pool fails the pool after every r
     set jobs [list [list driver-pool-ok $divider half] [list driver-pool-bad $divider nothing]]
     list [::testing::message {::hakdropsizer::ngspice::pool $jobs}] [file exists [file join $::env(HAKDROPSIZER_RUNS) driver-pool-ok run.log]]
 } -match glob -result {{ngspice run */driver-pool-bad printed no figure nothing} 1}
+
+test ngspice-cores "the pool is as wide as the cores that nproc sees, whatever OMP_NUM_THREADS says" -body {
+    set saved [expr {[info exists ::env(OMP_NUM_THREADS)] ? $::env(OMP_NUM_THREADS) : ""}]
+    set ::env(OMP_NUM_THREADS) 1
+    set width [::hakdropsizer::ngspice::cores]
+    if {$saved eq ""} {
+        unset ::env(OMP_NUM_THREADS)
+    } else {
+        set ::env(OMP_NUM_THREADS) $saved
+    }
+    expr {$width == [exec env -u OMP_NUM_THREADS nproc]}
+} -result 1

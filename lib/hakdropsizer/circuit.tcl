@@ -13,6 +13,7 @@ proc ::hakdropsizer::circuit::comparator {kit size} {
     set in_w [dict get $size in_w]
     set in_l [dict get $size in_l]
     set latch_l [expr {[dict exists $size latch_l] ? [dict get $size latch_l] : $lmin}]
+    set pre_int_w [expr {[dict exists $size pre_int_w] ? [dict get $size pre_int_w] : [dict get $size pre_w]}]
 
     set devices {}
     foreach {name model d g s b w l} [list \
@@ -29,8 +30,8 @@ proc ::hakdropsizer::circuit::comparator {kit size} {
         XLPN   $p latn  latp vccd vccd [dict get $size latp_w] $latch_l \
         XPLP   $p latp  clk  vccd vccd [dict get $size pre_w] $lmin \
         XPLN   $p latn  clk  vccd vccd [dict get $size pre_w] $lmin \
-        XPIP   $p intp  clk  vccd vccd [dict get $size pre_w] $lmin \
-        XPIN   $p intn  clk  vccd vccd [dict get $size pre_w] $lmin \
+        XPIP   $p intp  clk  vccd vccd $pre_int_w $lmin \
+        XPIN   $p intn  clk  vccd vccd $pre_int_w $lmin \
         XINPN  $n outp  latp vss  vss  [dict get $size invn_w] $lmin \
         XINPP  $p outp  latp vccd vccd [dict get $size invp_w] $lmin \
         XINNN  $n outn  latn vss  vss  [dict get $size invn_w] $lmin \

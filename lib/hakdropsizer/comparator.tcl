@@ -1,11 +1,13 @@
 # Sizing of the StrongARM comparator. The input pair comes from the kit's
-# matching coefficient, which one deck of fixed-seed pairs measures; the tail
-# is then chosen for the noise target and the decision time at ss -40 C.
+# matching coefficient, which one deck of fixed-seed pairs measures, and from
+# the offset that the VOUT budget allows. The tail length and the gate
+# capacitors on the integration nodes are then chosen from a set of
+# candidates for the noise target and the decision time over the corners.
 namespace eval ::hakdropsizer::comparator {
     # Test pairs of the matching study, in um and A per um of width
     variable test_w 2.0
     variable current_density 20e-6
-    # Candidate tails, and the rest of the latch at fixed widths
+    # Candidate tails and integration capacitors, and the rest at fixed sizes
     variable tail_w 0.84
     variable tail_lengths {0.15 0.3 0.6}
     variable cap_w 2.0
@@ -27,6 +29,14 @@ proc ::hakdropsizer::comparator::um {value} {
 
 proc ::hakdropsizer::comparator::model_lines {kit section} {
     list ".lib [dict get $kit models] $section"
+}
+
+# Precharge of an integration node: 0.5 um of width per um2 of its gate
+# capacitor. At 0.5 um for 4 um2 the node kept 30 mV of the last decision
+# after 4 ns of precharge at ss -40 C, which made the next decision the
+# opposite one.
+proc ::hakdropsizer::comparator::precharge_width {cap_w cap_l} {
+    snap [expr {max(0.5, 0.5 * $cap_w * $cap_l)}] 0.01
 }
 
 # One deck of fixed-seed pairs, each device diode-connected on the same current
@@ -165,7 +175,8 @@ proc ::hakdropsizer::comparator::size {kit spec} {
     set candidates {}
     foreach tail_l $tail_lengths {
         foreach cap_l $cap_lengths {
-            set size [dict merge $base [dict create tail_l $tail_l cap_l $cap_l]]
+            set size [dict merge $base [dict create tail_l $tail_l cap_l $cap_l \
+                pre_int_w [precharge_width $cap_w $cap_l]]]
             lappend candidates $size
             foreach corner $corners {
                 lassign $corner name section temp

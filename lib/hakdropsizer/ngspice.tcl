@@ -12,7 +12,8 @@ proc ::hakdropsizer::ngspice::cores {} {
     if {[info exists ::env(HAKDROPSIZER_JOBS)] && [string is integer -strict $::env(HAKDROPSIZER_JOBS)] && $::env(HAKDROPSIZER_JOBS) > 0} {
         return $::env(HAKDROPSIZER_JOBS)
     }
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+    # nproc honours OMP_NUM_THREADS, which is 1 where ngspice runs are set up
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count] || ![string is integer -strict $count] || $count < 1} {
         return 1
     }
     return $count
