@@ -62,3 +62,17 @@ test comparator-matching-deck "the study holds the spec's number of pairs, each 
     list [regexp -all -line {^xa\d+ } $deck] [regexp -all -line {^xb\d+ } $deck] [regexp -all -line {^ia\d+ } $deck] \
         [regexp -line {^\.option seed=11$} $deck] [regexp {tt_mm} $deck]
 } -result {40 40 40 1 1}
+
+test comparator-failed-size-keeps "a sizing that fails keeps the earlier sizing of that target in build/" -body {
+    set folder [::testing::scratch failed-size]
+    set bad [dict replace [::hakdropsizer::target::read_dict [file join $::testing::root specs dldo_sky130.tcl] spec] name keep_results]
+    dict set bad comparator input_l 0.001
+    set path [::testing::write [file join $folder keep_results.tcl] "dict create $bad"]
+    set earlier [::testing::write [file join $::testing::root build keep_results sizing.tcl] "# earlier result\ndict create kept 1\n"]
+    set status [catch {exec tclsh [file join $::testing::root bin hakdropsizer] size $path} message]
+    set channel [open $earlier]
+    set text [read $channel]
+    close $channel
+    file delete -force [file join $::testing::root build keep_results]
+    list $status [string match "*ngspice run */keep_results-matching failed*" $message] [string match "*kept 1*" $text]
+} -result {1 1 1}
