@@ -11,7 +11,7 @@ set bodies [dict create]
 foreach bench {comparator_noise comparator_noise_static} {
     dict set bodies $bench [::hakdropsizer::benches::body [file join $build $bench.spice]]
 }
-set base [dict create header $header netlist [file join $build dldo_comparator.spice] bodies $bodies cycles 4000 gm 1]
+set base [dict create header $header netlist [file join $build dldo_comparator.spice] bodies $bodies cycles 4000 gm [dict get $kit nfet]]
 set cases [list [dict replace $base prefix noise-clean] [dict replace $base prefix noise-half step_scale 0.5] \
     [dict replace $base prefix noise-plus vos 1e-3] [dict replace $base prefix noise-minus vos -1e-3] \
     [dict replace $base prefix noise-double noise_scale 2.0]]

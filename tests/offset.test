@@ -50,3 +50,10 @@ test offset-reset-holds "ngspice keeps a sample's draw across alterparam and res
     set figures [dict get [::hakdropsizer::ngspice::run offset-reset $deck {before after}] figures]
     expr {[dict get $figures before] == [dict get $figures after]}
 } -result 1
+
+test bench-corner-vdd "the corner's vdd in the header overrides the bench's own default" -body {
+    set header [::testing::write [file join $folder low.spice] [::hakdropsizer::benches::header $kit tt 27 1.6 1]]
+    set noise [::hakdropsizer::benches::body [file join $build comparator_noise.spice]]
+    set deck [::hakdropsizer::benches::deck "corner supply" $header $netlist $noise {} {op "let supply = v(vccd)" "print supply"}]
+    format %.3f [dict get [::hakdropsizer::ngspice::run bench-vdd $deck supply] figures supply]
+} -result 1.600

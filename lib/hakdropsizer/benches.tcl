@@ -133,10 +133,11 @@ proc ::hakdropsizer::benches::body {path} {
     join $kept \n
 }
 
-# A deck of a bench body at a corner: the header (models, .temp, vdd), the
-# cell netlist, the body, parameters and control
+# A deck of a bench body at a corner: the cell netlist, the body, the header
+# (models, .temp, the corner's vdd), parameters and control. The header
+# comes after the body, whose own .param defaults the last .param overrides.
 proc ::hakdropsizer::benches::deck {title header netlist body parameters control} {
-    set lines [list "* $title" ".include \"$header\"" ".include \"$netlist\"" $body \
+    set lines [list "* $title" ".include \"$netlist\"" $body ".include \"$header\"" \
         {*}[lmap {name value} $parameters {format ".param %s=%s" $name $value}]]
     if {[llength $control]} {
         lappend lines .control {*}$control .endc
@@ -153,13 +154,13 @@ proc ::hakdropsizer::benches::header {kit section temp vdd seed} {
 # in one pool. A case is a dict: prefix, header, netlist, bodies (the noise
 # and static bench bodies), and the options cycles, step_scale (of the source
 # step against half the integration time), noise_scale (of the source
-# sigma), vos (series offset, V), vdd and gm (print the input unit's gm and
-# bias for the hand check)
+# sigma), vos (series offset, V), vdd and gm (the model name of the input
+# units, to print a unit's gm and bias for the hand check)
 proc ::hakdropsizer::benches::noise_figures {cases} {
     variable cycles
     variable period
     variable count_tries
-    set defaults [dict create cycles $cycles step_scale 1.0 noise_scale 1.0 vos 0 vdd 1.8 gm 0]
+    set defaults [dict create cycles $cycles step_scale 1.0 noise_scale 1.0 vos 0 vdd 1.8 gm {}]
     set cases [lmap case $cases {dict merge $defaults $case}]
 
     # trip point with the noise off
@@ -207,15 +208,15 @@ proc ::hakdropsizer::benches::noise_figures {cases} {
             "let band_rms = noise2.inoise_total" "print band_rms" \
             "noise v(nd) vd lin 2 1e9 1.001e9" \
             "let density = noise3.inoise_spectrum\[0\]" "print density"]
-        if {$gm} {
-            set device @m.x1.xa1.msky130_fd_pr__nfet_01v8
+        if {$gm ne ""} {
+            set device @m.x1.xa1.m$gm
             lappend control "setplot op1" \
                 "let unit_gm = $device\[gm\]" "let unit_vgs = $device\[vgs\]" \
                 "let unit_vds = $device\[vds\]" "let unit_vbs = $device\[vbs\]" \
                 "print unit_gm unit_vgs unit_vds unit_vbs"
         }
         list $prefix-static [deck "static case" $header $netlist [dict get $bodies comparator_noise_static] {} $control] \
-            [expr {$gm ? {band_rms density unit_gm unit_vgs unit_vds unit_vbs} : {band_rms density}}]
+            [expr {$gm ne "" ? {band_rms density unit_gm unit_vgs unit_vds unit_vbs} : {band_rms density}}]
     }]
     set index 0
     foreach outcome [::hakdropsizer::ngspice::pool $jobs] {
@@ -274,7 +275,7 @@ proc ::hakdropsizer::benches::noise_figures {cases} {
             integration_ps [expr {$integration * 1e12}] step_ps [expr {$step * 1e12}] \
             source_mv [expr {$source_sigma * 1e3}] density_nv [expr {[dict get $static density] * 1e9}] \
             p1 $p1 p2 $p2 dv1_mv [expr {$dv1 * 1e3}] dv2_mv [expr {$dv2 * 1e3}] cycles $cycles tries $tries]
-        if {$gm} {
+        if {$gm ne ""} {
             dict set result static $static
         }
         set result

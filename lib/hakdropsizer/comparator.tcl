@@ -92,7 +92,7 @@ proc ::hakdropsizer::comparator::offset_target {spec} {
     expr {$room / 3.0}
 }
 
-# Pair sigma target: the plan's pair sigma, or 80% of the budget's offset
+# Pair sigma target: the target's pair sigma, or 80% of the budget's offset
 # sigma where that is less. The rest of the variance is left to the latch,
 # whose devices are 2 um by 0.3 um: at 1 um by 0.15 um they gave as much
 # offset as the pair at ff 125 C.
