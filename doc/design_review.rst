@@ -2,10 +2,11 @@ Design review findings
 ======================
 
 The review of the plan found twelve faults (R1 to R12), and a second reading
-of the plan and the specification added six cases (S1 to S6). This table
-keeps, for each, its severity, the fix we build, and the test or run that
-covers it. Where the covering part does not exist yet, the step of the plan
-that adds it is named, and the item stands in ``signoff/pending``.
+of the plan and the specification added six cases (S1 to S6), whose
+severities are our own reading. This table keeps, for each, its severity,
+the fix we build, and the test or run that covers it. Where the covering
+part does not exist yet, the step of the plan that adds it is named, and
+the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -104,12 +105,14 @@ that adds it is named, and the item stands in ``signoff/pending``.
      - The comparator's offset target comes from the VOUT budget: three sigma
        plus the loop's worst mean error (12 mV, the review's loop model)
        within the 20 mV error limit gives 2.67 mV. The input pair is sized
-       for 90% of it; the 8 mV row stays. The 1 mA trough budget (three sigma
-       plus the trough within 30 mV) waits for the regulation bench.
+       for 80% of it and the latch devices are enlarged to 2 um by 0.3 um;
+       the 8 mV row stays. The 1 mA trough budget (three sigma plus the
+       trough within 30 mV) waits for the regulation bench.
      - The project's rows comparator_offset_budget and
        comparator_offset_corners (40 samples at every corner) in ``signoff
-       run``; ``tests/comparator.test`` comparator-offset-target. The trough
-       budget is pending (step 3).
+       run``: 1.61 to 1.99 mV in the CI run of commit 2360888;
+       ``tests/comparator.test`` comparator-offset-target. The trough budget
+       is the project's row offset_trough_budget, pending (step 3).
    * - S2
      - blocks a requirement
      - The offset search changes the input source with ``alter`` and never
@@ -129,7 +132,8 @@ that adds it is named, and the item stands in ``signoff/pending``.
      - The start-up test is to require all 64 gates high while ``rst_n`` is
        low from a mixed code, and mean VOUT within 20 mV of VREF after
        release.
-     - Not built yet (step 3); pending.
+     - Not built yet (step 3); the project's rows startup_gates_off,
+       startup_vout_min and startup_vout_error are pending.
    * - S5
      - blocks a requirement
      - The pre-layout ``predict`` table is to be saved with the sizing and
@@ -140,5 +144,7 @@ that adds it is named, and the item stands in ``signoff/pending``.
      - blocks a requirement
      - The CI budget is to be allocated across all three configurations and
        their faults before step 3.
-     - Not built yet (before step 3); pending. Today's CPU times are in
+     - Still open. It is no sign-off item, so it cannot stand in
+       ``signoff/pending``, where each row must cover a failing item; the
+       comparator's CPU times and the open allocation are in
        ``doc/measurements.rst``.

@@ -29,17 +29,18 @@ its children, as ``/usr/bin/time`` and the shell's ``times`` report it.
        with ``taskset -c 0,1``
      - 268 s
      - 137 s on 2 cores
-   * - ``make test`` (build, tests, sign-off), in ``.ci/run``
-     - 33.8 min
-     - 378 s on 8 cores
+   * - ``make test`` (build, tests, sign-off), in ``.ci/run`` of commit
+       8b0f4eb
+     - 25.0 min
+     - 303 s on 8 cores
 
 The tests take about two thirds of ``make test``. The noise emulation test
 alone runs five noise figures at 4000 cycles (about 10 CPU minutes), and the
 matching second opinion runs 41 ngspice starts. On a 2-core CI machine
-``make test`` should take about 17 minutes.
+``make test`` should take about 13 minutes.
 
 The budget of the plan is 100 core-minutes for the whole CI run with all
-three configurations and their faults. The comparator's share today is 34
+three configurations and their faults. The comparator's share today is 25
 core-minutes, of which the sign-off is 11. The allocation across the
 regulator, the timer and the SG13G2 configuration (second review, case 6) is
 still open: the regulation runs of step 3 must be timed before it can be set.

@@ -44,3 +44,14 @@ test layout-swapped "a layout with a swapped pair (A B A B) fails, in both order
     set ext [moved layout-swapped {XDL 0 XA1 1 XB1 2 XA2 3 XB2 4 XDR 5}]
     list [verdict $ext inp inn] [verdict $ext inn inp]
 } -result {{0 {the input units run ABAB, not ABBA as drawn}} {0 {the input units run BABA, not ABBA as drawn}}}
+
+test layout-other-sizing "a layout of a smaller sizing keeps the quad, with the devices given in both orders" -body {
+    set folder [::testing::scratch layout-other-sizing]
+    set size [::hakdropsizer::target::read_dict [file join $::testing::root tests cases comparator_sizing.tcl] sizing]
+    set cell [::hakdropsizer::circuit::comparator $kit $size]
+    set script [::testing::write [file join $folder dldo_comparator_layout.tcl] \
+        [::hakdropsizer::layout::comparator_script $kit $cell $size $::hakdropsizer::views::slots $folder]]
+    ::hakdropsizer::layout::run_magic $script $folder
+    set ext [::hakdropsizer::views::extract_flat $spec $kit $folder]
+    list [verdict $ext inp inn] [lindex [verdict $ext inn inp] 0]
+} -match glob -result {{1 {quad ABBA at pitch * with dummies at both ends, centroids equal}} 1}
