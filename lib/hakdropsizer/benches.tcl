@@ -351,5 +351,8 @@ proc ::hakdropsizer::benches::static_rms {case steps} {
     set outcome [::hakdropsizer::ngspice::run $prefix-static-transient \
         [deck "static case under the source" $header $netlist [dict get $bodies comparator_noise_static] \
             [list ts [number $step] nsigma [format %.9g $source_sigma]] $control] {gain input_rms samples}]
+    if {round([dict get $outcome figures samples]) < $steps} {
+        error "static case $prefix sampled [dict get $outcome figures samples] steps, not $steps"
+    }
     dict get $outcome figures input_rms
 }

@@ -12,8 +12,8 @@ proc ::hakdropsizer::circuit::comparator {kit size} {
     set lmin [dict get $size l]
     set in_w [dict get $size in_w]
     set in_l [dict get $size in_l]
-    set latch_l [expr {[dict exists $size latch_l] ? [dict get $size latch_l] : $lmin}]
-    set pre_int_w [expr {[dict exists $size pre_int_w] ? [dict get $size pre_int_w] : [dict get $size pre_w]}]
+    set latch_l [dict get $size latch_l]
+    set pre_int_w [dict get $size pre_int_w]
 
     set devices {}
     foreach {name model d g s b w l} [list \
