@@ -119,6 +119,16 @@ finds the trip point with the source off, counts decisions over 2000 cycles
 at two differences about it, and takes
 sigma = (dV2 - dV1) / (probit(p2) - probit(p1)).
 
+The specification's comparator_noise row speaks of ``trnoise`` sources
+sized from ``.noise``. We use ``trrandom`` of type 2 in their place,
+because ngspice 45 takes a new ``trnoise`` draw at every start whatever the
+seed, while ``trrandom`` repeats under a fixed seed, so that a bench's
+figure can be reproduced. The test ngspice-trrandom-repeats in
+``tests/ngspice.test`` shows it: two runs of one small deck under the same
+seed give equal ``trrandom`` samples and unequal ``trnoise`` samples. If
+``trnoise`` ever repeats, that test fails and the choice is to be looked at
+again.
+
 Two things about ngspice matter here. The source sets no breakpoints, so
 the time step is held to a quarter of the source step: at a whole step,
 Gear integration moved the shares by a third. And the trapezoidal rule rang

@@ -3,20 +3,26 @@ Design review findings
 
 The review of the plan found twelve faults (R1 to R12), and a second reading
 of the plan and the specification added six cases (S1 to S6), whose
-severities are our own reading. This table keeps, for each, its severity,
-the fix we build, and the test or run that covers it. Where the covering
-part does not exist yet, the step of the plan that adds it is named, and
-the item stands in ``signoff/pending``.
+severities are our own reading. This table holds, for each finding, the
+failing case, its severity, the fix we build or the reason for none, and the
+test or run that covers it. Where the covering part does not exist yet, the
+step of the plan that adds it is named, and the item stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 18 36 40
+   :widths: 5 27 12 28 28
 
    * - #
+     - Failing case
      - Severity
      - Fix
      - Covered by
    * - R1
+     - Half a period of loop delay between the decision and the register step
+       gave several stable limit cycles and 44.5 mV of ripple at ff 125 C and
+       500 uA in the review's loop model, and -23.6 mV of mean error at ff
+       -40 C and 100 uA.
      - blocks a requirement
      - The register steps on the comparator's ready signal (the OR of the two
        output inverters), a few nanoseconds after the decision, not on the
@@ -26,6 +32,10 @@ the item stands in ``signoff/pending``.
        and ss, setup-margin bench of the register). The comparator of step 1
        has the two equal output inverters that the ready OR needs.
    * - R2
+     - Sigma was read from one input difference as dV / probit(p), which mixes
+       offset into noise. An extracted comparator with -0.7 mV of offset and
+       1.4 mV of noise reads 0.7 mV and passes, and one with +0.5 mV of offset
+       and 0.6 mV of noise reads 2.1 mV and fails.
      - blocks a requirement
      - The noise bench finds the trip point with the noise off, then counts
        decisions at two differences about it and takes
@@ -36,6 +46,10 @@ the item stands in ``signoff/pending``.
        ``tests/stats.test``: the 0.05 and 0.95 edges, both orders, wrong
        sense; the spec row comparator_noise in ``signoff run``.
    * - R3
+     - Against a comparator that integrates for about 100 ps, a source stepping
+       every 1 ns showed 0.45 mV of noise where 1.41 mV was due. The
+       static-case test did not catch it because it took ``.noise`` over the
+       same bandwidth.
      - blocks a requirement
      - The noise bench runs the comparator alone, measures its integration
        time at the trip point and steps the ``trrandom`` source at half of it
@@ -44,6 +58,10 @@ the item stands in ``signoff/pending``.
        change), noise-static-transient. The point count of the whole-block
        bench with and without the source is for step 3.
    * - R4
+     - At ff 125 C and 500 uA, unit currents scaled by 0.98, 1.00 and 1.02 gave
+       25.7, 44.8 and 27.3 mV of ripple, an error of -43% to +79% for a 2%
+       error in the unit table. With noise present the ripple also grew with
+       the window (31 mV over 50 periods, 47 mV over 1,000).
      - blocks a requirement
      - The predictor takes its current map from a DC run of the extracted
        switch array and runs in the regulation bench's post script on that
@@ -51,18 +69,28 @@ the item stands in ``signoff/pending``.
      - Not built yet. Step 2 (predictor core) and step 4 (comparison with the
        regulation bench at 490, 500 and 510 uA at all corners).
    * - R5
+     - A schematic-level deck of the 64 slices and units with 100 pF cost 58 s
+       of CPU per simulated microsecond, and a run from reset climbs for 5.5 us
+       at 1 mA before it settles. The runs that the locked table asked for came
+       to about 350 core-minutes against 60 minutes of CI.
      - blocks a requirement
      - Whole-block benches start near their operating point with ``.ic`` on
        the register outputs and VOUT, settle 16 periods and measure 32; KLU,
        about 1 ns maximum step; the budget is kept in core-minutes.
      - Not built yet (step 3, the timed extracted regulation run). The CPU
        time of the comparator runs, the sign-off and ``make test`` is in
-       ``doc/measurements.rst``.
+       the Run times notes.
    * - R6
+     - With every switch held off by ``rst_n``, an ideal current sink drew VOUT
+       down to -2.16 V before the code caught up.
      - costs time
      - Bench loads carry nothing at 0 V.
      - Not built yet (step 3, the start-up test from ``rst_n`` at 1 mA).
    * - R7
+     - In an A B B A quad at pitches 1 to 4, one A and one B unit moved
+       together by 10 pitches leave both centroids at 7.5. A quad taken as the
+       bounding box of the extracted units, or read from the generator, moves
+       with the patch and hides the fault.
      - blocks a requirement
      - The centroid check takes the quad from the extracted positions alone:
        four units in one row, adjacent at one pitch, in the drawn order A B B
@@ -74,33 +102,57 @@ the item stands in ``signoff/pending``.
        ``tests/layout.test`` on the real layout and on the patched one; the
        ``[[fault]]`` centroid_pair_moved in ``signoff run``.
    * - R8
+     - With the half-period update, halving the capacitor lowered the ripple at
+       ff 125 C from 44.5 to 16.5 mV and the fault went unseen. With the
+       ready-clocked update the 50 pF copy reaches 41.1 mV at ff -40 C only
+       from its worst entry state, and a missed ``[[fault]]`` blocks a release.
      - blocks a requirement
      - The regulation bench starts the ripple point in the predictor's worst
        state; a missed half-capacitor fault stays pending with its figures.
      - Not built yet (step 3, the half_mim_fingers fault on the ripple row).
    * - R9
+     - The replica bench ran the regulator only at 500 uA, where the loop model
+       gives 24 to 53 mV of ripple, against 43 to 226 mV at 100 uA. The swing
+       VDD/(2k) follows the supply at the read, and the margin of k over k+1 is
+       at most 4.8 mV at k = 12.
      - costs margin
      - The read-timing bench runs the regulator at 0.1, 0.5 and 1 mA and
        places reads at several ripple phases, the trough among them.
      - Not built yet (step 6).
    * - R10
+     - The SG13G2 library has only reset flip-flops, so after reset ``Q_N`` is
+       1 and every switch is off. An up step shifts in the sky130 constant 0 at
+       bit 0, which leaves ``Q_N`` at 1, and the code stays at all-off.
      - costs time
      - The kit table carries the flip-flop polarity and the boundary
        constants.
      - Not built yet (step 7, a test of the SG13G2 netlist's tie nets and the
        SG13G2 start-up test).
    * - R11
+     - Each ngspice start spent 8 to 30 s of CPU loading the kit. A 40-run pair
+       Monte Carlo and the unit sweeps at five corners and three temperatures
+       took 20 core-minutes or more, against the 5 minutes allowed for
+       ``hakdropsizer size``, which CI runs several times.
      - costs time
      - The matching study puts its 40 pairs in one deck, each instance drawing
        its own mismatch; the comparator candidates run in one pool.
      - ``tests/matching.test`` (one-deck sigma against 40 separate seeded
-       runs); ``time hakdropsizer size`` in ``doc/measurements.rst``. The unit
+       runs); ``time hakdropsizer size`` in the Run times notes. The unit
        sweeps with the temperatures in one session are step 2.
    * - R12
+     - For 100 pF at 2.0 fF/um2 and 0.19 fF/um of perimeter, 55 units of 30 by
+       30 um are needed, about 247 by 216 um. With the rows, switches and
+       comparator beside the capacitor the block comes to about 64,000 um2,
+       above the 60,000 um2 area row.
      - costs margin
      - The controller and switch rows sit under the capacitor array.
      - Not built yet (step 3, the area stretch row).
    * - S1
+     - A comparator with 8 mV sigma passes the offset row, but with zero
+       nominal mean error the 20 mV limit is only 2.5 sigma, and about 1.2% of
+       parts miss vout_error. At 1 mA a nominal trough 17 mV below VREF passes
+       load_1ma yet leaves 13 mV (1.6 sigma), and about 5% of parts fall below
+       1.47 V while every row passes.
      - blocks a requirement
      - The comparator's offset target comes from the VOUT budget: three sigma
        plus the loop's worst mean error (12 mV, the review's loop model)
@@ -114,6 +166,11 @@ the item stands in ``signoff/pending``.
        ``tests/comparator.test`` comparator-offset-target. The trough budget
        is the project's row offset_trough_budget, pending (step 3).
    * - S2
+     - A search that moves the input with ``alterparam`` and ``reset`` may draw
+       new mismatch at every step. With a true sigma of 10 mV the fresh draws
+       pull a bisection over +-40 mV back toward zero and the samples give
+       about 7 mV. The 8 mV row then passes when it should fail, and does so
+       repeatably under the fixed seed.
      - blocks a requirement
      - The offset search changes the input source with ``alter`` and never
        resets, so one mismatch draw holds through it. ngspice 45 also keeps
@@ -122,12 +179,22 @@ the item stands in ``signoff/pending``.
        the plain circuit and on a mismatch sample; the same seed repeats;
        offset-reset-holds.
    * - S3
+     - At VDD 1.5 V and an offset bound of 60 mV, k = 12 gives 62.5 mV of swing
+       and is taken over k = 13 (57.7 mV). An accessed cell with 10% less read
+       current brings the swing to 56 mV, below the bound, while the goal still
+       reads +2.5 mV.
      - costs margin
      - The replica count is to be chosen with fixed-seed mismatch on the
        accessed and replica cells, so that the mean swing less three sigma of
        swing and offset combined stays positive.
      - Not built yet (step 6); pending.
    * - S4
+     - A register that stays all off after ``rst_n`` rises leaves VOUT at 0 V,
+       where the load draws nothing, and the one start-up check (VOUT never
+       below -0.1 V) passes. A generator that ties ``SET_B`` high in every
+       slice also passes LVS, the regulation rows from their ``.ic`` states and
+       start-up, and the chip then powers up with an arbitrary set of switches
+       on.
      - blocks a requirement
      - The start-up test is to require all 64 gates high while ``rst_n`` is
        low from a mixed code, and mean VOUT within 20 mV of VREF after
@@ -135,16 +202,26 @@ the item stands in ``signoff/pending``.
      - Not built yet (step 3); the project's rows startup_gates_off,
        startup_vout_min and startup_vout_error are pending.
    * - S5
+     - With the predictor's map taken from a DC run of the extracted switch
+       array, the predicted maximum load and the dropout bench measure the same
+       current and agree by construction. A pre-layout prediction of 1.35 mA
+       against 1.15 mA extracted (17% off) would still pass load_prediction,
+       and the ripple row is fed the run's measured delay, noise and start
+       state, which a user of ``predict`` does not have.
      - blocks a requirement
      - The pre-layout ``predict`` table is to be saved with the sizing and
        compared with the benches in both prediction rows; the extracted-map
        comparison stays as a diagnostic.
      - Not built yet (steps 2 and 4); pending.
    * - S6
+     - A 2-core machine has 120 core-minutes in the 60 minutes of CI. The items
+       of the plan already add to 110 core-minutes, and about 45 more for the
+       timer bring the total to 155 core-minutes, or 78 minutes on 2 cores. The
+       plan has no step that removes the excess.
      - blocks a requirement
      - The CI budget is to be allocated across all three configurations and
        their faults before step 3.
      - Still open. It is no sign-off item, so it cannot stand in
        ``signoff/pending``, where each row must cover a failing item; the
        comparator's CPU times and the open allocation are in
-       ``doc/measurements.rst``.
+       the Run times notes.

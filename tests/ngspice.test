@@ -61,3 +61,18 @@ test ngspice-cores "the pool is as wide as the cores that nproc sees, whatever O
     }
     expr {$width == [exec env -u OMP_NUM_THREADS nproc]}
 } -result 1
+
+# The benches' noise sources are trrandom, because trnoise takes a new draw
+# at every start whatever the seed. Should trnoise ever repeat, this test
+# fails and the choice is to be looked at again.
+set sources "* trrandom and trnoise under one fixed seed\n.option seed=5\nvr r 0 dc 0 trrandom(2 1n 0 1m 0)\nvn n 0 dc 0 trnoise(1m 1n 0 0)\nrr r 0 1k\nrn n 0 1k\n.control\ntran 0.1n 10n\nmeas tran random1 find v(r) at=2.5n\nmeas tran random2 find v(r) at=5.5n\nmeas tran noise1 find v(n) at=2.5n\nmeas tran noise2 find v(n) at=5.5n\n.endc\n.end\n"
+
+test ngspice-trrandom-repeats "two runs under one seed give equal trrandom and unequal trnoise samples" -body {
+    set names {random1 random2 noise1 noise2}
+    lassign [::hakdropsizer::ngspice::pool [list [list driver-seed1 $sources $names] [list driver-seed2 $sources $names]]] first second
+    set first [dict get $first figures]
+    set second [dict get $second figures]
+    list [expr {[dict get $first random1] == [dict get $second random1] && [dict get $first random2] == [dict get $second random2]}] \
+        [expr {[dict get $first random1] != [dict get $first random2]}] \
+        [expr {[dict get $first noise1] == [dict get $second noise1] && [dict get $first noise2] == [dict get $second noise2]}]
+} -result {1 1 0}
