@@ -3,17 +3,22 @@ SPEC ?=
 NAME := dldo_sky130
 BUILD := build/$(NAME)
 TOOL := bin/hakdropsizer
-SIZING_SOURCES := $(addprefix lib/hakdropsizer/,target.tcl ngspice.tcl stats.tcl circuit.tcl comparator.tcl) \
+SIZING_SOURCES := $(addprefix lib/hakdropsizer/,target.tcl ngspice.tcl stats.tcl circuit.tcl comparator.tcl switches.tcl predictor.tcl) \
 	kits/sky130.tcl specs/dldo_sky130.tcl
 
-.PHONY: all size views layout check-centroid test tests signoff clean
+.PHONY: all size predict views layout check-centroid check-sizing test tests signoff clean
 
-all: layout
+all: layout predict
 
 $(BUILD)/sizing.tcl: $(SIZING_SOURCES)
 	$(TOOL) size $(SPEC)
 
 size: $(BUILD)/sizing.tcl
+
+$(BUILD)/prediction.rpt: $(BUILD)/sizing.tcl lib/hakdropsizer/predictor.tcl lib/hakdropsizer/outputmodel.tcl
+	$(TOOL) predict $(SPEC)
+
+predict: $(BUILD)/prediction.rpt
 
 views: size
 	$(TOOL) views $(SPEC)
@@ -23,6 +28,9 @@ layout: views
 
 check-centroid:
 	$(TOOL) centroid $(SPEC)
+
+check-sizing:
+	$(TOOL) sizing-test $(SPEC)
 
 tests:
 	tclsh tests/all.tcl

@@ -27,10 +27,14 @@ step of the plan that adds it is named, and the item stands in
      - The register steps on the comparator's ready signal (the OR of the two
        output inverters), a few nanoseconds after the decision, not on the
        falling clock edge.
-     - Not built yet. Step 2 (loop predictor over 0.1 to 1 mA at all corners,
-       entered from reset, 0.1 mA and 1 mA) and step 3 (regulation bench at ff
-       and ss, setup-margin bench of the register). The comparator of step 1
-       has the two equal output inverters that the ready OR needs.
+     - In part. ``tests/predictor.test``: predictor-r1-ripple and
+       predictor-r1-error read the predictor's saved table of the sized unit
+       (update 5 ns after the decision, each load entered from reset, 0.1 mA
+       and 1 mA). In the build of 2026-12-21 the ripple at 0.5 mA is 8.3 to
+       11.0 mV at the five corners and the mean error lies within 6.7 mV from
+       0.1 to 1 mA. The regulation bench at ff and ss and the setup-margin
+       bench of the register are step 3. The comparator of step 1 has the two
+       equal output inverters that the ready OR needs.
    * - R2
      - Sigma was read from one input difference as dV / probit(p), which mixes
        offset into noise. An extracted comparator with -0.7 mV of offset and
@@ -66,8 +70,14 @@ step of the plan that adds it is named, and the item stands in
      - The predictor takes its current map from a DC run of the extracted
        switch array and runs in the regulation bench's post script on that
        run's inputs, and prints the ripple at +-1% of the map.
-     - Not built yet. Step 2 (predictor core) and step 4 (comparison with the
-       regulation bench at 490, 500 and 510 uA at all corners).
+     - In part. The predictor core prints the ripple at 99% and 101% of its
+       map, and the sizing ranks the candidate units by their worst ripple
+       over the corners and over those three maps, so that no size wins on a
+       mode that a 1% error of the table would lose (``tests/switches.test``,
+       the Unit switch and loop predictor notes). ``tests/predictor.test``
+       predictor-deck compares the predictor with a behavioural ngspice deck
+       of the same loop. The map of the extracted array and the comparison
+       with the regulation bench at 490, 500 and 510 uA are step 4.
    * - R5
      - A schematic-level deck of the 64 slices and units with 100 pF cost 58 s
        of CPU per simulated microsecond, and a run from reset climbs for 5.5 us
@@ -137,8 +147,10 @@ step of the plan that adds it is named, and the item stands in
      - The matching study puts its 40 pairs in one deck, each instance drawing
        its own mismatch; the comparator candidates run in one pool.
      - ``tests/matching.test`` (one-deck sigma against 40 separate seeded
-       runs); ``time hakdropsizer size`` in the Run times notes. The unit
-       sweeps with the temperatures in one session are step 2.
+       runs); ``time hakdropsizer size`` on two cores in the Run times notes.
+       The unit sweeps run as five ngspice sessions, one per process corner
+       with the three temperatures looped inside, for all 472 sizes of the
+       grid (``tests/switches.test`` switches-deck).
    * - R12
      - For 100 pF at 2.0 fF/um2 and 0.19 fF/um of perimeter, 55 units of 30 by
        30 um are needed, about 247 by 216 um. With the rows, switches and
@@ -209,10 +221,14 @@ step of the plan that adds it is named, and the item stands in
        and the ripple row is fed the run's measured delay, noise and start
        state, which a user of ``predict`` does not have.
      - blocks a requirement
-     - The pre-layout ``predict`` table is to be saved with the sizing and
-       compared with the benches in both prediction rows; the extracted-map
-       comparison stays as a diagnostic.
-     - Not built yet (steps 2 and 4); pending.
+     - The pre-layout ``predict`` table is saved with the sizing
+       (``build/NAME/prediction.tcl``), to be compared with the benches in
+       both prediction rows; the extracted-map comparison stays as a
+       diagnostic.
+     - In part. ``tests/predictor.test`` predictor-table-saved checks that
+       the build saves one table a corner. The comparison with the benches is
+       step 4, pending as ``hakdropsizer:part:loop_predictor`` and the two
+       prediction rows.
    * - S6
      - A 2-core machine has 120 core-minutes in the 60 minutes of CI. The items
        of the plan already add to 110 core-minutes, and about 45 more for the

@@ -5,6 +5,7 @@ dict create \
     models {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice} \
     corners {tt tt ss ss ff ff} \
     mismatch_suffix _mm \
+    processes {tt ss ff sf fs} \
     temperatures {-40 27 125} \
     xschemrc {$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc} \
     magicrc {$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc} \

@@ -18,4 +18,27 @@ dict create \
         matching_seed 11
         decision_ns 2.0
         input_l 0.5
+    } \
+    switch {
+        units 64
+        margin 1.25
+        vout_min 1.47
+        wire_ohm 100
+        lengths {0.15 0.25 0.35 0.5 0.6 0.7 0.8 1.0}
+        width_step 0.02
+        width_max 2.0
+        widths_per_length 3
+        sweep_step 0.01
+    } \
+    loop {
+        update_delay_ns 5.0
+        entry_periods 64
+        settle_periods 16
+        window_periods 32
+        noise_seed 7
+        load_rolloff 0.2
+        ripple_load 5e-4
+        light_load 1e-4
+        load_step 0.05
+        cout_esr 0.5
     }

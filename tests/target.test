@@ -71,3 +71,24 @@ test target-cli-nokit "the command line reports a kit that is not installed and 
     list [catch {exec tclsh [file join $::testing::root bin hakdropsizer] size $path} message] $message
 } -match glob -result "1 {hakdropsizer size: kit 'nokit' is not known*}"
 
+
+test target-missing-switch-key "a missing switch key is named with its path" -body {
+    set path [spec_with $folder noswitch "dict create [dict replace $reference switch [dict remove [dict get $reference switch] margin]]"]
+    ::testing::message {::hakdropsizer::target::load $path}
+} -match glob -result "spec */noswitch.tcl has no key switch.margin"
+
+test target-no-loop "a spec without the loop parameters fails" -body {
+    set path [spec_with $folder noloop "dict create [dict remove $reference loop]"]
+    ::testing::message {::hakdropsizer::target::load $path}
+} -match glob -result "spec */noloop.tcl has no key loop"
+
+test target-lengths "a length list with a word in it fails" -body {
+    set path [spec_with $folder lengths "dict create [dict replace $reference switch [dict replace [dict get $reference switch] lengths {0.5 long}]]"]
+    ::testing::message {::hakdropsizer::target::load $path}
+} -match glob -result "*key switch.lengths holds 'long', not a number above 0"
+
+test target-wiring "a negative wiring resistance fails, and none at all is allowed" -body {
+    set path [spec_with $folder wiring "dict create [dict replace $reference switch [dict replace [dict get $reference switch] wire_ohm -1]]"]
+    set zero [spec_with $folder nowiring "dict create [dict replace $reference switch [dict replace [dict get $reference switch] wire_ohm 0]]"]
+    list [::testing::message {::hakdropsizer::target::load $path}] [dict get [lindex [::hakdropsizer::target::load $zero] 0] switch wire_ohm]
+} -match glob -result "{*key switch.wire_ohm is '-1', not a number of at least 0} 0"

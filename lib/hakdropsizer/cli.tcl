@@ -1,7 +1,11 @@
 # Command line
 namespace eval ::hakdropsizer::cli {
     variable usage {usage: hakdropsizer COMMAND [SPEC]
-  size [SPEC]              characterise and size the comparator; writes build/NAME/sizing.tcl
+  size [--only PART] [SPEC] characterise and size the comparator and the unit switch (PART
+                           comparator or switch sizes one and keeps the other); writes
+                           build/NAME/sizing.tcl and sizing.rpt
+  predict [SPEC]           the loop predictor's table per corner; writes build/NAME/prediction.rpt
+  sizing-test [SPEC]       a fresh run of the sized switch array at every corner and temperature
   views [SPEC]             write the xschem schematic, symbol and benches, and their netlists
   layout [SPEC]            run the generated Magic script; writes build/NAME/dldo_comparator.gds
   bench comparator_noise   the noise bench, as signoff's command (reads SIGNOFF_* variables)
@@ -17,6 +21,15 @@ proc ::hakdropsizer::cli::main {argv} {
         switch -- $command {
             size {
                 size {*}$argv
+            }
+            predict {
+                predict {*}$argv
+            }
+            sizing-test {
+                lassign [::hakdropsizer::target::load {*}$argv] spec kit
+                set outcome [::hakdropsizer::switches::sizing_test $kit $spec [::hakdropsizer::views::sizing $spec switch]]
+                puts [dict get $outcome text]
+                return [expr {[dict get $outcome passed] ? 0 : 1}]
             }
             views {
                 ::hakdropsizer::views::write {*}[::hakdropsizer::target::load {*}$argv]
@@ -54,18 +67,64 @@ proc ::hakdropsizer::cli::main {argv} {
 }
 
 proc ::hakdropsizer::cli::size {args} {
+    set parts {comparator switch}
+    if {[lindex $args 0] eq "--only"} {
+        set args [lassign $args - parts]
+        if {$parts ni {comparator switch}} {
+            error "--only takes comparator or switch, not '$parts'"
+        }
+    }
     lassign [::hakdropsizer::target::load {*}$args] spec kit
     set started [clock milliseconds]
-    set result [::hakdropsizer::comparator::size $kit $spec]
     set folder [::hakdropsizer::target::build_dir $spec]
-    set sizing [dict create spec [dict get $spec name] kit [dict get $kit name] \
-        comparator [dict get $result chosen size] \
-        comparator_estimate [dict remove [dict get $result chosen] size] \
-        matching [dict get $result study]]
+    set sizing [dict create spec [dict get $spec name] kit [dict get $kit name]]
+    if {[llength $parts] == 1} {
+        set other [lsearch -inline -not -exact {comparator switch} $parts]
+        ::hakdropsizer::views::sizing $spec $other
+        set sizing [::hakdropsizer::target::read_dict [file join $folder sizing.tcl] sizing]
+    }
+    if {"comparator" in $parts} {
+        set result [::hakdropsizer::comparator::size $kit $spec]
+        dict set sizing comparator [dict get $result chosen size]
+        dict set sizing comparator_estimate [dict remove [dict get $result chosen] size]
+        dict set sizing matching [dict get $result study]
+        ::hakdropsizer::views::write_file [file join $folder sizing-comparator.rpt] \
+            [::hakdropsizer::views::sizing_report $spec $kit $result]
+    }
+    if {"switch" in $parts} {
+        set result [::hakdropsizer::switches::size $kit $spec]
+        dict set sizing switch [::hakdropsizer::switches::result $spec [dict get $result chosen]]
+        ::hakdropsizer::views::write_file [file join $folder sizing-switch.rpt] \
+            [::hakdropsizer::switches::report $spec $kit $result]
+    }
     ::hakdropsizer::views::write_file [file join $folder sizing.tcl] \
         "# Written by hakdropsizer size from [file tail [dict get $spec path]]\n[list dict create {*}$sizing]\n"
-    set text [::hakdropsizer::views::sizing_report $spec $kit $result]
+    set text {}
+    foreach part {comparator switch} {
+        set path [file join $folder sizing-$part.rpt]
+        if {![file exists $path]} {
+            error "there is no report of the $part sizing at $path: run hakdropsizer size"
+        }
+        set channel [open $path]
+        append text [read $channel]
+        close $channel
+    }
     ::hakdropsizer::views::write_file [file join $folder sizing.rpt] $text
     puts -nonewline $text
     puts "sizing written to [file join $folder sizing.tcl] in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+}
+
+# The predictor's table of the sized unit at every corner, saved with the sizing
+proc ::hakdropsizer::cli::predict {args} {
+    lassign [::hakdropsizer::target::load {*}$args] spec kit
+    set started [clock milliseconds]
+    set unit [::hakdropsizer::views::sizing $spec switch]
+    set tables [::hakdropsizer::predictor::table $spec $unit]
+    set text [::hakdropsizer::predictor::report $spec $tables]
+    set folder [::hakdropsizer::target::build_dir $spec]
+    ::hakdropsizer::views::write_file [file join $folder prediction.tcl] \
+        "# Written by hakdropsizer predict from [file tail [dict get $spec path]]\n[list dict create {*}[concat {*}[lmap table $tables {list [dict get $table corner] $table}]]]\n"
+    ::hakdropsizer::views::write_file [file join $folder prediction.rpt] $text\n
+    puts $text
+    puts "prediction written to [file join $folder prediction.rpt] in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
 }

@@ -13,8 +13,6 @@ namespace eval ::hakdropsizer::comparator {
     variable cap_w 2.0
     variable cap_lengths {0.5 1.0 2.0 4.0 8.0}
     variable fixed {l 0.15 latn_w 2.0 latp_w 2.0 latch_l 0.3 pre_w 0.5 invn_w 0.5 invp_w 1.0}
-    # Corners of the candidates: {name section temperature}
-    variable corners {{tt tt 27} {ss_cold ss -40} {ss_hot ss 125} {ff_cold ff -40} {ff_hot ff 125}}
     # Load on each output in the characterisation decks
     variable load_ff 5
 }
@@ -165,7 +163,7 @@ proc ::hakdropsizer::comparator::size {kit spec} {
     variable cap_w
     variable cap_lengths
     variable fixed
-    variable corners
+    set corners $::hakdropsizer::target::corners
     set comparator [dict get $spec comparator]
     set study [matching $kit $spec [dict get $spec name]-matching]
     set base [dict merge $fixed [dict create \

@@ -1,5 +1,7 @@
 # Kit tables and targets
 namespace eval ::hakdropsizer::target {
+    # Corners of the specification: {name section temperature}
+    variable corners {{tt tt 27} {ss_cold ss -40} {ss_hot ss 125} {ff_cold ff -40} {ff_hot ff 125}}
     # key {kind bound}: a spec's numbers, with the least value each may take
     variable schema {
         name      {word {}}
@@ -21,6 +23,29 @@ namespace eval ::hakdropsizer::target {
         matching_seed   {integer 1}
         decision_ns     {number 0}
         input_l         {number 0}
+    }
+    variable switch_schema {
+        units             {integer 2}
+        margin            {number 0}
+        vout_min          {number 0}
+        wire_ohm          {nonnegative 0}
+        lengths           {numbers 0}
+        width_step        {number 0}
+        width_max         {number 0}
+        widths_per_length {integer 1}
+        sweep_step        {number 0}
+    }
+    variable loop_schema {
+        update_delay_ns {number 0}
+        entry_periods   {integer 0}
+        settle_periods  {integer 0}
+        window_periods  {integer 2}
+        noise_seed      {integer 1}
+        load_rolloff    {number 0}
+        ripple_load     {number 0}
+        light_load      {number 0}
+        load_step       {number 0}
+        cout_esr        {nonnegative 0}
     }
 }
 
@@ -68,9 +93,24 @@ proc ::hakdropsizer::target::check_keys {path table schema prefix} {
                     error "spec $path: key $prefix$key is '$value', not a number above $bound"
                 }
             }
+            nonnegative {
+                if {![string is double -strict $value] || $value < $bound} {
+                    error "spec $path: key $prefix$key is '$value', not a number of at least $bound"
+                }
+            }
             integer {
                 if {![string is entier -strict $value] || $value < $bound} {
                     error "spec $path: key $prefix$key is '$value', not a whole number of at least $bound"
+                }
+            }
+            numbers {
+                if {[catch {llength $value} count] || $count == 0} {
+                    error "spec $path: key $prefix$key is '$value', not a list of numbers"
+                }
+                foreach item $value {
+                    if {![string is double -strict $item] || $item <= $bound} {
+                        error "spec $path: key $prefix$key holds '$item', not a number above $bound"
+                    }
                 }
             }
         }
@@ -80,15 +120,19 @@ proc ::hakdropsizer::target::check_keys {path table schema prefix} {
 proc ::hakdropsizer::target::load_spec {path} {
     variable schema
     variable comparator_schema
+    variable switch_schema
+    variable loop_schema
     set spec [read_dict $path spec]
     check_keys $path $spec $schema ""
-    if {![dict exists $spec comparator]} {
-        error "spec $path has no key comparator"
+    foreach {part rules} [list comparator $comparator_schema switch $switch_schema loop $loop_schema] {
+        if {![dict exists $spec $part]} {
+            error "spec $path has no key $part"
+        }
+        if {[catch {dict size [dict get $spec $part]}]} {
+            error "spec $path: key $part is not a dict"
+        }
+        check_keys $path [dict get $spec $part] $rules $part.
     }
-    if {[catch {dict size [dict get $spec comparator]}]} {
-        error "spec $path: key comparator is not a dict"
-    }
-    check_keys $path [dict get $spec comparator] $comparator_schema comparator.
     dict set spec path $path
     return $spec
 }

@@ -14,16 +14,29 @@ proc ::hakdropsizer::views::write_file {path text} {
     file rename -force $temporary $path
 }
 
-proc ::hakdropsizer::views::sizing {spec} {
+# The sizing of a target, or one part of it
+proc ::hakdropsizer::views::sizing {spec {part {}}} {
     set path [file join [::hakdropsizer::target::build_dir $spec] sizing.tcl]
     if {![file exists $path]} {
         error "there is no sizing at $path: run hakdropsizer size first"
     }
     set sizing [::hakdropsizer::target::read_dict $path sizing]
-    if {![dict exists $sizing comparator] || [dict get $sizing kit] ne [dict get $spec kit]} {
+    if {![dict exists $sizing kit] || [dict get $sizing kit] ne [dict get $spec kit]} {
         error "sizing $path is not one of kit [dict get $spec kit]: run hakdropsizer size again"
     }
-    return $sizing
+    set wanted [list $part]
+    if {$part eq ""} {
+        set wanted {comparator switch}
+    }
+    foreach name $wanted {
+        if {![dict exists $sizing $name]} {
+            error "sizing $path holds no $name sizing: run hakdropsizer size"
+        }
+    }
+    if {$part eq ""} {
+        return $sizing
+    }
+    dict get $sizing $part
 }
 
 # Folder of the committed views of a kit
@@ -32,8 +45,8 @@ proc ::hakdropsizer::views::view_dir {kit} {
 }
 
 proc ::hakdropsizer::views::write {spec kit} {
-    set sizing [sizing $spec]
-    set cell [::hakdropsizer::circuit::comparator $kit [dict get $sizing comparator]]
+    set size [sizing $spec comparator]
+    set cell [::hakdropsizer::circuit::comparator $kit $size]
     set views [view_dir $kit]
     set build [::hakdropsizer::target::build_dir $spec]
     set command "hakdropsizer views from [file tail [dict get $spec path]]"
@@ -55,8 +68,8 @@ proc ::hakdropsizer::views::write {spec kit} {
 # input quad (the tests move units)
 proc ::hakdropsizer::views::layout {spec kit {place {}} {folder {}}} {
     variable slots
-    set sizing [sizing $spec]
-    set cell [::hakdropsizer::circuit::comparator $kit [dict get $sizing comparator]]
+    set size [sizing $spec comparator]
+    set cell [::hakdropsizer::circuit::comparator $kit $size]
     if {$folder eq ""} {
         set folder [::hakdropsizer::target::build_dir $spec]
     }
@@ -65,7 +78,7 @@ proc ::hakdropsizer::views::layout {spec kit {place {}} {folder {}}} {
     }
     file mkdir $folder
     set script [file join $folder dldo_comparator_layout.tcl]
-    write_file $script [::hakdropsizer::layout::comparator_script $kit $cell [dict get $sizing comparator] $place $folder]
+    write_file $script [::hakdropsizer::layout::comparator_script $kit $cell $size $place $folder]
     ::hakdropsizer::layout::run_magic $script $folder
     puts "wrote [file join $folder dldo_comparator.gds]"
 }

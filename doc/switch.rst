@@ -1,0 +1,180 @@
+Unit switch and loop predictor
+==============================
+
+Each of the 64 register bits drives the gate of one unit switch, a
+``sky130_fd_pr__pfet_01v8`` between ``vin`` and ``vout`` with its own
+n-well on ``vin``. A bit of 0 turns its unit on, so the code is the number
+of units that are on. The unit must be strong enough that all 64 hold the
+load at the weakest corner, and weak enough that one step of the code does
+not make the ripple too large at the strongest corner. The loop predictor
+tells us how large that ripple is before any transistor-level run of the
+whole regulator exists.
+
+Sizing the unit
+---------------
+
+``hakdropsizer size`` sweeps VOUT from 0 V to VIN in 10 mV steps on a grid
+of unit sizes: L of 0.15, 0.25, 0.35, 0.5, 0.6, 0.7, 0.8 and 1.0 um, and W
+from 0.84 um (twice the kit's minimum, so that the half-width fault is still
+a legal device) to 2.0 um in 0.02 um steps. Each unit sits behind its share
+of the wiring, 100 ohm in the target until the switch row's extraction
+gives the real figure. The sweeps run at the five process corners of the
+kit (tt, ss, ff, sf and fs), one ngspice session each, with -40, 27 and
+125 C looped inside the session, so the whole characterisation is five kit
+loads.
+
+For each size the tool then finds its own weakest corner and temperature at
+VOUT 1.47 V. The weakest point moves with L. At L 0.15 to 0.25 um it is
+cold, at longer L it is hot, and for most sizes the weakest process is sf
+rather than ss. A size qualifies when 64 units carry 1.25 times 1 mA at that
+point, so each unit needs 19.53 uA. The first three qualifying widths of
+each length are the candidates.
+
+The candidates are ranked by their predicted worst ripple at 0.5 mA (the
+ripple row's load) over the five corners of the specification. The ripple
+is also taken at 99% and 101% of the unit table, because the ripple jumps
+between limit-cycle modes (design review R4), and a size that looks good on
+the nominal table alone may sit right next to a mode edge. In the build of
+2026-12-21 the nominal ripple ranged from 9 to 11 mV for several sizes, but
+their worst over the three tables was 25 to 29 mV. The tool took
+W 1.30 um L 0.8 um at 25.3 mV, with ff -40 C as its worst corner.
+
+Unit current of the chosen size at VOUT 1.47 V, wiring included, in uA
+(``hakdropsizer size``, build of 2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - -40 C
+     - 27 C
+     - 125 C
+   * - tt
+     - 24.24
+     - 22.87
+     - 21.60
+   * - ss
+     - 22.67
+     - 21.42
+     - 20.24
+   * - ff
+     - 25.88
+     - 24.39
+     - 23.01
+   * - sf
+     - 21.93
+     - 21.01
+     - 20.13
+   * - fs
+     - 26.54
+     - 24.74
+     - 23.08
+
+The weakest point is sf at 125 C, where 64 units carry 1.288 mA, a margin
+of 1.288 against the 1.25 needed. The spread from the weakest to the
+strongest point is 1.32.
+
+The sizing test runs 64 separate instances of the chosen unit, each on its
+own wiring resistor, at every process corner and temperature, and fails
+when the least array current falls below 1.25 mA at VOUT 1.47 V or when
+the sizing's own figure at its weakest point disagrees with the array by
+more than 0.5%. The fault ``ff_unit_current`` plants a sizing that looks
+for the weakest point among the FF sweeps only. It then takes W 0.84 um
+L 0.6 um, whose 64 units carry only 1.13 mA at ss 125 C, and the sizing
+test fails.
+
+The loop predictor
+------------------
+
+The predictor follows the Simulink model of West's thesis ("Techniques for
+Digital Low Dropout Regulator Modeling and Transient Response
+Enhancement", Section 5.2) in discrete time. At each rising clock edge the
+comparator takes the sign of VOUT plus one Gaussian noise sample minus
+VREF. The code moves by one step 5 ns later (the ready-clocked update of
+design review R1) and saturates at 0 and 64. Between edges the capacitor
+integrates the code's current minus the load, in Runge-Kutta steps. The
+current is the code times the unit table of the corner at VOUT, so the
+drop of the unit's current as VOUT rises is kept. The load carries nothing
+at 0 V and rolls off linearly below 0.2 V. The noise has the comparator's
+design target of 0.3 mV rms and a fixed seed.
+
+A point is one load at one corner. The predictor enters it from three
+states: from reset (code 0, VOUT 0 V), and from the end of a run at 0.1 mA
+and at 1 mA. Each entry runs 64 periods, then settles for 16 and measures a
+window of 32, the window of the specification's rows. The point reports the
+worst ripple of the three entries with its entry and the state at the start
+of the settle, the mean error of the largest magnitude, and the lowest
+VOUT. The regulation bench is to start from that state, so that it
+measures the same window.
+
+``hakdropsizer predict`` prints a table per corner for 0.1 to 1 mA in steps
+of 50 uA, with the ripple at the nominal table and at 99% and 101% of it,
+and the maximum load with every unit on at VOUT 1.47 V. It saves the table
+with the sizing (``build/NAME/prediction.tcl``), because the prediction
+rows are to compare the pre-layout prediction with the benches (second
+review, case 5). The tolerances are 5% for the maximum load and 25% for the
+ripple. A point costs about 70 ms of Tcl, and the whole table about 7 s.
+
+Predicted figures of the chosen size (``hakdropsizer predict``, build of
+2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Maximum load (mA)
+     - Ripple at 0.5 mA (mV)
+     - At 99% / 101% (mV)
+     - Largest mean error, 0.1 to 1 mA (mV)
+   * - tt
+     - 1.464
+     - 9.40
+     - 9.44 / 24.70
+     - 4.46
+   * - ss -40 C
+     - 1.451
+     - 9.57
+     - 24.40 / 9.52
+     - 6.62
+   * - ss 125 C
+     - 1.296
+     - 8.26
+     - 19.06 / 8.22
+     - 2.97
+   * - ff -40 C
+     - 1.656
+     - 10.95
+     - 25.32 / 10.90
+     - 6.15
+   * - ff 125 C
+     - 1.473
+     - 9.26
+     - 9.30 / 23.93
+     - 3.92
+
+So the ripple row (40 mV at 0.5 mA) and the mean error row (20 mV) hold in
+the model at every corner (design review R1). At 0.1 mA the ripple is
+40 to 95 mV, because one unit is then a fifth of the load. No row limits
+the ripple there, but the replica timer sees it (design review R9).
+
+The output model of the thesis (Section 5.2, Equation 12) is printed with
+the table, with the drop VIN - VREF and a series resistance of 0.5 ohm for
+the capacitor array. At 0.1 mA the switches look like 3 kohm, and with
+100 pF the pole lies at 0.53 MHz.
+
+How it is checked
+-----------------
+
+A behavioural ngspice deck of the same loop, built from the same unit table
+and noise samples (the table as a ``pwl()`` of VOUT times the rounded code,
+the decision sampled into a hold node, the code stepped by a current
+pulse), gives the same ripple within 0.1% and the same end code at
+ff -40 C 0.5 mA and at tt 0.1 mA. The unit current at tt 27 C and 1.47 V,
+22.87 uA in the table, is 23.37 uA by a square-law hand calculation from
+the unit's threshold and its current at 10 mV. The output model is checked
+against the thesis's worked values (50 mV, 100 uA, 10 ohm and 100 nF).
+
+What is not done yet: the map of the extracted switch array, the update
+delay and noise samples measured in the regulation bench, and the
+comparison of the prediction with the transistor-level benches (the rows
+load_prediction and ripple_prediction).

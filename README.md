@@ -1,10 +1,10 @@
 # hakdropsizer
 
-hakdropsizer sizes a comparator-based digital LDO for an SRAM supply domain and writes its views. It is a Tcl tool run under tclsh. It drives ngspice in batch for characterisation, writes xschem schematics, symbols and testbenches, and writes the Magic Tcl that draws the layout. The first target is the sky130 regulator (VIN 1.8 V, VREF 1.5 V, 10 MHz clock, 100 pF MIM output capacitor). Its first cell, the StrongARM comparator `dldo_comparator`, is sized, drawn, laid out and signed off today.
+hakdropsizer sizes a comparator-based digital LDO for an SRAM supply domain and writes its views. It is a Tcl tool run under tclsh. It drives ngspice in batch for characterisation, writes xschem schematics, symbols and testbenches, and writes the Magic Tcl that draws the layout. The first target is the sky130 regulator (VIN 1.8 V, VREF 1.5 V, 10 MHz clock, 100 pF MIM output capacitor). Its first cell, the StrongARM comparator `dldo_comparator`, is sized, drawn, laid out and signed off today. The unit switch is sized and the loop predictor gives the regulator's ripple and mean error per corner and load; the controller, switch array, capacitor and whole block come next.
 
 ## Set-up
 
-    make          # size the comparator and write its views and layout (embedded sky130 target)
+    make          # size the comparator and the unit switch, predict the loop, write the comparator's views and layout (embedded sky130 target)
     make test     # all that CI runs: the build, our tests, signoff run, and the open items
 
 `make SPEC=specs/NAME.tcl` takes another target. Generated GDS, netlists and runs stay under `build/`.
@@ -19,7 +19,9 @@ The project needs tclsh 8.6 with tcllib, ngspice 45, xschem 3.4, Magic 8.3, Netg
 
 | Command | What it does |
 |---|---|
-| `bin/hakdropsizer size [SPEC]` | matching study and comparator sizing; writes `build/NAME/sizing.tcl` and `sizing.rpt` |
+| `bin/hakdropsizer size [--only PART] [SPEC]` | matching study and comparator sizing, and the unit switch sizing from DC sweeps at every corner and temperature; writes `build/NAME/sizing.tcl` and `sizing.rpt` (`--only comparator` or `--only switch` redoes one part) |
+| `bin/hakdropsizer predict [SPEC]` | the loop predictor's table of maximum load, ripple and mean error per corner for 0.1 to 1 mA; writes `build/NAME/prediction.rpt` |
+| `bin/hakdropsizer sizing-test [SPEC]` | the sizing test: a fresh run of the 64 sized units at every corner and temperature against the margin at VOUT 1.47 V |
 | `bin/hakdropsizer views [SPEC]` | xschem schematic, symbol and testbenches under `sky130/`, netlists under `build/NAME/` |
 | `bin/hakdropsizer layout [SPEC]` | writes and runs the Magic script; `build/NAME/dldo_comparator.gds` |
 | `bin/hakdropsizer centroid [SPEC]` | the centroid check of the input quad on Magic's flat extraction |
