@@ -38,15 +38,20 @@ tests:
 signoff:
 	signoff run signoff/$(NAME).toml
 
-# All that CI runs: the build (whose committed views must come out unchanged),
-# our tests, the sign-off and the open items
+# All that CI runs: the reference run, the build (whose committed views must
+# come out unchanged), our tests, the sign-off and the open items, each
+# part's CPU time printed in seconds and in reference runs
 test:
-	$(MAKE) all
+	@mkdir -p build
+	@rm -f build/costs build/reference_cpu_s
+	tests/cost reference $(TOOL) reference
+	tests/cost build $(MAKE) all
 	@if git rev-parse --git-dir >/dev/null 2>&1; then \
 		git diff --exit-code --stat -- sky130 || { echo "the committed views under sky130/ differ from the built ones"; exit 1; }; \
 	fi
-	$(MAKE) tests
-	$(MAKE) signoff
+	tests/cost tests $(MAKE) tests
+	tests/cost signoff $(MAKE) signoff
+	@tests/cost --total
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 

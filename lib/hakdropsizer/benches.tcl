@@ -356,3 +356,21 @@ proc ::hakdropsizer::benches::static_rms {case steps} {
     }
     dict get $outcome figures input_rms
 }
+
+# The reference run of the cost accounting: the fixed deck of one offset
+# sample at tt on the schematic, with PDK_ROOT put in. Returns its CPU
+# seconds and its offset.
+proc ::hakdropsizer::benches::reference {} {
+    set path [file join $::hakdropsizer::root tests cases reference_run.sp]
+    if {![file readable $path]} {
+        error "the reference deck $path is missing"
+    }
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set, so the reference deck has no models"
+    }
+    set channel [open $path]
+    set deck [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] [read $channel]]
+    close $channel
+    set outcome [::hakdropsizer::ngspice::run reference $deck offset_mv]
+    dict create cpu_s [dict get $outcome cpu_s] offset_mv [dict get $outcome figures offset_mv]
+}

@@ -6,6 +6,7 @@ namespace eval ::hakdropsizer::cli {
                            build/NAME/sizing.tcl and sizing.rpt
   predict [SPEC]           the loop predictor's table per corner; writes build/NAME/prediction.rpt
   sizing-test [SPEC]       a fresh run of the sized switch array at every corner and temperature
+  reference                the reference run of the cost accounting; writes build/reference_cpu_s
   views [SPEC]             write the xschem schematic, symbol and benches, and their netlists
   layout [SPEC]            run the generated Magic script; writes build/NAME/dldo_comparator.gds
   bench comparator_noise   the noise bench, as signoff's command (reads SIGNOFF_* variables)
@@ -36,6 +37,12 @@ proc ::hakdropsizer::cli::main {argv} {
             }
             layout {
                 ::hakdropsizer::views::layout {*}[::hakdropsizer::target::load {*}$argv]
+            }
+            reference {
+                set outcome [::hakdropsizer::benches::reference]
+                ::hakdropsizer::views::write_file [file join $::hakdropsizer::root build reference_cpu_s] [dict get $outcome cpu_s]\n
+                puts [format "reference run: %.2f s of CPU (one comparator_offset sample at tt on the schematic, one thread, seed 1; offset %.4f mV)" \
+                    [dict get $outcome cpu_s] [dict get $outcome offset_mv]]
             }
             bench {
                 ::hakdropsizer::benches::command {*}$argv

@@ -94,7 +94,22 @@ proc ::hakdropsizer::ngspice::judge {folder status wanted} {
     if {$status != 0} {
         error "ngspice run $folder failed: exit status $status"
     }
-    dict create log $text results [parse $text] figures [figures [parse $text] $wanted $folder]
+    dict create log $text results [parse $text] figures [figures [parse $text] $wanted $folder] cpu_s [cpu $folder]
+}
+
+# CPU seconds of a run's ngspice: the children's line of the shell's times
+proc ::hakdropsizer::ngspice::cpu {folder} {
+    set path [file join $folder cpu.txt]
+    if {![file readable $path]} {
+        error "ngspice run $folder left no CPU time"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] != 2 || ![regexp {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$} [lindex $lines 1] -> user_m user_s system_m system_s]} {
+        error "ngspice run $folder left a CPU time that can't be read"
+    }
+    expr {60 * $user_m + $user_s + 60 * $system_m + $system_s}
 }
 
 # Run one deck in build/runs/NAME; returns {log results figures}
@@ -146,7 +161,7 @@ proc ::hakdropsizer::ngspice::pool {jobs} {
 proc ::hakdropsizer::ngspice::start {index folder wanted} {
     variable running
     variable output
-    set command [list sh -c "OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=. ngspice -b deck.sp > run.log 2>&1; echo status=\$?"]
+    set command [list sh -c "OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=. ngspice -b deck.sp > run.log 2>&1; status=\$?; times > cpu.txt; echo status=\$status"]
     set here [pwd]
     cd $folder
     try {
