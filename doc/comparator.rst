@@ -115,9 +115,13 @@ precharged nodes held at ``vccd``, with the differential current of the two
 integration nodes as the output. A ``trrandom`` source of type 2 at the
 input then carries that density, stepping at half the integration time or
 less, with the ``.noise`` power up to 1/(2 step) as its variance. The bench
-finds the trip point with the source off, counts decisions over 2000 cycles
+finds the trip point with the source off, counts decisions over 1000 cycles
 at two differences about it, and takes
-sigma = (dV2 - dV1) / (probit(p2) - probit(p1)).
+sigma = (dV2 - dV1) / (probit(p2) - probit(p1)). The first two differences
+are placed one estimated sigma either side of the trip point, so the shares
+land near 0.16 and 0.84, where a figure from 1000 cycles carries a relative
+error of about 3.4%. The 1 mV limit lies four times above the largest
+figure.
 
 The specification's comparator_noise row speaks of ``trnoise`` sources
 sized from ``.noise``. We use ``trrandom`` of type 2 in their place,

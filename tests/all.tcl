@@ -21,32 +21,30 @@ proc ::tcltest::test {name args} {
     }
 }
 
-# CPU seconds of this process and of its waited-for children so far
-set ticks [exec getconf CLK_TCK]
-proc cpu_seconds {} {
-    set channel [open /proc/self/stat]
-    set fields [split [string trim [lindex [split [read $channel] )] end]]]
-    close $channel
-    expr {([lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]) / double($::ticks)}
+# The test files set global variables of their own, so the suite's own
+# bookkeeping stays in a namespace
+source [file join $here helpers.tcl]
+namespace eval ::suite {
+    variable reference {}
+    variable started 0
 }
-set reference {}
-set path [file join $top build reference_cpu_s]
-if {[file readable $path]} {
-    set channel [open $path]
-    set reference [string trim [read $channel]]
+if {[file readable [file join $top build reference_cpu_s]]} {
+    set channel [open [file join $top build reference_cpu_s]]
+    set ::suite::reference [string trim [read $channel]]
     close $channel
 }
 
-set only [expr {[llength $argv] ? $argv : [lsort [glob -directory $here *.test]]}]
-foreach file $only {
-    puts "== [file tail $file]"
-    set before [cpu_seconds]
-    source $file
-    set spent [expr {[cpu_seconds] - $before}]
-    if {[string is double -strict $reference] && $reference > 0} {
-        puts [format "cost of %s: %.1f s of CPU, %.1f reference runs" [file tail $file] $spent [expr {$spent / $reference}]]
+set ::suite::files [expr {[llength $argv] ? $argv : [lsort [glob -directory $here *.test]]}]
+foreach ::suite::file $::suite::files {
+    puts "== [file tail $::suite::file]"
+    set ::suite::started [::testing::cpu_seconds]
+    source $::suite::file
+    set ::suite::spent [expr {[::testing::cpu_seconds] - $::suite::started}]
+    if {[string is double -strict $::suite::reference] && $::suite::reference > 0} {
+        puts [format "cost of %s: %.1f s of CPU, %.1f reference runs" [file tail $::suite::file] $::suite::spent \
+            [expr {$::suite::spent / $::suite::reference}]]
     } else {
-        puts [format "cost of %s: %.1f s of CPU (no reference run in build/reference_cpu_s)" [file tail $file] $spent]
+        puts [format "cost of %s: %.1f s of CPU (no reference run in build/reference_cpu_s)" [file tail $::suite::file] $::suite::spent]
     }
 }
 

@@ -60,7 +60,7 @@ test comparator-input-width-minimum "a small area still gives twice the kit's mi
 test comparator-matching-deck "the study holds the spec's number of pairs, each device on its own current" -body {
     set deck [::hakdropsizer::comparator::matching_deck $kit $spec]
     list [regexp -all -line {^xa\d+ } $deck] [regexp -all -line {^xb\d+ } $deck] [regexp -all -line {^ia\d+ } $deck] \
-        [regexp -line {^\.option seed=11$} $deck] [regexp {tt_mm} $deck]
+        [regexp -line {^\.option seed=11$} $deck] [regexp -line {^\.param MC_MM_SWITCH=1$} $deck]
 } -result {40 40 40 1 1}
 
 test comparator-failed-size-keeps "a sizing that fails keeps the earlier sizing of that target in build/" -body {

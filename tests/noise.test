@@ -11,7 +11,15 @@ set bodies [dict create]
 foreach bench {comparator_noise comparator_noise_static} {
     dict set bodies $bench [::hakdropsizer::benches::body [file join $build $bench.spice]]
 }
-set base [dict create header $header netlist [file join $build dldo_comparator.spice] bodies $bodies cycles 4000 gm [dict get $kit nfet]]
+# Power of the cases. A noise figure from two decision shares over N cycles
+# has a relative error of about 1.07/sqrt(N) where the shares lie near 0.16
+# and 0.84, as the first spread places them: the share's error
+# sqrt(p(1 - p)/N) over the slope of the probit, for each of the two, over a
+# probit gap of 2. That is 2.4% at 2000 cycles. The halving case draws other
+# samples, so it differs from the clean case by about 3.4% rms, and the 10%
+# bound lies at 2.9 of those. The offset and doubling cases draw the same
+# samples as the clean case and differ from it by far less.
+set base [dict create header $header netlist [file join $build dldo_comparator.spice] bodies $bodies cycles 2000 gm [dict get $kit nfet]]
 set cases [list [dict replace $base prefix noise-clean] [dict replace $base prefix noise-half step_scale 0.5] \
     [dict replace $base prefix noise-plus vos 1e-3] [dict replace $base prefix noise-minus vos -1e-3] \
     [dict replace $base prefix noise-double noise_scale 2.0]]

@@ -56,7 +56,7 @@ test switches-deck "each size of the grid is its own instance on its own wiring 
     set deck [::hakdropsizer::switches::sweep_deck $kit $spec {{0.840 0.500} {0.860 0.500}} ss]
     list [regexp -all -line {^x\d+ d\d+ g vin vin sky130_fd_pr__pfet_01v8 w=0.8[46]0 l=0.500 nf=1$} $deck] \
         [regexp -all -line {^r\d+ d\d+ m\d+ 100$} $deck] [regexp -all -nocase { m=} $deck] \
-        [regexp -all -line {^option temp = } $deck] [regexp -line {^\.lib .* ss$} $deck]
+        [regexp -all -line {^option temp = } $deck] [regexp -line {^\.include .*/parameters_fet_ss\.spice$} $deck]
 } -result {2 2 0 3 1}
 
 test switches-table "a table that wrdata wrote gives each meter's column" -body {
@@ -209,7 +209,7 @@ test switches-hand-check "the unit current at tt 27 C and 1.47 V agrees with a s
     set w [dict get $sized w]
     set l [dict get $sized l]
     set vin [dict get $spec vin]
-    set deck [join [list "* one unit for the hand check" ".lib [dict get $kit models] tt" ".temp 27" \
+    set deck [join [list "* one unit for the hand check" {*}[::hakdropsizer::target::model_lines $kit tt] ".temp 27" \
         "vin vin 0 $vin" "vout vout 0 [expr {$vin - 0.01}]" "vg g 0 0" \
         "x1 d g vin vin [dict get $kit pfet] w=$w l=$l nf=1" "vm d vout 0" \
         .control op "let linear = i(vm)" "let threshold = abs(@m.x1.m[dict get $kit pfet]\[vth\])" \

@@ -92,3 +92,33 @@ test target-wiring "a negative wiring resistance fails, and none at all is allow
     set zero [spec_with $folder nowiring "dict create [dict replace $reference switch [dict replace [dict get $reference switch] wire_ohm 0]]"]
     list [::testing::message {::hakdropsizer::target::load $path}] [dict get [lindex [::hakdropsizer::target::load $zero] 0] switch wire_ohm]
 } -match glob -result "{*key switch.wire_ohm is '-1', not a number of at least 0} 0"
+
+test target-model-section "a section of the kit's models gives its parameters and its includes with absolute paths" -body {
+    lassign [::hakdropsizer::target::load] spec kit
+    set lines [::hakdropsizer::target::model_lines $kit ss]
+    set folder [file dirname [dict get $kit models]]
+    list [lsearch -exact $lines ".param MC_MM_SWITCH=0"] [expr {".include [file join $folder continuous parameters_fet_ss.spice]" in $lines}] \
+        [llength [lsearch -all -inline -not -regexp $lines {^(\.param |\.include /)}]]
+} -result {0 1 0}
+
+test target-model-unknown "a section that the library does not hold fails" -body {
+    lassign [::hakdropsizer::target::load] spec kit
+    ::testing::message {::hakdropsizer::target::model_lines $kit xx}
+} -match glob -result "the kit's model library * has no section xx"
+
+test target-model-odd "a section line that is neither .param nor .include fails" -body {
+    set odd [dict create models [file join $::testing::root tests cases models odd.lib.spice]]
+    list [llength [::hakdropsizer::target::model_lines $odd good]] [::testing::message {::hakdropsizer::target::model_lines $odd odd}]
+} -match glob -result "2 {section odd of */odd.lib.spice holds '.option scale=1e-6', which is neither .param nor .include}"
+
+test target-model-same-figure "a unit's current comes out the same through .lib and through the section's includes" -body {
+    lassign [::hakdropsizer::target::load] spec kit
+    set body [list "vin vin 0 1.8" "vout vout 0 1.47" "vg g 0 0" "x1 d g vin vin [dict get $kit pfet] w=1.3 l=0.8 nf=1" "vm d vout 0" \
+        ".temp 125" .control op "let unit = i(vm)" "print unit" .endc .end]
+    set through_lib [join [list "* through .lib" ".lib [dict get $kit models] ss" {*}$body] \n]
+    set through_includes [join [list "* through includes" {*}[::hakdropsizer::target::model_lines $kit ss] {*}$body] \n]
+    lassign [::hakdropsizer::ngspice::pool [list [list models-lib $through_lib unit] [list models-includes $through_includes unit]]] one two
+    puts [format "unit current at ss 125 C: %.6g A through .lib (%.1f s of CPU), %.6g A through includes (%.1f s)" \
+        [dict get $one figures unit] [dict get $one cpu_s] [dict get $two figures unit] [dict get $two cpu_s]]
+    expr {[dict get $one figures unit] == [dict get $two figures unit]}
+} -result 1

@@ -10,8 +10,10 @@ namespace eval ::hakdropsizer::benches {
     # Trip search: steps and half range
     variable trip_steps 14
     variable trip_range 0.064
-    # Decision counts
-    variable cycles 2000
+    # Decision counts. With the shares near 0.16 and 0.84 a figure from N
+    # cycles has a relative error of about 1.07/sqrt(N), 3.4% at 1000, while
+    # the row's 1 mV limit lies four times above the largest figure.
+    variable cycles 1000
     variable count_tries 3
     variable low_band 1e5
 }
@@ -147,7 +149,7 @@ proc ::hakdropsizer::benches::deck {title header netlist body parameters control
 
 # Header for our own runs, as signoff writes it for its own
 proc ::hakdropsizer::benches::header {kit section temp vdd seed} {
-    join [list ".lib [dict get $kit models] $section" ".option seed=$seed" ".temp $temp" ".param vdd=$vdd"] \n
+    join [list {*}[::hakdropsizer::target::model_lines $kit $section] ".option seed=$seed" ".temp $temp" ".param vdd=$vdd"] \n
 }
 
 # Noise figures of several cases at once, stage by stage, each stage's runs

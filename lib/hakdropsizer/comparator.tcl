@@ -26,7 +26,7 @@ proc ::hakdropsizer::comparator::um {value} {
 }
 
 proc ::hakdropsizer::comparator::model_lines {kit section} {
-    list ".lib [dict get $kit models] $section"
+    ::hakdropsizer::target::model_lines $kit $section
 }
 
 # Precharge of an integration node: 0.5 um of width per um2 of its gate

@@ -41,7 +41,7 @@ proc ::hakdropsizer::switches::sweep_deck {kit spec sizes process} {
     set switch [dict get $spec switch]
     set vin [dict get $spec vin]
     set lines [list "* unit switch sweeps of [dict get $kit pfet] at $process"]
-    lappend lines ".lib [dict get $kit models] $process"
+    lappend lines {*}[::hakdropsizer::target::model_lines $kit $process]
     lappend lines "vin vin 0 $vin" "vout vout 0 0" "vg g 0 0"
     set k 0
     foreach size $sizes {
@@ -355,7 +355,7 @@ proc ::hakdropsizer::switches::sizing_test {kit spec unit} {
     set jobs {}
     foreach process [dict get $kit processes] {
         set lines [list "* sizing test: $units units of [dict get $kit pfet] at $process"]
-        lappend lines ".lib [dict get $kit models] $process" \
+        lappend lines {*}[::hakdropsizer::target::model_lines $kit $process] \
             "vin vin 0 [dict get $spec vin]" "vout vout 0 [dict get $unit vout_min]" "vg g 0 0"
         for {set k 1} {$k <= $units} {incr k} {
             lappend lines "x$k d$k g vin vin [dict get $kit pfet] w=[dict get $unit w] l=[dict get $unit l] nf=1" \

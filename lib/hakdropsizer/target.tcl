@@ -172,3 +172,40 @@ proc ::hakdropsizer::target::build_dir {spec} {
     file mkdir $folder
     return $folder
 }
+
+# The lines of one section of the kit's model library, with its includes
+# made absolute. ngspice spends about 6 s of CPU reading a section through
+# .lib, and 0.2 s reading the same files included one by one.
+proc ::hakdropsizer::target::model_lines {kit section} {
+    variable sections
+    set models [dict get $kit models]
+    if {[info exists sections($models,$section)]} {
+        return $sections($models,$section)
+    }
+    if {![file readable $models]} {
+        error "the kit's model library $models can't be read"
+    }
+    set channel [open $models]
+    set text [read $channel]
+    close $channel
+    set pattern "^\\.lib\[ \t\]+[string map {. \\.} $section]\[ \t\]*$\n(.*?)^\\.endl\[ \t\]+[string map {. \\.} $section]\[ \t\]*$"
+    if {![regexp -lineanchor -- $pattern $text -> body]} {
+        error "the kit's model library $models has no section $section"
+    }
+    set folder [file dirname $models]
+    set lines {}
+    foreach line [split $body \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string match {\**} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?$} $line -> path]} {
+            lappend lines ".include [file join $folder $path]"
+        } elseif {[regexp -nocase {^\.param\s} $line]} {
+            lappend lines $line
+        } else {
+            error "section $section of $models holds '$line', which is neither .param nor .include"
+        }
+    }
+    set sections($models,$section) $lines
+}

@@ -1,0 +1,69 @@
+# The cost accounting: the reference run, the CPU time of a run and of a
+# part of make test, each against this process's own count of its children
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] helpers.tcl]
+
+set cost [file join $::testing::root tests cost]
+set folder [::testing::scratch cost]
+
+# A command of about a second of CPU
+set busy [list tclsh << "set s 0; for {set i 0} {\$i < 3000000} {incr i} {incr s \$i}"]
+
+test cost-reference "the reference run repeats its offset, and its CPU time agrees with this process's count within 20%" -body {
+    set before [::testing::cpu_seconds]
+    set outcome [::hakdropsizer::benches::reference]
+    set counted [expr {[::testing::cpu_seconds] - $before}]
+    puts [format "reference run: %.2f s by the shell's times, %.2f s by /proc/self/stat" [dict get $outcome cpu_s] $counted]
+    list [format %.4f [dict get $outcome offset_mv]] [expr {abs([dict get $outcome cpu_s] - $counted) <= 0.2 * $counted + 0.05}]
+} -result {-1.5898 1}
+
+test cost-run-missing "a run that left no CPU time fails" -body {
+    set run [::testing::scratch cost-missing]
+    ::testing::message {::hakdropsizer::ngspice::cpu $run}
+} -match glob -result "ngspice run */cost-missing left no CPU time"
+
+test cost-run-garbled "a run whose CPU time can't be read fails" -body {
+    set run [::testing::scratch cost-garbled]
+    ::testing::write [file join $run cpu.txt] "0m0.000000s 0m0.000000s\n0m5.8s\n"
+    ::testing::message {::hakdropsizer::ngspice::cpu $run}
+} -match glob -result "ngspice run */cost-garbled left a CPU time that can't be read"
+
+test cost-run-minutes "minutes and system time count: 1m2.5s of user and 0m0.5s of system time are 63 s" -body {
+    set run [::testing::scratch cost-minutes]
+    ::testing::write [file join $run cpu.txt] "0m0.000000s 0m0.000000s\n1m2.500000s 0m0.500000s\n"
+    ::hakdropsizer::ngspice::cpu $run
+} -result 63.0
+
+test cost-part "a part's CPU time agrees with this process's count within 20%, and the total adds the parts" -body {
+    set ::env(HAKDROPSIZER_COSTS) [file join $folder costs]
+    file delete [file join $folder costs]
+    set before [::testing::cpu_seconds]
+    set first [exec $cost first {*}$busy]
+    set second [exec $cost second {*}$busy]
+    set counted [expr {[::testing::cpu_seconds] - $before}]
+    set total [exec $cost --total]
+    unset ::env(HAKDROPSIZER_COSTS)
+    regexp {cost of first: ([\d.]+) s of CPU} $first -> one
+    regexp {cost of second: ([\d.]+) s of CPU} $second -> two
+    regexp {cost of make test: ([\d.]+) s of CPU} $total -> sum
+    puts [format "two parts: %.1f and %.1f s by tests/cost, %.2f s by /proc/self/stat" $one $two $counted]
+    list [expr {abs($one + $two - $counted) <= 0.2 * $counted + 0.2}] [expr {abs($sum - $one - $two) < 0.11}]
+} -result {1 1}
+
+test cost-part-status "a part that fails keeps its exit status, and its cost is still counted" -body {
+    set ::env(HAKDROPSIZER_COSTS) [file join $folder costs-failed]
+    file delete [file join $folder costs-failed]
+    set status [catch {exec $cost failing sh -c "exit 3"} message options]
+    unset ::env(HAKDROPSIZER_COSTS)
+    set channel [open [file join $folder costs-failed]]
+    set recorded [string trim [read $channel]]
+    close $channel
+    list $status [lindex [dict get $options -errorcode] end] $recorded
+} -result {1 3 {failing 0.0}}
+
+test cost-total-empty "a total with no part recorded fails" -body {
+    set ::env(HAKDROPSIZER_COSTS) [file join $folder none]
+    set status [catch {exec $cost --total} message]
+    unset ::env(HAKDROPSIZER_COSTS)
+    list $status $message
+} -match glob -result {1 {no costs were recorded in */none}}

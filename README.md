@@ -9,6 +9,8 @@ hakdropsizer sizes a comparator-based digital LDO for an SRAM supply domain and 
 
 `make SPEC=specs/NAME.tcl` takes another target. Generated GDS, netlists and runs stay under `build/`.
 
+`make test` starts with the reference run, one `comparator_offset` sample at tt on the schematic with one ngspice thread (the fixed deck `tests/cases/reference_run.sp`), and prints the CPU time of each part (the build with its sizing, each test file, `signoff run`) and of the whole, in seconds and in reference runs. Machines of our kind differ about four times in speed, so costs are compared in reference runs.
+
 ## Tools
 
 The project needs tclsh 8.6 with tcllib, ngspice 45, xschem 3.4, Magic 8.3, Netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. `.ci/run` installs the Debian packages that are missing.
@@ -21,6 +23,7 @@ The project needs tclsh 8.6 with tcllib, ngspice 45, xschem 3.4, Magic 8.3, Netg
 |---|---|
 | `bin/hakdropsizer size [--only PART] [SPEC]` | matching study and comparator sizing, and the unit switch sizing from DC sweeps at every corner and temperature; writes `build/NAME/sizing.tcl` and `sizing.rpt` (`--only comparator` or `--only switch` redoes one part) |
 | `bin/hakdropsizer predict [SPEC]` | the loop predictor's table of maximum load, ripple and mean error per corner for 0.1 to 1 mA; writes `build/NAME/prediction.rpt` |
+| `bin/hakdropsizer reference` | the reference run of the cost accounting; writes its CPU seconds to `build/reference_cpu_s` |
 | `bin/hakdropsizer sizing-test [SPEC]` | the sizing test: a fresh run of the 64 sized units at every corner and temperature against the margin at VOUT 1.47 V |
 | `bin/hakdropsizer views [SPEC]` | xschem schematic, symbol and testbenches under `sky130/`, netlists under `build/NAME/` |
 | `bin/hakdropsizer layout [SPEC]` | writes and runs the Magic script; `build/NAME/dldo_comparator.gds` |
