@@ -134,8 +134,10 @@ seed give equal ``trrandom`` samples and unequal ``trnoise`` samples. If
 again.
 
 Two things about ngspice matter here. The source sets no breakpoints, so
-the time step is held to a quarter of the source step: at a whole step,
-Gear integration moved the shares by a third. And the trapezoidal rule rang
+the time step is held to half the source step: at a whole step, Gear
+integration moved the shares by a third, while half and a quarter gave
+figures within 1% of each other (trial of 2026-12-22 at tt, ff -40 C and
+ss 125 C on the schematic). And the trapezoidal rule rang
 on the capacitive currents at each step of the source, so the noise benches
 use Gear integration.
 

@@ -48,14 +48,14 @@ C {devices/code_shown.sym} 0 160 0 0 {name=NGSPICE only_toplevel=true value=".pa
 set lo = -0.064
 set hi = 0.064
 alter vd dc = -0.064
-tran 10p 1.6e-08 0 10p
+tran 10p 1.6e-08 0 50p
 meas tran low_outp find v(outp) at=1.585e-08
 meas tran low_outn find v(outn) at=1.585e-08
 let low_side = low_outp - low_outn
 set low_sign = $&low_side
 destroy all
 alter vd dc = 0.064
-tran 10p 1.6e-08 0 10p
+tran 10p 1.6e-08 0 50p
 meas tran high_outp find v(outp) at=1.585e-08
 meas tran high_outn find v(outn) at=1.585e-08
 let high_side = high_outp - high_outn
@@ -65,7 +65,7 @@ repeat 14
   let mid = ($lo + $hi) / 2
   set midv = $&mid
   alter vd dc = $midv
-  tran 10p 1.6e-08 0 10p
+  tran 10p 1.6e-08 0 50p
   meas tran step_outp find v(outp) at=1.585e-08
   meas tran step_outn find v(outn) at=1.585e-08
   if step_outp gt step_outn

@@ -7,9 +7,12 @@ namespace eval ::hakdropsizer::benches {
     variable period 8e-9
     variable edge 50e-12
     variable load 5e-15
-    # Trip search: steps and half range
+    # Trip search: steps, half range and the longest time step. Against a
+    # 10 ps step, 50 ps moved the offset of three extracted samples by one
+    # search step (7.8 uV) at most and took 35% less CPU.
     variable trip_steps 14
     variable trip_range 0.064
+    variable trip_max_step 50p
     # Decision counts. With the shares near 0.16 and 0.84 a figure from N
     # cycles has a relative error of about 1.07/sqrt(N), 3.4% at 1000, while
     # the row's 1 mV limit lies four times above the largest figure.
@@ -67,21 +70,22 @@ proc ::hakdropsizer::benches::trip_control {name} {
     variable period
     variable trip_steps
     variable trip_range
+    variable trip_max_step
     set sample [number [expr {$period + [sample_offset]}]]
     set stop [number [expr {2 * $period}]]
     list \
         "set lo = -$trip_range" "set hi = $trip_range" \
-        "alter vd dc = -$trip_range" "tran 10p $stop 0 10p" \
+        "alter vd dc = -$trip_range" "tran 10p $stop 0 $trip_max_step" \
         "meas tran low_outp find v(outp) at=$sample" "meas tran low_outn find v(outn) at=$sample" \
         "let low_side = low_outp - low_outn" "set low_sign = \$&low_side" "destroy all" \
-        "alter vd dc = $trip_range" "tran 10p $stop 0 10p" \
+        "alter vd dc = $trip_range" "tran 10p $stop 0 $trip_max_step" \
         "meas tran high_outp find v(outp) at=$sample" "meas tran high_outn find v(outn) at=$sample" \
         "let high_side = high_outp - high_outn" "set high_sign = \$&high_side" "destroy all" \
         "repeat $trip_steps" \
         "  let mid = (\$lo + \$hi) / 2" \
         "  set midv = \$&mid" \
         "  alter vd dc = \$midv" \
-        "  tran 10p $stop 0 10p" \
+        "  tran 10p $stop 0 $trip_max_step" \
         "  meas tran step_outp find v(outp) at=$sample" \
         "  meas tran step_outn find v(outn) at=$sample" \
         "  if step_outp gt step_outn" \
@@ -284,8 +288,10 @@ proc ::hakdropsizer::benches::noise_figures {cases} {
     }
 }
 
-# The source sets no breakpoints, so the time step is held to a quarter of
-# its step: at a whole step, Gear integration moved the shares by a third.
+# The source sets no breakpoints, so the time step is held to half of its
+# step: at a whole step, Gear integration moved the shares by a third, while
+# half moved the figure by less than 1% against a quarter at tt, ff -40 C
+# and ss 125 C, for a fifth less CPU.
 proc ::hakdropsizer::benches::counts_job {case try} {
     variable period
     variable edge
@@ -295,7 +301,7 @@ proc ::hakdropsizer::benches::counts_job {case try} {
     set control {}
     foreach part {1 2} dv [list [expr {$trip - $spread}] [expr {$trip + $spread}]] {
         lappend control "alter vd dc = [format %.9g $dv]" \
-            "tran [number $period] $stop $start [number [expr {$step / 4}]]" \
+            "tran [number $period] $stop $start [number [expr {$step / 2}]]" \
             "linearize v(outp) v(outn)" \
             "let high = v(outp) gt v(outn)" \
             "let count$part = mean(high) * length(high)" \

@@ -134,9 +134,11 @@ proc ::hakdropsizer::comparator::characterisation_deck {kit spec size section te
         "cp outp 0 ${load_ff}f" "cn outn 0 ${load_ff}f"
     set stop [expr {5 * $half}]
     # The emulated source steps at half the integration time, so .noise is
-    # integrated up to 1/integration
+    # integrated up to 1/integration. A longest step of 10 ps moved the
+    # integration and decision times by 0.07% against 2 ps and took a
+    # quarter of the CPU.
     lappend lines .control \
-        "tran 2p $stop" \
+        "tran 2p $stop 0 10p" \
         "meas tran tclk when v(clk)=[expr {$vdd / 2}] rise=2" \
         "meas tran tlatch when v(x1.latp)=[expr {0.9 * $vdd}] fall=2" \
         "meas tran tout when v(outp)=[expr {$vdd / 2}] rise=2" \
