@@ -18,13 +18,14 @@ foreach bench {comparator_noise comparator_noise_static} {
 # probit gap of 2. That is 2.4% at 2000 cycles. The halving case draws other
 # samples, so it differs from the clean case by about 3.4% rms, and the 10%
 # bound lies at 2.9 of those. The offset and doubling cases draw the same
-# samples as the clean case and differ from it by far less.
+# samples as a clean case of the same count, so they are compared with one
+# of 1000 cycles, the bench's own count, and differ from it by far less.
 set base [dict create header $header netlist [file join $build dldo_comparator.spice] bodies $bodies cycles 2000 gm [dict get $kit nfet]]
 set cases [list [dict replace $base prefix noise-clean] [dict replace $base prefix noise-half step_scale 0.5] \
-    [dict replace $base prefix noise-plus vos 1e-3] [dict replace $base prefix noise-minus vos -1e-3] \
-    [dict replace $base prefix noise-double noise_scale 2.0]]
-lassign [::hakdropsizer::benches::noise_figures $cases] clean half plus minus double
-puts "noise emulation at tt: [join [lmap name {clean half plus minus double} {format {%s %.4f mV} $name [dict get [set $name] noise_mv]}] {, }]"
+    [dict replace $base prefix noise-paired cycles 1000] [dict replace $base prefix noise-plus cycles 1000 vos 1e-3] \
+    [dict replace $base prefix noise-minus cycles 1000 vos -1e-3] [dict replace $base prefix noise-double cycles 1000 noise_scale 2.0]]
+lassign [::hakdropsizer::benches::noise_figures $cases] clean half paired plus minus double
+puts "noise emulation at tt: [join [lmap name {clean half paired plus minus double} {format {%s %.4f mV} $name [dict get [set $name] noise_mv]}] {, }]"
 
 test noise-shares "both decision shares of the clean case lie within 0.05 to 0.95" -body {
     expr {[dict get $clean p1] >= 0.05 && [dict get $clean p2] <= 0.95 && [dict get $clean p1] < [dict get $clean p2]}
@@ -60,17 +61,21 @@ test noise-step-halving "halving the source step changes the figure by less than
 } -result 1
 
 test noise-offset-plus "1 mV of offset in series with the input leaves sigma within 10%" -body {
-    list [expr {[::testing::off [dict get $plus noise_mv] [dict get $clean noise_mv]] < 0.1}] \
-        [expr {abs([dict get $plus trip_mv] - [dict get $clean trip_mv] + 1.0) < 0.02}]
+    list [expr {[::testing::off [dict get $plus noise_mv] [dict get $paired noise_mv]] < 0.1}] \
+        [expr {abs([dict get $plus trip_mv] - [dict get $paired trip_mv] + 1.0) < 0.02}]
 } -result {1 1}
 
 test noise-offset-minus "-1 mV of offset in series with the input leaves sigma within 10%" -body {
-    list [expr {[::testing::off [dict get $minus noise_mv] [dict get $clean noise_mv]] < 0.1}] \
-        [expr {abs([dict get $minus trip_mv] - [dict get $clean trip_mv] - 1.0) < 0.02}]
+    list [expr {[::testing::off [dict get $minus noise_mv] [dict get $paired noise_mv]] < 0.1}] \
+        [expr {abs([dict get $minus trip_mv] - [dict get $paired trip_mv] - 1.0) < 0.02}]
 } -result {1 1}
 
 test noise-doubling "doubling the source doubles sigma within 10%" -body {
-    expr {[::testing::off [dict get $double noise_mv] [expr {2.0 * [dict get $clean noise_mv]}]] < 0.1}
+    expr {[::testing::off [dict get $double noise_mv] [expr {2.0 * [dict get $paired noise_mv]}]] < 0.1}
+} -result 1
+
+test noise-paired "the clean figures of 1000 and 2000 cycles, which share the first 1000 samples, agree within 10%" -body {
+    expr {[::testing::off [dict get $paired noise_mv] [dict get $clean noise_mv]] < 0.1}
 } -result 1
 
 # Hand calculation: the pair's input-referred density is

@@ -40,7 +40,7 @@ proc ::hakdropsizer::cli::main {argv} {
             }
             reference {
                 set outcome [::hakdropsizer::benches::reference]
-                ::hakdropsizer::views::write_file [file join $::hakdropsizer::root build reference_cpu_s] [dict get $outcome cpu_s]\n
+                ::hakdropsizer::views::write_file [file join $::hakdropsizer::root build reference_cpu_s] [format %.2f [dict get $outcome cpu_s]]\n
                 puts [format "reference run: %.2f s of CPU (one comparator_offset sample at tt on the schematic, one thread, seed 1; offset %.4f mV)" \
                     [dict get $outcome cpu_s] [dict get $outcome offset_mv]]
             }
