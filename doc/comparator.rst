@@ -74,8 +74,9 @@ Sign-off figures
 ----------------
 
 From ``signoff run signoff/dldo_sky130.toml`` in the CI run of commit
-2360888, on the extracted netlist. DRC (KLayout and Magic), LVS and
-extraction pass, and the centroid fault is caught.
+ebc836c, on the extracted netlist, with 1000 decision cycles in the noise
+bench and a longest step of 50 ps in the trip search. DRC (KLayout and
+Magic), LVS and extraction pass, and the centroid fault is caught.
 
 .. list-table::
    :header-rows: 1
@@ -89,16 +90,16 @@ extraction pass, and the centroid fault is caught.
      - ff 125 C
    * - comparator_noise (mV rms)
      - 1.0
-     - 0.182
-     - 0.140
-     - 0.220
-     - 0.153
-     - 0.245
+     - 0.191
+     - 0.138
+     - 0.215
+     - 0.152
+     - 0.242
    * - offset sigma, 40 samples (mV)
      - 8.0 (2.667 budget)
-     - 1.74
+     - 1.75
      - 1.61
-     - 1.84
+     - 1.85
      - 1.67
      - 1.99
 

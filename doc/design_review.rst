@@ -87,9 +87,9 @@ step of the plan that adds it is named, and the item stands in
      - Whole-block benches start near their operating point with ``.ic`` on
        the register outputs and VOUT, settle 16 periods and measure 32; KLU,
        about 1 ns maximum step; the budget is kept in core-minutes.
-     - Not built yet (step 3, the timed extracted regulation run). The CPU
-       time of the comparator runs, the sign-off and ``make test`` is in
-       the Run times notes.
+     - Not built yet (step 3, the timed extracted regulation run). Every
+       ``make test`` prints the CPU time of each part in reference runs, and
+       the Run times notes keep the budget table.
    * - R6
      - With every switch held off by ``rst_n``, an ideal current sink drew VOUT
        down to -2.16 V before the code caught up.
@@ -235,9 +235,15 @@ step of the plan that adds it is named, and the item stands in
        timer bring the total to 155 core-minutes, or 78 minutes on 2 cores. The
        plan has no step that removes the excess.
      - blocks a requirement
-     - The CI budget is to be allocated across all three configurations and
-       their faults before step 3.
-     - Still open. It is no sign-off item, so it cannot stand in
-       ``signoff/pending``, where each row must cover a failing item; the
-       comparator's CPU times and the open allocation are in
-       the Run times notes.
+     - Costs are counted in reference runs (one ``comparator_offset`` sample
+       at tt on the schematic, which ``make test`` runs first), and
+       ``make test`` prints every part's cost in seconds and in reference
+       runs. The whole ``make test``, all three configurations with every
+       fault, is held to 1,800 reference runs. The comparator configuration
+       was cut from about 1136 to about 465 reference runs by reading the
+       kit's sections as includes, by longest time steps set in trials, and
+       by decision counts that match the power each figure needs.
+     - The budget table of the Run times notes, with the CI runs of 7890163
+       (before) and ebc836c (after). The comparator misses the plan's line
+       of 450 by about 15 reference runs. The regulator's share is set from
+       its timed runs in step 3.

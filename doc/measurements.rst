@@ -1,10 +1,149 @@
 Run times
 =========
 
+We budget CPU time, not wall time, and we count it in reference runs,
+because CI machines have 2 to 8 cores and machines of our kind differ about
+four times in speed. One reference run is the fixed deck
+``tests/cases/reference_run.sp``: one ``comparator_offset`` sample at tt on
+the schematic with one ngspice thread and seed 1, the kit's tt_mm section
+read as includes. ``make test`` runs it first and prints the CPU time of
+each part (the build with its sizing, each test file, ``signoff run``) and
+of the whole in seconds and in reference runs. CPU time is user plus
+system time of a command and its children.
+
+Every figure below comes from the 8-core machine that ran this project's
+sessions of 2026-12-21 and 2026-12-22, which is of the slower kind. There the
+reference run took 4.8 to 5.6 s, depending on the load of its host. The
+same sample read through ``.lib`` took 10 to 11 s.
+
+Budget
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Item
+     - Budget
+     - Measured
+   * - whole ``make test``, three configurations with every fault
+     - 1,800 reference runs (60 CPU-minutes on the faster machine, 230 on
+       the slower), so that CI fits 60 minutes on 2 fast cores or 8 slow
+       ones
+     - 497 reference runs for the sky130 regulator as built so far (CI run
+       of ebc836c)
+   * - the comparator configuration (build, tests, sign-off)
+     - at most 450 reference runs, and at most half of its cost before the
+       cut
+     - about 465 reference runs, against about 1136 before (41%)
+   * - the unit switch sizing, the predictor, their tests and the
+       FF-current fault
+     -
+     - about 31 reference runs
+   * - the regulator's whole-block benches
+     - set from the timed runs of step 3, shared between rows, the stretch
+       steps appended to the binding runs of the same corner and load
+     - not built yet
+   * - the replica timer and the SG13G2 configuration
+     - estimated from the regulator's timed runs
+     - not built yet
+   * - ``hakdropsizer size`` on sky130
+     - 5 minutes on 2 cores of the faster machine
+     - the whole build, sizing included, 50 reference runs in the CI run of
+       ebc836c; 9.2 minutes on 2 cores here before the cut
+   * - one predictor point
+     - 1 s
+     - 40 to 70 ms
+
+The comparator's share is the whole ``make test`` less the parts of the unit
+switch and the predictor, which were timed apart with ``tests/cost`` in the
+working tree of 072f177 (75 s for ``size --only switch``, 7 s for
+``predict``, 2 s for ``sizing-test``, 5 s for their tests, and the
+FF-current fault, which redoes the switch sizing and runs the sizing test
+twice). It misses the plan's line of 450 by about 15 reference runs. The
+largest remaining items are the sign-off's 200 offset samples (3.7 to 4.9 s
+each, three samples timed apart with the 50 ps step), the decision counts
+of its noise bench (57 to 81 s per corner in the CI run of 072f177), and the
+noise emulation test (695 s), whose halving case alone took 209 s in the CI
+run of 072f177, because it halves the source step.
+
+Cost of each part
+-----------------
+
+Two runs of ``.ci/run`` in a clean clone with an empty HOME on this machine:
+before the cut at commit 7890163 (reference run 5.10 s) and after it at
+commit ebc836c (reference run 5.45 s).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Part
+     - Before (7890163)
+     - After (ebc836c)
+   * - build (``make all``: sizing, prediction, views, layout)
+     - 1144 s, 224 reference runs
+     - 270 s, 50 reference runs
+   * - ``noise.test``
+     - 2003 s, 393
+     - 695 s, 128
+   * - ``matching.test``
+     - 292 s, 57
+     - 14 s, 2.6
+   * - ``offset.test``
+     - 84 s, 17
+     - 36 s, 6.7
+   * - ``switches.test``
+     - 36 s, 7
+     - 4 s, 0.8
+   * - the other test files together
+     - 13 s, 2.6
+     - 25 s, 4.5
+   * - all tests
+     - 2428 s, 476
+     - 774 s, 142
+   * - ``signoff run`` (5 noise runs, 200 offset samples, DRC, LVS,
+       extraction, two faults)
+     - 2518 s, 494
+     - 1656 s, 304
+   * - whole ``make test``
+     - 6095 s, 1195 reference runs, 1241 s on 8 cores
+     - 2706 s, 497 reference runs, 599 s on 8 cores
+
+What changed, each with the trial that showed that no figure moved beyond
+its resolution:
+
+- Every deck of ours reads the kit's section as includes rather than
+  through ``.lib``. ngspice spent about 6 s of CPU per start reading the
+  section through ``.lib`` and 0.2 s reading the same files one by one. The
+  unit current at ss 125 C comes out the same to the last digit both ways
+  (``tests/target.test`` target-model-same-figure).
+- The comparator candidates run with a longest step of 10 ps instead of
+  2 ps. The integration and decision times moved by 0.07% and the noise
+  estimate not at all, for a quarter of the CPU, and the sizing chose the
+  same candidate.
+- The trip search runs with a longest step of 50 ps instead of 10 ps. The
+  offset of three extracted samples moved by one search step (7.8 uV) at
+  most, for 35% less CPU.
+- The decision counts hold the time step to half the source step instead of
+  a quarter. The noise figure moved by less than 1% at tt, ff -40 C and
+  ss 125 C, for a fifth less CPU.
+- The noise bench counts 1000 cycles instead of 2000, and the noise
+  emulation test 2000 instead of 4000, with the offset and doubling cases
+  compared with a clean case of the same 1000 samples. Each file states the
+  power of its count.
+- The matching test reads the build's one-deck study instead of running it
+  again.
+- The sign-off configuration sets one ngspice thread and no model check in
+  ``[spice] init``. signoff's own start-up file already set both, so this
+  saved nothing.
+
+Comparator runs on the faster machine
+-------------------------------------
+
 CPU time of the comparator's runs, measured on 2026-12-21 on an 8-core
-machine of the project's CI kind, in a clean clone of commit 2360888 (the
-CI run of that day). CPU time is user plus system time of the command and
-its children, as ``/usr/bin/time`` and the shell's ``times`` report it.
+machine of the faster kind, in a clean clone of commit 2360888. The
+reference runs assume the plan's 2.0 s for one sample there.
 
 .. list-table::
    :header-rows: 1
@@ -15,44 +154,32 @@ its children, as ``/usr/bin/time`` and the shell's ``times`` report it.
      - Wall time
    * - one ``comparator_noise`` run (tt, extracted netlist, 2000 cycles at
        each of two differences)
-     - 38.7 s
+     - 38.7 s, about 19 reference runs
      - 38.7 s
    * - one ``comparator_offset`` sample (tt, extracted netlist, 16 short
        transients)
-     - 2.0 s
+     - 2.0 s, about 1 reference run
      - 2.0 s
    * - ``signoff run signoff/dldo_sky130.toml`` (5 noise runs, 200 offset
        samples, DRC, LVS, extraction, the centroid fault)
-     - 644 s
+     - 644 s, about 320 reference runs
      - 86 s on 8 cores
    * - ``hakdropsizer size`` (matching study, 15 candidates at 5 corners),
        with ``taskset -c 0,1``
-     - 268 s
+     - 268 s, about 134 reference runs
      - 137 s on 2 cores
    * - ``make test`` (build, tests, sign-off), in ``.ci/run`` of commit
        8b0f4eb
-     - 25.0 min
+     - 25.0 min, about 750 reference runs
      - 303 s on 8 cores
-
-The tests take about two thirds of ``make test``. The noise emulation test
-alone runs five noise figures at 4000 cycles (about 10 CPU minutes), and the
-matching second opinion runs 41 ngspice starts. On a 2-core CI machine
-``make test`` should take about 13 minutes.
-
-The budget of the plan is 100 core-minutes for the whole CI run with all
-three configurations and their faults. The comparator's share today is 25
-core-minutes, of which the sign-off is 11. The allocation across the
-regulator, the timer and the SG13G2 configuration (second review, case 6) is
-still open: the regulation runs of step 3 must be timed before it can be set.
 
 Unit switch and loop predictor
 ------------------------------
 
-Measured on 2026-12-21 on an 8-core machine of the project's CI kind, in
-the working tree of the commit that added the unit switch sizing. This
-machine is of the slower kind. One reference run, the comparator offset
-sample at tt on the schematic with one ngspice thread and seed 1, took
-10.1 to 11.5 s of CPU here, kit load included.
+Measured on 2026-12-21 in the working tree of commit b26bff7, before the
+cut, on the slower machine, where one reference run read through ``.lib``
+took 10.1 to 11.5 s. The figures in reference runs use 5.1 s, the
+reference run of the first CI run above.
 
 .. list-table::
    :header-rows: 1
@@ -64,29 +191,25 @@ sample at tt on the schematic with one ngspice thread and seed 1, took
    * - ``hakdropsizer size`` with ``taskset -c 0,1`` (matching study,
        15 comparator candidates at 5 corners, unit sweeps at 5 process
        corners)
-     - 1060 s (about 100 reference runs)
+     - 1060 s, about 208 reference runs
      - 553 s on 2 cores
    * - the unit switch part alone (``size --only switch``: five sweep
        sessions of 472 sizes, 24 candidates predicted at 5 corners and
        3 maps)
-     - 100 s (about 10 reference runs)
+     - 100 s, about 20 reference runs (75 s after the cut)
      - 36 s on 8 cores
    * - ``hakdropsizer predict`` (5 corners, 19 loads, 3 maps, 3 entries)
-     - 7 s of Tcl
+     - 7 s of Tcl, about 1.4 reference runs
      - 7 s
    * - one predictor point (one load at one corner, 3 entries)
      - 40 to 70 ms
      -
    * - ``hakdropsizer sizing-test`` (5 sessions of 64 units)
-     - 28 s (about 3 reference runs)
+     - 28 s, about 5.5 reference runs (2 s after the cut)
      - 6 s on 8 cores
-   * - ``make tests`` (162 tests) with ``taskset -c 2-7``
-     - 2565 s (about 250 reference runs)
-     - 732 s on 6 cores
 
 The plan gives ``hakdropsizer size`` 5 minutes on 2 cores of the faster
-machine. Here it took 9.2 minutes on 2 cores, four fifths of it in the
-comparator's 75 candidate runs. The plan's budget of 1,800 reference runs
-for 60 CPU-minutes counts a reference run as 2.0 s on the faster machine,
-so the 100 reference runs of the sizing come to about 200 s of CPU there,
-or about 100 s on 2 cores.
+machine. Here it took 9.2 minutes on 2 cores before the cut, four fifths of
+it in the comparator's 75 candidate runs. After the cut the whole build,
+sizing included, costs about 50 reference runs, about 100 s of CPU at the
+plan's 2.0 s a reference run on the faster machine.
