@@ -145,9 +145,13 @@ step of the plan that adds it is named, and the item stands in
        ``hakdropsizer size``, which CI runs several times.
      - costs time
      - The matching study puts its 40 pairs in one deck, each instance drawing
-       its own mismatch; the comparator candidates run in one pool.
+       its own mismatch; the comparator candidates run in one pool. Every
+       deck reads the kit's model section as includes, which takes 0.2 s of
+       CPU per start against 6 s through ``.lib``.
      - ``tests/matching.test`` (one-deck sigma against 40 separate seeded
-       runs); ``time hakdropsizer size`` on two cores in the Run times notes.
+       runs); ``time hakdropsizer size`` on two cores in the Run times notes
+       (134 s with ``taskset -c 0,1`` on the slower machine, working tree of
+       a25fb5c).
        The unit sweeps run as five ngspice sessions, one per process corner
        with the three temperatures looped inside, for all 472 sizes of the
        grid (``tests/switches.test`` switches-deck).

@@ -49,8 +49,9 @@ Budget
      - not built yet
    * - ``hakdropsizer size`` on sky130
      - 5 minutes on 2 cores of the faster machine
-     - the whole build, sizing included, 50 reference runs in the CI run of
-       ebc836c; 9.2 minutes on 2 cores here before the cut
+     - 134 s on 2 cores (``taskset -c 0,1``) with 232 s of CPU, 42
+       reference runs, in the working tree of a25fb5c; 9.2 minutes on 2
+       cores before the cut
    * - one predictor point
      - 1 s
      - 40 to 70 ms
@@ -210,6 +211,5 @@ reference run of the first CI run above.
 
 The plan gives ``hakdropsizer size`` 5 minutes on 2 cores of the faster
 machine. Here it took 9.2 minutes on 2 cores before the cut, four fifths of
-it in the comparator's 75 candidate runs. After the cut the whole build,
-sizing included, costs about 50 reference runs, about 100 s of CPU at the
-plan's 2.0 s a reference run on the faster machine.
+it in the comparator's 75 candidate runs, and 134 s after it, so it now
+fits even on the slower machine.
