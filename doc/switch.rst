@@ -171,7 +171,9 @@ the decision sampled into a hold node, the code stepped by a current
 pulse), gives the same ripple within 0.1% and the same end code at
 ff -40 C 0.5 mA and at tt 0.1 mA. The unit current at tt 27 C and 1.47 V,
 22.87 uA in the table, is 23.37 uA by a square-law hand calculation from
-the unit's threshold and its current at 10 mV. The output model is checked
+the unit's threshold and its current at 10 mV. The predictor's maximum
+load at each corner agrees within 0.5% with the sizing test's fresh run of
+64 separate units there. The output model is checked
 against the thesis's worked values (50 mV, 100 uA, 10 ohm and 100 nF).
 
 What is not done yet: the map of the extracted switch array, the update

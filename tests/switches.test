@@ -183,14 +183,24 @@ test switches-sizing-missing-key "a switch sizing without its weakest point fail
     ::testing::message {::hakdropsizer::switches::sizing_test $kit $spec [dict remove $unit weakest]}
 } -result "the switch sizing has no weakest"
 
-# The built sizing
+# The built sizing and a fresh sizing test of it
 set sized [::hakdropsizer::views::sizing $spec switch]
+set outcome [::hakdropsizer::switches::sizing_test $kit $spec $sized]
+puts [lindex [split [dict get $outcome text] \n] 0]
 
 test switches-sizing-test "the sized array passes the sizing test at every corner and temperature" -body {
-    set outcome [::hakdropsizer::switches::sizing_test $kit $spec $sized]
-    puts [lindex [split [dict get $outcome text] \n] 0]
-    list [dict get $outcome passed] [expr {[dict get $outcome current] >= 1.25e-3}]
-} -result {1 1}
+    list [dict get $outcome passed] [expr {[dict get $outcome current] >= 1.25e-3}] [llength [dict get $outcome currents]]
+} -result {1 1 30}
+
+test switches-maximum-load "the predictor's maximum load at each corner is the sizing test's array current there, within 0.5%" -body {
+    set loop [::hakdropsizer::predictor::loop_parameters $spec]
+    lmap corner $::hakdropsizer::target::corners {
+        lassign $corner name section temperature
+        set predicted [::hakdropsizer::predictor::maximum_load $loop [::hakdropsizer::predictor::corner_map $sized $corner] [dict get $sized vout_min]]
+        set array [dict get $outcome currents [list $section $temperature]]
+        expr {[::testing::off $predicted $array] < 0.005}
+    }
+} -result {1 1 1 1 1}
 
 test switches-sized-weakest "the sizing's weakest point is the least of its own fifteen tables" -body {
     set least [lindex [lsort -real -index 1 [lmap {point table} [dict get $sized tables] {

@@ -416,6 +416,6 @@ proc ::hakdropsizer::switches::judge_array {spec unit currents} {
         append why [format "; the sizing gives %.3f uA a unit at its weakest point [dict get $unit weakest], the array %.3f uA" \
             [dict get $unit weakest_ua] [expr {$claimed / $units * 1e6}]]
     }
-    dict create passed $passed current $current point $point \
+    dict create passed $passed current $current point $point currents $currents \
         text "sizing test [expr {$passed ? "PASSED" : "FAILED"}]: $why\n[join $lines \n]"
 }
