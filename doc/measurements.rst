@@ -13,7 +13,8 @@ system time of a command and its children.
 
 Every figure below comes from the 8-core machine that ran this project's
 sessions of 2026-12-21 and 2026-12-22, which is of the slower kind. There the
-reference run took 4.8 to 5.6 s, depending on the load of its host. The
+reference run took 4.8 to 6.6 s, depending on the load of its host, so a
+figure in reference runs from one run carries a spread of about 15%. The
 same sample read through ``.lib`` took 10 to 11 s.
 
 Budget
@@ -31,7 +32,8 @@ Budget
        the slower), so that CI fits 60 minutes on 2 fast cores or 8 slow
        ones
      - 497 reference runs for the sky130 regulator as built so far (CI run
-       of ebc836c)
+       of ebc836c, reference run 5.45 s); 422 in the CI run of 37d72bc, whose
+       reference run took 6.41 s for the same 2705 s of CPU
    * - the comparator configuration (build, tests, sign-off)
      - at most 450 reference runs, and at most half of its cost before the
        cut
