@@ -16,4 +16,27 @@ dict create \
     wmin 0.42 \
     lmin 0.15 \
     grid 0.005 \
-    vdd 1.8
+    vdd 1.8 \
+    stdcells {
+        library sky130_fd_sc_hd
+        prefix sky130_fd_sc_hd__
+        spice {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice}
+        symbols sky130_stdcells
+        power {VGND vss VNB vss VPB vccd VPWR vccd}
+        flop {cell dfstp_1 clock CLK data D preset SET_B stored Q gate Q}
+        stored_off 1
+        mux {cell mux2_1 when_low A0 when_high A1 select S out X}
+        tie {cell conb_1 high HI low LO}
+        nor {cell nor2_1 a A b B out Y}
+        or {cell or2_1 a A b B out X}
+        delay {cell dlygate4sd3_1 in A out X}
+        buffer {cell buf_4 in A out X}
+        clock_buffer {cell clkbuf_4 in A out X}
+    } \
+    mim {
+        model sky130_fd_pr__cap_mim_m3_1
+        symbol sky130_fd_pr/cap_mim_m3_1.sym
+        generator {$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tcl}
+        defaults sky130::sky130_fd_pr__cap_mim_m3_1_defaults
+        grid 0.01
+    }

@@ -41,4 +41,7 @@ dict create \
         light_load 1e-4
         load_step 0.05
         cout_esr 0.5
+    } \
+    controller {
+        delay_stages 2
     }

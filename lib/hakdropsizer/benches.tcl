@@ -320,8 +320,11 @@ proc ::hakdropsizer::benches::clip_probit {p} {
 # signoff's command bench: comparator_noise [SPEC]
 proc ::hakdropsizer::benches::command {args} {
     set args [lassign $args name]
+    if {$name eq "regulation"} {
+        return [::hakdropsizer::regulation::command {*}$args]
+    }
     if {$name ne "comparator_noise"} {
-        error "no command bench '$name' (there is comparator_noise)"
+        error "no command bench '$name' (there are comparator_noise and regulation)"
     }
     foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists ::env($variable)] || $::env($variable) eq ""} {

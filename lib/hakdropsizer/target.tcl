@@ -47,6 +47,9 @@ namespace eval ::hakdropsizer::target {
         load_step       {number 0}
         cout_esr        {nonnegative 0}
     }
+    variable controller_schema {
+        delay_stages {integer 1}
+    }
 }
 
 proc ::hakdropsizer::target::default_spec {} {
@@ -122,9 +125,10 @@ proc ::hakdropsizer::target::load_spec {path} {
     variable comparator_schema
     variable switch_schema
     variable loop_schema
+    variable controller_schema
     set spec [read_dict $path spec]
     check_keys $path $spec $schema ""
-    foreach {part rules} [list comparator $comparator_schema switch $switch_schema loop $loop_schema] {
+    foreach {part rules} [list comparator $comparator_schema switch $switch_schema loop $loop_schema controller $controller_schema] {
         if {![dict exists $spec $part]} {
             error "spec $path has no key $part"
         }

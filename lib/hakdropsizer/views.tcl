@@ -62,6 +62,51 @@ proc ::hakdropsizer::views::write {spec kit} {
         file rename -force [file join $build $name.spice.part] [file join $build $name.spice]
         puts "wrote [file join $views $name.sch] and [file join $build $name.spice]"
     }
+    regulator $spec $kit
+}
+
+# The controller, the top cell and the regulation bench. The top cell's
+# netlist carries the subcircuits of the comparator and the controller
+# after its own; the kit's cells come from the kit.
+proc ::hakdropsizer::views::regulator {spec kit} {
+    set views [view_dir $kit]
+    set build [::hakdropsizer::target::build_dir $spec]
+    set command "hakdropsizer views from [file tail [dict get $spec path]]"
+
+    set controller [::hakdropsizer::controller::cell $spec $kit]
+    write_file [file join $views dldo_controller.sch] [::hakdropsizer::controller::schematic $kit $controller $command]
+    write_file [file join $views dldo_controller.sym] [::hakdropsizer::xschem::symbol $controller $command]
+    write_file [file join $build stdcells.spice] [::hakdropsizer::stdcells::library $kit $controller]
+
+    set capacitor [::hakdropsizer::capacitor::size $kit [dict get $spec cout]]
+    set top [::hakdropsizer::regulator::cell $spec $kit [sizing $spec switch] $capacitor]
+    set symbols [dict create comparator [file join $views dldo_comparator.sym] controller [file join $views dldo_controller.sym]]
+    write_file [file join $views dldo.sch] [::hakdropsizer::regulator::schematic $kit $top $symbols $command]
+    write_file [file join $views dldo.sym] [::hakdropsizer::xschem::symbol $top $command]
+
+    set bench [::hakdropsizer::regulation::testbench $spec $kit [file join $views dldo.sym]]
+    write_file [file join $views regulation.sch] [::hakdropsizer::xschem::testbench regulation $command $bench]
+
+    foreach name {dldo_controller dldo} {
+        ::hakdropsizer::xschem::netlist [file join $views $name.sch] [file join $build $name.spice.part]
+    }
+    ::hakdropsizer::xschem::netlist [file join $views regulation.sch] [file join $build regulation.spice.part]
+    file rename -force [file join $build regulation.spice.part] [file join $build regulation.spice]
+    set text [read_text [file join $build dldo.spice.part]]
+    foreach name {dldo_controller dldo_comparator} {
+        append text \n [read_text [file join $build $name.spice[expr {$name eq "dldo_comparator" ? "" : ".part"}]]]
+    }
+    write_file [file join $build dldo.spice] $text
+    file rename -force [file join $build dldo_controller.spice.part] [file join $build dldo_controller.spice]
+    file delete [file join $build dldo.spice.part]
+    puts "wrote [file join $views dldo.sch], [file join $views dldo_controller.sch] and [file join $build dldo.spice]"
+}
+
+proc ::hakdropsizer::views::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 # The layout in build/NAME, or in another folder with other slots of the

@@ -389,3 +389,41 @@ proc ::hakdropsizer::xschem::netlist {sch_path out_path} {
     }
     return $out_path
 }
+
+# Schematic of a cell built from symbols: ports down the left, then each
+# instance at its own place with a label on every connected pin. An
+# instance is a dict of symbol, x, y, attributes and connections (pin to net).
+proc ::hakdropsizer::xschem::cell_schematic {name ports instances command} {
+    set lines [header $command {}]
+    lappend lines [format "T \{%s\} 0 -120 0 0 0.6 0.6 \{\}" [braced $name]]
+
+    # Ports
+    set row 0
+    dict for {port direction} $ports {
+        switch -- $direction {
+            in {set symbol devices/ipin.sym}
+            out {set symbol devices/opin.sym}
+            inout {set symbol devices/iopin.sym}
+            default {error "port $port has unknown direction $direction"}
+        }
+        lappend lines [component $symbol -200 [expr {$row * 40}] 0 0 \
+            [dict create name p[incr row] lab $port]]
+    }
+
+    # Instances
+    set symbol_pins [dict create]
+    set index 0
+    foreach instance $instances {
+        set symbol [dict get $instance symbol]
+        if {![dict exists $symbol_pins $symbol]} {
+            dict set symbol_pins $symbol [pins $symbol]
+        }
+        set pins [dict get $symbol_pins $symbol]
+        set x [dict get $instance x]
+        set y [dict get $instance y]
+        set reference [expr {[file isfile $symbol] ? [file tail $symbol] : $symbol}]
+        lappend lines [component $reference $x $y 0 0 [dict get $instance attributes]]
+        lappend lines {*}[labels index $symbol $pins [dict get $instance connections] $x $y]
+    }
+    return [join $lines \n]\n
+}

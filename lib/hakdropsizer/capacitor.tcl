@@ -1,0 +1,62 @@
+# The output capacitor: equal square MIM units. The count is the fewest
+# units of the kit's largest side that reach the target, and the side is
+# then the smallest on the grid at which that count still reaches it.
+namespace eval ::hakdropsizer::capacitor {}
+
+# The kit generator's defaults of the MIM device: carea (fF/um2), cperi
+# (fF/um), wmin, wmax, lmin, lmax (um), read from its defaults procedure
+proc ::hakdropsizer::capacitor::coefficients {kit} {
+    set mim [dict get $kit mim]
+    set path [dict get $mim generator]
+    if {![file readable $path]} {
+        error "the kit's device generator $path can't be read"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set name [dict get $mim defaults]
+    set pattern "proc\[ \t\]+[string map {: \\:} $name]\[ \t\]+\\{\\}\[ \t\]+\\{\[ \t\n\]*return\[ \t\]+\\{(\[^\\}\]*)\\}"
+    if {![regexp -- $pattern $text -> body]} {
+        error "the kit's device generator $path has no procedure $name returning its defaults"
+    }
+    set body [string map {\\\n " "} $body]
+    if {[catch {dict size $body}]} {
+        error "the defaults of $name in $path are not a list of names and values"
+    }
+    set values {}
+    foreach key {carea cperi wmin wmax lmin lmax} {
+        if {![dict exists $body $key] || ![string is double -strict [dict get $body $key]] || [dict get $body $key] <= 0} {
+            error "the defaults of $name in $path give no positive $key"
+        }
+        dict set values $key [dict get $body $key]
+    }
+    return $values
+}
+
+# Capacitance of one unit of side (um), in F
+proc ::hakdropsizer::capacitor::unit_farad {coefficients side} {
+    dict with coefficients {}
+    expr {($carea * $side * $side + $cperi * 4 * $side) * 1e-15}
+}
+
+# Units and side for a target capacitance (F)
+proc ::hakdropsizer::capacitor::size {kit target} {
+    set coefficients [coefficients $kit]
+    set grid [dict get $kit mim grid]
+    set largest [expr {min([dict get $coefficients wmax], [dict get $coefficients lmax])}]
+    set smallest [expr {max([dict get $coefficients wmin], [dict get $coefficients lmin])}]
+    if {$target <= 0} {
+        error "the output capacitance must be above 0, not $target"
+    }
+    set count [expr {int(ceil($target / [unit_farad $coefficients $largest] - 1e-9))}]
+
+    # smallest side on the grid for that count
+    dict with coefficients {}
+    set each [expr {$target / $count * 1e15}]
+    set side [expr {(-4 * $cperi + sqrt(16 * $cperi * $cperi + 4 * $carea * $each)) / (2 * $carea)}]
+    set side [expr {ceil($side / $grid - 1e-6) * $grid}]
+    set side [expr {min($largest, max($smallest, $side))}]
+    set side [format %.3f $side]
+    dict create count $count side $side unit_farad [unit_farad $coefficients $side] \
+        total_farad [expr {$count * [unit_farad $coefficients $side]}] coefficients $coefficients
+}

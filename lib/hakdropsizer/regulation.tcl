@@ -1,0 +1,478 @@
+# The regulation bench of the whole regulator. A whole-block transient
+# costs seconds of CPU per clock period, so a run never climbs from reset:
+# it starts at the state that the loop predictor gives for the corner and
+# load, with .ic on VOUT, on the 64 register outputs and on the storage
+# nodes inside each flip-flop, settles and measures a fixed window. The
+# 0.1 mA run then steps the load to 1 mA, the 0.5 mA run steps VIN.
+namespace eval ::hakdropsizer::regulation {
+    variable settle_periods 16
+    variable window_periods 32
+    # after the load step: the run and its last periods, whose band is the
+    # steady state that settling is measured against
+    variable step_periods 60
+    variable band_periods 16
+    # after the VIN step: a settle and a second window
+    variable line_settle_periods 16
+    variable clock_edge 100e-12
+    variable load_edge 100e-9
+    variable line_edge 100e-9
+    variable line_step 0.1
+    variable max_step 10e-9
+    variable heavy_load 1e-3
+}
+
+proc ::hakdropsizer::regulation::number {value} {
+    format %.6g $value
+}
+
+# The bench's instances and code for the testbench writer. The loads carry
+# nothing at 0 V: below the roll-off voltage they fall linearly to zero.
+proc ::hakdropsizer::regulation::testbench {spec kit symbol} {
+    set instances [list \
+        [dict create symbol vsource.sym name VIN pins {p vin m 0} value {pwl(0 {vdd} {tline} {vdd} {tline+tline_edge} {vdd+dvin})}] \
+        [dict create symbol vsource.sym name VCCD pins {p vccd m 0} value {{vdd}}] \
+        [dict create symbol vsource.sym name VSS pins {p vss m 0} value 0] \
+        [dict create symbol vsource.sym name VREFDC pins {p vrefdc m 0} value {{vref}}] \
+        [dict create symbol vsource.sym name VNOISE pins {p vref m vrefdc} value {dc 0 trrandom(2 {per} {per/4} {nsigma} 0)}] \
+        [dict create symbol vsource.sym name VCLK pins {p clk m 0} value {pulse(0 {vdd} {per/2} {tedge} {tedge} {per/2-tedge} {per})}] \
+        [dict create symbol vsource.sym name VRST pins {p rst_n m 0} value {{vdd}}] \
+        [dict create symbol vsource.sym name VLEVEL pins {p level m 0} value {pwl(0 {iload} {tstep} {iload} {tstep+tstep_edge} {istep})}] \
+        [dict create symbol $symbol name x1 pins {vin vin vccd vccd vss vss vref vref vout vout clk clk rst_n rst_n}]]
+    set rolloff [dict get $spec loop load_rolloff]
+    set code [join [list \
+        [format ".param vdd=%s vref=%s per=%s tedge=%s iload=0 istep=0 tstep=1 tstep_edge=%s dvin=0 tline=1 tline_edge=%s nsigma=0" \
+            [dict get $spec vin] [dict get $spec vref] [number [expr {1.0 / [dict get $spec fclk]}]] \
+            [number $::hakdropsizer::regulation::clock_edge] [number $::hakdropsizer::regulation::load_edge] \
+            [number $::hakdropsizer::regulation::line_edge]] \
+        "* load: v(level) amperes above the roll-off, falling to nothing at 0 V" \
+        "BLOAD vout 0 I = v(level) * min(1, max(v(vout), 0) / $rolloff)" \
+        ".option method=gear"] \n]
+    dict create instances $instances code $code
+}
+
+# The predicted start state {code vout} of a corner and load, from the
+# prediction saved with the sizing
+proc ::hakdropsizer::regulation::start_state {spec corner load} {
+    set path [file join [::hakdropsizer::target::build_dir $spec] prediction.tcl]
+    set tables [::hakdropsizer::target::read_dict $path prediction]
+    if {[catch {dict size $tables}] || ![dict exists $tables $corner rows]} {
+        error "the prediction $path holds no table for corner $corner: run hakdropsizer predict"
+    }
+    foreach row [dict get $tables $corner rows] {
+        if {![dict exists $row load] || ![dict exists $row nominal start]} {
+            error "the prediction $path has a garbled row at corner $corner"
+        }
+        if {abs([dict get $row load] - $load) <= 1e-6 * $load} {
+            set state [dict get $row nominal start]
+            lassign $state code volts
+            if {[llength $state] != 2 || ![string is integer -strict $code] || ![string is double -strict $volts]
+                    || $code < 0 || $code > [dict get $spec switch units]} {
+                error "the prediction $path gives the start state '$state' at $corner and $load A, which is no code and voltage"
+            }
+            return $state
+        }
+    }
+    error "the prediction $path holds no row for [number $load] A at corner $corner"
+}
+
+# .ic of a start state: VOUT, every register output, the storage nodes of
+# every flip-flop and the direction latch. Bits below the code are on.
+proc ::hakdropsizer::regulation::initial_conditions {spec kit state {instance x1}} {
+    lassign $state code volts
+    set cells [dict get $kit stdcells]
+    set vdd [dict get $kit vdd]
+    set flop [dict get $cells flop]
+    set stored_off [dict get $cells stored_off]
+    set off [::hakdropsizer::stdcells::state_nodes $kit [dict get $flop cell] [dict get $flop stored] $stored_off]
+    set on [::hakdropsizer::stdcells::state_nodes $kit [dict get $flop cell] [dict get $flop stored] [expr {1 - $stored_off}]]
+    set separate [expr {[dict get $flop stored] ne [dict get $flop gate]}]
+    set terms [list "v(vout)=[number $volts]"]
+    set units [dict get $spec switch units]
+    for {set bit 0} {$bit < $units} {incr bit} {
+        set levels [expr {$bit < $code ? $on : $off}]
+        dict for {node level} $levels {
+            if {$node eq [dict get $flop stored]} {
+                set net [expr {$separate ? "$instance.xcontroller.bit$bit" : "$instance.gate$bit"}]
+            } elseif {$node eq [dict get $flop gate]} {
+                set net $instance.gate$bit
+            } else {
+                set net $instance.xcontroller.xflop$bit.$node
+            }
+            lappend terms "v($net)=[expr {$level * $vdd}]"
+        }
+    }
+    set up [expr {$volts < [dict get $spec vref]}]
+    lappend terms "v($instance.xcontroller.direction)=[expr {$up * $vdd}]" \
+        "v($instance.xcontroller.direction_b)=[expr {(1 - $up) * $vdd}]"
+    set lines {}
+    foreach term $terms {
+        lappend lines "+ $term"
+    }
+    return ".ic\n[join $lines \n]"
+}
+
+# Times of a run at a load: the window, and the step and its figures' spans
+proc ::hakdropsizer::regulation::schedule {spec load} {
+    variable settle_periods
+    variable window_periods
+    variable step_periods
+    variable band_periods
+    variable line_settle_periods
+    variable load_edge
+    set period [expr {1.0 / [dict get $spec fclk]}]
+    set start [expr {$settle_periods * $period}]
+    set end [expr {$start + $window_periods * $period}]
+    set schedule [dict create period $period start $start end $end stop $end kind plain]
+    if {abs($load - [dict get $spec loop light_load]) <= 1e-6 * $load} {
+        set step [expr {$end + $period / 4}]
+        set stop [expr {$end + $step_periods * $period}]
+        dict set schedule kind load_step
+        dict set schedule step $step
+        dict set schedule band_start [expr {$stop - $band_periods * $period}]
+        dict set schedule stop $stop
+    } elseif {abs($load - [dict get $spec loop ripple_load]) <= 1e-6 * $load} {
+        set step [expr {$end + $period / 4}]
+        set second [expr {$end + $line_settle_periods * $period}]
+        dict set schedule kind line_step
+        dict set schedule step $step
+        dict set schedule second_start $second
+        dict set schedule second_end [expr {$second + $window_periods * $period}]
+        dict set schedule stop [dict get $schedule second_end]
+    }
+    return $schedule
+}
+
+# Parameters and control lines of a run at a load
+proc ::hakdropsizer::regulation::control {spec sigma load} {
+    variable max_step
+    variable heavy_load
+    variable line_step
+    set schedule [schedule $spec $load]
+    dict with schedule {}
+    set parameters [list iload [number $load] istep [number $load] nsigma [number $sigma]]
+    if {$kind eq "load_step"} {
+        lset parameters 3 [number $heavy_load]
+        lappend parameters tstep [number $step]
+    } elseif {$kind eq "line_step"} {
+        lappend parameters tline [number $step] dvin [number $line_step]
+    }
+    set window "from=[number $start] to=[number $end]"
+    set lines [list "tran [number [expr {$period / 100}]] [number $stop] 0 [number $max_step]" \
+        "meas tran vout_mean avg v(vout) $window" \
+        "meas tran vout_high max v(vout) $window" \
+        "meas tran vout_low min v(vout) $window" \
+        "meas tran vccd_current avg i(vccd) $window"]
+    set wanted {vout_mean vout_high vout_low vccd_current}
+    if {$kind eq "load_step"} {
+        lappend lines "meas tran step_low min v(vout) from=[number $step] to=[number $stop]"
+        lappend wanted step_low
+    } elseif {$kind eq "line_step"} {
+        lappend lines "meas tran second_mean avg v(vout) from=[number $second_start] to=[number $second_end]"
+        lappend wanted second_mean
+    }
+    lappend lines "print [join $wanted { }]" "wrdata waveform.txt v(vout) i(vccd)"
+    list $parameters $lines $wanted $schedule
+}
+
+# Columns {time v(vout) i(vccd)} of the run's waveform, as written by wrdata
+proc ::hakdropsizer::regulation::read_waveform {path} {
+    if {![file readable $path]} {
+        error "the waveform $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set times {}
+    set volts {}
+    set currents {}
+    set count 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} {
+            continue
+        }
+        incr count
+        if {[llength $words] != 4 || ![string is double -strict [lindex $words 0]]
+                || ![string is double -strict [lindex $words 1]] || ![string is double -strict [lindex $words 3]]} {
+            error "line $count of the waveform $path is garbled: $line"
+        }
+        lappend times [lindex $words 0]
+        lappend volts [lindex $words 1]
+        lappend currents [lindex $words 3]
+    }
+    if {[llength $times] < 2} {
+        error "the waveform $path holds fewer than two points"
+    }
+    list $times $volts $currents
+}
+
+# Mean (trapezoidal), least and greatest value of a waveform over a span,
+# the span's ends interpolated
+proc ::hakdropsizer::regulation::span_figures {times values from to} {
+    if {$to <= $from || $from < [lindex $times 0] || $to > [lindex $times end] * (1 + 1e-9)} {
+        error "the span [number $from] to [number $to] s lies outside the waveform"
+    }
+    set area 0.0
+    set low Inf
+    set high -Inf
+    set previous_time {}
+    set previous_value {}
+    foreach time $times value $values {
+        if {$previous_time ne "" && $time > $previous_time} {
+            set a [expr {max($from, $previous_time)}]
+            set b [expr {min($to, $time)}]
+            if {$b > $a} {
+                set slope [expr {($value - $previous_value) / ($time - $previous_time)}]
+                set va [expr {$previous_value + $slope * ($a - $previous_time)}]
+                set vb [expr {$previous_value + $slope * ($b - $previous_time)}]
+                set area [expr {$area + 0.5 * ($va + $vb) * ($b - $a)}]
+                set low [expr {min($low, $va, $vb)}]
+                set high [expr {max($high, $va, $vb)}]
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    if {$low == Inf} {
+        error "the span [number $from] to [number $to] s holds no point of the waveform"
+    }
+    dict create mean [expr {$area / ($to - $from)}] low $low high $high
+}
+
+# Settling after the load step: the band is VOUT's range over the run's last
+# periods, and the time is that of the last point outside it. Returns the
+# time in s and whether VOUT was still outside the band in the period before
+# it begins, in which case the time is only a lower bound.
+proc ::hakdropsizer::regulation::settling {times values step band_start stop period} {
+    set band [span_figures $times $values $band_start $stop]
+    set low [dict get $band low]
+    set high [dict get $band high]
+    set last $step
+    foreach time $times value $values {
+        if {$time < $step || $time > $band_start} {
+            continue
+        }
+        if {$value < $low - 1e-9 || $value > $high + 1e-9} {
+            set last $time
+        }
+    }
+    list [expr {$last - $step}] [expr {$last > $band_start - $period}]
+}
+
+# The reported figures of a run from its measured ones
+proc ::hakdropsizer::regulation::figures {spec load measured schedule waveform offset_sigma} {
+    set vref [dict get $spec vref]
+    set kind [dict get $schedule kind]
+    set figures [dict create \
+        vout_error_mv [expr {([dict get $measured vout_mean] - $vref) * 1e3}] \
+        iq_ua [expr {-[dict get $measured vccd_current] * 1e6}]]
+    if {abs($load - [dict get $spec loop ripple_load]) <= 1e-6 * $load} {
+        dict set figures ripple_mv [expr {([dict get $measured vout_high] - [dict get $measured vout_low]) * 1e3}]
+    }
+    if {abs($load - [dict get $spec iload_max]) <= 1e-6 * $load} {
+        dict set figures vout_min_v [dict get $measured vout_low]
+        dict set figures offset_trough_mv [expr {($vref - [dict get $measured vout_low]) * 1e3 + 3 * $offset_sigma}]
+    }
+    if {$kind eq "load_step"} {
+        dict set figures undershoot_mv [expr {($vref - [dict get $measured step_low]) * 1e3}]
+        lassign $waveform times volts
+        lassign [settling $times $volts [dict get $schedule step] [dict get $schedule band_start] [dict get $schedule stop] [dict get $schedule period]] time bound
+        dict set figures settling_us [expr {$time * 1e6}]
+        dict set figures settling_bound $bound
+    } elseif {$kind eq "line_step"} {
+        dict set figures line_regulation_mv_per_v \
+            [expr {([dict get $measured second_mean] - [dict get $measured vout_mean]) * 1e3 / $::hakdropsizer::regulation::line_step}]
+    }
+    return $figures
+}
+
+# The comparator noise that the bench applies, from the comparator sizing's
+# estimate, in V
+proc ::hakdropsizer::regulation::noise_sigma {spec} {
+    set path [file join [::hakdropsizer::target::build_dir $spec] sizing.tcl]
+    set sizing [::hakdropsizer::target::read_dict $path sizing]
+    if {![dict exists $sizing comparator_estimate noise_mv] || ![string is double -strict [dict get $sizing comparator_estimate noise_mv]]} {
+        error "the sizing $path holds no comparator noise estimate: run hakdropsizer size"
+    }
+    expr {[dict get $sizing comparator_estimate noise_mv] * 1e-3}
+}
+
+# One run at a corner and load on a netlist, with a header of models,
+# temperature, seed and vdd. Returns the figures, the measured values, the
+# schedule, the start state and the run's CPU seconds.
+proc ::hakdropsizer::regulation::run {spec kit corner load header netlist {name regulation}} {
+    set build [::hakdropsizer::target::build_dir $spec]
+    set body [::hakdropsizer::benches::body [file join $build regulation.spice]]
+    set cells [file join $build stdcells.spice]
+    if {![file readable $cells]} {
+        error "the kit cells' netlist $cells is missing: run hakdropsizer views"
+    }
+    set state [start_state $spec $corner $load]
+    lassign [control $spec [noise_sigma $spec] $load] parameters lines wanted schedule
+    set body [join [list ".include \"[file normalize $cells]\"" $body [initial_conditions $spec $kit $state]] \n]
+    set deck [::hakdropsizer::benches::deck "regulation at $corner, [number $load] A" $header $netlist $body $parameters $lines]
+    set outcome [::hakdropsizer::ngspice::run $name $deck $wanted]
+    set folder [file join [::hakdropsizer::ngspice::runs_dir] $name]
+    set waveform [read_waveform [file join $folder waveform.txt]]
+    set measured [dict get $outcome figures]
+    set figures [figures $spec $load $measured $schedule $waveform [expr {[::hakdropsizer::comparator::offset_target $spec] * 1e-3}]]
+    dict create figures $figures measured $measured schedule $schedule state $state cpu_s [dict get $outcome cpu_s] folder $folder
+}
+
+# signoff's command bench at SIGNOFF_CORNER and SIGNOFF_ILOAD
+proc ::hakdropsizer::regulation::command {args} {
+    foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_ILOAD} {
+        if {![info exists ::env($variable)] || $::env($variable) eq ""} {
+            error "$variable is not set: this command runs under signoff"
+        }
+    }
+    if {![string is double -strict $::env(SIGNOFF_ILOAD)] || $::env(SIGNOFF_ILOAD) <= 0} {
+        error "SIGNOFF_ILOAD is '$::env(SIGNOFF_ILOAD)', not a load current"
+    }
+    lassign [::hakdropsizer::target::load {*}$args] spec kit
+    set ::env(HAKDROPSIZER_RUNS) [file join $::env(SIGNOFF_DIR) runs]
+    set ::env(HAKDROPSIZER_JOBS) 1
+    set result [run $spec $kit $::env(SIGNOFF_CORNER) $::env(SIGNOFF_ILOAD) \
+        [file normalize $::env(SIGNOFF_HEADER)] [file normalize $::env(SIGNOFF_NETLIST)]]
+    lassign [dict get $result state] code volts
+    puts "start state: code $code, VOUT [number $volts] V (predicted); CPU [format %.1f [dict get $result cpu_s]] s"
+    set figures [dict get $result figures]
+    if {[dict exists $figures settling_bound]} {
+        if {[dict get $figures settling_bound]} {
+            puts "VOUT was still outside the final band one period before it: settling_us is a lower bound"
+        }
+        dict unset figures settling_bound
+    }
+    dict for {key value} $figures {
+        puts "$key = [format %.6g $value]"
+    }
+}
+
+# The hand figure of iq: the nets that vccd charges once in every clock
+# period, each at its capacitance from a small-signal run of the cells
+# alone, I = C V f. Counted: both integration nodes, one latch node, one
+# output with the inputs it drives and the tail of the comparator; the ready
+# path with the nets inside its cells; the clock nodes inside every
+# flip-flop. Left out: the direction nets and the one slice that changes.
+proc ::hakdropsizer::regulation::iq_estimate {spec kit header comparator {name iq_estimate}} {
+    set cells [dict get $kit stdcells]
+    set controller [::hakdropsizer::controller::cell $spec $kit]
+    set vdd [dict get $kit vdd]
+    set build [::hakdropsizer::target::build_dir $spec]
+    set units [dict get $spec switch units]
+    set rows [dict get $controller rows]
+    set stages [dict get $controller stages]
+    set power [dict get $cells power]
+
+    # one copy of each cell, every input on its own source at the level of
+    # the precharge phase (clock low, both comparator outputs low)
+    set lines [list "* switched capacitance of the comparator and the controller's cells" \
+        ".include \"[file normalize [file join $build stdcells.spice]]\"" ".include \"$comparator\"" ".include \"$header\"" \
+        "VCCD vccd 0 {vdd}" "VSS vss 0 0" "VCLK clk 0 0" "VREF vref 0 [dict get $spec vref]" \
+        "xcomparator clk vref vref outp outn vccd vss dldo_comparator"]
+    set probes {}
+    set sources {}
+    foreach role {or nor delay clock_buffer flop} {
+        set cell [dict get $cells $role cell]
+        set subckt [::hakdropsizer::stdcells::subckt $kit $cell]
+        set nets {}
+        foreach pin [dict get $subckt pins] {
+            if {[dict exists $power $pin]} {
+                lappend nets [dict get $power $pin]
+            } elseif {$pin in [input_pins $kit $role]} {
+                set level [expr {$role eq "flop" && $pin eq [dict get $cells flop preset] ? "{vdd}" : 0}]
+                lappend nets $role.$pin
+                lappend lines "V$role.$pin $role.$pin 0 dc $level ac 0"
+                dict set sources $role.$pin V$role.$pin
+            } else {
+                lappend nets $role.$pin
+                dict set probes $role.$pin $role.$pin
+            }
+        }
+        lappend lines "x$role [join $nets] [dict get $cells prefix]$cell"
+        foreach net [::hakdropsizer::stdcells::internal_nets $kit $cell] {
+            dict set probes $role.$net x$role.$net
+        }
+    }
+    foreach net {intp intn latp tail} {
+        dict set probes comparator.$net xcomparator.$net
+    }
+    dict set probes comparator.outp outp
+
+    # one unit AC current into each probed net, one unit AC voltage on
+    # each input source, one at a time
+    set frequency 1e9
+    set index 0
+    set keys {}
+    set control {}
+    foreach {key net} $probes {
+        lappend lines "I$index 0 $net dc 0 ac 0"
+        lappend control "alter @i$index\[acmag\] = 1" "ac lin 1 $frequency $frequency" \
+            "let c$index = imag(1 / v($net)) / (2 * pi * $frequency)" "print c$index" "alter @i$index\[acmag\] = 0" "destroy all"
+        dict set keys c$index $key
+        incr index
+    }
+    foreach {key source} $sources {
+        set device [string tolower $source]
+        lappend control "alter @$device\[acmag\] = 1" "ac lin 1 $frequency $frequency" \
+            "let c$index = -imag(i($source)) / (2 * pi * $frequency)" "print c$index" "alter @$device\[acmag\] = 0" "destroy all"
+        dict set keys c$index $key
+        incr index
+    }
+    lappend lines .control {*}$control .endc .end
+    set outcome [::hakdropsizer::ngspice::run $name [join $lines \n] [dict keys $keys]]
+    set capacitance {}
+    dict for {figure key} $keys {
+        set farad [dict get $outcome figures $figure]
+        if {$farad <= 0} {
+            error "the net $key shows a capacitance of $farad F, which is not above 0"
+        }
+        dict set capacitance $key $farad
+    }
+
+    # the nets of the block, each a sum of the cells' pins and nets
+    set c $capacitance
+    set or [dict get $cells or]
+    set nor [dict get $cells nor]
+    set delay [dict get $cells delay]
+    set buffer [dict get $cells clock_buffer]
+    set flop [dict get $cells flop]
+    set terms [dict create]
+    dict set terms comparator [expr {[dict get $c comparator.intp] + [dict get $c comparator.intn] + [dict get $c comparator.latp] \
+        + [dict get $c comparator.tail] + [dict get $c comparator.outp] + [dict get $c or.[dict get $or a]] + [dict get $c nor.[dict get $nor a]]}]
+    dict set terms ready [expr {[inside $kit $c or] + [dict get $c or.[dict get $or out]] + [dict get $c delay.[dict get $delay in]]}]
+    dict set terms delay_chain [expr {$stages * ([inside $kit $c delay] + [dict get $c delay.[dict get $delay out]]) \
+        + ($stages - 1) * [dict get $c delay.[dict get $delay in]] + $rows * [dict get $c clock_buffer.[dict get $buffer in]]}]
+    dict set terms row_clocks [expr {$rows * ([inside $kit $c clock_buffer] + [dict get $c clock_buffer.[dict get $buffer out]]) \
+        + $units * [dict get $c flop.[dict get $flop clock]]}]
+    set inside 0.0
+    foreach net [::hakdropsizer::stdcells::follower_nodes $kit [dict get $flop cell] [dict get $flop clock]] {
+        set inside [expr {$inside + [dict get $c flop.$net]}]
+    }
+    dict set terms flop_clocks [expr {$units * $inside}]
+    set total 0.0
+    dict for {term farad} $terms {
+        set total [expr {$total + $farad}]
+    }
+    dict create terms $terms farad $total ampere [expr {$total * $vdd * [dict get $spec fclk]}]
+}
+
+# The capacitance of the nets inside a cell of a role, summed
+proc ::hakdropsizer::regulation::inside {kit capacitance role} {
+    set total 0.0
+    foreach net [::hakdropsizer::stdcells::internal_nets $kit [dict get $kit stdcells $role cell]] {
+        set total [expr {$total + [dict get $capacitance $role.$net]}]
+    }
+    return $total
+}
+
+# Input pins of a cell role in the kit table
+proc ::hakdropsizer::regulation::input_pins {kit role} {
+    set cell [dict get $kit stdcells $role]
+    switch -- $role {
+        or - nor {list [dict get $cell a] [dict get $cell b]}
+        delay - clock_buffer - buffer {list [dict get $cell in]}
+        flop {list [dict get $cell clock] [dict get $cell data] [dict get $cell preset]}
+        default {error "no input pins known for role $role"}
+    }
+}
