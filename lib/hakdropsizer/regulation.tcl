@@ -286,6 +286,23 @@ proc ::hakdropsizer::regulation::figures {spec load measured schedule waveform o
     return $figures
 }
 
+# The kit cells' netlist, unless the block's netlist carries the cells
+# already, as signoff's does
+proc ::hakdropsizer::regulation::cell_includes {spec kit netlist} {
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    set flop [dict get $kit stdcells prefix][dict get $kit stdcells flop cell]
+    if {[regexp -nocase -line "^\\.subckt\\s+$flop\\s" $text]} {
+        return {}
+    }
+    set cells [file join [::hakdropsizer::target::build_dir $spec] stdcells.spice]
+    if {![file readable $cells]} {
+        error "the kit cells' netlist $cells is missing: run hakdropsizer views"
+    }
+    list ".include \"[file normalize $cells]\""
+}
+
 # The comparator noise that the bench applies, from the comparator sizing's
 # estimate, in V
 proc ::hakdropsizer::regulation::noise_sigma {spec} {
@@ -303,13 +320,9 @@ proc ::hakdropsizer::regulation::noise_sigma {spec} {
 proc ::hakdropsizer::regulation::run {spec kit corner load header netlist {name regulation}} {
     set build [::hakdropsizer::target::build_dir $spec]
     set body [::hakdropsizer::benches::body [file join $build regulation.spice]]
-    set cells [file join $build stdcells.spice]
-    if {![file readable $cells]} {
-        error "the kit cells' netlist $cells is missing: run hakdropsizer views"
-    }
     set state [start_state $spec $corner $load]
     lassign [control $spec [noise_sigma $spec] $load] parameters lines wanted schedule
-    set body [join [list ".include \"[file normalize $cells]\"" $body [initial_conditions $spec $kit $state]] \n]
+    set body [join [list {*}[cell_includes $spec $kit $netlist] $body [initial_conditions $spec $kit $state]] \n]
     set deck [::hakdropsizer::benches::deck "regulation at $corner, [number $load] A" $header $netlist $body $parameters $lines]
     set outcome [::hakdropsizer::ngspice::run $name $deck $wanted]
     set folder [file join [::hakdropsizer::ngspice::runs_dir] $name]
@@ -353,7 +366,9 @@ proc ::hakdropsizer::regulation::command {args} {
 # alone, I = C V f. Counted: both integration nodes, one latch node, one
 # output with the inputs it drives and the tail of the comparator; the ready
 # path with the nets inside its cells; the clock nodes inside every
-# flip-flop. Left out: the direction nets and the one slice that changes.
+# flip-flop; the direction nets as if the decision changed in every period,
+# which a limit cycle of two periods does. Left out: the one slice that
+# changes in a period.
 proc ::hakdropsizer::regulation::iq_estimate {spec kit header comparator {name iq_estimate}} {
     set cells [dict get $kit stdcells]
     set controller [::hakdropsizer::controller::cell $spec $kit]
@@ -372,7 +387,7 @@ proc ::hakdropsizer::regulation::iq_estimate {spec kit header comparator {name i
         "xcomparator clk vref vref outp outn vccd vss dldo_comparator"]
     set probes {}
     set sources {}
-    foreach role {or nor delay clock_buffer flop} {
+    foreach role {or nor delay clock_buffer buffer mux flop} {
         set cell [dict get $cells $role cell]
         set subckt [::hakdropsizer::stdcells::subckt $kit $cell]
         set nets {}
@@ -450,6 +465,15 @@ proc ::hakdropsizer::regulation::iq_estimate {spec kit header comparator {name i
         set inside [expr {$inside + [dict get $c flop.$net]}]
     }
     dict set terms flop_clocks [expr {$units * $inside}]
+    set buffer [dict get $cells buffer]
+    set mux [dict get $cells mux]
+    set select [dict get $c mux.[dict get $mux select]]
+    foreach net [::hakdropsizer::stdcells::follower_nodes $kit [dict get $mux cell] [dict get $mux select]] {
+        set select [expr {$select + [dict get $c mux.$net]}]
+    }
+    dict set terms direction [expr {2 * ([dict get $c nor.[dict get $nor out]] + [dict get $c nor.[dict get $nor b]]) \
+        + $rows * ([dict get $c buffer.[dict get $buffer in]] + [inside $kit $c buffer] + [dict get $c buffer.[dict get $buffer out]]) \
+        + $units * $select}]
     set total 0.0
     dict for {term farad} $terms {
         set total [expr {$total + $farad}]
@@ -473,6 +497,7 @@ proc ::hakdropsizer::regulation::input_pins {kit role} {
         or - nor {list [dict get $cell a] [dict get $cell b]}
         delay - clock_buffer - buffer {list [dict get $cell in]}
         flop {list [dict get $cell clock] [dict get $cell data] [dict get $cell preset]}
+        mux {list [dict get $cell when_low] [dict get $cell when_high] [dict get $cell select]}
         default {error "no input pins known for role $role"}
     }
 }
