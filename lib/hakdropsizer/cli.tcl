@@ -7,9 +7,10 @@ namespace eval ::hakdropsizer::cli {
   predict [SPEC]           the loop predictor's table per corner; writes build/NAME/prediction.rpt
   sizing-test [SPEC]       a fresh run of the sized switch array at every corner and temperature
   reference                the reference run of the cost accounting; writes build/reference_cpu_s
-  views [SPEC]             write the xschem schematic, symbol and benches, and their netlists
+  views [SPEC]             write the xschem schematics, symbols and benches, and their netlists
   layout [SPEC]            run the generated Magic script; writes build/NAME/dldo_comparator.gds
   bench comparator_noise   the noise bench, as signoff's command (reads SIGNOFF_* variables)
+  bench regulation         the whole regulator's regulation bench, as signoff's command
   centroid [SPEC|FILE.ext] the centroid check of the input quad, on Magic's flat extraction
                            of build/NAME/dldo_comparator.gds or on a given .ext file
 SPEC is a target file under specs/; without one the embedded sky130 target is used.}

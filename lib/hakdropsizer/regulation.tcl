@@ -25,15 +25,16 @@ proc ::hakdropsizer::regulation::number {value} {
     format %.6g $value
 }
 
-# The bench's instances and code for the testbench writer. The loads carry
-# nothing at 0 V: below the roll-off voltage they fall linearly to zero.
+# The bench's instances and code for the testbench writer. The noise rides
+# on the reference source itself: with a second source in series for it, a
+# run took several times the CPU. The loads carry nothing at 0 V: below the
+# roll-off voltage they fall linearly to zero.
 proc ::hakdropsizer::regulation::testbench {spec kit symbol} {
     set instances [list \
         [dict create symbol vsource.sym name VIN pins {p vin m 0} value {pwl(0 {vdd} {tline} {vdd} {tline+tline_edge} {vdd+dvin})}] \
         [dict create symbol vsource.sym name VCCD pins {p vccd m 0} value {{vdd}}] \
         [dict create symbol vsource.sym name VSS pins {p vss m 0} value 0] \
-        [dict create symbol vsource.sym name VREFDC pins {p vrefdc m 0} value {{vref}}] \
-        [dict create symbol vsource.sym name VNOISE pins {p vref m vrefdc} value {dc 0 trrandom(2 {per} {per/4} {nsigma} 0)}] \
+        [dict create symbol vsource.sym name VREF pins {p vref m 0} value {dc {vref} trrandom(2 {per} {per/4} {nsigma} 0)}] \
         [dict create symbol vsource.sym name VCLK pins {p clk m 0} value {pulse(0 {vdd} {per/2} {tedge} {tedge} {per/2-tedge} {per})}] \
         [dict create symbol vsource.sym name VRST pins {p rst_n m 0} value {{vdd}}] \
         [dict create symbol vsource.sym name VLEVEL pins {p level m 0} value {pwl(0 {iload} {tstep} {iload} {tstep+tstep_edge} {istep})}] \
