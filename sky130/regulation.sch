@@ -38,5 +38,4 @@ C {devices/lab_pin.sym} 1500 0 0 0 {name=l20 lab=clk}
 C {devices/lab_pin.sym} 1500 20 0 0 {name=l21 lab=rst_n}
 C {devices/code_shown.sym} 0 160 0 0 {name=NGSPICE only_toplevel=true value=".param vdd=1.8 vref=1.5 per=1e-07 tedge=1e-10 iload=0 istep=0 tstep=1 tstep_edge=1e-07 dvin=0 tline=1 tline_edge=1e-07 nsigma=0
 * load: v(level) amperes above the roll-off, falling to nothing at 0 V
-BLOAD vout 0 I = v(level) * min(1, max(v(vout), 0) / 0.2)
-.option method=gear"}
+BLOAD vout 0 I = v(level) * min(1, max(v(vout), 0) / 0.2)"}

@@ -5,12 +5,12 @@
 # nodes inside each flip-flop, settles and measures a fixed window. The
 # 0.1 mA run then steps the load to 1 mA, the 0.5 mA run steps VIN.
 namespace eval ::hakdropsizer::regulation {
-    variable settle_periods 16
+    variable settle_periods 4
     variable window_periods 32
     # after the load step: the run and its last periods, whose band is the
     # steady state that settling is measured against
-    variable step_periods 60
-    variable band_periods 16
+    variable step_periods 61
+    variable band_periods 10
     # after the VIN step: a settle and a second window
     variable line_settle_periods 16
     variable clock_edge 100e-12
@@ -18,6 +18,11 @@ namespace eval ::hakdropsizer::regulation {
     variable line_edge 100e-9
     variable line_step 0.1
     variable max_step 10e-9
+    # Gear with KLU. abstol is raised from 1e-12 A because the branch
+    # currents of the reference and reset sources, which carry only gate
+    # charge, failed their convergence test at a clock edge and ended runs
+    # with a time step too small.
+    variable options {method=gear klu abstol=1e-10}
     variable heavy_load 1e-3
 }
 
@@ -46,8 +51,7 @@ proc ::hakdropsizer::regulation::testbench {spec kit symbol} {
             [number $::hakdropsizer::regulation::clock_edge] [number $::hakdropsizer::regulation::load_edge] \
             [number $::hakdropsizer::regulation::line_edge]] \
         "* load: v(level) amperes above the roll-off, falling to nothing at 0 V" \
-        "BLOAD vout 0 I = v(level) * min(1, max(v(vout), 0) / $rolloff)" \
-        ".option method=gear"] \n]
+        "BLOAD vout 0 I = v(level) * min(1, max(v(vout), 0) / $rolloff)"] \n]
     dict create instances $instances code $code
 }
 
@@ -323,7 +327,8 @@ proc ::hakdropsizer::regulation::run {spec kit corner load header netlist {name 
     set body [::hakdropsizer::benches::body [file join $build regulation.spice]]
     set state [start_state $spec $corner $load]
     lassign [control $spec [noise_sigma $spec] $load] parameters lines wanted schedule
-    set body [join [list {*}[cell_includes $spec $kit $netlist] $body [initial_conditions $spec $kit $state]] \n]
+    set body [join [list {*}[cell_includes $spec $kit $netlist] $body ".option $::hakdropsizer::regulation::options" \
+        [initial_conditions $spec $kit $state]] \n]
     set deck [::hakdropsizer::benches::deck "regulation at $corner, [number $load] A" $header $netlist $body $parameters $lines]
     set outcome [::hakdropsizer::ngspice::run $name $deck $wanted]
     set folder [file join [::hakdropsizer::ngspice::runs_dir] $name]

@@ -1,0 +1,162 @@
+The regulator
+=============
+
+The whole regulator ``dldo`` is written by ``hakdropsizer views`` as an
+xschem schematic with its symbol, and netlisted by xschem into
+``build/dldo_sky130/dldo.spice``, which carries the subcircuits of the
+comparator and the controller after its own. Until it is laid out,
+``signoff`` judges every regulation row on this schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Connects to
+   * - vin
+     - supply
+     - sources and n-wells of the 64 unit switches
+   * - vccd
+     - supply
+     - comparator and controller
+   * - vss
+     - ground
+     - comparator, controller and the MIM bottom plates
+   * - vref
+     - in
+     - comparator input ``inp``
+   * - vout
+     - out
+     - comparator input ``inn``, switch drains, MIM top plates
+   * - clk
+     - in
+     - comparator clock
+   * - rst_n
+     - in
+     - ``SET_B`` of every register flip-flop
+
+Controller
+----------
+
+``dldo_controller`` is 64 slices of ``sky130_fd_sc_hd`` cells in four rows
+of sixteen, each slice a ``mux2_1`` feeding a ``dfstp_1``. The comparator's
+outputs ``outp`` and ``outn`` are low while the clock is low, and one of them
+rises after the decision. ``outp`` (VREF above VOUT) sets a latch of two
+``nor2_1`` cells and ``outn`` resets it, so the latch holds the direction
+through the precharge phase. The OR of the two outputs (``or2_1``) is the
+ready signal. It passes two ``dlygate4sd3_1`` stages and then one
+``clkbuf_4`` per row to the flip-flop clocks, while the direction reaches
+each row's muxes through one ``buf_4``. The delay chain is there so that
+the direction settles at every mux before any flop is clocked; its setup
+margin at ss -40 C and ff 125 C is measured by the register-timing bench,
+which comes with the start-up bench.
+
+A stored 1 turns its switch off. On up (direction high) every mux passes
+its lower neighbour, so bit 0 takes the constant below it, the on level,
+and the run of on-bits from bit 0 grows by one. On down every mux passes its
+upper neighbour and bit 63 takes the off level. At either end the constant
+that enters equals the bit that leaves, so the register saturates. The flop
+cell, the pin that drives the gates and the stored level that turns a switch
+off come from the kit table (``stdcells`` in ``kits/sky130.tcl``), and the
+two constants follow from that level. A kit whose flip-flop has only a reset
+and drives the gates from ``Q_N`` gets the constants swapped
+(``tests/regulator.test`` controller-opposite-polarity).
+
+Switch array and capacitor
+--------------------------
+
+The 64 unit switches are separate ``pfet_01v8`` instances of the size that
+the unit switch sizing chose (W 1.30 um, L 0.80 um), gate ``gate<k>`` on
+flop ``k``, source and n-well on ``vin``, drain on ``vout``.
+
+The capacitor is an array of equal square ``cap_mim_m3_1`` units, top plate
+on ``vout`` and bottom plate on ``vss``. The tool reads the area and
+perimeter coefficients from the kit's Magic device generator (2.00 fF/um2 and
+0.19 fF/um) with its largest side, 30 um. A 30 um unit holds 1822.8 fF, so
+100 pF needs 55 units. The side is then trimmed to the smallest on the
+0.01 um grid at which 55 units still hold 100 pF: 29.97 um, 100.05 pF by the
+coefficients. The count is one value of ``capacitor::size``, which the
+schematic and the layout both take.
+
+Regulation bench
+----------------
+
+A whole-regulator transient costs seconds of CPU per clock period, so the
+bench never climbs from reset. Each run starts in the state that the loop
+predictor saved for its corner and load (the worst entry's state at the
+start of its settle), with ``.ic`` on VOUT, on the 64 gate nets and on the
+storage nodes inside every flip-flop. Without the storage nodes every flop
+came out of the operating point at 0 (every switch on) whatever its output
+was held at, because the output is two inverters away from the latch. The
+tool finds those nodes in the kit's cell netlist, following the static
+inverters back from ``Q``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Load
+     - Run
+   * - 0.1 mA
+     - settle, the 32-period window, then the load steps to 1 mA with a
+       100 ns edge a quarter period after the window, and the run goes on
+       for 61 periods
+   * - 0.5 mA
+     - settle, the window, then VIN steps from 1.8 to 1.9 V with a 100 ns
+       edge, 16 periods of settling and a second 32-period window
+   * - 1 mA
+     - settle and the window
+
+The clock rises half a period into each period. VREF carries one
+``trrandom`` sample per period, changing a quarter period before each
+rising edge, at the comparator's estimated noise (0.27 mV rms, from the
+comparator sizing). The load is ``v(level)`` amperes above 0.2 V and falls
+linearly to nothing at 0 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Figure
+     - Loads
+     - Definition
+   * - vout_error_mv
+     - all
+     - time average of VOUT over the window, less VREF
+   * - ripple_mv
+     - 0.5 mA
+     - highest less lowest VOUT over the window
+   * - vout_min_v
+     - 1 mA
+     - lowest VOUT over the window
+   * - iq_ua
+     - all
+     - time average of the current drawn from ``vccd`` over the window
+   * - offset_trough_mv
+     - 1 mA
+     - VREF less the lowest VOUT, plus three times the comparator's offset
+       sigma as budgeted (2.67 mV, the target that the offset rows hold)
+   * - undershoot_mv
+     - 0.1 mA
+     - VREF less the lowest VOUT after the load step
+   * - settling_us
+     - 0.1 mA
+     - from the load step to the last time VOUT lies outside the band of
+       its last 10 periods; the band begins 5.075 us after the step, so an
+       output still moving then gives at least 5.075 us and fails the 5 us
+       row
+   * - line_regulation_mv_per_v
+     - 0.5 mA
+     - second window's mean less the first's, over the 0.1 V step
+
+The figures come from ngspice's ``meas`` in the run. ``tests/regulation.test``
+reads the same run's waveform a second time in Tcl and compares the mean,
+the extremes and the current.
+
+The hand figure for iq is C V f over the nets that ``vccd`` charges once in
+every period, each net's capacitance taken from a small-signal run of the
+cells alone: both integration nodes, one latch node, one output and the
+tail of the comparator, the ready path with the nets inside its cells, the
+clock nodes inside all 64 flip-flops, and the direction nets as if the
+decision changed in every period. At tt this comes to 0.89 pF and 15.9 uA.
