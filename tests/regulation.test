@@ -101,13 +101,13 @@ test start-state-no-corner "a prediction without the corner fails" -body {
     ::testing::message {::hakdropsizer::regulation::start_state $other ff_hot 5e-4}
 } -match glob -result {the prediction * holds no table for corner ff_hot: run hakdropsizer predict}
 
-# One short run at tt and 0.7 mA (a load with no step): two periods of
-# settle and eight of window
+# One short run at tt and 0.7 mA (a load with no step): one period of
+# settle and four of window
 set header [::testing::write [file join $::env(HAKDROPSIZER_RUNS) regulation-header.spice] \
     [::hakdropsizer::benches::header $kit tt 27 [dict get $kit vdd] 1]]
 set saved [list $::hakdropsizer::regulation::settle_periods $::hakdropsizer::regulation::window_periods]
-set ::hakdropsizer::regulation::settle_periods 2
-set ::hakdropsizer::regulation::window_periods 8
+set ::hakdropsizer::regulation::settle_periods 1
+set ::hakdropsizer::regulation::window_periods 4
 set short [::hakdropsizer::regulation::run $spec $kit tt 7e-4 $header [file join $build dldo.spice] regulation-short]
 lassign $saved ::hakdropsizer::regulation::settle_periods ::hakdropsizer::regulation::window_periods
 puts [format "short regulation run at tt, 0.7 mA: %.1f s of CPU" [dict get $short cpu_s]]

@@ -72,7 +72,7 @@ proc ::hakdropsizer::regulation::start_state {spec corner load} {
             lassign $state code volts
             if {[llength $state] != 2 || ![string is integer -strict $code] || ![string is double -strict $volts]
                     || $code < 0 || $code > [dict get $spec switch units]} {
-                error "the prediction $path gives the start state '$state' at $corner and $load A, which is no code and voltage"
+                error "the prediction $path gives the start state '$state' at $corner and [number $load] A, which is no code and voltage"
             }
             return $state
         }
@@ -264,7 +264,8 @@ proc ::hakdropsizer::regulation::settling {times values step band_start stop per
     list [expr {$last - $step}] [expr {$last > $band_start - $period}]
 }
 
-# The reported figures of a run from its measured ones
+# The reported figures of a run from its measured ones (V and A) and the
+# comparator's offset sigma (V)
 proc ::hakdropsizer::regulation::figures {spec load measured schedule waveform offset_sigma} {
     set vref [dict get $spec vref]
     set kind [dict get $schedule kind]
@@ -276,7 +277,7 @@ proc ::hakdropsizer::regulation::figures {spec load measured schedule waveform o
     }
     if {abs($load - [dict get $spec iload_max]) <= 1e-6 * $load} {
         dict set figures vout_min_v [dict get $measured vout_low]
-        dict set figures offset_trough_mv [expr {($vref - [dict get $measured vout_low]) * 1e3 + 3 * $offset_sigma}]
+        dict set figures offset_trough_mv [expr {($vref - [dict get $measured vout_low] + 3 * $offset_sigma) * 1e3}]
     }
     if {$kind eq "load_step"} {
         dict set figures undershoot_mv [expr {($vref - [dict get $measured step_low]) * 1e3}]
