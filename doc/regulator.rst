@@ -99,14 +99,15 @@ inverters back from ``Q``.
    * - Load
      - Run
    * - 0.1 mA
-     - settle, the 32-period window, then the load steps to 1 mA with a
-       100 ns edge a quarter period after the window, and the run goes on
-       for 61 periods
+     - 4 periods of settling, the 32-period window, then the load steps to
+       1 mA with a 100 ns edge a quarter period after the window, and the
+       run goes on for 61 periods
    * - 0.5 mA
-     - settle, the window, then VIN steps from 1.8 to 1.9 V with a 100 ns
-       edge, 16 periods of settling and a second 32-period window
+     - settling and the window, then VIN steps from 1.8 to 1.9 V with a
+       100 ns edge, 8 more periods of settling and a second window of 16
+       periods
    * - 1 mA
-     - settle and the window
+     - settling and the window
 
 The clock rises half a period into each period. VREF carries one
 ``trrandom`` sample per period, changing a quarter period before each
@@ -148,7 +149,8 @@ linearly to nothing at 0 V.
        row
    * - line_regulation_mv_per_v
      - 0.5 mA
-     - second window's mean less the first's, over the 0.1 V step
+     - the second window's mean less the first window's, over the 0.1 V
+       step
 
 The figures come from ngspice's ``meas`` in the run. ``tests/regulation.test``
 reads the same run's waveform a second time in Tcl and compares the mean,

@@ -11,8 +11,10 @@ namespace eval ::hakdropsizer::regulation {
     # steady state that settling is measured against
     variable step_periods 61
     variable band_periods 10
-    # after the VIN step: a settle and a second window
-    variable line_settle_periods 16
+    # after the VIN step: a settle and a second, shorter window, whose mean
+    # is taken over several cycles of the limit cycle all the same
+    variable line_settle_periods 8
+    variable line_window_periods 16
     variable clock_edge 100e-12
     variable load_edge 100e-9
     variable line_edge 100e-9
@@ -123,6 +125,7 @@ proc ::hakdropsizer::regulation::schedule {spec load} {
     variable step_periods
     variable band_periods
     variable line_settle_periods
+    variable line_window_periods
     variable load_edge
     set period [expr {1.0 / [dict get $spec fclk]}]
     set start [expr {$settle_periods * $period}]
@@ -141,7 +144,7 @@ proc ::hakdropsizer::regulation::schedule {spec load} {
         dict set schedule kind line_step
         dict set schedule step $step
         dict set schedule second_start $second
-        dict set schedule second_end [expr {$second + $window_periods * $period}]
+        dict set schedule second_end [expr {$second + $line_window_periods * $period}]
         dict set schedule stop [dict get $schedule second_end]
     }
     return $schedule
