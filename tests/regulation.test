@@ -71,6 +71,14 @@ test figures-by-load "each figure at the loads of its rows, from the measured va
         [format %.3f [dict get $heavy offset_trough_mv]] [format %.3f [dict get $line ripple_mv]] [format %.3f [dict get $line line_regulation_mv_per_v]]
 } -result {{iq_ua offset_trough_mv vout_error_mv vout_min_v} 5.000 20.000 18.001 30.000 2.000}
 
+test figures-missing "a run without one of its measured values fails" -body {
+    ::testing::message {::hakdropsizer::regulation::figures $spec 1e-3 {vout_mean 1.5 vout_high 1.52 vccd_current -2e-5} [dict create kind plain] {} 2.667e-3}
+} -result {the run gave no measured vout_low}
+
+test figures-garbled "a measured value that is no number fails" -body {
+    ::testing::message {::hakdropsizer::regulation::figures $spec 5e-4 {vout_mean 1.5 vout_high 1.52 vout_low 1.49 vccd_current -2e-5 second_mean nan} [dict create kind line_step] {} 2.667e-3}
+} -result {the run gave no measured second_mean}
+
 test schedule "the window after the settle; the load step a quarter period after it, and the band from 5.075 us after the step" -body {
     set light [::hakdropsizer::regulation::schedule $spec 1e-4]
     list [format %.4g [dict get $light start]] [format %.4g [dict get $light end]] \

@@ -186,3 +186,10 @@ test initial-conditions "the start state sets VOUT, the code's gates and every f
         [regexp {v\(x1.xcontroller.xflop2.a_1032_413#\)=0\M} $text] [regexp {v\(x1.xcontroller.xflop3.a_1032_413#\)=1.8\M} $text] \
         [regexp -all {v\(x1.gate\d+\)} $text] [regexp {v\(x1.xcontroller.direction\)=1.8} $text]
 } -result {1 1 1 1 1 64 1}
+
+test views-written-by "each committed view of the regulator says which command wrote it" -body {
+    set views [file join $::testing::root [dict get $kit name]]
+    lmap name {dldo.sch dldo.sym dldo_controller.sch dldo_controller.sym regulation.sch} {
+        regexp {Written by hakdropsizer views} [slurp [file join $views $name]]
+    }
+} -result {1 1 1 1 1}

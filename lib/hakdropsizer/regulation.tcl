@@ -272,6 +272,18 @@ proc ::hakdropsizer::regulation::settling {times values step band_start stop per
 proc ::hakdropsizer::regulation::figures {spec load measured schedule waveform offset_sigma} {
     set vref [dict get $spec vref]
     set kind [dict get $schedule kind]
+    set needed {vout_mean vout_high vout_low vccd_current}
+    if {$kind eq "load_step"} {
+        lappend needed step_low
+    } elseif {$kind eq "line_step"} {
+        lappend needed second_mean
+    }
+    foreach name $needed {
+        if {![dict exists $measured $name] || ![string is double -strict [dict get $measured $name]]
+                || [regexp -nocase {nan|inf} [dict get $measured $name]]} {
+            error "the run gave no measured $name"
+        }
+    }
     set figures [dict create \
         vout_error_mv [expr {([dict get $measured vout_mean] - $vref) * 1e3}] \
         iq_ua [expr {-[dict get $measured vccd_current] * 1e6}]]
