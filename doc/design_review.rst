@@ -87,15 +87,24 @@ step of the plan that adds it is named, and the item stands in
      - Whole-block benches start near their operating point with ``.ic`` on
        the register outputs and VOUT, settle 16 periods and measure 32; KLU,
        about 1 ns maximum step; the budget is kept in core-minutes.
-     - Not built yet (step 3, the timed extracted regulation run). Every
-       ``make test`` prints the CPU time of each part in reference runs, and
-       the Run times notes keep the budget table.
+     - In part. The regulation bench (``hakdropsizer bench regulation``,
+       the Regulator notes) starts each corner and load from the predicted
+       state with ``.ic`` on VOUT, the 64 gate nets and the storage nodes
+       inside every flip-flop, settles 4 periods and measures 32, with Gear,
+       KLU, abstol 1e-10 and a 10 ns longest step. The trials that set these
+       and the cost of each run are in the Run times notes, and ``signoff
+       run`` judges every regulation row on the schematic at the five
+       corners. The extracted run is step 3's last part.
    * - R6
      - With every switch held off by ``rst_n``, an ideal current sink drew VOUT
        down to -2.16 V before the code caught up.
      - costs time
      - Bench loads carry nothing at 0 V.
-     - Not built yet (step 3, the start-up test from ``rst_n`` at 1 mA).
+     - In part. The regulation bench's load is ``v(level)`` amperes above
+       0.2 V and falls linearly to nothing at 0 V; the 0.1 mA run's step to
+       1 mA drives VOUT into that region at every corner (``signoff run``,
+       regulation at 0.1 mA). The start-up test from ``rst_n`` at 1 mA is
+       the next part of step 3.
    * - R7
      - In an A B B A quad at pitches 1 to 4, one A and one B unit moved
        together by 10 pitches leave both centroids at 7.5. A quad taken as the
@@ -119,7 +128,11 @@ step of the plan that adds it is named, and the item stands in
      - blocks a requirement
      - The regulation bench starts the ripple point in the predictor's worst
        state; a missed half-capacitor fault stays pending with its figures.
-     - Not built yet (step 3, the half_mim_fingers fault on the ripple row).
+     - In part. The regulation bench starts each run in the predictor's worst
+       entry state for its corner and load. The capacitor count is one value
+       of ``capacitor::size``, which the schematic takes and the layout will
+       take. The half_mim_fingers fault comes with the layout (step 3, last
+       part), pending.
    * - R9
      - The replica bench ran the regulator only at 500 uA, where the loop model
        gives 24 to 53 mV of ripple, against 43 to 226 mV at 100 uA. The swing
@@ -136,8 +149,14 @@ step of the plan that adds it is named, and the item stands in
      - costs time
      - The kit table carries the flip-flop polarity and the boundary
        constants.
-     - Not built yet (step 7, a test of the SG13G2 netlist's tie nets and the
-       SG13G2 start-up test).
+     - In part. The controller takes its flip-flop, the pin that drives the
+       gates and the stored level that turns a switch off from the kit
+       table, and derives both constants from that level.
+       ``tests/regulator.test`` controller-neighbours and
+       controller-constants check the sky130 netlist, and
+       controller-opposite-polarity a kit table whose flop has only a reset
+       and drives the gates from ``Q_N``: the constants swap and the chain
+       runs on ``Q``. The SG13G2 netlist and its start-up test are step 7.
    * - R11
      - Each ngspice start spent 8 to 30 s of CPU loading the kit. A 40-run pair
        Monte Carlo and the unit sweeps at five corners and three temperatures
@@ -162,7 +181,10 @@ step of the plan that adds it is named, and the item stands in
        above the 60,000 um2 area row.
      - costs margin
      - The controller and switch rows sit under the capacitor array.
-     - Not built yet (step 3, the area stretch row).
+     - In part. The tool computes the count from the kit generator's
+       coefficients: 55 units, trimmed to 29.97 um for 100.05 pF
+       (``tests/regulator.test`` capacitor-hand). The rows' footprint and
+       the area row come with the layout (step 3), pending.
    * - S1
      - A comparator with 8 mV sigma passes the offset row, but with zero
        nominal mean error the 20 mV limit is only 2.5 sigma, and about 1.2% of
