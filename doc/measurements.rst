@@ -215,3 +215,62 @@ The plan gives ``hakdropsizer size`` 5 minutes on 2 cores of the faster
 machine. Here it took 9.2 minutes on 2 cores before the cut, four fifths of
 it in the comparator's 75 candidate runs, and 134 s after it, so it now
 fits even on the slower machine.
+
+Regulation runs
+---------------
+
+A whole-regulator run on the schematic holds about 2,900 devices: 64
+``dfstp_1`` of 32 transistors, 64 ``mux2_1`` of 12, the comparator, the
+switches and the MIM units. Every trial below ran on this machine with one
+ngspice thread, at tt and 1 mA unless it says otherwise, while other runs
+shared the machine, so its CPU times carry the spread of a loaded host. The
+figures that a trial had to hold within 5% are the window's mean error, its
+lowest VOUT and iq.
+
+Where the time goes. A run starts with 5 to 8 s of parsing, 12 to 15 s of
+subcircuit expansion and the operating point with ``.ic``, which took about
+40 s with KLU. Each period then costs 8 to 10 s with two to four runs on the
+machine and about 13 s with eight (``signoff run`` of commit 60f1ad5 at
+tt and ss -40 C, 1 mA: 544 and 556 s for 36 periods). A period holds about
+100 time points with six Newton iterations each, and most of the points lie
+within 3 ns of the two clock edges, so the 10 ns longest step costs little.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Trial
+     - Outcome
+   * - ``set ng_nomodcheck`` in the start-up file, with and without, over
+       2.5 periods of the bench deck
+     - Same VOUT to seven digits, 75 and 72 s of CPU. With the model
+       sections read as includes the model check costs nothing that shows;
+       the setting stays in our driver and in ``[spice] init``.
+   * - the noise sample on a second source in series with the reference
+     - A 2.5-period run took more than 4 minutes where the deck with one
+       source took about 1; the Newton iterations per time point rose from
+       about six to sixteen. The noise now rides on the reference source
+       itself.
+   * - SPARSE against KLU, 2.5 periods
+     - The operating point with ``.ic`` took about 140 s with SPARSE and
+       about 40 s with KLU, with the same solution. KLU is used.
+   * - abstol 1e-12 A (the default) against 1e-10 A
+     - With 1e-12, three of four short decks stopped at a rising clock edge
+       with a time step too small, naming the reset source's branch current
+       (gate charge only). With 1e-10 all ran, as they did with the reset
+       input fed through 1 kohm from ``vccd``. Over 4 + 32 periods the mean
+       error stayed at 1.274 mV, the lowest VOUT at 1.49108 V and iq moved
+       from 16.012 to 16.026 uA (0.09%).
+   * - trapezoidal against Gear, with KLU and abstol 1e-10, 4 + 32 periods
+     - 293 s against 398 s of CPU, but the loop settled into another limit
+       cycle: mean error -2.83 against 1.27 mV and iq 13.3 against 16.0 uA.
+       Gear stays.
+   * - reltol 2e-3, trtol 20 and chgtol 1e-13, each against the defaults
+       over 11.5 periods from code 24 at 0.5 mA
+     - Each changed the limit cycle (reltol: mean error +5.8 mV and 38
+       against 23 mV of ripple; trtol and chgtol: a lowest VOUT of 1.472
+       against 1.488 V). Rejected.
+   * - a settle of 4 periods against 16 from the predicted state
+     - The same mean error (1.274 mV), lowest VOUT (1.49108 V) and iq
+       (16.01 uA) to four digits over the 32-period window: the limit cycle
+       had repeated from the start. The settle is 4 periods.
