@@ -230,7 +230,7 @@ lowest VOUT and iq.
 Where the time goes. A run starts with 5 to 8 s of parsing, 12 to 15 s of
 subcircuit expansion and the operating point with ``.ic``, which took about
 40 s with KLU. Each period then costs 8 to 10 s with two to four runs on the
-machine and about 13 s with eight (``signoff run`` of commit 60f1ad5 at
+machine and about 13 s with eight (``signoff run`` of commit 1f7bd43 at
 tt and ss -40 C, 1 mA: 544 and 556 s for 36 periods). A period holds about
 100 time points with six Newton iterations each, and most of the points lie
 within 3 ns of the two clock edges, so the 10 ns longest step costs little.
