@@ -274,3 +274,9 @@ within 3 ns of the two clock edges, so the 10 ns longest step costs little.
      - The same mean error (1.274 mV), lowest VOUT (1.49108 V) and iq
        (16.01 uA) to four digits over the 32-period window: the limit cycle
        had repeated from the start. The settle is 4 periods.
+   * - a clock edge of 500 ps against 100 ps, 4 + 32 periods
+     - 399 s against 398 s of CPU, and another limit cycle (mean error
+       0.82 against 1.27 mV). The bench keeps 100 ps.
+   * - a longest step of 20 ns against 10 ns, 4 + 32 periods
+     - 384 s against 398 s of CPU, and another limit cycle (mean error
+       2.78 against 1.27 mV). The bench keeps 10 ns.
