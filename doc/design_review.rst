@@ -32,9 +32,14 @@ step of the plan that adds it is named, and the item stands in
        (update 5 ns after the decision, each load entered from reset, 0.1 mA
        and 1 mA). In the build of 2026-12-21 the ripple at 0.5 mA is 8.3 to
        11.0 mV at the five corners and the mean error lies within 6.7 mV from
-       0.1 to 1 mA. The regulation bench at ff and ss and the setup-margin
-       bench of the register are step 3. The comparator of step 1 has the two
-       equal output inverters that the ready OR needs.
+       0.1 to 1 mA. The controller clocks the register from the ready OR
+       through two delay cells (the Regulator notes). On the schematic the
+       regulation bench (``signoff run``, five corners, 0.1, 0.5 and 1 mA)
+       gives 22.5 to 37.5 mV of ripple at 0.5 mA and a mean error within
+       11.4 mV at 0.5 and 1 mA, but -21.1 mV at ss -40 C and 0.1 mA, which
+       misses the row and stands in ``signoff/pending``; the predictor gave
+       -6.6 mV there. The setup-margin bench of the register is the next
+       part of step 3.
    * - R2
      - Sigma was read from one input difference as dV / probit(p), which mixes
        offset into noise. An extracted comparator with -0.7 mV of offset and
@@ -269,7 +274,13 @@ step of the plan that adds it is named, and the item stands in
        was cut from about 1136 to about 465 reference runs by reading the
        kit's sections as includes, by longest time steps set in trials, and
        by decision counts that match the power each figure needs.
-     - The budget table of the Run times notes, with the CI runs of 7890163
-       (before) and ebc836c (after). The comparator misses the plan's line
-       of 450 by about 15 reference runs. The regulator's share is set from
-       its timed runs in step 3.
+     - Open. The budget table of the Run times notes, with the CI runs of
+       7890163 (before) and ebc836c (after) and the timed regulation runs.
+       The comparator misses the plan's line of 450 by about 15 reference
+       runs. The regulation bench shares one run per corner and load
+       between all its rows, appends the load and VIN steps to the binding
+       runs at 0.1 and 0.5 mA, settles 4 periods instead of 16 and shortens
+       the window after the VIN step to 16 periods. Its fifteen runs still
+       cost about 2,300 reference runs, so the sky130 configuration alone
+       is above the 1,800 allowed for all three; the table says what is
+       left to cut.

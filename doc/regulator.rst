@@ -162,3 +162,139 @@ cells alone: both integration nodes, one latch node, one output and the
 tail of the comparator, the ready path with the nets inside its cells, the
 clock nodes inside all 64 flip-flops, and the direction nets as if the
 decision changed in every period. At tt this comes to 0.89 pF and 15.9 uA.
+
+Results on the schematic
+------------------------
+
+``signoff run`` of the working tree of commit 1f7bd43 on 2026-12-22 (its
+0.5 mA runs still had a second window of 32 periods after 16 of settling,
+and its tt and ss -40 C runs at 1 mA the offset trough without the three
+sigma, which later runs add). The start states are the predictor's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 14 14 14 16
+
+   * - Corner
+     - Load
+     - Start code, VOUT
+     - Mean error (mV)
+     - Ripple (mV)
+     - Lowest VOUT (V)
+     - iq (uA)
+   * - tt
+     - 0.1 mA
+     - 6, 1.5217
+     - 0.05
+     -
+     -
+     - 15.6
+   * - tt
+     - 0.5 mA
+     - 24, 1.5048
+     - -0.80
+     - 22.5
+     -
+     - 15.3
+   * - tt
+     - 1 mA
+     - 48, 1.5077
+     - 1.27
+     -
+     - 1.4911
+     - 16.0
+   * - ss -40 C
+     - 0.1 mA
+     - 4, 1.5042
+     - -21.14
+     -
+     -
+     - 13.9
+   * - ss -40 C
+     - 0.5 mA
+     - 24, 1.5035
+     - -11.33
+     - 37.5
+     -
+     - 14.8
+   * - ss -40 C
+     - 1 mA
+     - 46, 1.4909
+     - -2.31
+     -
+     - 1.4893
+     - 14.7
+   * - ss 125 C
+     - 0.1 mA
+     - 4, 1.4934
+     - -19.99
+     -
+     -
+     - 17.2
+   * - ss 125 C
+     - 0.5 mA
+     - 26, 1.4941
+     - -8.16
+     - 32.5
+     -
+     - 17.8
+   * - ss 125 C
+     - 1 mA
+     - 54, 1.5045
+     - -1.68
+     -
+     - 1.4905
+     - 18.5
+   * - ff -40 C
+     - 0.1 mA
+     - 4, 1.4775
+     - 2.71
+     -
+     -
+     - 15.1
+   * - ff -40 C
+     - 0.5 mA
+     - 20, 1.4914
+     - 2.56
+     - 30.3
+     -
+     - 16.5
+   * - ff -40 C
+     - 1 mA
+     - 42, 1.5057
+     - 0.29
+     -
+     - 1.4953
+     - 16.4
+   * - ff 125 C
+     - 0.1 mA
+     - 6, 1.5220
+     - 0.59
+     -
+     -
+     - 18.3
+   * - ff 125 C
+     - 0.5 mA
+     - 24, 1.5052
+     - -0.09
+     - 23.9
+     -
+     - 18.1
+   * - ff 125 C
+     - 1 mA
+     - 46, 1.4934
+     - -0.83
+     -
+     - 1.4918
+     - 19.1
+
+The mean error at ss -40 C and 0.1 mA,
+-21.1 mV, misses the 20 mV row, and ss 125 C at 0.1 mA sits on its edge.
+There the code holds about four units, so one step is about a quarter of
+the load, and the limit cycle spends more of its time below VREF than
+above. The predictor gave -6.6 mV at that point from the unit table, so its
+light-load mean error is three times too small. The load step from 0.1 to
+1 mA pulls VOUT down by 1.44 to 1.47 V at every corner (the stretch row
+allows 100 mV), because the register climbs one unit per period and needs
+about 40 periods to carry 1 mA. It settles in 4.3 to 5.1 us. These are the
+figures that the coarse-fine carry of the next release is meant to improve.

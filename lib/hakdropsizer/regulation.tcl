@@ -126,7 +126,6 @@ proc ::hakdropsizer::regulation::schedule {spec load} {
     variable band_periods
     variable line_settle_periods
     variable line_window_periods
-    variable load_edge
     set period [expr {1.0 / [dict get $spec fclk]}]
     set start [expr {$settle_periods * $period}]
     set end [expr {$start + $window_periods * $period}]
