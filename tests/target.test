@@ -82,6 +82,17 @@ test target-no-loop "a spec without the loop parameters fails" -body {
     ::testing::message {::hakdropsizer::target::load $path}
 } -match glob -result "spec */noloop.tcl has no key loop"
 
+test target-no-controller "a spec without the controller parameters fails" -body {
+    set path [spec_with $folder nocontroller "dict create [dict remove $reference controller]"]
+    ::testing::message {::hakdropsizer::target::load $path}
+} -match glob -result "spec */nocontroller.tcl has no key controller"
+
+test target-delay-stages "a delay chain of no stage fails, one stage is allowed" -body {
+    set none [spec_with $folder nostage "dict create [dict replace $reference controller {delay_stages 0}]"]
+    set one [spec_with $folder onestage "dict create [dict replace $reference controller {delay_stages 1}]"]
+    list [::testing::message {::hakdropsizer::target::load $none}] [::testing::message {::hakdropsizer::target::load $one}]
+} -match glob -result {{*controller.delay_stages*} {no error}}
+
 test target-lengths "a length list with a word in it fails" -body {
     set path [spec_with $folder lengths "dict create [dict replace $reference switch [dict replace [dict get $reference switch] lengths {0.5 long}]]"]
     ::testing::message {::hakdropsizer::target::load $path}

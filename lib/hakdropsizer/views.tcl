@@ -87,17 +87,16 @@ proc ::hakdropsizer::views::regulator {spec kit} {
     set bench [::hakdropsizer::regulation::testbench $spec $kit [file join $views dldo.sym]]
     write_file [file join $views regulation.sch] [::hakdropsizer::xschem::testbench regulation $command $bench]
 
-    foreach name {dldo_controller dldo} {
+    foreach name {dldo_controller regulation} {
         ::hakdropsizer::xschem::netlist [file join $views $name.sch] [file join $build $name.spice.part]
+        file rename -force [file join $build $name.spice.part] [file join $build $name.spice]
     }
-    ::hakdropsizer::xschem::netlist [file join $views regulation.sch] [file join $build regulation.spice.part]
-    file rename -force [file join $build regulation.spice.part] [file join $build regulation.spice]
+    ::hakdropsizer::xschem::netlist [file join $views dldo.sch] [file join $build dldo.spice.part]
     set text [read_text [file join $build dldo.spice.part]]
     foreach name {dldo_controller dldo_comparator} {
-        append text \n [read_text [file join $build $name.spice[expr {$name eq "dldo_comparator" ? "" : ".part"}]]]
+        append text \n [read_text [file join $build $name.spice]]
     }
     write_file [file join $build dldo.spice] $text
-    file rename -force [file join $build dldo_controller.spice.part] [file join $build dldo_controller.spice]
     file delete [file join $build dldo.spice.part]
     puts "wrote [file join $views dldo.sch], [file join $views dldo_controller.sch] and [file join $build dldo.spice]"
 }
