@@ -138,7 +138,7 @@ test iq-hand "iq against C V f of the switched nets, within a factor of 1.5" -bo
     set estimate [::hakdropsizer::regulation::iq_estimate $spec $kit $header [file join $build dldo_comparator.spice]]
     set iq [dict get $short figures iq_ua]
     set hand [expr {[dict get $estimate ampere] * 1e6}]
-    puts [format "  iq %.2f uA in the run, %.2f uA by hand (C %.1f fF: %s)" $iq $hand [expr {[dict get $estimate farad] * 1e15}] \
+    puts [format "  iq %.2f uA in the run, %.2f uA from C V f (C %.1f fF: %s)" $iq $hand [expr {[dict get $estimate farad] * 1e15}] \
         [join [lmap {term farad} [dict get $estimate terms] {format "%s %.1f" $term [expr {$farad * 1e15}]}] {, }]]
     expr {$iq / $hand < 1.5 && $hand / $iq < 1.5}
 } -result 1

@@ -186,9 +186,7 @@ proc ::hakdropsizer::regulation::read_waveform {path} {
     if {![file readable $path]} {
         error "the waveform $path is missing"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [::hakdropsizer::views::read_text $path]
     set times {}
     set volts {}
     set currents {}
@@ -309,9 +307,7 @@ proc ::hakdropsizer::regulation::figures {spec load measured schedule waveform o
 # The kit cells' netlist, unless the block's netlist carries the cells
 # already, as signoff's does
 proc ::hakdropsizer::regulation::cell_includes {spec kit netlist} {
-    set channel [open $netlist]
-    set text [read $channel]
-    close $channel
+    set text [::hakdropsizer::views::read_text $netlist]
     set flop [dict get $kit stdcells prefix][dict get $kit stdcells flop cell]
     if {[regexp -nocase -line "^\\.subckt\\s+$flop\\s" $text]} {
         return {}
