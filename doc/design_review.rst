@@ -281,6 +281,7 @@ step of the plan that adds it is named, and the item stands in
        between all its rows, appends the load and VIN steps to the binding
        runs at 0.1 and 0.5 mA, settles 4 periods instead of 16 and shortens
        the window after the VIN step to 16 periods. Its fifteen runs still
-       cost about 2,300 reference runs, so the sky130 configuration alone
-       is above the 1,800 allowed for all three; the table says what is
-       left to cut.
+       cost 14,364 s of CPU in the CI run of 3e3f4fe (1,750 to 2,640
+       reference runs, by the two reference runs of that CI run), so the
+       sky130 configuration alone is above the 1,800 allowed for all three;
+       the table says what is left.

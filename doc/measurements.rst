@@ -14,7 +14,10 @@ system time of a command and its children.
 Every figure below comes from the 8-core machine that ran this project's
 sessions of 2026-12-21 and 2026-12-22, which is of the slower kind. There the
 reference run took 4.8 to 6.6 s, depending on the load of its host, so a
-figure in reference runs from one run carries a spread of about 15%. The
+figure in reference runs from one run carries a spread of about 15%. In the
+CI run of 3e3f4fe it took 8.21 s at the start of ``make test`` and 5.45 s
+in the cost test a few minutes later, so that run's figures in reference
+runs are given for both. The
 same sample read through ``.lib`` took 10 to 11 s.
 
 Budget
@@ -31,9 +34,10 @@ Budget
      - 1,800 reference runs (60 CPU-minutes on the faster machine, 230 on
        the slower), so that CI fits 60 minutes on 2 fast cores or 8 slow
        ones
-     - 497 reference runs for the sky130 regulator as built so far (CI run
-       of ebc836c, reference run 5.45 s); 422 in the CI run of 37d72bc, whose
-       reference run took 6.41 s for the same 2705 s of CPU
+     - 17,235 s of CPU in the CI run of 3e3f4fe, with the regulator's
+       schematic runs: 2,099 reference runs of its 8.21 s (3,160 of 5.45 s),
+       2,730 s on 8 cores. Before them, 497 reference runs (CI run of
+       ebc836c, reference run 5.45 s)
    * - the comparator configuration (build, tests, sign-off)
      - at most 450 reference runs, and at most half of its cost before the
        cut
@@ -45,11 +49,39 @@ Budget
    * - the regulator's whole-block benches
      - set from the timed runs of step 3, shared between rows, the stretch
        steps appended to the binding runs of the same corner and load
-     - not built yet
-   * - the replica timer and the SG13G2 configuration
-     - estimated from the regulator's timed runs
-     - not built yet
-   * - ``hakdropsizer size`` on sky130
+     - 14,364 s of CPU for the fifteen runs in the CI run of 3e3f4fe: 1,750
+       reference runs of that run's 8.21 s, or 2,640 of the 5.45 s that its
+       cost test measured later. Per run 465 to 863 s at 1 mA (36 periods),
+       743 to 1,110 s at 0.5 mA (60) and 1,091 to 1,560 s at 0.1 mA (97),
+       with eight runs on the machine; 83 s more for ``regulation.test``
+   * - the regulator's dropout, start-up and register-timing benches with
+       the ``SET_B`` fault (next part of step 3)
+     - estimated from the regulation runs: a DC dropout point per corner,
+       one start-up run of about 90 periods at tt and one more under the
+       fault, two short timing runs
+     - about 450 reference runs, not built yet
+   * - the regulation runs on the extracted netlist, and the half-width and
+       half-capacitor faults (last part of step 3)
+     - estimated: the extracted runs in place of the schematic ones at
+       about 1.5 times their cost, each fault one run per corner of its row
+     - about 5,000 reference runs, not built yet
+   * - the SG13G2 configuration and the replica timer
+     - estimated from the same runs: SG13G2 as the sky130 schematic runs,
+       the timer's reads on the regulator at three loads and five corners
+     - about 4,000 reference runs, not built yet
+
+The sky130 configuration alone now needs more than the 1,800 reference runs
+that the plan allows for all three, and the estimates above bring the whole
+to about 12,000. The regulation runs were cut where a trial showed that no
+figure moved (one run per corner and load for all rows, the steps appended,
+a settle of 4 periods, a 16-period window after the VIN step). What is left
+is the cost of a period of the whole block, about 100 time points of
+2,900 devices each, which none of the solver settings in the trials below
+lowered without moving the limit cycle. CI still ends within 60 minutes on
+8 slow cores (2,730 s for the CI run of 3e3f4fe), and on 2 cores of a
+machine four times faster the same CPU would take about 36 minutes. The
+extracted runs of the last part of step 3 will not fit on either without a
+cheaper period, so the budget line stays open (design review S6).   * - ``hakdropsizer size`` on sky130
      - 5 minutes on 2 cores of the faster machine
      - 134 s on 2 cores (``taskset -c 0,1``) with 232 s of CPU, 42
        reference runs, in the working tree of a25fb5c; 9.2 minutes on 2

@@ -166,10 +166,8 @@ decision changed in every period. At tt this comes to 0.89 pF and 15.9 uA.
 Results on the schematic
 ------------------------
 
-``signoff run`` of the working tree of commit 1f7bd43 on 2026-12-22 (its
-0.5 mA runs still had a second window of 32 periods after 16 of settling,
-and its tt and ss -40 C runs at 1 mA the offset trough without the three
-sigma, which later runs add). The start states are the predictor's.
+``signoff run`` in the CI run of commit 3e3f4fe on 2026-12-22, in a clean
+clone. The start states are the predictor's.
 
 .. list-table::
    :header-rows: 1
@@ -296,5 +294,9 @@ above. The predictor gave -6.6 mV at that point from the unit table, so its
 light-load mean error is three times too small. The load step from 0.1 to
 1 mA pulls VOUT down by 1.44 to 1.47 V at every corner (the stretch row
 allows 100 mV), because the register climbs one unit per period and needs
-about 40 periods to carry 1 mA. It settles in 4.3 to 5.1 us. These are the
-figures that the coarse-fine carry of the next release is meant to improve.
+about 40 periods to carry 1 mA. It settles in 4.3 to 5.1 us. The line
+regulation over the VIN step reads -113 to +12 mV/V against 5 mV/V: the
+mean of a limit cycle over 16 periods moves by more than the 0.5 mV that
+the row allows for 0.1 V, so the figure mostly shows which cycle the loop
+took after the step. These are the figures that the coarse-fine carry of
+the next release is meant to improve.
