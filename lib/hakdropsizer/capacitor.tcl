@@ -11,9 +11,7 @@ proc ::hakdropsizer::capacitor::coefficients {kit} {
     if {![file readable $path]} {
         error "the kit's device generator $path can't be read"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [::hakdropsizer::views::read_text $path]
     set name [dict get $mim defaults]
     set pattern "proc\[ \t\]+[string map {: \\:} $name]\[ \t\]+\\{\\}\[ \t\]+\\{\[ \t\n\]*return\[ \t\]+\\{(\[^\\}\]*)\\}"
     if {![regexp -- $pattern $text -> body]} {

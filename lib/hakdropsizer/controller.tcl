@@ -11,7 +11,7 @@ namespace eval ::hakdropsizer::controller {
 }
 
 # The controller of a target: its ports and its instances, each a dict of
-# name, cell (the kit table's key), the kit cell and the pin connections
+# name, role (the kit table's key), the kit cell and the pin connections
 proc ::hakdropsizer::controller::cell {spec kit} {
     variable row_slices
     set cells [dict get $kit stdcells]
