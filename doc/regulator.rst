@@ -55,8 +55,9 @@ which comes with the start-up bench.
 A stored 1 turns its switch off. On up (direction high) every mux passes
 its lower neighbour, so bit 0 takes the constant below it, the on level,
 and the run of on-bits from bit 0 grows by one. On down every mux passes its
-upper neighbour and bit 63 takes the off level. At either end the constant
-that enters equals the bit that leaves, so the register saturates. The flop
+upper neighbour and bit 63 takes the off level. When every bit is on, up
+passes on-levels only and the code stays; when every bit is off, down does
+the same with off-levels, so the register saturates at both ends. The flop
 cell, the pin that drives the gates and the stored level that turns a switch
 off come from the kit table (``stdcells`` in ``kits/sky130.tcl``), and the
 two constants follow from that level. A kit whose flip-flop has only a reset
@@ -76,8 +77,10 @@ perimeter coefficients from the kit's Magic device generator (2.00 fF/um2 and
 0.19 fF/um) with its largest side, 30 um. A 30 um unit holds 1822.8 fF, so
 100 pF needs 55 units. The side is then trimmed to the smallest on the
 0.01 um grid at which 55 units still hold 100 pF: 29.97 um, 100.05 pF by the
-coefficients. The count is one value of ``capacitor::size``, which the
-schematic and the layout both take.
+coefficients. The kit's SPICE model, whose edge term is 0.15 fF/um rather
+than 0.19, gives 99.79 pF for the same units at nominal, so the simulations
+run 0.2% below the target. The count is one value of ``capacitor::size``,
+which the schematic takes and the layout generator is to take.
 
 Regulation bench
 ----------------
