@@ -23,6 +23,7 @@ dict create \
         spice {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice}
         symbols sky130_stdcells
         power {VGND vss VNB vss VPB vccd VPWR vccd}
+        rails {VGND VPWR}
         flop {cell dfstp_1 clock CLK data D preset SET_B stored Q gate Q}
         stored_off 1
         mux {cell mux2_1 when_low A0 when_high A1 select S out X}

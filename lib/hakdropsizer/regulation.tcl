@@ -467,15 +467,15 @@ proc ::hakdropsizer::regulation::iq_estimate {spec kit header comparator {name i
     set or [dict get $cells or]
     set nor [dict get $cells nor]
     set delay [dict get $cells delay]
-    set buffer [dict get $cells clock_buffer]
+    set clock_buffer [dict get $cells clock_buffer]
     set flop [dict get $cells flop]
     set terms [dict create]
     dict set terms comparator [expr {[dict get $c comparator.intp] + [dict get $c comparator.intn] + [dict get $c comparator.latp] \
         + [dict get $c comparator.tail] + [dict get $c comparator.outp] + [dict get $c or.[dict get $or a]] + [dict get $c nor.[dict get $nor a]]}]
     dict set terms ready [expr {[inside $kit $c or] + [dict get $c or.[dict get $or out]] + [dict get $c delay.[dict get $delay in]]}]
     dict set terms delay_chain [expr {$stages * ([inside $kit $c delay] + [dict get $c delay.[dict get $delay out]]) \
-        + ($stages - 1) * [dict get $c delay.[dict get $delay in]] + $rows * [dict get $c clock_buffer.[dict get $buffer in]]}]
-    dict set terms row_clocks [expr {$rows * ([inside $kit $c clock_buffer] + [dict get $c clock_buffer.[dict get $buffer out]]) \
+        + ($stages - 1) * [dict get $c delay.[dict get $delay in]] + $rows * [dict get $c clock_buffer.[dict get $clock_buffer in]]}]
+    dict set terms row_clocks [expr {$rows * ([inside $kit $c clock_buffer] + [dict get $c clock_buffer.[dict get $clock_buffer out]]) \
         + $units * [dict get $c flop.[dict get $flop clock]]}]
     set inside 0.0
     foreach net [::hakdropsizer::stdcells::follower_nodes $kit [dict get $flop cell] [dict get $flop clock]] {

@@ -74,14 +74,12 @@ proc ::hakdropsizer::stdcells::inverter_input {devices node low high} {
 # inverters that drive it to the storage node, and the outputs of every
 # inverter that the storage node drives
 proc ::hakdropsizer::stdcells::state_nodes {kit cell pin level} {
-    set power [dict get $kit stdcells power]
-    set low [lindex [dict keys [dict filter $power value vss]] 0]
-    set high [lindex [dict keys [dict filter $power value vccd]] end]
+    lassign [dict get $kit stdcells rails] low high
     set devices [dict get [subckt $kit $cell] devices]
     set levels [dict create $pin $level]
     set node $pin
     set count 0
-    while {[set input [inverter_input $devices $node VGND VPWR]] ne ""} {
+    while {[set input [inverter_input $devices $node $low $high]] ne ""} {
         if {[dict exists $levels $input] || [incr count] > 8} {
             error "the inverters that drive $pin of $cell form a loop"
         }
@@ -98,7 +96,7 @@ proc ::hakdropsizer::stdcells::state_nodes {kit cell pin level} {
             continue
         }
         foreach out [list $d $s] {
-            if {$out ni {VGND VPWR} && ![dict exists $levels $out] && [inverter_input $devices $out VGND VPWR] eq $node} {
+            if {$out ni [list $low $high] && ![dict exists $levels $out] && [inverter_input $devices $out $low $high] eq $node} {
                 dict set levels $out [expr {1 - $level}]
             }
         }
@@ -108,6 +106,7 @@ proc ::hakdropsizer::stdcells::state_nodes {kit cell pin level} {
 
 # Nodes inside a cell that follow an input pin through static inverters
 proc ::hakdropsizer::stdcells::follower_nodes {kit cell pin} {
+    lassign [dict get $kit stdcells rails] low high
     set devices [dict get [subckt $kit $cell] devices]
     set found {}
     set front [list $pin]
@@ -119,8 +118,8 @@ proc ::hakdropsizer::stdcells::follower_nodes {kit cell pin} {
                 continue
             }
             foreach out [list $d $s] {
-                if {$out ni {VGND VPWR} && $out ni $found && $out ne $pin
-                        && [inverter_input $devices $out VGND VPWR] eq $g} {
+                if {$out ni [list $low $high] && $out ni $found && $out ne $pin
+                        && [inverter_input $devices $out $low $high] eq $g} {
                     lappend found $out
                     lappend next $out
                 }
