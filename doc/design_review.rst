@@ -99,7 +99,7 @@ step of the plan that adds it is named, and the item stands in
        KLU, abstol 1e-10 and a 10 ns longest step. The trials that set these
        and the cost of each run are in the Run times notes, and ``signoff
        run`` judges every regulation row on the schematic at the five
-       corners. The extracted run is step 3's last part.
+       corners (CI run of 3e3f4fe: 14,364 s of CPU for the fifteen runs). The extracted run is step 3's last part.
    * - R6
      - With every switch held off by ``rst_n``, an ideal current sink drew VOUT
        down to -2.16 V before the code caught up.
@@ -108,7 +108,8 @@ step of the plan that adds it is named, and the item stands in
      - In part. The regulation bench's load is ``v(level)`` amperes above
        0.2 V and falls linearly to nothing at 0 V; the 0.1 mA run's step to
        1 mA drives VOUT into that region at every corner (``signoff run``,
-       regulation at 0.1 mA). The start-up test from ``rst_n`` at 1 mA is
+       regulation at 0.1 mA, in the CI run of 3e3f4fe: VOUT falls 1.44 to
+       1.47 V below VREF, to about 0.03 to 0.06 V, and recovers). The start-up test from ``rst_n`` at 1 mA is
        the next part of step 3.
    * - R7
      - In an A B B A quad at pitches 1 to 4, one A and one B unit moved
