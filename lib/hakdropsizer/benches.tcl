@@ -317,14 +317,14 @@ proc ::hakdropsizer::benches::clip_probit {p} {
     ::hakdropsizer::stats::probit [expr {min(max($p, 1e-6), 1 - 1e-6)}]
 }
 
-# signoff's command bench: comparator_noise [SPEC]
+# signoff's command benches: comparator_noise, or a whole-block bench [SPEC]
 proc ::hakdropsizer::benches::command {args} {
     set args [lassign $args name]
-    if {$name eq "regulation"} {
-        return [::hakdropsizer::regulation::command {*}$args]
+    if {$name in {regulation dropout startup register_timing}} {
+        return [::hakdropsizer::${name}::command {*}$args]
     }
     if {$name ne "comparator_noise"} {
-        error "no command bench '$name' (there are comparator_noise and regulation)"
+        error "no command bench '$name' (there are comparator_noise, regulation, dropout, startup and register_timing)"
     }
     foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists ::env($variable)] || $::env($variable) eq ""} {

@@ -86,17 +86,33 @@ proc ::hakdropsizer::regulation::start_state {spec corner load} {
 # every flip-flop and the direction latch. Bits below the code are on.
 proc ::hakdropsizer::regulation::initial_conditions {spec kit state {instance x1}} {
     lassign $state code volts
+    set on {}
+    for {set bit 0} {$bit < [dict get $spec switch units]} {incr bit} {
+        lappend on [expr {$bit < $code}]
+    }
+    register_conditions $spec $kit $on [expr {$volts < [dict get $spec vref]}] $volts $instance
+}
+
+# .ic (or .nodeset) of a register state: a list of one flag per bit, 1 where
+# the switch is on, the direction (1 for up) and VOUT, left out when empty
+proc ::hakdropsizer::regulation::register_conditions {spec kit on up volts {instance x1} {keyword .ic}} {
     set cells [dict get $kit stdcells]
     set vdd [dict get $kit vdd]
     set flop [dict get $cells flop]
     set stored_off [dict get $cells stored_off]
-    set off [::hakdropsizer::stdcells::state_nodes $kit [dict get $flop cell] [dict get $flop stored] $stored_off]
-    set on [::hakdropsizer::stdcells::state_nodes $kit [dict get $flop cell] [dict get $flop stored] [expr {1 - $stored_off}]]
+    set levels_off [::hakdropsizer::stdcells::state_nodes $kit [dict get $flop cell] [dict get $flop stored] $stored_off]
+    set levels_on [::hakdropsizer::stdcells::state_nodes $kit [dict get $flop cell] [dict get $flop stored] [expr {1 - $stored_off}]]
     set separate [expr {[dict get $flop stored] ne [dict get $flop gate]}]
-    set terms [list "v(vout)=[number $volts]"]
-    set units [dict get $spec switch units]
-    for {set bit 0} {$bit < $units} {incr bit} {
-        set levels [expr {$bit < $code ? $on : $off}]
+    if {[llength $on] != [dict get $spec switch units]} {
+        error "a register state of [llength $on] bits, not [dict get $spec switch units]"
+    }
+    set terms {}
+    if {$volts ne ""} {
+        lappend terms "v(vout)=[number $volts]"
+    }
+    set bit 0
+    foreach flag $on {
+        set levels [expr {$flag ? $levels_on : $levels_off}]
         dict for {node level} $levels {
             if {$node eq [dict get $flop stored]} {
                 set net [expr {$separate ? "$instance.xcontroller.bit$bit" : "$instance.gate$bit"}]
@@ -107,15 +123,15 @@ proc ::hakdropsizer::regulation::initial_conditions {spec kit state {instance x1
             }
             lappend terms "v($net)=[expr {$level * $vdd}]"
         }
+        incr bit
     }
-    set up [expr {$volts < [dict get $spec vref]}]
     lappend terms "v($instance.xcontroller.direction)=[expr {$up * $vdd}]" \
         "v($instance.xcontroller.direction_b)=[expr {(1 - $up) * $vdd}]"
     set lines {}
     foreach term $terms {
         lappend lines "+ $term"
     }
-    return ".ic\n[join $lines \n]"
+    return "$keyword\n[join $lines \n]"
 }
 
 # Times of a run at a load: the window, and the step and its figures' spans
@@ -351,17 +367,8 @@ proc ::hakdropsizer::regulation::run {spec kit corner load header netlist {name 
 
 # signoff's command bench at SIGNOFF_CORNER and SIGNOFF_ILOAD
 proc ::hakdropsizer::regulation::command {args} {
-    foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_ILOAD} {
-        if {![info exists ::env($variable)] || $::env($variable) eq ""} {
-            error "$variable is not set: this command runs under signoff"
-        }
-    }
-    if {![string is double -strict $::env(SIGNOFF_ILOAD)] || $::env(SIGNOFF_ILOAD) <= 0} {
-        error "SIGNOFF_ILOAD is '$::env(SIGNOFF_ILOAD)', not a load current"
-    }
+    signoff_environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_ILOAD}
     lassign [::hakdropsizer::target::load {*}$args] spec kit
-    set ::env(HAKDROPSIZER_RUNS) [file join $::env(SIGNOFF_DIR) runs]
-    set ::env(HAKDROPSIZER_JOBS) 1
     set result [run $spec $kit $::env(SIGNOFF_CORNER) $::env(SIGNOFF_ILOAD) \
         [file normalize $::env(SIGNOFF_HEADER)] [file normalize $::env(SIGNOFF_NETLIST)]]
     lassign [dict get $result state] code volts
@@ -373,9 +380,7 @@ proc ::hakdropsizer::regulation::command {args} {
         }
         dict unset figures settling_bound
     }
-    dict for {key value} $figures {
-        puts "$key = [format %.6g $value]"
-    }
+    print $figures
 }
 
 # The hand figure of iq: the nets that vccd charges once in every clock
@@ -517,4 +522,43 @@ proc ::hakdropsizer::regulation::input_pins {kit role} {
         mux {list [dict get $cell when_low] [dict get $cell when_high] [dict get $cell select]}
         default {error "no input pins known for role $role"}
     }
+}
+
+# Helpers of the whole-block benches
+proc ::hakdropsizer::regulation::bits {spec} {
+    set bits {}
+    for {set bit 0} {$bit < [dict get $spec switch units]} {incr bit} {
+        lappend bits $bit
+    }
+    return $bits
+}
+
+# signoff's variables that a command needs, each set, and the load a
+# current where it is one of them
+proc ::hakdropsizer::regulation::signoff_environment {names} {
+    foreach variable $names {
+        if {![info exists ::env($variable)] || $::env($variable) eq ""} {
+            error "$variable is not set: this command runs under signoff"
+        }
+    }
+    if {"SIGNOFF_ILOAD" in $names && (![string is double -strict $::env(SIGNOFF_ILOAD)] || $::env(SIGNOFF_ILOAD) <= 0)} {
+        error "SIGNOFF_ILOAD is '$::env(SIGNOFF_ILOAD)', not a load current"
+    }
+    set ::env(HAKDROPSIZER_RUNS) [file join $::env(SIGNOFF_DIR) runs]
+    set ::env(HAKDROPSIZER_JOBS) 1
+}
+
+proc ::hakdropsizer::regulation::print {figures} {
+    dict for {key value} $figures {
+        puts "$key = [format %.6g $value]"
+    }
+}
+
+# The predictor's map of the sized unit at a corner of the tool's list
+proc ::hakdropsizer::regulation::corner_map {spec corner} {
+    set triple [lsearch -inline -index 0 $::hakdropsizer::target::corners $corner]
+    if {$triple eq ""} {
+        error "no corner '$corner' in the tool's corner list"
+    }
+    ::hakdropsizer::predictor::corner_map [::hakdropsizer::views::sizing $spec switch] $triple
 }

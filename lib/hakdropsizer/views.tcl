@@ -65,7 +65,7 @@ proc ::hakdropsizer::views::write {spec kit} {
     regulator $spec $kit
 }
 
-# The controller, the top cell and the regulation bench. The top cell's
+# The controller, the top cell and its benches. The top cell's
 # netlist carries the subcircuits of the comparator and the controller
 # after its own; the kit's cells come from the kit.
 proc ::hakdropsizer::views::regulator {spec kit} {
@@ -84,10 +84,13 @@ proc ::hakdropsizer::views::regulator {spec kit} {
     write_file [file join $views dldo.sch] [::hakdropsizer::regulator::schematic $kit $top $symbols $command]
     write_file [file join $views dldo.sym] [::hakdropsizer::xschem::symbol $top $command]
 
-    set bench [::hakdropsizer::regulation::testbench $spec $kit [file join $views dldo.sym]]
-    write_file [file join $views regulation.sch] [::hakdropsizer::xschem::testbench regulation $command $bench]
+    set benches {regulation dropout startup register_timing}
+    foreach name $benches {
+        set bench [::hakdropsizer::${name}::testbench $spec $kit [file join $views dldo.sym]]
+        write_file [file join $views $name.sch] [::hakdropsizer::xschem::testbench $name $command $bench]
+    }
 
-    foreach name {dldo_controller regulation} {
+    foreach name [list dldo_controller {*}$benches] {
         ::hakdropsizer::xschem::netlist [file join $views $name.sch] [file join $build $name.spice.part]
         file rename -force [file join $build $name.spice.part] [file join $build $name.spice]
     }
