@@ -45,12 +45,14 @@ outputs ``outp`` and ``outn`` are low while the clock is low, and one of them
 rises after the decision. ``outp`` (VREF above VOUT) sets a latch of two
 ``nor2_1`` cells and ``outn`` resets it, so the latch holds the direction
 through the precharge phase. The OR of the two outputs (``or2_1``) is the
-ready signal. It passes two ``dlygate4sd3_1`` stages and then one
+ready signal. It passes three ``dlygate4sd3_1`` stages and then one
 ``clkbuf_4`` per row to the flip-flop clocks, while the direction reaches
 each row's muxes through one ``buf_4``. The delay chain is there so that
-the direction settles at every mux before any flop is clocked; its setup
-margin at ss -40 C and ff 125 C is measured by the register-timing bench,
-which comes with the start-up bench.
+the direction settles at every mux before any flop is clocked. With two
+stages the register-timing bench found the first clock 46 ps ahead of the
+last data change at ss -40 C, and 32 bits took the wrong value, so a third
+stage was added (``delay_stages`` in the target). It adds 0.2 to 0.3 ns to
+an update delay that the loop predictor takes as 5 ns.
 
 A stored 1 turns its switch off. On up (direction high) every mux passes
 its lower neighbour, so bit 0 takes the constant below it, the on level,
@@ -165,6 +167,97 @@ cells alone: both integration nodes, one latch node, one output and the
 tail of the comparator, the ready path with the nets inside its cells, the
 clock nodes inside all 64 flip-flops, and the direction nets as if the
 decision changed in every period. At tt this comes to 0.89 pF and 15.9 uA.
+
+Dropout bench
+-------------
+
+Every switch starts on (``.ic`` as in the regulation bench) and VREF stands
+0.1 V above VIN, so every decision is up and the register stays at the top
+while the clock runs. The load sits at half the sizing table's maximum load
+for two periods and then ramps to one and a half times it over ten periods.
+``iload_max_ma`` is the current drawn from VIN at the moment VOUT falls
+through 1.47 V. The switches follow the ramp, so this is the DC load at
+that VOUT. The load itself at that moment is higher by the capacitor's
+discharge current, by 3.2% at tt (``ramp_load_ma``), and a slower ramp only
+shrinks that share. A gate that rises above half of ``vccd`` during the run
+means the code left the top, and the run fails.
+
+The bench's second opinion is the sizing table's maximum load at the same
+corner: 64 units at the unit's current at 1.47 V, read from the switch
+sizing's I-V table. ``prediction_error_pct`` is their difference in percent
+of the bench's figure.
+
+We tried a DC sweep first (100 steps over the same range, the register
+held by ``.nodeset``). At tt it gave 1.4330 mA against the ramp's 1.4300 mA,
+but took 874 s of CPU against 88 s, most of it in source stepping for the
+operating point (``signoff sim``, schematic, 2026-12-22). Hand decks of
+the previous session showed the same: ramps of 20 and 80 periods put the
+load at the crossing 1.0% and 0.13% above the DC figure, while VIN's current
+at the crossing equalled it in both.
+
+Start-up bench
+--------------
+
+The supplies are up, the capacitor is empty and the register wakes in a
+mixed code (every other switch on, from bit 0), set by ``.ic``, with
+``rst_n`` low for two periods. The load is 1 mA at tt and VREF carries the
+same noise as in the regulation bench. Every flip-flop must be preset
+within the first period, so ``gates_off`` counts the gates whose lowest
+level from the end of the first period to the release stays above 0.9 of
+``vccd``. ``vout_min_v`` is the lowest VOUT over the whole run.
+
+After the release the code climbs one step a period. The bench reads the
+code at the start of every period, about half a period after the
+register's update, as the sum of the gates' distances from the off level,
+and the climb ends at the first reading that is not above the one before. Four periods later the 32-period window begins, over which
+``vout_error_mv`` is the mean of VOUT less VREF. The run's length is the
+predictor's climb from reset at the same corner and load, times 1.25, plus
+four periods, plus the settle and the window (102 periods at tt and 1 mA).
+A code that still climbs at the end of the run, or a window that does not
+fit, fails the run.
+
+A register that ignores ``rst_n`` keeps the mixed code and fails
+``startup_gates_off``; the fault ``set_b_tied_high`` plants exactly that in
+a copy (every ``SET_B`` on the constant high net). A regulator that never
+starts leaves the code flat and VOUT near 0 V, which fails
+``startup_vout_error``.
+
+Register-timing bench
+---------------------
+
+VOUT is held by a source 10 mV from VREF, so the first decision of the run
+changes the direction: from up to down in one run and from down to up in
+another, both from the same code with two switches on and two off in turn.
+In that code the two neighbours of every bit differ, so the data of every
+flip-flop but the two at the ends change with the direction (62 of 64). The
+bench measures, for each run, the direction latch's change, the ready edge,
+the first rising clock of the four rows and the last data change at a
+flip-flop input, and 45 ns after the edge the level of every gate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Definition
+   * - direction_to_data_ns
+     - from the latch's change to the last data change, the longer of the
+       two runs
+   * - ready_to_clock_ns
+     - from the ready edge to the first register clock, the shorter
+   * - setup_margin_ns
+     - first register clock less the last data change, the smaller
+   * - bits_wrong
+     - gates that did not take the value of their data, both runs
+   * - data_unchanged
+     - data that should have changed and never crossed half of ``vccd``
+
+The data are written out and their crossings found in Tcl. When the
+register is clocked too early its outputs change the muxes' inputs and some
+data never change, where a failed ``meas`` would void the run and print no
+margin. ``tests/register_timing.test`` applies a patch that clocks the rows
+from ``ready`` itself to a copy of the tool. At ff 125 C that copy gives a
+setup margin of -0.29 ns, with 124 bits wrong and 31 data unchanged.
 
 Results on the schematic
 ------------------------

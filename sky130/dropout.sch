@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 900 30 0 1 {name=l10 lab=0}
 C {vsource.sym} 1100 0 0 0 {name=VRST value=\{vdd\}}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l11 lab=rst_n}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l12 lab=0}
-C {vsource.sym} 1300 0 0 0 {name=VLEVEL value=\{iload\}}
+C {vsource.sym} 1300 0 0 0 {name=VLEVEL value="pwl(0 \{iload_low\} \{tsettle\} \{iload_low\} \{tsettle+tramp\} \{iload_high\})"}
 C {devices/lab_pin.sym} 1300 -30 0 1 {name=l13 lab=level}
 C {devices/lab_pin.sym} 1300 30 0 1 {name=l14 lab=0}
 C {dldo.sym} 1600 0 0 0 {name=x1}
@@ -36,6 +36,6 @@ C {devices/lab_pin.sym} 1500 -20 0 0 {name=l18 lab=vref}
 C {devices/lab_pin.sym} 1700 0 0 1 {name=l19 lab=vout}
 C {devices/lab_pin.sym} 1500 0 0 0 {name=l20 lab=clk}
 C {devices/lab_pin.sym} 1500 20 0 0 {name=l21 lab=rst_n}
-C {devices/code_shown.sym} 0 160 0 0 {name=NGSPICE only_toplevel=true value=".param vdd=1.8 per=1e-07 tedge=1e-10 iload=0 vref_above=0.1
+C {devices/code_shown.sym} 0 160 0 0 {name=NGSPICE only_toplevel=true value=".param vdd=1.8 per=1e-07 tedge=1e-10 iload_low=0 iload_high=0 tsettle=0 tramp=1 vref_above=0.1
 * load: v(level) amperes above the roll-off, falling to nothing at 0 V
 BLOAD vout 0 I = v(level) * min(1, max(v(vout), 0) / 0.2)"}

@@ -1,15 +1,16 @@
 # The dropout bench. Every unit switch is on and VREF stands above VIN, so
-# the code stays at the top, and a DC sweep of the load finds where VOUT
-# falls to its limit. The register's state is set by .nodeset. Gmin
-# stepping fails on the latches and cost a minute before source stepping
-# found the point, so it is skipped.
+# the clocked loop holds the code at the top while the load ramps up. The
+# figure is the VIN current at the moment VOUT falls through its limit,
+# which is the DC load at that VOUT: the switches follow the ramp, and the
+# capacitor's share of the load, which a faster ramp raises, is not in it.
 namespace eval ::hakdropsizer::dropout {
     variable vref_above 0.1
-    # the sweep about the sizing table's figure, in fractions of it
-    variable sweep_low 0.5
-    variable sweep_high 1.5
-    variable sweep_steps 100
-    variable options {klu gminsteps=0}
+    # the ramp about the sizing table's figure, in fractions of it, after
+    # a settle at its low end
+    variable ramp_low 0.5
+    variable ramp_high 1.5
+    variable settle_periods 2
+    variable ramp_periods 10
 }
 
 proc ::hakdropsizer::dropout::testbench {spec kit symbol} {
@@ -21,11 +22,11 @@ proc ::hakdropsizer::dropout::testbench {spec kit symbol} {
         [dict create symbol vsource.sym name VREF pins {p vref m 0} value {{vdd+vref_above}}] \
         [dict create symbol vsource.sym name VCLK pins {p clk m 0} value {pulse(0 {vdd} {per/2} {tedge} {tedge} {per/2-tedge} {per})}] \
         [dict create symbol vsource.sym name VRST pins {p rst_n m 0} value {{vdd}}] \
-        [dict create symbol vsource.sym name VLEVEL pins {p level m 0} value {{iload}}] \
+        [dict create symbol vsource.sym name VLEVEL pins {p level m 0} value {pwl(0 {iload_low} {tsettle} {iload_low} {tsettle+tramp} {iload_high})}] \
         [dict create symbol $symbol name x1 pins {vin vin vccd vccd vss vss vref vref vout vout clk clk rst_n rst_n}]]
     set rolloff [dict get $spec loop load_rolloff]
     set code [join [list \
-        [format ".param vdd=%s per=%s tedge=%s iload=0 vref_above=%s" [dict get $spec vin] \
+        [format ".param vdd=%s per=%s tedge=%s iload_low=0 iload_high=0 tsettle=0 tramp=1 vref_above=%s" [dict get $spec vin] \
             [::hakdropsizer::regulation::number [expr {1.0 / [dict get $spec fclk]}]] \
             [::hakdropsizer::regulation::number $::hakdropsizer::regulation::clock_edge] $vref_above] \
         "* load: v(level) amperes above the roll-off, falling to nothing at 0 V" \
@@ -40,21 +41,30 @@ proc ::hakdropsizer::dropout::predicted {spec corner} {
         [::hakdropsizer::regulation::corner_map $spec $corner] [dict get $spec switch vout_min]
 }
 
-# Control lines: the sweep, the load at the limit and the highest level of
-# each gate over the sweep
-proc ::hakdropsizer::dropout::control {spec predicted} {
-    variable sweep_low
-    variable sweep_high
-    variable sweep_steps
+# The ramp's parameters about the table's load, and its stop time, in A and s
+proc ::hakdropsizer::dropout::schedule {spec predicted} {
+    variable ramp_low
+    variable ramp_high
+    variable settle_periods
+    variable ramp_periods
+    set period [expr {1.0 / [dict get $spec fclk]}]
+    dict create iload_low [expr {$ramp_low * $predicted}] iload_high [expr {$ramp_high * $predicted}] \
+        tsettle [expr {$settle_periods * $period}] tramp [expr {$ramp_periods * $period}] \
+        stop [expr {($settle_periods + $ramp_periods) * $period}]
+}
+
+# Control lines: the VIN current and the load when VOUT falls through its
+# limit, and the highest level of each gate over the run
+proc ::hakdropsizer::dropout::control {spec schedule} {
     set number ::hakdropsizer::regulation::number
-    set low [expr {$sweep_low * $predicted}]
-    set step [expr {($sweep_high - $sweep_low) * $predicted / $sweep_steps}]
-    set high [expr {$low + $sweep_steps * $step}]
-    set lines [list "dc VLEVEL [$number $low] [$number $high] [$number $step]" \
-        "meas dc load_at_limit when v(vout)=[dict get $spec switch vout_min] fall=1"]
-    set wanted load_at_limit
+    set period [expr {1.0 / [dict get $spec fclk]}]
+    set limit [dict get $spec switch vout_min]
+    set lines [list "tran [$number [expr {$period / 100}]] [$number [dict get $schedule stop]] 0 [$number $::hakdropsizer::regulation::max_step]" \
+        "meas tran vin_current_at_limit find i(VIN) when v(vout)=$limit fall=1" \
+        "meas tran load_at_limit find v(level) when v(vout)=$limit fall=1"]
+    set wanted {vin_current_at_limit load_at_limit}
     for {set bit 0} {$bit < [dict get $spec switch units]} {incr bit} {
-        lappend lines "meas dc gate${bit}_high max v(x1.gate$bit)"
+        lappend lines "meas tran gate${bit}_high max v(x1.gate$bit)"
         lappend wanted gate${bit}_high
     }
     lappend lines "print [join $wanted { }]"
@@ -62,9 +72,10 @@ proc ::hakdropsizer::dropout::control {spec predicted} {
 }
 
 # Figures from the measured values (A and V) and the sizing table's load.
-# Every gate must have stayed below half the supply, or the code left the top.
+# Every gate must have stayed below half the supply, or the code left the
+# top. VIN's current is negative into the source.
 proc ::hakdropsizer::dropout::figures {spec measured predicted vdd} {
-    foreach name [concat load_at_limit [lmap bit [::hakdropsizer::regulation::bits $spec] {string cat gate$bit _high}]] {
+    foreach name [concat vin_current_at_limit load_at_limit [lmap bit [::hakdropsizer::regulation::bits $spec] {string cat gate$bit _high}]] {
         if {![dict exists $measured $name] || ![string is double -strict [dict get $measured $name]]
                 || [regexp -nocase {nan|inf} [dict get $measured $name]]} {
             error "the dropout run gave no measured $name"
@@ -82,24 +93,30 @@ proc ::hakdropsizer::dropout::figures {spec measured predicted vdd} {
     if {$highest >= $vdd / 2} {
         error "the code left the top in the dropout sweep: gate $worst reached [format %.3g $highest] V"
     }
-    set load [dict get $measured load_at_limit]
+    set load [expr {-[dict get $measured vin_current_at_limit]}]
     if {$load <= 0} {
-        error "the dropout run found VOUT at its limit at a load of $load A"
+        error "the dropout run found VOUT at its limit at a VIN current of [dict get $measured vin_current_at_limit] A"
     }
     dict create iload_max_ma [expr {$load * 1e3}] predicted_max_load_ma [expr {$predicted * 1e3}] \
-        prediction_error_pct [expr {abs($predicted - $load) / $load * 100}] highest_gate_v $highest
+        prediction_error_pct [expr {abs($predicted - $load) / $load * 100}] highest_gate_v $highest \
+        ramp_load_ma [expr {[dict get $measured load_at_limit] * 1e3}]
 }
 
 proc ::hakdropsizer::dropout::run {spec kit corner header netlist vdd {name dropout}} {
-    variable options
     set build [::hakdropsizer::target::build_dir $spec]
     set predicted [predicted $spec $corner]
-    lassign [control $spec $predicted] lines wanted
+    set schedule [schedule $spec $predicted]
+    lassign [control $spec $schedule] lines wanted
     set on [lrepeat [dict get $spec switch units] 1]
     set body [join [list {*}[::hakdropsizer::regulation::cell_includes $spec $kit $netlist] \
-        [::hakdropsizer::benches::body [file join $build dropout.spice]] ".option $options" \
-        [::hakdropsizer::regulation::register_conditions $spec $kit $on 1 [dict get $spec vref] x1 .nodeset]] \n]
-    set deck [::hakdropsizer::benches::deck "dropout at $corner" $header $netlist $body {} $lines]
+        [::hakdropsizer::benches::body [file join $build dropout.spice]] ".option $::hakdropsizer::regulation::options" \
+        [::hakdropsizer::regulation::register_conditions $spec $kit $on 1 [dict get $spec vref]]] \n]
+    set number ::hakdropsizer::regulation::number
+    set parameters {}
+    foreach name {iload_low iload_high tsettle tramp} {
+        lappend parameters $name [$number [dict get $schedule $name]]
+    }
+    set deck [::hakdropsizer::benches::deck "dropout at $corner" $header $netlist $body $parameters $lines]
     set outcome [::hakdropsizer::ngspice::run $name $deck $wanted]
     dict create figures [figures $spec [dict get $outcome figures] $predicted $vdd] cpu_s [dict get $outcome cpu_s]
 }

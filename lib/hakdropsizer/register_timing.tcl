@@ -1,13 +1,14 @@
-# The register-timing bench. VOUT is held at VREF by a source and VREF
-# steps about it, so the first decision turns the direction from up to down
-# and the second back to up. The register holds a code with two units on
+# The register-timing bench. VOUT is held by a source 10 mV from VREF, so
+# the first decision turns the direction, from up to down in one run and
+# from down to up in the other. The register holds a code with two units on
 # and two off in turn, in which every bit's two neighbours differ, so each
 # mux output but those at the ends changes with the direction. For each
 # decision the bench takes the last data change at a flip-flop and the
 # first register clock; the setup margin is the least time between them.
+# Each run starts from the same code, so a register that took a wrong value
+# in one decision does not change what the other measures.
 namespace eval ::hakdropsizer::register_timing {
     variable difference 0.01
-    variable decisions 2
 }
 
 # The code of the bench: units on in pairs, from bit 0
@@ -22,7 +23,7 @@ proc ::hakdropsizer::register_timing::testbench {spec kit symbol} {
         [dict create symbol vsource.sym name VCCD pins {p vccd m 0} value {{vdd}}] \
         [dict create symbol vsource.sym name VSS pins {p vss m 0} value 0] \
         [dict create symbol vsource.sym name VOUT pins {p vout m 0} value {{vref}}] \
-        [dict create symbol vsource.sym name VREF pins {p vref m 0} value {pwl(0 {vref-dv} {per} {vref-dv} {per+tedge} {vref+dv})}] \
+        [dict create symbol vsource.sym name VREF pins {p vref m 0} value {{vref+dv}}] \
         [dict create symbol vsource.sym name VCLK pins {p clk m 0} value {pulse(0 {vdd} {per/2} {tedge} {tedge} {per/2-tedge} {per})}] \
         [dict create symbol vsource.sym name VRST pins {p rst_n m 0} value {{vdd}}] \
         [dict create symbol $symbol name x1 pins {vin vin vccd vccd vss vss vref vref vout vout clk clk rst_n rst_n}]]
@@ -46,84 +47,136 @@ proc ::hakdropsizer::register_timing::step {on up} {
     return $next
 }
 
-# The decisions: for each, its clock edge, the direction it takes, the bits
-# whose data change with the direction and the register after it
+# The decisions, one per run: down from up, then up from down. For each,
+# the clock edge, the direction it takes, the bits whose data change with
+# the direction and the register after it.
 proc ::hakdropsizer::register_timing::decisions {spec} {
-    variable decisions
     set period [expr {1.0 / [dict get $spec fclk]}]
     set on [pattern $spec]
-    set up 1
     set list {}
-    for {set k 0} {$k < $decisions} {incr k} {
-        set next_up [expr {1 - $up}]
-        set before [step $on $up]
-        set after [step $on $next_up]
+    foreach up {0 1} {
+        set before [step $on [expr {1 - $up}]]
+        set after [step $on $up]
         set changing {}
         foreach bit [::hakdropsizer::regulation::bits $spec] {
             if {[lindex $before $bit] != [lindex $after $bit]} {
                 lappend changing $bit
             }
         }
-        lappend list [dict create edge [expr {($k + 0.5) * $period}] up $next_up changing $changing after $after]
-        set on $after
-        set up $next_up
+        lappend list [dict create edge [expr {0.5 * $period}] up $up changing $changing after $after]
     }
     return $list
 }
 
-proc ::hakdropsizer::register_timing::control {spec controller vdd} {
+# Control lines of decision k's run
+proc ::hakdropsizer::register_timing::control {spec controller vdd k} {
     set number ::hakdropsizer::regulation::number
     set period [expr {1.0 / [dict get $spec fclk]}]
     set half [$number [expr {$vdd / 2}]]
     set rows [dict get $controller rows]
-    set stop [expr {($::hakdropsizer::register_timing::decisions + 0.5) * $period}]
+    set decision [lindex [decisions $spec] $k]
+    set stop [expr {[dict get $decision edge] + 0.5 * $period}]
     set lines [list "tran [$number [expr {$period / 1000}]] [$number $stop] 0 [$number [expr {$period / 100}]]"]
     set wanted {}
-    set k 0
-    foreach decision [decisions $spec] {
-        set edge [$number [dict get $decision edge]]
-        set settled [$number [expr {[dict get $decision edge] + 0.45 * $period}]]
-        lappend lines "meas tran latch$k when v(x1.xcontroller.direction)=$half cross=1 td=$edge" \
-            "meas tran ready$k when v(x1.xcontroller.ready)=$half rise=1 td=$edge"
-        lappend wanted latch$k ready$k
-        for {set row 0} {$row < $rows} {incr row} {
-            lappend lines "meas tran clock${row}_$k when v(x1.xcontroller.clock$row)=$half rise=1 td=$edge"
-            lappend wanted clock${row}_$k
-        }
-        foreach bit [dict get $decision changing] {
-            lappend lines "meas tran data${bit}_$k when v(x1.xcontroller.d$bit)=$half cross=1 td=$edge"
-            lappend wanted data${bit}_$k
-        }
-        foreach bit [::hakdropsizer::regulation::bits $spec] {
-            lappend lines "meas tran gate${bit}_$k find v(x1.gate$bit) at=$settled"
-            lappend wanted gate${bit}_$k
-        }
-        incr k
+    set edge [$number [dict get $decision edge]]
+    set settled [$number [expr {[dict get $decision edge] + 0.45 * $period}]]
+    lappend lines "meas tran latch$k when v(x1.xcontroller.direction)=$half cross=1 td=$edge" \
+        "meas tran ready$k when v(x1.xcontroller.ready)=$half rise=1 td=$edge"
+    lappend wanted latch$k ready$k
+
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend lines "meas tran clock${row}_$k when v(x1.xcontroller.clock$row)=$half rise=1 td=$edge"
+        lappend wanted clock${row}_$k
     }
-    lappend lines "print [join $wanted { }]"
+
+    foreach bit [::hakdropsizer::regulation::bits $spec] {
+        lappend lines "meas tran gate${bit}_$k find v(x1.gate$bit) at=$settled"
+        lappend wanted gate${bit}_$k
+    }
+
+    # The data are written out and their crossings found afterwards,
+    # because a register clocked too early changes its muxes' inputs and
+    # some data then never cross, where a failed measure would void the run.
+    set vectors [lmap bit [dict get $decision changing] {string cat "v(x1.xcontroller.d" $bit ")"}]
+    lappend lines "print [join $wanted { }]" "wrdata data.txt [join $vectors { }]"
     list $lines $wanted
+}
+
+# The data waveforms of a run: the times and a list of values per vector,
+# from wrdata's pairs of columns
+proc ::hakdropsizer::register_timing::read_data {path count} {
+    if {![file readable $path]} {
+        error "the data waveform $path is missing"
+    }
+    set times {}
+    set columns [lrepeat $count {}]
+    set number 0
+    foreach line [split [::hakdropsizer::views::read_text $path] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} {
+            continue
+        }
+        incr number
+        if {[llength $words] != 2 * $count || [lsearch -not -regexp $words {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$}] >= 0} {
+            error "line $number of the data waveform $path is garbled: $line"
+        }
+        lappend times [lindex $words 0]
+        for {set index 0} {$index < $count} {incr index} {
+            lset columns $index end+1 [lindex $words [expr {2 * $index + 1}]]
+        }
+    }
+    if {[llength $times] < 2} {
+        error "the data waveform $path holds fewer than two points"
+    }
+    list $times $columns
+}
+
+# The first time after a start at which a waveform crosses a level, linear
+# between points, or "" where it never does
+proc ::hakdropsizer::register_timing::crossing {times values level start} {
+    set previous_time {}
+    set previous_value {}
+    foreach time $times value $values {
+        if {$previous_time ne "" && $time > $start
+                && ($previous_value - $level) * ($value - $level) <= 0 && $value != $previous_value} {
+            set at [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+            if {$at > $start} {
+                return $at
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return ""
 }
 
 # The figures from the measured times (s) and levels (V): per decision the
 # time from the latch's change to the last data change, from the ready edge
 # to the first register clock and between the two, each worst over both
-# decisions, and the bits that did not take the value of their data
+# decisions, the bits that did not take the value of their data and the
+# data that should have changed and never did. A data time that is absent
+# stands for no crossing.
 proc ::hakdropsizer::register_timing::figures {spec rows measured vdd} {
     set direction_to_data -Inf
     set ready_to_clock Inf
     set margin Inf
     set wrong 0
+    set unchanged 0
     set k 0
     foreach decision [decisions $spec] {
         set names [list latch$k ready$k]
         for {set row 0} {$row < $rows} {incr row} {
             lappend names clock${row}_$k
         }
-        foreach bit [dict get $decision changing] {
-            lappend names data${bit}_$k
-        }
         foreach bit [::hakdropsizer::regulation::bits $spec] {
             lappend names gate${bit}_$k
+        }
+        foreach bit [dict get $decision changing] {
+            if {[dict exists $measured data${bit}_$k]} {
+                lappend names data${bit}_$k
+            } else {
+                incr unchanged
+            }
         }
         foreach name $names {
             if {![dict exists $measured $name] || ![string is double -strict [dict get $measured $name]]
@@ -133,7 +186,9 @@ proc ::hakdropsizer::register_timing::figures {spec rows measured vdd} {
         }
         set last_data -Inf
         foreach bit [dict get $decision changing] {
-            set last_data [expr {max($last_data, [dict get $measured data${bit}_$k])}]
+            if {[dict exists $measured data${bit}_$k]} {
+                set last_data [expr {max($last_data, [dict get $measured data${bit}_$k])}]
+            }
         }
         if {$last_data == -Inf} {
             error "decision $k changes no flip-flop's data"
@@ -154,19 +209,45 @@ proc ::hakdropsizer::register_timing::figures {spec rows measured vdd} {
         incr k
     }
     dict create direction_to_data_ns [expr {$direction_to_data * 1e9}] ready_to_clock_ns [expr {$ready_to_clock * 1e9}] \
-        setup_margin_ns [expr {$margin * 1e9}] bits_wrong $wrong
+        setup_margin_ns [expr {$margin * 1e9}] bits_wrong $wrong data_unchanged $unchanged
 }
 
 proc ::hakdropsizer::register_timing::run {spec kit corner header netlist vdd {name register_timing}} {
     set build [::hakdropsizer::target::build_dir $spec]
     set controller [::hakdropsizer::controller::cell $spec $kit]
-    lassign [control $spec $controller $vdd] lines wanted
-    set body [join [list {*}[::hakdropsizer::regulation::cell_includes $spec $kit $netlist] \
-        [::hakdropsizer::benches::body [file join $build register_timing.spice]] ".option $::hakdropsizer::regulation::options" \
-        [::hakdropsizer::regulation::register_conditions $spec $kit [pattern $spec] 1 {}]] \n]
-    set deck [::hakdropsizer::benches::deck "register timing at $corner" $header $netlist $body {} $lines]
-    set outcome [::hakdropsizer::ngspice::run $name $deck $wanted]
-    dict create figures [figures $spec [dict get $controller rows] [dict get $outcome figures] $vdd] cpu_s [dict get $outcome cpu_s]
+    variable difference
+    set jobs {}
+    set k 0
+    foreach decision [decisions $spec] {
+        set up [dict get $decision up]
+        lassign [control $spec $controller $vdd $k] lines wanted
+        set body [join [list {*}[::hakdropsizer::regulation::cell_includes $spec $kit $netlist] \
+            [::hakdropsizer::benches::body [file join $build register_timing.spice]] ".option $::hakdropsizer::regulation::options" \
+            [::hakdropsizer::regulation::register_conditions $spec $kit [pattern $spec] [expr {1 - $up}] {}]] \n]
+        set direction [expr {$up ? "up" : "down"}]
+        set parameters [list dv [expr {$up ? $difference : -$difference}]]
+        set deck [::hakdropsizer::benches::deck "register timing at $corner, turning $direction" $header $netlist $body $parameters $lines]
+        lappend jobs [list $name-$direction $deck $wanted]
+        incr k
+    }
+    set measured {}
+    set cpu 0.0
+    set k 0
+    foreach outcome [::hakdropsizer::ngspice::pool $jobs] decision [decisions $spec] job $jobs {
+        set measured [dict merge $measured [dict get $outcome figures]]
+        set cpu [expr {$cpu + [dict get $outcome cpu_s]}]
+        set changing [dict get $decision changing]
+        set path [file join [::hakdropsizer::ngspice::runs_dir] [lindex $job 0] data.txt]
+        lassign [read_data $path [llength $changing]] times columns
+        foreach bit $changing values $columns {
+            set at [crossing $times $values [expr {$vdd / 2.0}] [dict get $decision edge]]
+            if {$at ne ""} {
+                dict set measured data${bit}_$k $at
+            }
+        }
+        incr k
+    }
+    dict create figures [figures $spec [dict get $controller rows] $measured $vdd] cpu_s $cpu
 }
 
 # signoff's command bench at SIGNOFF_CORNER

@@ -115,7 +115,8 @@ proc ::hakdropsizer::startup::value_at {times values time} {
 
 # The period at whose end the climb stopped: the first sample after the
 # release whose code is not above the one before, counted from the release.
-# Codes are sampled at the middle of each clock-low phase.
+# Codes are read at the start of each period, about half a period after the
+# register's update.
 proc ::hakdropsizer::startup::climb_end {times codes schedule} {
     dict with schedule {}
     set first [expr {int(round($release / $period))}]

@@ -1,0 +1,142 @@
+# The register-timing bench's figures from made-up crossing times, its
+# decisions, and one run on a copy whose register clocks skip the delay chain
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] helpers.tcl]
+
+lassign [::hakdropsizer::target::load] spec kit
+set vdd [dict get $spec vin]
+set rows [dict get [::hakdropsizer::controller::cell $spec $kit] rows]
+
+# Measured values of both runs: each event's time after its decision's
+# clock edge in ns, with overrides {name time_ns} and gate levels {name volts}
+proc timing_measured {spec rows {times {}} {levels {}}} {
+    set measured {}
+    set k 0
+    foreach decision [::hakdropsizer::register_timing::decisions $spec] {
+        set edge [dict get $decision edge]
+        set events [dict create latch$k 0.1 ready$k 0.1]
+        for {set row 0} {$row < $rows} {incr row} {
+            dict set events clock${row}_$k 1.0
+        }
+        foreach bit [dict get $decision changing] {
+            dict set events data${bit}_$k 0.6
+        }
+        dict for {name ns} [dict merge $events [dict filter $times key *$k]] {
+            dict set measured $name [expr {$edge + $ns * 1e-9}]
+        }
+        foreach bit [::hakdropsizer::regulation::bits $spec] {
+            dict set measured gate${bit}_$k [expr {[lindex [dict get $decision after] $bit] ? 0.0 : 1.8}]
+        }
+        incr k
+    }
+    dict merge $measured $levels
+}
+
+proc timing_figures {args} {
+    set figures [::hakdropsizer::register_timing::figures $::spec $::rows [timing_measured $::spec $::rows {*}$args] $::vdd]
+    list [format %.3f [dict get $figures direction_to_data_ns]] [format %.3f [dict get $figures ready_to_clock_ns]] \
+        [format %.3f [dict get $figures setup_margin_ns]] [dict get $figures bits_wrong]
+}
+
+test timing-step "one step up and one down of a short register" -body {
+    list [::hakdropsizer::register_timing::step {1 1 0 0} 1] [::hakdropsizer::register_timing::step {1 1 0 0} 0]
+} -result {{1 1 1 0} {1 0 0 0}}
+
+test timing-decisions "two decisions from the same code, down and up, each changing the data of every slice but the two ends" -body {
+    lmap decision [::hakdropsizer::register_timing::decisions $spec] {
+        list [format %.3g [dict get $decision edge]] [dict get $decision up] [llength [dict get $decision changing]] \
+            [lrange [dict get $decision changing] 0 1] [lindex [dict get $decision changing] end]
+    }
+} -result {{5e-08 0 62 {1 2} 62} {5e-08 1 62 {1 2} 62}}
+
+test timing-figures "hand figures: data 0.5 ns after the latch, clock 0.9 ns after ready, 0.4 ns of margin" -body {
+    timing_figures
+} -result {0.500 0.900 0.400 0}
+
+test timing-margin-zero "data arriving with the first clock gives a margin of zero" -body {
+    lindex [timing_figures {data30_1 1.0}] 2
+} -result 0.000
+
+test timing-margin-past "data arriving 1 ps after the first clock gives a negative margin" -body {
+    lindex [timing_figures {data30_1 1.001}] 2
+} -result -0.001
+
+test timing-last-data-orders "the last data change is found at the first or the last changing bit" -body {
+    list [lindex [timing_figures {data1_0 0.8}] 2] [lindex [timing_figures {data62_0 0.8}] 2]
+} -result {0.200 0.200}
+
+test timing-first-clock-orders "the first register clock is found in the first or the last row" -body {
+    list [lrange [timing_figures {clock0_0 0.7}] 1 2] [lrange [timing_figures [list clock[expr {$rows - 1}]_0 0.7]] 1 2]
+} -result {{0.600 0.100} {0.600 0.100}}
+
+test timing-worst-decision "the worst decision sets the margin whether it is the first or the second" -body {
+    list [lindex [timing_figures {data5_0 0.9}] 2] [lindex [timing_figures {data5_1 0.9}] 2]
+} -result {0.100 0.100}
+
+test timing-bit-wrong "a gate on the wrong side of half the supply counts as wrong; a gate at half the supply reads as off" -body {
+    set decision [lindex [::hakdropsizer::register_timing::decisions $spec] 1]
+    set on [lsearch -exact [dict get $decision after] 1]
+    set off [lsearch -exact [dict get $decision after] 0]
+    list [lindex [timing_figures {} [list gate${on}_1 1.7]] 3] [lindex [timing_figures {} [list gate${on}_1 0.9]] 3] \
+        [lindex [timing_figures {} [list gate${off}_1 0.9]] 3] [lindex [timing_figures {} [list gate${off}_1 0.899]] 3]
+} -result {1 1 0 1}
+
+test timing-missing "a run without one row's clock fails" -body {
+    set measured [timing_measured $spec $rows]
+    dict unset measured clock2_1
+    ::testing::message {::hakdropsizer::register_timing::figures $spec $rows $measured $vdd}
+} -result {the register-timing run gave no measured clock2_1}
+
+test timing-garbled "a crossing time that is no number fails" -body {
+    ::testing::message {::hakdropsizer::register_timing::figures $spec $rows [timing_measured $spec $rows {} {data7_0 failed}] $vdd}
+} -result {the register-timing run gave no measured data7_0}
+
+test timing-data-absent "a data that never crossed is counted as unchanged and left out of the margin" -body {
+    set measured [timing_measured $spec $rows {data9_0 0.95}]
+    dict unset measured data9_0
+    set figures [::hakdropsizer::register_timing::figures $spec $rows $measured $vdd]
+    list [dict get $figures data_unchanged] [format %.3f [dict get $figures setup_margin_ns]]
+} -result {1 0.400}
+
+test timing-crossing "the first crossing after the start, rising or falling, between points" -body {
+    set times {0 1 2 3 4}
+    list [::hakdropsizer::register_timing::crossing $times {0 0 1.8 1.8 0} 0.9 0.5] \
+        [::hakdropsizer::register_timing::crossing $times {1.8 1.8 0 0 1.8} 0.9 0.5] \
+        [::hakdropsizer::register_timing::crossing $times {0 0 1.8 1.8 0} 0.9 2.0] \
+        [::hakdropsizer::register_timing::crossing $times {0 0 0.8 0.8 0} 0.9 0.0]
+} -result {1.5 1.5 3.5 {}}
+
+test timing-data-garbled "a garbled line of the data waveform fails" -body {
+    set path [::testing::write [file join [::testing::scratch timing-data] data.txt] "0 0 0 1.8\n1e-9 0.9 1e-9 x\n"]
+    ::testing::message {::hakdropsizer::register_timing::read_data $path 2}
+} -match glob -result {line 2 of the data waveform * is garbled: 1e-9 0.9 1e-9 x}
+
+test timing-data-columns "a data waveform with fewer columns than vectors fails" -body {
+    set path [::testing::write [file join [::testing::scratch timing-data] data.txt] "0 0 0 1.8\n1e-9 0.9 1e-9 0.9\n"]
+    ::testing::message {::hakdropsizer::register_timing::read_data $path 3}
+} -match glob -result {line 1 of the data waveform * is garbled: 0 0 0 1.8}
+
+test timing-data-missing "a missing data waveform fails" -body {
+    ::testing::message {::hakdropsizer::register_timing::read_data [file join [::testing::scratch timing-data] data.txt] 2}
+} -match glob -result {the data waveform * is missing}
+
+# The bench on a copy of the tool with the patch that clocks the register
+# from ready itself, at ff 125 C
+test timing-no-delay-chain "the bench reports a negative setup margin when the delay chain is removed" -body {
+    set copy [::testing::scratch register-timing-patch]
+    foreach part {bin lib kits specs} {
+        file copy [file join $::testing::root $part] [file join $copy $part]
+    }
+    set target [file join $copy build [dict get $spec name]]
+    file mkdir $target
+    file copy [file join $::testing::root build [dict get $spec name] sizing.tcl] [file join $target sizing.tcl]
+    exec patch -d $copy -p1 -i [file join $::testing::root tests cases no_delay_chain.patch]
+    exec tclsh [file join $copy bin hakdropsizer] views
+    set header [::testing::write [file join $copy header.spice] [::hakdropsizer::benches::header $kit ff 125 1.8 1]]
+    set environment [list SIGNOFF_HEADER=$header SIGNOFF_NETLIST=[file join $target dldo.spice] SIGNOFF_DIR=$copy \
+        SIGNOFF_CORNER=ff_hot SIGNOFF_VDD=1.8 HAKDROPSIZER_RUNS=[file join $copy runs]]
+    set output [exec env {*}$environment tclsh [file join $copy bin hakdropsizer] bench register_timing]
+    puts "  [join [split $output \n] {, }]"
+    regexp -line {^setup_margin_ns = (\S+)$} $output -> margin
+    expr {$margin < 0}
+} -result 1
