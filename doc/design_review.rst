@@ -33,13 +33,24 @@ step of the plan that adds it is named, and the item stands in
        and 1 mA). In the build of 2026-12-21 the ripple at 0.5 mA is 8.3 to
        11.0 mV at the five corners and the mean error lies within 6.7 mV from
        0.1 to 1 mA. The controller clocks the register from the ready OR
-       through two delay cells (the Regulator notes). On the schematic the
-       regulation bench (``signoff run``, five corners, 0.1, 0.5 and 1 mA)
-       gives 22.5 to 37.5 mV of ripple at 0.5 mA and a mean error within
-       11.4 mV at 0.5 and 1 mA, but -21.1 mV at ss -40 C and 0.1 mA, which
-       misses the row and stands in ``signoff/pending``; the predictor gave
-       -6.6 mV there. The setup-margin bench of the register is the next
-       part of step 3.
+       through a chain of delay cells (the Regulator notes). On the schematic
+       with two delay cells the regulation bench (``signoff run`` in the CI
+       run of 3e3f4fe, five corners, 0.1, 0.5 and 1 mA) gave 22.5 to 37.5 mV
+       of ripple at 0.5 mA and a mean error within 11.4 mV at 0.5 and 1 mA,
+       but -21.1 mV at ss -40 C and 0.1 mA, which missed the row and stood
+       in ``signoff/pending``; the predictor gave -6.6 mV there. REGULATION3
+       The register-timing bench (rows register_setup and register_capture,
+       five corners) found with two delay cells a setup margin of -0.046 ns
+       at ss -40 C with 32 bits wrong (``hakdropsizer bench
+       register_timing`` under ``signoff``'s variables, 2026-12-22), so the
+       chain now has three. With three, ``signoff sim`` on the schematic
+       gives 0.21 ns at ss -40 C to 0.75 ns at tt and no bit wrong.
+       ``tests/register_timing.test`` timing-no-delay-chain applies a patch
+       that clocks the rows from ``ready`` to a copy and reads -0.29 ns at
+       ff 125 C; the same file checks the margin's arithmetic (zero, 1 ps
+       past, both orders of the last data and the first clock, either
+       decision the worse) and, in timing-liberty-hand, both paths at tt
+       against the kit's Liberty sums.
    * - R2
      - Sigma was read from one input difference as dV / probit(p), which mixes
        offset into noise. An extracted comparator with -0.7 mV of offset and
@@ -243,8 +254,18 @@ step of the plan that adds it is named, and the item stands in
      - The start-up test is to require all 64 gates high while ``rst_n`` is
        low from a mixed code, and mean VOUT within 20 mV of VREF after
        release.
-     - Not built yet (step 3); the project's rows startup_gates_off,
-       startup_vout_min and startup_vout_error are pending.
+     - The start-up bench (the Regulator notes) judges the project's rows
+       startup_gates_off, startup_vout_min and startup_vout_error at tt and
+       1 mA. ``signoff sim`` on the schematic (2026-12-22) gives 64 gates
+       off, a lowest VOUT of -0.05 mV and -0.20 mV of mean error after a
+       climb of 49 periods. The fault set_b_tied_high in the sign-off
+       configuration ties ``SET_B`` to the constant high net in every slice
+       of a copy and must fail startup_gates_off. FAULTRUN
+       ``tests/startup.test`` checks the figures: the 0.9 ``vccd`` threshold
+       from both sides, a gate on at either end, the window's place, 20.1 mV
+       above and below VREF, a regulator whose code never leaves 0 (-1500 mV)
+       and missing or garbled values. The rows stay pending until the
+       layout exists.
    * - S5
      - With the predictor's map taken from a DC run of the extracted switch
        array, the predicted maximum load and the dropout bench measure the same
@@ -258,9 +279,11 @@ step of the plan that adds it is named, and the item stands in
        both prediction rows; the extracted-map comparison stays as a
        diagnostic.
      - In part. ``tests/predictor.test`` predictor-table-saved checks that
-       the build saves one table a corner. The comparison with the benches is
-       step 4, pending as ``hakdropsizer:part:loop_predictor`` and the two
-       prediction rows.
+       the build saves one table a corner. The dropout bench compares the
+       sizing table's maximum load with its own figure at every corner (row
+       load_prediction), within 2.0 to 2.7% on the schematic (``signoff
+       sim``, 2026-12-22). The ripple comparison is step 4, pending as
+       ``hakdropsizer:part:loop_predictor`` and the row ripple_prediction.
    * - S6
      - A 2-core machine has 120 core-minutes in the 60 minutes of CI. The items
        of the plan already add to 110 core-minutes, and about 45 more for the

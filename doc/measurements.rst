@@ -55,11 +55,19 @@ Budget
        743 to 1,110 s at 0.5 mA (60) and 1,091 to 1,560 s at 0.1 mA (97),
        with eight runs on the machine; 83 s more for ``regulation.test``
    * - the regulator's dropout, start-up and register-timing benches with
-       the ``SET_B`` fault (next part of step 3)
+       the ``SET_B`` fault
      - estimated from the regulation runs: a DC dropout point per corner,
        one start-up run of about 90 periods at tt and one more under the
-       fault, two short timing runs
-     - about 450 reference runs, not built yet
+       fault, two short timing runs; about 450 reference runs
+     - BENCHCOST
+   * - ``hakdropsizer size`` on sky130
+     - 5 minutes on 2 cores of the faster machine
+     - 134 s on 2 cores (``taskset -c 0,1``) with 232 s of CPU, 42
+       reference runs, in the working tree of a25fb5c; 9.2 minutes on 2
+       cores before the cut
+   * - one predictor point
+     - 1 s
+     - 40 to 70 ms
    * - the regulation runs on the extracted netlist, and the half-width and
        half-capacitor faults (last part of step 3)
      - estimated: the extracted runs in place of the schematic ones at
@@ -81,14 +89,7 @@ lowered without moving the limit cycle. CI still ends within 60 minutes on
 8 slow cores (2,730 s for the CI run of 3e3f4fe), and on 2 cores of a
 machine four times faster the same CPU would take about 36 minutes. The
 extracted runs of the last part of step 3 will not fit on either without a
-cheaper period, so the budget line stays open (design review S6).   * - ``hakdropsizer size`` on sky130
-     - 5 minutes on 2 cores of the faster machine
-     - 134 s on 2 cores (``taskset -c 0,1``) with 232 s of CPU, 42
-       reference runs, in the working tree of a25fb5c; 9.2 minutes on 2
-       cores before the cut
-   * - one predictor point
-     - 1 s
-     - 40 to 70 ms
+cheaper period, so the budget line stays open (design review S6).
 
 The comparator's share is the whole ``make test`` less the parts of the unit
 switch and the predictor, which were timed apart with ``tests/cost`` in the
@@ -312,3 +313,75 @@ within 3 ns of the two clock edges, so the 10 ns longest step costs little.
    * - a longest step of 20 ns against 10 ns, 4 + 32 periods
      - 384 s against 398 s of CPU, and another limit cycle (mean error
        2.78 against 1.27 mV). The bench keeps 10 ns.
+
+Dropout, start-up and register-timing runs
+------------------------------------------
+
+Each bench was run alone at each of its corners with ``signoff sim`` on the
+schematic (``--schematic``), with one to three other runs on the machine,
+on 2026-12-22. The CPU time is the bench's own print, ngspice's user plus
+system time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Bench
+     - tt
+     - ss -40 C
+     - ss 125 C
+     - ff -40 C
+     - ff 125 C
+     - Run
+   * - dropout, 12 periods
+     - 88 s
+     - 93 s
+     - 79 s
+     - 104 s
+     - 83 s
+     - ramp of ten periods
+   * - start-up, 102 periods at 1 mA
+     - 703 s
+     -
+     -
+     -
+     -
+     - climb of 49 periods
+   * - register timing, two runs of one period
+     - 48 s
+     - 86 s
+     - 49 s
+     - 52 s
+     - 54 s
+     - both runs together
+
+The start-up run costs about 7 s a period, less than a regulation period
+(8 to 13 s). The ``set_b_tied_high`` fault runs the start-up bench
+once more; planted alone with ``signoff run --only faults`` it took 747 s.
+With the faults run alone, signoff also started the clean configuration's
+regulation runs, which we stopped. In a whole run the fault's cost is that
+one start-up run (CIRUN).
+
+Trial: DC sweep against ramp for the dropout figure at tt (``signoff sim``,
+2026-12-22, the register held by ``.nodeset`` in the DC sweep):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Run
+     - Figure
+     - CPU
+   * - DC sweep of the load, 100 steps
+     - 1.4330 mA
+     - 874 s
+   * - ramp of ten periods, VIN current at the crossing
+     - 1.4300 mA (0.2% below)
+     - 88 s
+
+The two agree within 1%, and the ramp costs a tenth, so the bench ramps.
+The DC sweep's operating point fell back on source stepping, and an
+operating point alone at no load, on the same deck, settled with every
+flip-flop off in spite of ``.nodeset``. The DC bench's register state
+thus rests on where the stepping leaves the flip-flops, while the ramp
+starts from ``.ic``.

@@ -259,6 +259,18 @@ margin. ``tests/register_timing.test`` applies a patch that clocks the rows
 from ``ready`` itself to a copy of the tool. At ff 125 C that copy gives a
 setup margin of -0.29 ns, with 124 bits wrong and 31 data unchanged.
 
+The hand figure for both paths is the sum of the kit's Liberty delays at
+tt (``sky130_fd_sc_hd__tt_025C_1v80``), each stage's load the input
+capacitance of what it drives and its slew the next stage's input. For the
+clock this is three ``dlygate4sd3_1`` stages and a ``clkbuf_4`` with 16
+flip-flop clocks, 1.824 ns. For the data it is a ``buf_4`` with 16 mux
+selects and the slower edge of a ``mux2_1`` select arc, 0.537 ns. The bench
+gives 1.336 and 0.400 ns at tt, about three quarters of each
+(``tests/register_timing.test`` timing-liberty-hand, which allows a factor
+of 1.5). The kit's cell netlists that the bench simulates carry no wiring
+capacitance, which would make them faster than the Liberty tables, but we
+have not checked that this is the whole difference.
+
 Results on the schematic
 ------------------------
 

@@ -120,6 +120,140 @@ test timing-data-missing "a missing data waveform fails" -body {
     ::testing::message {::hakdropsizer::register_timing::read_data [file join [::testing::scratch timing-data] data.txt] 2}
 } -match glob -result {the data waveform * is missing}
 
+# The kit's Liberty at tt as the hand figure: the sum of the cells' table
+# delays along each path, each stage's output slew the next one's input
+proc liberty_group {text start} {
+    set open [string first "\{" $text $start]
+    set depth 0
+    for {set index $open} {$index < [string length $text]} {incr index} {
+        switch -- [string index $text $index] {
+            "\{" {incr depth}
+            "\}" {
+                incr depth -1
+                if {$depth == 0} {
+                    return [string range $text $open $index]
+                }
+            }
+        }
+    }
+    error "an unclosed Liberty group at $start"
+}
+
+proc liberty_cell {text cell} {
+    set start [string first "cell (\"$cell\")" $text]
+    if {$start < 0} {
+        error "the Liberty holds no cell $cell"
+    }
+    liberty_group $text $start
+}
+
+proc liberty_capacitance {cell pin} {
+    set start [string first "pin (\"$pin\")" $cell]
+    if {$start < 0 || ![regexp {\scapacitance : ([0-9.]+);} [liberty_group $cell $start] -> farad]} {
+        error "the Liberty cell holds no capacitance of pin $pin"
+    }
+    return $farad
+}
+
+# The tables of one kind (cell_rise, rise_transition ...) of the arcs from
+# a related pin to an output pin, each {slews loads rows}
+proc liberty_tables {cell out related kind} {
+    set pin [liberty_group $cell [string first "pin (\"$out\")" $cell]]
+    set tables {}
+    set start 0
+    while {[set at [string first "timing ()" $pin $start]] >= 0} {
+        set timing [liberty_group $pin $at]
+        set start [expr {$at + [string length $timing]}]
+        if {![regexp "related_pin : \"$related\";" $timing]} {
+            continue
+        }
+        set table [liberty_group $timing [string first "$kind (" $timing]]
+        regexp {index_1\("([^"]+)"\)} $table -> slews
+        regexp {index_2\("([^"]+)"\)} $table -> loads
+        set rows [lmap {- row} [regexp -all -inline {"([-0-9., ]+)"} [string range $table [string first values $table] end]] {split [string map {" " ""} $row] ,}]
+        lappend tables [list [split [string map {" " ""} $slews] ,] [split [string map {" " ""} $loads] ,] $rows]
+    }
+    if {![llength $tables]} {
+        error "the Liberty cell has no $kind arc from $related to $out"
+    }
+    return $tables
+}
+
+# Linear in each index, between the two nearest entries
+proc liberty_lookup {table slew load} {
+    lassign $table slews loads rows
+    set bracket {{values x} {
+        set k 0
+        while {$k < [llength $values] - 2 && $x > [lindex $values $k+1]} {incr k}
+        list $k [expr {($x - [lindex $values $k]) / double([lindex $values $k+1] - [lindex $values $k])}]
+    }}
+    lassign [apply $bracket $slews $slew] i u
+    lassign [apply $bracket $loads $load] j v
+    set a [lindex $rows $i $j]
+    set b [lindex $rows $i [expr {$j + 1}]]
+    set c [lindex $rows [expr {$i + 1}] $j]
+    set d [lindex $rows [expr {$i + 1}] [expr {$j + 1}]]
+    expr {(1 - $u) * ((1 - $v) * $a + $v * $b) + $u * ((1 - $v) * $c + $v * $d)}
+}
+
+# The latest delay of a stage over its arcs of one edge (rise or fall), and
+# the slew that goes with it, in ns and pF
+proc liberty_stage {cell out related edge slew load} {
+    set delay -Inf
+    foreach delays [liberty_tables $cell $out $related cell_$edge] slews [liberty_tables $cell $out $related ${edge}_transition] {
+        set here [liberty_lookup $delays $slew $load]
+        if {$here > $delay} {
+            set delay $here
+            set next [liberty_lookup $slews $slew $load]
+        }
+    }
+    list $delay $next
+}
+
+test timing-liberty-hand "at tt the bench's ready-to-clock and direction-to-data times lie within a factor of 1.5 of the kit's Liberty sums" -body {
+    set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+    set text [::hakdropsizer::views::read_text $path]
+    foreach name {dlygate4sd3_1 clkbuf_4 buf_4 mux2_1 dfstp_1} {
+        set cell($name) [liberty_cell $text sky130_fd_sc_hd__$name]
+    }
+
+    # ready, three delay stages, four row clock buffers, 16 flip-flop clocks a row
+    set slew 0.05
+    set clock 0.0
+    foreach load [list [liberty_capacitance $cell(dlygate4sd3_1) A] [liberty_capacitance $cell(dlygate4sd3_1) A] \
+            [expr {4 * [liberty_capacitance $cell(clkbuf_4) A]}]] {
+        lassign [liberty_stage $cell(dlygate4sd3_1) X A rise $slew $load] delay slew
+        set clock [expr {$clock + $delay}]
+    }
+    lassign [liberty_stage $cell(clkbuf_4) X A rise $slew [expr {16 * [liberty_capacitance $cell(dfstp_1) CLK]}]] delay
+    set clock [expr {$clock + $delay}]
+
+    # the direction through a row buffer to 16 mux selects, each mux to its flip-flop
+    set data -Inf
+    foreach edge {rise fall} {
+        lassign [liberty_stage $cell(buf_4) X A $edge 0.05 [expr {16 * [liberty_capacitance $cell(mux2_1) S]}]] buffer slew
+        foreach out_edge {rise fall} {
+            lassign [liberty_stage $cell(mux2_1) X S $out_edge $slew [liberty_capacitance $cell(dfstp_1) D]] mux
+            set data [expr {max($data, $buffer + $mux)}]
+        }
+    }
+
+    set header [::testing::write [file join $::env(HAKDROPSIZER_RUNS) register-timing-header.spice] \
+        [::hakdropsizer::benches::header $kit tt 27 $vdd 1]]
+    set run [::hakdropsizer::register_timing::run $spec $kit tt $header \
+        [file join $::testing::root build [dict get $spec name] dldo.spice] $vdd register-timing-tt]
+    set figures [dict get $run figures]
+    puts [format "  tt: ready to clock %.3f ns in the bench, %.3f ns from Liberty; direction to data %.3f and %.3f ns; %.1f s of CPU" \
+        [dict get $figures ready_to_clock_ns] $clock [dict get $figures direction_to_data_ns] $data [dict get $run cpu_s]]
+    set ratios [list [expr {[dict get $figures ready_to_clock_ns] / $clock}] [expr {[dict get $figures direction_to_data_ns] / $data}]]
+    lmap ratio $ratios {expr {$ratio > 1 / 1.5 && $ratio < 1.5}}
+} -result {1 1}
+
+test timing-liberty-lookup "the Liberty lookup at a table's corner and midway between entries" -body {
+    set table {{0.01 0.03} {0.001 0.003} {{0.5 0.7} {0.6 0.8}}}
+    lmap point {{0.01 0.001} {0.02 0.002} {0.03 0.003}} {format %.4f [liberty_lookup $table {*}$point]}
+} -result {0.5000 0.6500 0.8000}
+
 # The bench on a copy of the tool with the patch that clocks the register
 # from ready itself, at ff 125 C
 test timing-no-delay-chain "the bench reports a negative setup margin when the delay chain is removed" -body {
