@@ -114,7 +114,17 @@ inverters back from ``Q``.
    * - 1 mA
      - settling and the window
 
-The clock rises half a period into each period. VREF carries one
+The clock rises half a period into each period and falls in the last
+100 ps of it. It is a repeated PWL source, not a PULSE. With a PULSE clock,
+the regulation run at ss -40 C and 1 mA in the CI run of the branch's
+commit b7a9a31 stepped from the start of the third rising edge 3.9 ns on in
+one time step. The comparator, the ready path and every flip-flop moved
+within that step, the switches that were on turned off together (bits 0
+and 46 among them, both probed) and VOUT fell to 39 mV. The
+same deck with a PWL clock, or with a 2 ns longest step, kept every edge
+and regulated. Every whole-block bench now fails a run in which any rising
+clock edge has no time point within 200 ps of its start
+(``clock_edges_resolved``, tested in ``tests/regulation.test``). VREF carries one
 ``trrandom`` sample per period, changing a quarter period before each
 rising edge, at the comparator's estimated noise (0.27 mV rms, from the
 comparator sizing). The load is ``v(level)`` amperes above 0.2 V and falls

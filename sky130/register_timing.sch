@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 700 30 0 1 {name=l8 lab=0}
 C {vsource.sym} 900 0 0 0 {name=VREF value=\{vref+dv\}}
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l9 lab=vref}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l10 lab=0}
-C {vsource.sym} 1100 0 0 0 {name=VCLK value="pulse(0 \{vdd\} \{per/2\} \{tedge\} \{tedge\} \{per/2-tedge\} \{per\})"}
+C {vsource.sym} 1100 0 0 0 {name=VCLK value="pwl(0 0 \{per/2\} 0 \{per/2+tedge\} \{vdd\} \{per-tedge\} \{vdd\} \{per\} 0) r=0"}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l11 lab=clk}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l12 lab=0}
 C {vsource.sym} 1300 0 0 0 {name=VRST value=\{vdd\}}

@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} 500 30 0 1 {name=l6 lab=0}
 C {vsource.sym} 700 0 0 0 {name=VREF value="dc \{vref\} trrandom(2 \{per\} \{per/4\} \{nsigma\} 0)"}
 C {devices/lab_pin.sym} 700 -30 0 1 {name=l7 lab=vref}
 C {devices/lab_pin.sym} 700 30 0 1 {name=l8 lab=0}
-C {vsource.sym} 900 0 0 0 {name=VCLK value="pulse(0 \{vdd\} \{per/2\} \{tedge\} \{tedge\} \{per/2-tedge\} \{per\})"}
+C {vsource.sym} 900 0 0 0 {name=VCLK value="pwl(0 0 \{per/2\} 0 \{per/2+tedge\} \{vdd\} \{per-tedge\} \{vdd\} \{per\} 0) r=0"}
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l9 lab=clk}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l10 lab=0}
 C {vsource.sym} 1100 0 0 0 {name=VRST value="pwl(0 0 \{trelease\} 0 \{trelease+tedge\} \{vdd\})"}

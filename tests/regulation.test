@@ -142,3 +142,17 @@ test iq-hand "iq against C V f of the switched nets, within a factor of 1.5" -bo
         [join [lmap {term farad} [dict get $estimate terms] {format "%s %.1f" $term [expr {$farad * 1e15}]}] {, }]]
     expr {$iq / $hand < 1.5 && $hand / $iq < 1.5}
 } -result 1
+
+test clock-edges-resolved "a run with a time point within two edge times of each rising edge passes; one 1 ps later than that fails" -body {
+    set period 1e-7
+    set times {0 5e-8 5.01e-8 7e-8 1.5e-7 1.5019e-7 2e-7}
+    set late {0 5e-8 5.01e-8 7e-8 1.5e-7 1.50201e-7 2e-7}
+    list [::testing::message {::hakdropsizer::regulation::clock_edges_resolved $times $period}] \
+        [::testing::message {::hakdropsizer::regulation::clock_edges_resolved $late $period}]
+} -result {{no error} {the solver stepped over the clock edge at 1.5e-07 s, from its start to 1.50201e-07 s; the run is void}}
+
+test clock-edges-first "an edge stepped over at the first or at the last rising edge fails" -body {
+    set period 1e-7
+    list [::testing::message {::hakdropsizer::regulation::clock_edges_resolved {0 5e-8 5.5e-8 1.5e-7 1.501e-7 2e-7} $period}] \
+        [::testing::message {::hakdropsizer::regulation::clock_edges_resolved {0 5e-8 5.01e-8 1.5e-7 1.6e-7 2e-7} $period}]
+} -result {{the solver stepped over the clock edge at 5e-08 s, from its start to 5.5e-08 s; the run is void} {the solver stepped over the clock edge at 1.5e-07 s, from its start to 1.6e-07 s; the run is void}}

@@ -20,7 +20,7 @@ proc ::hakdropsizer::dropout::testbench {spec kit symbol} {
         [dict create symbol vsource.sym name VCCD pins {p vccd m 0} value {{vdd}}] \
         [dict create symbol vsource.sym name VSS pins {p vss m 0} value 0] \
         [dict create symbol vsource.sym name VREF pins {p vref m 0} value {{vdd+vref_above}}] \
-        [dict create symbol vsource.sym name VCLK pins {p clk m 0} value {pulse(0 {vdd} {per/2} {tedge} {tedge} {per/2-tedge} {per})}] \
+        [dict create symbol vsource.sym name VCLK pins {p clk m 0} value $::hakdropsizer::regulation::clock_source] \
         [dict create symbol vsource.sym name VRST pins {p rst_n m 0} value {{vdd}}] \
         [dict create symbol vsource.sym name VLEVEL pins {p level m 0} value {pwl(0 {iload_low} {tsettle} {iload_low} {tsettle+tramp} {iload_high})}] \
         [dict create symbol $symbol name x1 pins {vin vin vccd vccd vss vss vref vref vout vout clk clk rst_n rst_n}]]
@@ -67,7 +67,7 @@ proc ::hakdropsizer::dropout::control {spec schedule} {
         lappend lines "meas tran gate${bit}_high max v(x1.gate$bit)"
         lappend wanted gate${bit}_high
     }
-    lappend lines "print [join $wanted { }]"
+    lappend lines "print [join $wanted { }]" "wrdata waveform.txt v(vout) v(level)"
     list $lines $wanted
 }
 
@@ -118,6 +118,8 @@ proc ::hakdropsizer::dropout::run {spec kit corner header netlist vdd {name drop
     }
     set deck [::hakdropsizer::benches::deck "dropout at $corner" $header $netlist $body $parameters $lines]
     set outcome [::hakdropsizer::ngspice::run $name $deck $wanted]
+    set waveform [::hakdropsizer::regulation::read_waveform [file join [::hakdropsizer::ngspice::runs_dir] $name waveform.txt]]
+    ::hakdropsizer::regulation::clock_edges_resolved [lindex $waveform 0] [expr {1.0 / [dict get $spec fclk]}]
     dict create figures [figures $spec [dict get $outcome figures] $predicted $vdd] cpu_s [dict get $outcome cpu_s]
 }
 

@@ -24,7 +24,7 @@ proc ::hakdropsizer::register_timing::testbench {spec kit symbol} {
         [dict create symbol vsource.sym name VSS pins {p vss m 0} value 0] \
         [dict create symbol vsource.sym name VOUT pins {p vout m 0} value {{vref}}] \
         [dict create symbol vsource.sym name VREF pins {p vref m 0} value {{vref+dv}}] \
-        [dict create symbol vsource.sym name VCLK pins {p clk m 0} value {pulse(0 {vdd} {per/2} {tedge} {tedge} {per/2-tedge} {per})}] \
+        [dict create symbol vsource.sym name VCLK pins {p clk m 0} value $::hakdropsizer::regulation::clock_source] \
         [dict create symbol vsource.sym name VRST pins {p rst_n m 0} value {{vdd}}] \
         [dict create symbol $symbol name x1 pins {vin vin vccd vccd vss vss vref vref vout vout clk clk rst_n rst_n}]]
     set number ::hakdropsizer::regulation::number
@@ -239,6 +239,7 @@ proc ::hakdropsizer::register_timing::run {spec kit corner header netlist vdd {n
         set changing [dict get $decision changing]
         set path [file join [::hakdropsizer::ngspice::runs_dir] [lindex $job 0] data.txt]
         lassign [read_data $path [llength $changing]] times columns
+        ::hakdropsizer::regulation::clock_edges_resolved $times [expr {1.0 / [dict get $spec fclk]}]
         foreach bit $changing values $columns {
             set at [crossing $times $values [expr {$vdd / 2.0}] [dict get $decision edge]]
             if {$at ne ""} {

@@ -26,6 +26,12 @@ namespace eval ::hakdropsizer::regulation {
     # with a time step too small.
     variable options {method=gear klu abstol=1e-10}
     variable heavy_load 1e-3
+    # The clock is a repeated PWL, rising half a period in and falling in
+    # the last edge time of the period. A PULSE source at ss -40 C and 1 mA
+    # let the solver step from a rising edge's start 3.9 ns on in one step,
+    # so the comparator, the register and every flip-flop moved at once and
+    # the code fell to nothing; the PWL's breakpoints held at every edge.
+    variable clock_source {pwl(0 0 {per/2} 0 {per/2+tedge} {vdd} {per-tedge} {vdd} {per} 0) r=0}
 }
 
 proc ::hakdropsizer::regulation::number {value} {
@@ -42,7 +48,7 @@ proc ::hakdropsizer::regulation::testbench {spec kit symbol} {
         [dict create symbol vsource.sym name VCCD pins {p vccd m 0} value {{vdd}}] \
         [dict create symbol vsource.sym name VSS pins {p vss m 0} value 0] \
         [dict create symbol vsource.sym name VREF pins {p vref m 0} value {dc {vref} trrandom(2 {per} {per/4} {nsigma} 0)}] \
-        [dict create symbol vsource.sym name VCLK pins {p clk m 0} value {pulse(0 {vdd} {per/2} {tedge} {tedge} {per/2-tedge} {per})}] \
+        [dict create symbol vsource.sym name VCLK pins {p clk m 0} value $::hakdropsizer::regulation::clock_source] \
         [dict create symbol vsource.sym name VRST pins {p rst_n m 0} value {{vdd}}] \
         [dict create symbol vsource.sym name VLEVEL pins {p level m 0} value {pwl(0 {iload} {tstep} {iload} {tstep+tstep_edge} {istep})}] \
         [dict create symbol $symbol name x1 pins {vin vin vccd vccd vss vss vref vref vout vout clk clk rst_n rst_n}]]
@@ -360,6 +366,7 @@ proc ::hakdropsizer::regulation::run {spec kit corner load header netlist {name 
     set outcome [::hakdropsizer::ngspice::run $name $deck $wanted]
     set folder [file join [::hakdropsizer::ngspice::runs_dir] $name]
     set waveform [read_waveform [file join $folder waveform.txt]]
+    clock_edges_resolved [lindex $waveform 0] [expr {1.0 / [dict get $spec fclk]}]
     set measured [dict get $outcome figures]
     set figures [figures $spec $load $measured $schedule $waveform [expr {[::hakdropsizer::comparator::offset_target $spec] * 1e-3}]]
     dict create figures $figures measured $measured schedule $schedule state $state cpu_s [dict get $outcome cpu_s] folder $folder
@@ -521,6 +528,27 @@ proc ::hakdropsizer::regulation::input_pins {kit role} {
         flop {list [dict get $cell clock] [dict get $cell data] [dict get $cell preset]}
         mux {list [dict get $cell when_low] [dict get $cell when_high] [dict get $cell select]}
         default {error "no input pins known for role $role"}
+    }
+}
+
+# Every rising clock edge of a run must have a time point within two edge
+# times after its start. One that the solver stepped over voids the run.
+proc ::hakdropsizer::regulation::clock_edges_resolved {times period} {
+    variable clock_edge
+    set index 0
+    set count [llength $times]
+    for {set k 0} {($k + 0.5) * $period < [lindex $times end]} {incr k} {
+        set edge [expr {($k + 0.5) * $period}]
+        while {$index < $count && [lindex $times $index] <= $edge * (1 + 1e-12)} {
+            incr index
+        }
+        if {$index == $count} {
+            break
+        }
+        set next [lindex $times $index]
+        if {$next > ($edge + 2 * $clock_edge) * (1 + 1e-12)} {
+            error "the solver stepped over the clock edge at [number $edge] s, from its start to [number $next] s; the run is void"
+        }
     }
 }
 

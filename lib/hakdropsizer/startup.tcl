@@ -25,7 +25,7 @@ proc ::hakdropsizer::startup::testbench {spec kit symbol} {
         [dict create symbol vsource.sym name VCCD pins {p vccd m 0} value {{vdd}}] \
         [dict create symbol vsource.sym name VSS pins {p vss m 0} value 0] \
         [dict create symbol vsource.sym name VREF pins {p vref m 0} value {dc {vref} trrandom(2 {per} {per/4} {nsigma} 0)}] \
-        [dict create symbol vsource.sym name VCLK pins {p clk m 0} value {pulse(0 {vdd} {per/2} {tedge} {tedge} {per/2-tedge} {per})}] \
+        [dict create symbol vsource.sym name VCLK pins {p clk m 0} value $::hakdropsizer::regulation::clock_source] \
         [dict create symbol vsource.sym name VRST pins {p rst_n m 0} value {pwl(0 0 {trelease} 0 {trelease+tedge} {vdd})}] \
         [dict create symbol vsource.sym name VLEVEL pins {p level m 0} value {{iload}}] \
         [dict create symbol $symbol name x1 pins {vin vin vccd vccd vss vss vref vref vout vout clk clk rst_n rst_n}]]
@@ -132,22 +132,33 @@ proc ::hakdropsizer::startup::climb_end {times codes schedule} {
     error "the code still climbs at the end of the run, [::hakdropsizer::regulation::number $stop] s"
 }
 
-# The figures of a run from its measured values (V), its waveform
-# {times vout code} and the supply
-proc ::hakdropsizer::startup::figures {spec measured waveform schedule vdd} {
+# The gates held off while rst_n is low, from their lowest levels (V)
+proc ::hakdropsizer::startup::gates_off {spec measured vdd} {
     variable high_fraction
-    variable settle_periods
-    variable window_periods
-    foreach name [concat vout_lowest [lmap bit [::hakdropsizer::regulation::bits $spec] {string cat gate $bit _low}]] {
+    set off 0
+    foreach bit [::hakdropsizer::regulation::bits $spec] {
+        set name gate${bit}_low
         if {![dict exists $measured $name] || ![string is double -strict [dict get $measured $name]]
                 || [regexp -nocase {nan|inf} [dict get $measured $name]]} {
             error "the start-up run gave no measured $name"
         }
-    }
-    set off 0
-    foreach bit [::hakdropsizer::regulation::bits $spec] {
-        if {[dict get $measured gate${bit}_low] >= $high_fraction * $vdd} {
+        if {[dict get $measured $name] >= $high_fraction * $vdd} {
             incr off
+        }
+    }
+    return $off
+}
+
+# The figures of a run from its measured values (V), its waveform
+# {times vout code} and the supply
+proc ::hakdropsizer::startup::figures {spec measured waveform schedule vdd} {
+    variable settle_periods
+    variable window_periods
+    set off [gates_off $spec $measured $vdd]
+    foreach name {vout_lowest} {
+        if {![dict exists $measured $name] || ![string is double -strict [dict get $measured $name]]
+                || [regexp -nocase {nan|inf} [dict get $measured $name]]} {
+            error "the start-up run gave no measured $name"
         }
     }
     lassign $waveform times volts codes
@@ -164,23 +175,38 @@ proc ::hakdropsizer::startup::figures {spec measured waveform schedule vdd} {
         climb_periods $climb top_code $top
 }
 
+# The run: first the reset alone, then, if every gate was held off, the
+# whole run from power-up through the climb and the window. A register
+# that did not reset gives only gates_off, and the climb is not run,
+# because its figures would not describe a start from reset.
 proc ::hakdropsizer::startup::run {spec kit corner load header netlist vdd {name startup}} {
     set build [::hakdropsizer::target::build_dir $spec]
     set climb [predicted_climb $spec $corner $load]
     set schedule [schedule $spec $climb]
-    lassign [control $spec $schedule $vdd] lines wanted
     set number ::hakdropsizer::regulation::number
     set parameters [list iload [$number $load] trelease [$number [dict get $schedule release]] \
         nsigma [$number [::hakdropsizer::regulation::noise_sigma $spec]]]
     set body [join [list {*}[::hakdropsizer::regulation::cell_includes $spec $kit $netlist] \
         [::hakdropsizer::benches::body [file join $build startup.spice]] ".option $::hakdropsizer::regulation::options" \
         [::hakdropsizer::regulation::register_conditions $spec $kit [mixed_code $spec] 1 0]] \n]
-    set deck [::hakdropsizer::benches::deck "start-up at $corner, [$number $load] A" $header $netlist $body $parameters $lines]
-    set outcome [::hakdropsizer::ngspice::run $name $deck $wanted]
-    set folder [file join [::hakdropsizer::ngspice::runs_dir] $name]
-    set waveform [::hakdropsizer::regulation::read_waveform [file join $folder waveform.txt]]
+    set cpu 0.0
+    foreach {part part_schedule} [list reset [dict replace $schedule stop [dict get $schedule release]] whole $schedule] {
+        lassign [control $spec $part_schedule $vdd] lines wanted
+        set deck [::hakdropsizer::benches::deck "start-up at $corner, [$number $load] A, $part" $header $netlist $body $parameters $lines]
+        set outcome [::hakdropsizer::ngspice::run $name-$part $deck $wanted]
+        set cpu [expr {$cpu + [dict get $outcome cpu_s]}]
+        set folder [file join [::hakdropsizer::ngspice::runs_dir] $name-$part]
+        set waveform [::hakdropsizer::regulation::read_waveform [file join $folder waveform.txt]]
+        ::hakdropsizer::regulation::clock_edges_resolved [lindex $waveform 0] [dict get $schedule period]
+        if {$part eq "reset"} {
+            set off [gates_off $spec [dict get $outcome figures] $vdd]
+            if {$off < [dict get $spec switch units]} {
+                return [dict create figures [dict create gates_off $off] predicted_climb $climb cpu_s $cpu folder $folder reset_only 1]
+            }
+        }
+    }
     set figures [figures $spec [dict get $outcome figures] $waveform $schedule $vdd]
-    dict create figures $figures predicted_climb $climb cpu_s [dict get $outcome cpu_s] folder $folder
+    dict create figures $figures predicted_climb $climb cpu_s $cpu folder $folder reset_only 0
 }
 
 # signoff's command bench at SIGNOFF_CORNER and SIGNOFF_ILOAD
@@ -190,5 +216,8 @@ proc ::hakdropsizer::startup::command {args} {
     set result [run $spec $kit $::env(SIGNOFF_CORNER) $::env(SIGNOFF_ILOAD) [file normalize $::env(SIGNOFF_HEADER)] \
         [file normalize $::env(SIGNOFF_NETLIST)] $::env(SIGNOFF_VDD)]
     puts "predicted climb [dict get $result predicted_climb] periods; CPU [format %.1f [dict get $result cpu_s]] s"
+    if {[dict get $result reset_only]} {
+        puts "the register did not reset: [dict get $result figures gates_off] of [dict get $spec switch units] gates held off; the climb was not run, so the other figures are missing"
+    }
     ::hakdropsizer::regulation::print [dict get $result figures]
 }
