@@ -156,3 +156,22 @@ test clock-edges-first "an edge stepped over at the first or at the last rising 
     list [::testing::message {::hakdropsizer::regulation::clock_edges_resolved {0 5e-8 5.5e-8 1.5e-7 1.501e-7 2e-7} $period}] \
         [::testing::message {::hakdropsizer::regulation::clock_edges_resolved {0 5e-8 5.01e-8 1.5e-7 1.6e-7 2e-7} $period}]
 } -result {{the solver stepped over the clock edge at 5e-08 s, from its start to 5.5e-08 s; the run is void} {the solver stepped over the clock edge at 1.5e-07 s, from its start to 1.6e-07 s; the run is void}}
+
+test bench-unknown "an unknown command bench fails, naming the benches there are" -body {
+    ::testing::message {::hakdropsizer::benches::command nokit_bench}
+} -result {no command bench 'nokit_bench' (there are comparator_noise, regulation, dropout, startup and register_timing)}
+
+test bench-environment "a whole-block bench outside signoff fails, and so does a load that is no current" -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    set outside [lmap bench {dropout startup register_timing} {::testing::message [list ::hakdropsizer::${bench}::command]}]
+    array set ::env {SIGNOFF_HEADER h SIGNOFF_NETLIST n SIGNOFF_DIR d SIGNOFF_CORNER tt SIGNOFF_VDD 1.8 SIGNOFF_ILOAD 1mA}
+    set garbled [::testing::message {::hakdropsizer::startup::command}]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    array set ::env $saved
+    list {*}$outside $garbled
+} -result {{SIGNOFF_HEADER is not set: this command runs under signoff} {SIGNOFF_HEADER is not set: this command runs under signoff} {SIGNOFF_HEADER is not set: this command runs under signoff} {SIGNOFF_ILOAD is '1mA', not a load current}}

@@ -11,6 +11,9 @@ namespace eval ::hakdropsizer::cli {
   layout [SPEC]            run the generated Magic script; writes build/NAME/dldo_comparator.gds
   bench comparator_noise   the noise bench, as signoff's command (reads SIGNOFF_* variables)
   bench regulation         the whole regulator's regulation bench, as signoff's command
+  bench dropout            the dropout bench (every switch on, the load ramped), likewise
+  bench startup            the start-up bench (rst_n from a mixed code, the climb), likewise
+  bench register_timing    the register's setup margin at both direction changes, likewise
   centroid [SPEC|FILE.ext] the centroid check of the input quad, on Magic's flat extraction
                            of build/NAME/dldo_comparator.gds or on a given .ext file
 SPEC is a target file under specs/; without one the embedded sky130 target is used.}

@@ -1,6 +1,6 @@
 # hakdropsizer
 
-hakdropsizer sizes a comparator-based digital LDO for an SRAM supply domain and writes its views. It is a Tcl tool run under tclsh. It drives ngspice in batch for characterisation, writes xschem schematics, symbols and testbenches, and writes the Magic Tcl that draws the layout. The first target is the sky130 regulator (VIN 1.8 V, VREF 1.5 V, 10 MHz clock, 100 pF MIM output capacitor). Its first cell, the StrongARM comparator `dldo_comparator`, is sized, drawn, laid out and signed off today. The unit switch is sized and the loop predictor gives the regulator's ripple and mean error per corner and load. The whole regulator `dldo` (comparator, the 64-bit controller `dldo_controller` on `sky130_fd_sc_hd`, 64 unit switches and the MIM capacitor) exists as an xschem schematic, and `signoff` judges its regulation rows on that schematic until the layout comes.
+hakdropsizer sizes a comparator-based digital LDO for an SRAM supply domain and writes its views. It is a Tcl tool run under tclsh. It drives ngspice in batch for characterisation, writes xschem schematics, symbols and testbenches, and writes the Magic Tcl that draws the layout. The first target is the sky130 regulator (VIN 1.8 V, VREF 1.5 V, 10 MHz clock, 100 pF MIM output capacitor). Its first cell, the StrongARM comparator `dldo_comparator`, is sized, drawn, laid out and signed off today. The unit switch is sized and the loop predictor gives the regulator's ripple and mean error per corner and load. The whole regulator `dldo` (comparator, the 64-bit controller `dldo_controller` on `sky130_fd_sc_hd`, 64 unit switches and the MIM capacitor) exists as an xschem schematic, and `signoff` judges its regulation, dropout, start-up and register-timing rows on that schematic until the layout comes.
 
 ## Set-up
 
@@ -25,11 +25,14 @@ The project needs tclsh 8.6 with tcllib, ngspice 45, xschem 3.4, Magic 8.3, Netg
 | `bin/hakdropsizer predict [SPEC]` | the loop predictor's table of maximum load, ripple and mean error per corner for 0.1 to 1 mA; writes `build/NAME/prediction.rpt` |
 | `bin/hakdropsizer reference` | the reference run of the cost accounting; writes its CPU seconds to `build/reference_cpu_s` |
 | `bin/hakdropsizer sizing-test [SPEC]` | the sizing test: a fresh run of the 64 sized units at every corner and temperature against the margin at VOUT 1.47 V |
-| `bin/hakdropsizer views [SPEC]` | xschem schematics, symbols and testbenches of the comparator, the controller, the top cell `dldo` and the regulation bench under `sky130/`, netlists under `build/NAME/` |
+| `bin/hakdropsizer views [SPEC]` | xschem schematics, symbols and testbenches of the comparator, the controller, the top cell `dldo` and its regulation, dropout, start-up and register-timing benches under `sky130/`, netlists under `build/NAME/` |
 | `bin/hakdropsizer layout [SPEC]` | writes and runs the Magic script; `build/NAME/dldo_comparator.gds` |
 | `bin/hakdropsizer centroid [SPEC]` | the centroid check of the input quad on Magic's flat extraction |
 | `bin/hakdropsizer bench comparator_noise` | the noise bench, run by `signoff` as a command bench |
 | `bin/hakdropsizer bench regulation` | the regulation bench of the whole regulator, run by `signoff` as a command bench at each corner and load (reads `SIGNOFF_CORNER` and `SIGNOFF_ILOAD`) |
+| `bin/hakdropsizer bench dropout` | every switch on and the load ramped: the load at which VOUT falls to its limit, against the sizing table's figure (reads `SIGNOFF_CORNER`) |
+| `bin/hakdropsizer bench startup` | power-up with `rst_n` low from a mixed code, then the climb and the mean VOUT after it (reads `SIGNOFF_CORNER` and `SIGNOFF_ILOAD`) |
+| `bin/hakdropsizer bench register_timing` | the register's setup margin after both direction changes (reads `SIGNOFF_CORNER`) |
 
 A target (`specs/*.tcl`) is a Tcl dict. Without one the tool takes `specs/dldo_sky130.tcl`. Kit tables are in `kits/`.
 
