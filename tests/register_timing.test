@@ -214,26 +214,26 @@ test timing-liberty-hand "at tt the bench's ready-to-clock and direction-to-data
     set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
     set text [::hakdropsizer::views::read_text $path]
     foreach name {dlygate4sd3_1 clkbuf_4 buf_4 mux2_1 dfstp_1} {
-        set cell($name) [liberty_cell $text sky130_fd_sc_hd__$name]
+        set liberty_cells($name) [liberty_cell $text sky130_fd_sc_hd__$name]
     }
 
     # ready, three delay stages, four row clock buffers, 16 flip-flop clocks a row
     set slew 0.05
     set clock 0.0
-    foreach load [list [liberty_capacitance $cell(dlygate4sd3_1) A] [liberty_capacitance $cell(dlygate4sd3_1) A] \
-            [expr {4 * [liberty_capacitance $cell(clkbuf_4) A]}]] {
-        lassign [liberty_stage $cell(dlygate4sd3_1) X A rise $slew $load] delay slew
+    foreach load [list [liberty_capacitance $liberty_cells(dlygate4sd3_1) A] [liberty_capacitance $liberty_cells(dlygate4sd3_1) A] \
+            [expr {4 * [liberty_capacitance $liberty_cells(clkbuf_4) A]}]] {
+        lassign [liberty_stage $liberty_cells(dlygate4sd3_1) X A rise $slew $load] delay slew
         set clock [expr {$clock + $delay}]
     }
-    lassign [liberty_stage $cell(clkbuf_4) X A rise $slew [expr {16 * [liberty_capacitance $cell(dfstp_1) CLK]}]] delay
+    lassign [liberty_stage $liberty_cells(clkbuf_4) X A rise $slew [expr {16 * [liberty_capacitance $liberty_cells(dfstp_1) CLK]}]] delay
     set clock [expr {$clock + $delay}]
 
     # the direction through a row buffer to 16 mux selects, each mux to its flip-flop
     set data -Inf
     foreach edge {rise fall} {
-        lassign [liberty_stage $cell(buf_4) X A $edge 0.05 [expr {16 * [liberty_capacitance $cell(mux2_1) S]}]] buffer slew
+        lassign [liberty_stage $liberty_cells(buf_4) X A $edge 0.05 [expr {16 * [liberty_capacitance $liberty_cells(mux2_1) S]}]] buffer slew
         foreach out_edge {rise fall} {
-            lassign [liberty_stage $cell(mux2_1) X S $out_edge $slew [liberty_capacitance $cell(dfstp_1) D]] mux
+            lassign [liberty_stage $liberty_cells(mux2_1) X S $out_edge $slew [liberty_capacitance $liberty_cells(dfstp_1) D]] mux
             set data [expr {max($data, $buffer + $mux)}]
         }
     }
