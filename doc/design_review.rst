@@ -38,13 +38,21 @@ step of the plan that adds it is named, and the item stands in
        run of 3e3f4fe, five corners, 0.1, 0.5 and 1 mA) gave 22.5 to 37.5 mV
        of ripple at 0.5 mA and a mean error within 11.4 mV at 0.5 and 1 mA,
        but -21.1 mV at ss -40 C and 0.1 mA, which missed the row and stood
-       in ``signoff/pending``; the predictor gave -6.6 mV there. REGULATION3
+       in ``signoff/pending``; the predictor gave -6.6 mV there. With three
+       delay cells and a PWL clock (the Regulator notes) the CI run of
+       325508d gives 19.9 to 30.3 mV of ripple at 0.5 mA and a mean error of
+       -2.5 to +4.0 mV at every corner and load, +0.08 mV at ss -40 C and
+       0.1 mA. We have not separated whether the earlier -21.1 mV came from
+       the shorter chain, from a clock edge that the solver stepped over
+       (the check that now voids such a run did not exist then) or from
+       another limit cycle.
        The register-timing bench (rows register_setup and register_capture,
        five corners) found with two delay cells a setup margin of -0.046 ns
        at ss -40 C with 32 bits wrong (``hakdropsizer bench
        register_timing`` under ``signoff``'s variables, 2026-12-22), so the
        chain now has three. With three, ``signoff sim`` on the schematic
-       gives 0.21 ns at ss -40 C to 0.75 ns at tt and no bit wrong.
+       gives 0.21 ns at ss -40 C to 0.75 ns at tt and no bit wrong, as
+       does the CI run of 325508d.
        ``tests/register_timing.test`` timing-no-delay-chain applies a patch
        that clocks the rows from ``ready`` to a copy and reads -0.29 ns at
        ff 125 C; the same file checks the margin's arithmetic (zero, 1 ps
@@ -256,11 +264,12 @@ step of the plan that adds it is named, and the item stands in
        release.
      - The start-up bench (the Regulator notes) judges the project's rows
        startup_gates_off, startup_vout_min and startup_vout_error at tt and
-       1 mA. ``signoff sim`` on the schematic (2026-12-22) gives 64 gates
-       off, a lowest VOUT of -0.05 mV and -0.20 mV of mean error after a
-       climb of 49 periods. The fault set_b_tied_high in the sign-off
+       1 mA. The CI run of 325508d gives on the schematic 64 gates off, a
+       lowest VOUT of -0.06 mV and -0.20 mV of mean error after a climb of
+       49 periods. The fault set_b_tied_high in the sign-off
        configuration ties ``SET_B`` to the constant high net in every slice
-       of a copy and must fail startup_gates_off. FAULTRUN
+       of a copy and must fail startup_gates_off. In the CI run of 325508d it
+       did, with no gate off (32 s for the faults check).
        ``tests/startup.test`` checks the figures: the 0.9 ``vccd`` threshold
        from both sides, a gate on at either end, the window's place, 20.1 mV
        above and below VREF, a regulator whose code never leaves 0 (-1500 mV)
@@ -281,8 +290,8 @@ step of the plan that adds it is named, and the item stands in
      - In part. ``tests/predictor.test`` predictor-table-saved checks that
        the build saves one table a corner. The dropout bench compares the
        sizing table's maximum load with its own figure at every corner (row
-       load_prediction), within 2.0 to 2.7% on the schematic (``signoff
-       sim``, 2026-12-22). The ripple comparison is step 4, pending as
+       load_prediction), within 2.0 to 2.7% on the schematic (CI run of
+       325508d). The ripple comparison is step 4, pending as
        ``hakdropsizer:part:loop_predictor`` and the row ripple_prediction.
    * - S6
      - A 2-core machine has 120 core-minutes in the 60 minutes of CI. The items

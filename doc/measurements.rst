@@ -34,10 +34,13 @@ Budget
      - 1,800 reference runs (60 CPU-minutes on the faster machine, 230 on
        the slower), so that CI fits 60 minutes on 2 fast cores or 8 slow
        ones
-     - 17,235 s of CPU in the CI run of 3e3f4fe, with the regulator's
-       schematic runs: 2,099 reference runs of its 8.21 s (3,160 of 5.45 s),
-       2,730 s on 8 cores. Before them, 497 reference runs (CI run of
-       ebc836c, reference run 5.45 s)
+     - 11,234 s of CPU in the CI run of 325508d, with the regulator's
+       schematic runs and the dropout, start-up and register-timing
+       benches: 3,044 reference runs of its 3.69 s, 2,190 s on 8 cores. In
+       the CI run of 3e3f4fe, without the three benches, 17,235 s: 2,099
+       reference runs of its 8.21 s (3,160 of 5.45 s), 2,730 s on 8 cores.
+       Before the regulator, 497 reference runs (CI run of ebc836c,
+       reference run 5.45 s)
    * - the comparator configuration (build, tests, sign-off)
      - at most 450 reference runs, and at most half of its cost before the
        cut
@@ -59,7 +62,10 @@ Budget
      - estimated from the regulation runs: a DC dropout point per corner,
        one start-up run of about 90 periods at tt and one more under the
        fault, two short timing runs; about 450 reference runs
-     - BENCHCOST
+     - 1,530 s of CPU in the CI run of 325508d, 415 reference runs of its
+       3.69 s: dropout 455 s (five corners), start-up 689 s, register
+       timing 354 s (five corners, two runs each), the fault 32 s; 98 s
+       more for ``tests/register_timing.test``
    * - ``hakdropsizer size`` on sky130
      - 5 minutes on 2 cores of the faster machine
      - 134 s on 2 cores (``taskset -c 0,1``) with 232 s of CPU, 42
@@ -86,8 +92,11 @@ a settle of 4 periods, a 16-period window after the VIN step). What is left
 is the cost of a period of the whole block, about 100 time points of
 2,900 devices each, which none of the solver settings in the trials below
 lowered without moving the limit cycle. CI still ends within 60 minutes on
-8 slow cores (2,730 s for the CI run of 3e3f4fe), and on 2 cores of a
-machine four times faster the same CPU would take about 36 minutes. The
+8 cores (2,730 s for the CI run of 3e3f4fe with a reference run of 8.21 s,
+2,190 s for the CI run of 325508d with the three new benches and a
+reference run of 3.69 s), and on 2 cores of a machine four times faster the
+CPU of 3e3f4fe would take about 36 minutes. The three benches add about 415
+reference runs. The
 extracted runs of the last part of step 3 will not fit on either without a
 cheaper period, so the budget line stays open (design review S6).
 
@@ -317,10 +326,9 @@ within 3 ns of the two clock edges, so the 10 ns longest step costs little.
 Dropout, start-up and register-timing runs
 ------------------------------------------
 
-Each bench was run alone at each of its corners with ``signoff sim`` on the
-schematic (``--schematic``), with one to three other runs on the machine,
-on 2026-12-22. The CPU time is the bench's own print, ngspice's user plus
-system time.
+CPU time of each bench run in the CI run of commit 325508d on
+2026-12-22 (reference run 3.69 s), from the bench's own print, ngspice's
+user plus system time, with up to eight runs on the machine.
 
 .. list-table::
    :header-rows: 1
@@ -334,25 +342,25 @@ system time.
      - ff 125 C
      - Run
    * - dropout, 12 periods
-     - 88 s
-     - 93 s
-     - 79 s
-     - 104 s
-     - 83 s
+     - 89 s
+     - 94 s
+     - 76 s
+     - 106 s
+     - 89 s
      - ramp of ten periods
-   * - start-up, 102 periods at 1 mA
-     - 703 s
+   * - start-up, 2 periods of reset, then 102 at 1 mA
+     - 689 s
      -
      -
      -
      -
      - climb of 49 periods
    * - register timing, two runs of one period
-     - 48 s
-     - 86 s
-     - 49 s
-     - 52 s
-     - 54 s
+     - 69 s
+     - 89 s
+     - 62 s
+     - 67 s
+     - 67 s
      - both runs together
 
 The start-up run costs about 7 s a period, less than a regulation period
@@ -364,7 +372,10 @@ costs that short run, 35 s of CPU (by hand under signoff's variables,
 alone with ``signoff run --only faults``, and in the CI run of the branch's
 commit b7a9a31 the faults check took 691 s, almost all of it this run, at
 the end of the sign-off. The split costs the normal run one more operating
-point and two periods (STARTUPDELTA).
+point and two periods. The whole start-up took 700 s of CPU in the CI
+run of b7a9a31, before the split and with the earlier PULSE clock, and 689 s
+in the CI run of 325508d after it, so the extra reset run is lost in the
+spread between runs.
 
 Trial: DC sweep against ramp for the dropout figure at tt (``signoff sim``,
 2026-12-22, the register held by ``.nodeset`` in the DC sweep):

@@ -284,8 +284,9 @@ have not checked that this is the whole difference.
 Results on the schematic
 ------------------------
 
-``signoff run`` in the CI run of commit 3e3f4fe on 2026-12-22, in a clean
-clone. The start states are the predictor's.
+``signoff run`` in the CI run of commit 325508d on 2026-12-22, in a clean
+clone, with three delay cells and the PWL clock. The start states are the
+predictor's.
 
 .. list-table::
    :header-rows: 1
@@ -301,94 +302,94 @@ clone. The start states are the predictor's.
    * - tt
      - 0.1 mA
      - 6, 1.5217
-     - 0.05
+     - 0.08
      -
      -
-     - 15.6
+     - 15.8
    * - tt
      - 0.5 mA
      - 24, 1.5048
      - -0.80
      - 22.5
      -
-     - 15.3
+     - 15.5
    * - tt
      - 1 mA
      - 48, 1.5077
-     - 1.27
+     - 1.33
      -
      - 1.4911
-     - 16.0
+     - 16.3
    * - ss -40 C
      - 0.1 mA
      - 4, 1.5042
-     - -21.14
+     - 0.08
      -
      -
-     - 13.9
+     - 15.0
    * - ss -40 C
      - 0.5 mA
      - 24, 1.5035
-     - -11.33
-     - 37.5
+     - -2.37
+     - 21.0
      -
-     - 14.8
+     - 15.0
    * - ss -40 C
      - 1 mA
      - 46, 1.4909
-     - -2.31
+     - 1.57
      -
-     - 1.4893
-     - 14.7
+     - 1.4894
+     - 16.2
    * - ss 125 C
      - 0.1 mA
-     - 4, 1.4934
-     - -19.99
+     - 4, 1.4933
+     - 4.01
      -
      -
-     - 17.2
+     - 19.2
    * - ss 125 C
      - 0.5 mA
      - 26, 1.4941
-     - -8.16
-     - 32.5
+     - -2.50
+     - 19.9
      -
-     - 17.8
+     - 19.9
    * - ss 125 C
      - 1 mA
      - 54, 1.5045
-     - -1.68
+     - 0.85
      -
-     - 1.4905
-     - 18.5
+     - 1.4974
+     - 21.3
    * - ff -40 C
      - 0.1 mA
      - 4, 1.4775
-     - 2.71
+     - 2.69
      -
      -
-     - 15.1
+     - 15.5
    * - ff -40 C
      - 0.5 mA
      - 20, 1.4914
-     - 2.56
+     - 3.89
      - 30.3
      -
-     - 16.5
+     - 17.1
    * - ff -40 C
      - 1 mA
      - 42, 1.5057
      - 0.29
      -
      - 1.4953
-     - 16.4
+     - 17.2
    * - ff 125 C
      - 0.1 mA
      - 6, 1.5220
-     - 0.59
+     - 0.61
      -
      -
-     - 18.3
+     - 18.5
    * - ff 125 C
      - 0.5 mA
      - 24, 1.5052
@@ -399,22 +400,104 @@ clone. The start states are the predictor's.
    * - ff 125 C
      - 1 mA
      - 46, 1.4934
-     - -0.83
+     - 0.04
      -
      - 1.4918
-     - 19.1
+     - 18.4
 
-The mean error at ss -40 C and 0.1 mA,
--21.1 mV, misses the 20 mV row, and ss 125 C at 0.1 mA sits on its edge.
-There the code holds about four units, so one step is about a quarter of
-the load, and the limit cycle spends more of its time below VREF than
-above. The predictor gave -6.6 mV at that point from the unit table, so its
-light-load mean error is three times too small. The load step from 0.1 to
-1 mA pulls VOUT down by 1.44 to 1.47 V at every corner (the stretch row
+Every mean error lies within -2.5 and +4.0 mV. With two delay cells and a
+PULSE clock (CI run of 3e3f4fe) ss -40 C at 0.1 mA read -21.1 mV and missed
+the 20 mV row; it now reads +0.08 mV, and we have not separated which of the
+two changes, or another limit cycle, moved it. The load step from 0.1 to
+1 mA pulls VOUT down by 1.44 to 1.45 V at every corner (the stretch row
 allows 100 mV), because the register climbs one unit per period and needs
-about 40 periods to carry 1 mA. It settles in 4.3 to 5.1 us. The line
-regulation over the VIN step reads -113 to +12 mV/V against 5 mV/V: the
+about 40 periods to carry 1 mA. It settles in 4.3 to 5.0 us. The line
+regulation over the VIN step reads -57 to +29 mV/V against 5 mV/V: the
 mean of a limit cycle over 16 periods moves by more than the 0.5 mV that
 the row allows for 0.1 V, so the figure mostly shows which cycle the loop
 took after the step. These are the figures that the coarse-fine carry of
 the next release is meant to improve.
+
+The dropout bench in the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Maximum load (mA)
+     - Sizing table (mA)
+     - Difference (%)
+     - Load at the crossing (mA)
+   * - tt
+     - 1.430
+     - 1.464
+     - 2.37
+     - 1.476
+   * - ss -40 C
+     - 1.417
+     - 1.451
+     - 2.40
+     - 1.472
+   * - ss 125 C
+     - 1.270
+     - 1.296
+     - 2.05
+     - 1.318
+   * - ff -40 C
+     - 1.612
+     - 1.656
+     - 2.72
+     - 1.654
+   * - ff 125 C
+     - 1.439
+     - 1.473
+     - 2.32
+     - 1.479
+
+The register-timing bench in the same run, worst of both directions:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Direction to data (ns)
+     - Ready to clock (ns)
+     - Setup margin (ns)
+     - Bits wrong
+   * - tt
+     - 0.400
+     - 1.336
+     - 0.748
+     - 0
+   * - ss -40 C
+     - 0.530
+     - 0.953
+     - 0.207
+     - 0
+   * - ss 125 C
+     - 0.492
+     - 1.052
+     - 0.354
+     - 0
+   * - ff -40 C
+     - 0.345
+     - 1.067
+     - 0.547
+     - 0
+   * - ff 125 C
+     - 0.307
+     - 1.151
+     - 0.704
+     - 0
+
+The setup margin is smallest at ss -40 C, where the data path is slowest
+and the delay chain fastest. The chain is slowest at tt
+(1.34 ns against 0.95 ns at ss -40 C), which we have not traced. The plan
+expected ff 125 C to bind, so every corner is judged.
+
+The start-up bench at tt and 1 mA in the same run held all 64 gates off
+while ``rst_n`` was low, kept VOUT above -0.06 mV and climbed for 49
+periods (the predictor gave 48), after which the window's mean error was
+-0.20 mV.

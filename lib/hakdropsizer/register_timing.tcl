@@ -1,12 +1,8 @@
-# The register-timing bench. VOUT is held by a source 10 mV from VREF, so
-# the first decision turns the direction, from up to down in one run and
-# from down to up in the other. The register holds a code with two units on
-# and two off in turn, in which every bit's two neighbours differ, so each
-# mux output but those at the ends changes with the direction. For each
-# decision the bench takes the last data change at a flip-flop and the
-# first register clock; the setup margin is the least time between them.
-# Each run starts from the same code, so a register that took a wrong value
-# in one decision does not change what the other measures.
+# The register-timing bench. VOUT is held 10 mV from VREF, so the first
+# decision turns the direction, down in one run and up in the other, both
+# from a code of two units on and two off in turn, in which 62 of the 64 mux
+# outputs change with the direction. The setup margin is the first register
+# clock less the last data change at a flip-flop.
 namespace eval ::hakdropsizer::register_timing {
     variable difference 0.01
 }
@@ -55,6 +51,7 @@ proc ::hakdropsizer::register_timing::decisions {spec} {
     set on [pattern $spec]
     set list {}
     foreach up {0 1} {
+        # the muxes' outputs under the old direction and under the new one
         set before [step $on [expr {1 - $up}]]
         set after [step $on $up]
         set changing {}
