@@ -367,8 +367,8 @@ The start-up run costs about 7 s a period, less than a regulation period
 (8 to 13 s). The bench first runs the reset alone (two periods) and
 runs the whole start-up only when all 64 gates were held off. Under the
 ``set_b_tied_high`` fault the reset run finds no gate off, so the fault
-costs that short run, 35 s of CPU (by hand under signoff's variables,
-2026-12-22). Before the split the fault ran the whole bench: 747 s planted
+costs that short run, 35 s of CPU (the bench command run outside
+signoff with its variables set, on a patched copy, 2026-12-22). Before the split the fault ran the whole bench: 747 s planted
 alone with ``signoff run --only faults``, and in the CI run of the branch's
 commit b7a9a31 the faults check took 691 s, almost all of it this run, at
 the end of the sign-off. The split costs the normal run one more operating

@@ -15,15 +15,10 @@ namespace eval ::hakdropsizer::dropout {
 
 proc ::hakdropsizer::dropout::testbench {spec kit symbol} {
     variable vref_above
-    set instances [list \
-        [dict create symbol vsource.sym name VIN pins {p vin m 0} value {{vdd}}] \
-        [dict create symbol vsource.sym name VCCD pins {p vccd m 0} value {{vdd}}] \
-        [dict create symbol vsource.sym name VSS pins {p vss m 0} value 0] \
-        [dict create symbol vsource.sym name VREF pins {p vref m 0} value {{vdd+vref_above}}] \
-        [dict create symbol vsource.sym name VCLK pins {p clk m 0} value $::hakdropsizer::regulation::clock_source] \
-        [dict create symbol vsource.sym name VRST pins {p rst_n m 0} value {{vdd}}] \
-        [dict create symbol vsource.sym name VLEVEL pins {p level m 0} value {pwl(0 {iload_low} {tsettle} {iload_low} {tsettle+tramp} {iload_high})}] \
-        [dict create symbol $symbol name x1 pins {vin vin vccd vccd vss vss vref vref vout vout clk clk rst_n rst_n}]]
+    set instances [::hakdropsizer::regulation::bench_instances $symbol {
+        VREF {{vdd+vref_above}}
+        VLEVEL {pwl(0 {iload_low} {tsettle} {iload_low} {tsettle+tramp} {iload_high})}
+    }]
     set rolloff [dict get $spec loop load_rolloff]
     set code [join [list \
         [format ".param vdd=%s per=%s tedge=%s iload_low=0 iload_high=0 tsettle=0 tramp=1 vref_above=%s" [dict get $spec vin] \
@@ -125,10 +120,5 @@ proc ::hakdropsizer::dropout::run {spec kit corner header netlist vdd {name drop
 
 # signoff's command bench at SIGNOFF_CORNER
 proc ::hakdropsizer::dropout::command {args} {
-    ::hakdropsizer::regulation::signoff_environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD}
-    lassign [::hakdropsizer::target::load {*}$args] spec kit
-    set result [run $spec $kit $::env(SIGNOFF_CORNER) [file normalize $::env(SIGNOFF_HEADER)] \
-        [file normalize $::env(SIGNOFF_NETLIST)] $::env(SIGNOFF_VDD)]
-    puts "CPU [format %.1f [dict get $result cpu_s]] s"
-    ::hakdropsizer::regulation::print [dict get $result figures]
+    ::hakdropsizer::regulation::corner_command dropout {*}$args
 }

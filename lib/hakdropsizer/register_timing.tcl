@@ -14,15 +14,10 @@ proc ::hakdropsizer::register_timing::pattern {spec} {
 
 proc ::hakdropsizer::register_timing::testbench {spec kit symbol} {
     variable difference
-    set instances [list \
-        [dict create symbol vsource.sym name VIN pins {p vin m 0} value {{vdd}}] \
-        [dict create symbol vsource.sym name VCCD pins {p vccd m 0} value {{vdd}}] \
-        [dict create symbol vsource.sym name VSS pins {p vss m 0} value 0] \
-        [dict create symbol vsource.sym name VOUT pins {p vout m 0} value {{vref}}] \
-        [dict create symbol vsource.sym name VREF pins {p vref m 0} value {{vref+dv}}] \
-        [dict create symbol vsource.sym name VCLK pins {p clk m 0} value $::hakdropsizer::regulation::clock_source] \
-        [dict create symbol vsource.sym name VRST pins {p rst_n m 0} value {{vdd}}] \
-        [dict create symbol $symbol name x1 pins {vin vin vccd vccd vss vss vref vref vout vout clk clk rst_n rst_n}]]
+    set instances [::hakdropsizer::regulation::bench_instances $symbol {
+        VOUT {{vref}}
+        VREF {{vref+dv}}
+    }]
     set number ::hakdropsizer::regulation::number
     set code [format ".param vdd=%s vref=%s per=%s tedge=%s dv=%s" [dict get $spec vin] [dict get $spec vref] \
         [$number [expr {1.0 / [dict get $spec fclk]}]] [$number $::hakdropsizer::regulation::clock_edge] $difference]
@@ -250,10 +245,5 @@ proc ::hakdropsizer::register_timing::run {spec kit corner header netlist vdd {n
 
 # signoff's command bench at SIGNOFF_CORNER
 proc ::hakdropsizer::register_timing::command {args} {
-    ::hakdropsizer::regulation::signoff_environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD}
-    lassign [::hakdropsizer::target::load {*}$args] spec kit
-    set result [run $spec $kit $::env(SIGNOFF_CORNER) [file normalize $::env(SIGNOFF_HEADER)] \
-        [file normalize $::env(SIGNOFF_NETLIST)] $::env(SIGNOFF_VDD)]
-    puts "CPU [format %.1f [dict get $result cpu_s]] s"
-    ::hakdropsizer::regulation::print [dict get $result figures]
+    ::hakdropsizer::regulation::corner_command register_timing {*}$args
 }

@@ -43,15 +43,11 @@ proc ::hakdropsizer::regulation::number {value} {
 # run took several times the CPU. The loads carry nothing at 0 V: below the
 # roll-off voltage they fall linearly to zero.
 proc ::hakdropsizer::regulation::testbench {spec kit symbol} {
-    set instances [list \
-        [dict create symbol vsource.sym name VIN pins {p vin m 0} value {pwl(0 {vdd} {tline} {vdd} {tline+tline_edge} {vdd+dvin})}] \
-        [dict create symbol vsource.sym name VCCD pins {p vccd m 0} value {{vdd}}] \
-        [dict create symbol vsource.sym name VSS pins {p vss m 0} value 0] \
-        [dict create symbol vsource.sym name VREF pins {p vref m 0} value {dc {vref} trrandom(2 {per} {per/4} {nsigma} 0)}] \
-        [dict create symbol vsource.sym name VCLK pins {p clk m 0} value $::hakdropsizer::regulation::clock_source] \
-        [dict create symbol vsource.sym name VRST pins {p rst_n m 0} value {{vdd}}] \
-        [dict create symbol vsource.sym name VLEVEL pins {p level m 0} value {pwl(0 {iload} {tstep} {iload} {tstep+tstep_edge} {istep})}] \
-        [dict create symbol $symbol name x1 pins {vin vin vccd vccd vss vss vref vref vout vout clk clk rst_n rst_n}]]
+    set instances [bench_instances $symbol {
+        VIN {pwl(0 {vdd} {tline} {vdd} {tline+tline_edge} {vdd+dvin})}
+        VREF {dc {vref} trrandom(2 {per} {per/4} {nsigma} 0)}
+        VLEVEL {pwl(0 {iload} {tstep} {iload} {tstep+tstep_edge} {istep})}
+    }]
     set rolloff [dict get $spec loop load_rolloff]
     set code [join [list \
         [format ".param vdd=%s vref=%s per=%s tedge=%s iload=0 istep=0 tstep=1 tstep_edge=%s dvin=0 tline=1 tline_edge=%s nsigma=0" \
@@ -531,6 +527,22 @@ proc ::hakdropsizer::regulation::input_pins {kit role} {
     }
 }
 
+# The sources and the regulator of a whole-block bench: a dict of source
+# name and value that replaces or adds to the supplies, the clock and the
+# reset held high
+proc ::hakdropsizer::regulation::bench_instances {symbol values} {
+    variable clock_source
+    set nets {VIN vin VCCD vccd VSS vss VOUT vout VREF vref VCLK clk VRST rst_n VLEVEL level}
+    set values [dict merge [dict create VIN {{vdd}} VCCD {{vdd}} VSS 0 VCLK $clock_source VRST {{vdd}}] $values]
+    set instances {}
+    dict for {name net} $nets {
+        if {[dict exists $values $name]} {
+            lappend instances [dict create symbol vsource.sym name $name pins [list p $net m 0] value [dict get $values $name]]
+        }
+    }
+    lappend instances [dict create symbol $symbol name x1 pins {vin vin vccd vccd vss vss vref vref vout vout clk clk rst_n rst_n}]
+}
+
 # Every rising clock edge of a run must have a time point within two edge
 # times after its start. One that the solver stepped over voids the run.
 proc ::hakdropsizer::regulation::clock_edges_resolved {times period} {
@@ -574,6 +586,16 @@ proc ::hakdropsizer::regulation::signoff_environment {names} {
     }
     set ::env(HAKDROPSIZER_RUNS) [file join $::env(SIGNOFF_DIR) runs]
     set ::env(HAKDROPSIZER_JOBS) 1
+}
+
+# A command bench that runs once per corner: NAME::run and its figures
+proc ::hakdropsizer::regulation::corner_command {name args} {
+    signoff_environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD}
+    lassign [::hakdropsizer::target::load {*}$args] spec kit
+    set result [::hakdropsizer::${name}::run $spec $kit $::env(SIGNOFF_CORNER) [file normalize $::env(SIGNOFF_HEADER)] \
+        [file normalize $::env(SIGNOFF_NETLIST)] $::env(SIGNOFF_VDD)]
+    puts "CPU [format %.1f [dict get $result cpu_s]] s"
+    print [dict get $result figures]
 }
 
 proc ::hakdropsizer::regulation::print {figures} {

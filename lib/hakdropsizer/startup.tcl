@@ -20,15 +20,11 @@ proc ::hakdropsizer::startup::mixed_code {spec} {
 }
 
 proc ::hakdropsizer::startup::testbench {spec kit symbol} {
-    set instances [list \
-        [dict create symbol vsource.sym name VIN pins {p vin m 0} value {{vdd}}] \
-        [dict create symbol vsource.sym name VCCD pins {p vccd m 0} value {{vdd}}] \
-        [dict create symbol vsource.sym name VSS pins {p vss m 0} value 0] \
-        [dict create symbol vsource.sym name VREF pins {p vref m 0} value {dc {vref} trrandom(2 {per} {per/4} {nsigma} 0)}] \
-        [dict create symbol vsource.sym name VCLK pins {p clk m 0} value $::hakdropsizer::regulation::clock_source] \
-        [dict create symbol vsource.sym name VRST pins {p rst_n m 0} value {pwl(0 0 {trelease} 0 {trelease+tedge} {vdd})}] \
-        [dict create symbol vsource.sym name VLEVEL pins {p level m 0} value {{iload}}] \
-        [dict create symbol $symbol name x1 pins {vin vin vccd vccd vss vss vref vref vout vout clk clk rst_n rst_n}]]
+    set instances [::hakdropsizer::regulation::bench_instances $symbol {
+        VREF {dc {vref} trrandom(2 {per} {per/4} {nsigma} 0)}
+        VRST {pwl(0 0 {trelease} 0 {trelease+tedge} {vdd})}
+        VLEVEL {{iload}}
+    }]
     set number ::hakdropsizer::regulation::number
     set rolloff [dict get $spec loop load_rolloff]
     set code [join [list \
