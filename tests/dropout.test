@@ -39,7 +39,7 @@ test dropout-gate-below-half "a gate just below half the supply leaves the code 
 
 test dropout-gate-at-half "a gate at half the supply means the code left the top, and the run fails" -body {
     ::testing::message {::hakdropsizer::dropout::figures $spec [dropout_measured $spec 1.43e-3 {17 0.9}] 1.46e-3 $vdd}
-} -result {the code left the top in the dropout sweep: gate 17 reached 0.9 V}
+} -result {the code left the top in the dropout run: gate 17 reached 0.9 V}
 
 test dropout-highest-orders "the highest gate is found whether it comes first or last" -body {
     set first [::hakdropsizer::dropout::figures $spec [dropout_measured $spec 1.43e-3 {0 0.4 63 0.2}] 1.46e-3 $vdd]

@@ -86,7 +86,7 @@ proc ::hakdropsizer::dropout::figures {spec measured predicted vdd} {
         }
     }
     if {$highest >= $vdd / 2} {
-        error "the code left the top in the dropout sweep: gate $worst reached [format %.3g $highest] V"
+        error "the code left the top in the dropout run: gate $worst reached [format %.3g $highest] V"
     }
     set load [expr {-[dict get $measured vin_current_at_limit]}]
     if {$load <= 0} {
