@@ -6,9 +6,9 @@ TOOL := bin/hakdropsizer
 SIZING_SOURCES := $(addprefix lib/hakdropsizer/,target.tcl ngspice.tcl stats.tcl circuit.tcl comparator.tcl switches.tcl predictor.tcl) \
 	kits/sky130.tcl specs/dldo_sky130.tcl
 
-.PHONY: all size predict views layout check-centroid check-sizing test tests signoff clean
+.PHONY: all size predict views layout models check-centroid check-sizing test tests signoff clean
 
-all: layout predict
+all: layout predict models
 
 $(BUILD)/sizing.tcl: $(SIZING_SOURCES)
 	$(TOOL) size $(SPEC)
@@ -25,6 +25,10 @@ views: size
 
 layout: views
 	$(TOOL) layout $(SPEC)
+
+# The model check of every device size in the netlists, without ng_nomodcheck
+models: views
+	$(TOOL) models $(SPEC)
 
 check-centroid:
 	$(TOOL) centroid $(SPEC)

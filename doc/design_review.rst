@@ -3,7 +3,9 @@ Design review findings
 
 The review of the plan found twelve faults (R1 to R12), and a second reading
 of the plan and the specification added six cases (S1 to S6), whose
-severities are our own reading. This table holds, for each finding, the
+severities are our own reading. The review of the regulator's schematic
+found a model defect under the delay chain (M1), and the review of the
+revised plan five more faults (T1 to T5). This table holds, for each finding, the
 failing case, its severity, the fix we build or the reason for none, and the
 test or run that covers it. Where the covering part does not exist yet, the
 step of the plan that adds it is named, and the item stands in
@@ -51,14 +53,20 @@ step of the plan that adds it is named, and the item stands in
        at ss -40 C with 32 bits wrong (``hakdropsizer bench
        register_timing`` under ``signoff``'s variables, 2026-12-22), so the
        chain now has three. With three, ``signoff sim`` on the schematic
-       gives 0.21 ns at ss -40 C to 0.75 ns at tt and no bit wrong, as
-       does the CI run of 325508d.
+       gave 0.21 ns at ss -40 C to 0.75 ns at tt and no bit wrong, as
+       did the CI run of 325508d, but the ss figures rested on the model
+       defect M1. With three ``clkdlybuf4s50_1`` stages the ``signoff
+       run`` of the Regulator notes gives 0.64 ns at ff -40 C to 0.88 ns
+       at ss 125 C, no bit wrong, and mean errors of -2.5 to +4.0 mV at
+       every corner and load.
        ``tests/register_timing.test`` timing-no-delay-chain applies a patch
        that clocks the rows from ``ready`` to a copy and reads -0.29 ns at
        ff 125 C; the same file checks the margin's arithmetic (zero, 1 ps
        past, both orders of the last data and the first clock, either
-       decision the worse) and, in timing-liberty-hand, both paths at tt
-       against the kit's Liberty sums.
+       decision the worse) and compares both paths with the kit's Liberty
+       sums at tt (timing-liberty-hand) and at ss -40 C
+       (timing-liberty-hand-ss-cold, a listed miss: the data path is 0.62
+       of its sum).
    * - R2
      - Sigma was read from one input difference as dV / probit(p), which mixes
        offset into noise. An extracted comparator with -0.7 mV of offset and
@@ -318,3 +326,111 @@ step of the plan that adds it is named, and the item stands in
        reference runs, by the two reference runs of that CI run), so the
        sky130 configuration alone is above the 1,800 allowed for all three;
        the table says what is left.
+   * - M1
+     - The kit's combined library fails BSIM4's parameter check on the
+       ``pfet_01v8_hvt`` of W 0.42 um and L 0.5 um in its ss section
+       ("Dsub = -0.0586198 is negative"), and with ``ng_nomodcheck``, which
+       our decks and ``signoff``'s start-up file set, it gives that device
+       82.3 uA at ss -40 C against 18.9 uA at tt 27 C and 15.0 uA in the
+       kit's separate corner files. Three ``dlygate4sd3_1`` stages, which
+       hold it, made the delay chain fastest at ss -40 C (0.95 ns against
+       1.34 ns at tt), and the setup margin of 0.21 ns at that binding
+       corner was computed with a chain about three times too fast.
+     - blocks a requirement
+     - The model check runs every device size of our netlists at tt, ss
+       and ff and -40, 27 and 125 C without ``ng_nomodcheck``, beside the
+       separate corner files, and the build fails on any model error. The
+       delay chain is three ``clkdlybuf4s50_1``, whose devices pass at
+       every point. The Regulator notes give the trace and the sizes that
+       the check marks.
+     - ``make`` runs ``hakdropsizer models``, which prints the table and
+       passes on the design with no model error at any of the 18 points;
+       ``tests/modelcheck.test`` (models-run-long-hvt: the 0.42/0.5 bin
+       fails at the three ss points and is marked 448% above the separate
+       files at ss -40 C; models-run-sound: a sound bin passes and lies
+       within 15% of the separate files at ss -40 C; the marks just past
+       and short of each limit, both orders of the furthest point, missing
+       and garbled netlists, logs and currents; ``nokit``).
+       The ``signoff run`` of the Regulator notes, on the schematic with
+       the new chain, judges the regulation, dropout, start-up and
+       register-timing rows at the five corners, and every row is met:
+       ready to clock 1.32 ns at tt, 1.55 and 1.59 ns at ss -40 and
+       125 C, 1.14 and 1.18 ns at ff -40 and 125 C, a setup margin of
+       0.64 to 0.88 ns and no bit wrong; iq at ss 125 C fell by 3.4 to
+       3.6 uA, the old cell's rest current there.
+   * - T1
+     - ``.ci/run`` of 020403c took 4,064 s on one 8-core machine of our
+       kind and 2,145 s on another, for the sky130 configuration on the
+       schematic alone. The stretch steps at tt only and ``bypass`` remove
+       at most about 35% of the regulation runs and 22% of a period, so
+       with extraction at 1.5 times the schematic sky130 alone stays near
+       3,600 reference runs against its 2,700.
+     - blocks a requirement
+     - The budget names the reference run as measured on a quiet machine
+       and each part's CPU under its own load; the gated row clocks come
+       before the controller's layout; the longest runs start first; the
+       first extracted run is timed before the faults are planted and the
+       shares are set again from it.
+     - Open. To be covered by the budget table of the Run times notes with
+       ``make test``'s printed wall time, CPU time and share of the cores
+       (the CI-hour repair, next), and by the timed first run of the whole
+       layout (step 3, last part).
+   * - T2
+     - The regulation bench injects the sizing's 0.27 mV of noise at every
+       corner, while the noise row accepts an extracted comparator of up
+       to 1 mV, and the ripple rises with noise. The predictor's replay
+       would take the run's noise but not the comparator's trip point. The
+       mean error has no row that adds the offset budget.
+     - blocks a requirement
+     - An own row holds the comparator's noise figure at every corner to
+       the injected sigma, an own row holds the mean error's magnitude
+       plus three budgeted offset sigmas to 20 mV, and the predictor takes
+       the trip point measured on the same netlist.
+     - Open. To be covered by the rows and replay tests of the loop
+       predictor's step (step 4). The offset part is carried today by
+       comparator_offset_budget and offset_trough_budget in ``signoff
+       run``.
+   * - T3
+     - The swing at k + 1 replicas is lower by 1/(k + 1) of it, 7.7% at
+       k = 12, so a replay check within 10% at tt cannot tell k from
+       k + 1, and the light-load trough spans 14 to 60 mV over the corners.
+     - blocks a requirement
+     - The co-simulation runs at the corner and load where the chosen k
+       has the least margin, its own VOUT is replayed into the column
+       alone, and the replay error guards the choice of k.
+     - Not built yet (step 6, the replica timer); pending as
+       ``hakdropsizer:part:replica_count``.
+   * - T4
+     - The plan failed any size whose ss current exceeds tt or whose ff
+       current falls below tt, while ``pfet_01v8_hvt`` W 1.0 L 0.15, in
+       most kit cells, reads 139 uA at ff 125 C against 149 uA at tt
+       125 C, so no register could be built; and a second opinion at tt
+       cannot see the ss defect of M1.
+     - blocks a requirement
+     - The check fails on a model error only. A wrong corner order or a
+       current more than 25% from the separate files is a mark, and each
+       marked size in the register's paths or the unit switch gets one run
+       of its bench with the separate files. The second opinion is a sound
+       size at ss -40 C against the separate files, and the 0.42/0.5 bin,
+       which the comparison must mark.
+     - ``tests/modelcheck.test`` (models-marks-ss-above,
+       models-marks-ff-below, models-marks-tolerance, models-run-sound,
+       models-run-long-hvt). On the design the check marks
+       ``pfet_01v8_hvt`` W 1.0 L 0.15 (138.8 against 149.2 uA at 125 C,
+       36% below the separate files at ff 125 C) and W 0.84 L 0.15, both
+       in the register's paths; the register-timing bench at ff 125 C gave
+       a setup margin of 0.711 ns with the combined library and 0.649 ns
+       with the separate files (``hakdropsizer compare-models``, the
+       Regulator notes).
+   * - T5
+     - A solver setting either keeps every decision of the limit cycle or
+       flips one and runs on in another mode (9.4 against 24.7 mV at tt
+       and 0.5 mA in the predictor), so a 5% band on the figures cannot
+       tell a harmless setting from a mode flip.
+     - blocks a requirement
+     - ``bypass`` is taken only where the code is the same period by period
+       with and without it over the settle and the window at ss -40 C and
+       0.1 mA, ff -40 C and 0.5 mA and tt and 1 mA, and the trial is
+       repeated on the extracted netlist.
+     - Open. No bench uses ``bypass`` today. To be covered by the recorded
+       trial of the CI-hour repair (next) in the Run times notes.

@@ -287,7 +287,10 @@ within 3 ns of the two clock edges, so the 10 ns longest step costs little.
        2.5 periods of the bench deck
      - Same VOUT to seven digits, 75 and 72 s of CPU. With the model
        sections read as includes the model check costs nothing that shows;
-       the setting stays in our driver and in ``[spice] init``.
+       the setting stays in our driver and in ``[spice] init``. It also
+       hides a device that fails BSIM4's parameter check, so ``make`` runs
+       our model check of every device size without it (the Regulator
+       notes; 20 s of CPU, about five reference runs).
    * - the noise sample on a second source in series with the reference
      - A 2.5-period run took more than 4 minutes where the deck with one
        source took about 1; the Newton iterations per time point rose from

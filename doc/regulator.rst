@@ -45,14 +45,16 @@ outputs ``outp`` and ``outn`` are low while the clock is low, and one of them
 rises after the decision. ``outp`` (VREF above VOUT) sets a latch of two
 ``nor2_1`` cells and ``outn`` resets it, so the latch holds the direction
 through the precharge phase. The OR of the two outputs (``or2_1``) is the
-ready signal. It passes three ``dlygate4sd3_1`` stages and then one
+ready signal. It passes three ``clkdlybuf4s50_1`` stages and then one
 ``clkbuf_4`` per row to the flip-flop clocks, while the direction reaches
 each row's muxes through one ``buf_4``. The delay chain is there so that
-the direction settles at every mux before any flop is clocked. With two
-stages the register-timing bench found the first clock 46 ps ahead of the
-last data change at ss -40 C, and 32 bits took the wrong value, so a third
-stage was added (``delay_stages`` in the target). It adds 0.2 to 0.3 ns to
-an update delay that the loop predictor takes as 5 ns.
+the direction settles at every mux before any flop is clocked. The delay
+cell is a key of the kit table and the stage count a key of the target
+(``delay_stages``). With two ``dlygate4sd3_1`` stages the register-timing
+bench found the first clock 46 ps ahead of the last data change at ss
+-40 C, and 32 bits took the wrong value, so a third stage was added. That
+cell was then replaced, because one of its devices fails the kit's model
+check at ss (next section).
 
 A stored 1 turns its switch off. On up (direction high) every mux passes
 its lower neighbour, so bit 0 takes the constant below it, the on level,
@@ -65,6 +67,127 @@ off come from the kit table (``stdcells`` in ``kits/sky130.tcl``), and the
 two constants follow from that level. A kit whose flip-flop has only a reset
 and drives the gates from ``Q_N`` gets the constants swapped
 (``tests/regulator.test`` controller-opposite-polarity).
+
+Device models and the delay chain
+---------------------------------
+
+Our decks and ``signoff`` read the kit's combined library
+(``libs.tech/combined/sky130.lib.spice``), and every ngspice start sets
+``ng_nomodcheck``, which saves minutes a start of a whole-block deck but
+also turns off BSIM4's parameter check. ``signoff``'s own start-up file sets
+it too, so a model that fails that check in a signed-off run can only be
+seen by our model check.
+
+The register-timing bench in the CI run of 020403c found the delay chain
+slowest at tt (1.34 ns from ready to the first clock) and fastest at ss
+-40 C (0.95 ns). In the run folders of ``signoff sim`` at ss -40 C each
+``dlygate4sd3_1`` stage took 0.22 ns, where the kit's Liberty gives 0.50 ns
+at tt and 0.66 ns at ss -40 C and 1.76 V. The cause is one device of that
+cell, the ``pfet_01v8_hvt`` of W 0.42 um and L 0.5 um. At full gate drive
+the combined library gives it 18.9 uA at tt 27 C but 82.3 uA at ss -40 C
+and 70.4 uA at ss 125 C, while the kit's separate corner files
+(``libs.tech/ngspice/sky130.lib.spice``) give 15.0 and 14.1 uA at ss. With
+the parameter check on, ngspice refuses the device in the combined ss
+section ("Dsub = -0.0586198 is negative", "Pclm = -0.145303 is not
+positive"). Every figure at ss that passed through that cell, the setup
+margin of 0.21 ns at ss -40 C among them, rested on a chain about three
+times too fast.
+
+The model check (``hakdropsizer models``, run by ``make``) now collects
+every distinct device and size of the netlists that we and ``signoff``
+simulate: the comparator and its benches, the controller with the kit
+cells read from the kit's cell netlist, ``dldo`` and the whole-block
+benches. It runs one operating point of all of them at tt, ss and ff and
+-40, 27 and 125 C without ``ng_nomodcheck``, from the combined library's
+sections as our decks include them and from the separate corner files.
+When BSIM4's check stops on a device, the device is noted, taken out and
+the point runs again; the devices that failed then run once more with the
+check off, so that the table shows what a deck with ``ng_nomodcheck``
+computes for them. Any model error fails the build. The table gives each
+size's on-current at ``|VGS| = |VDS| = 1.8 V`` in both libraries, and a
+size is marked when its current is higher at ss or lower at ff than at tt
+at one temperature, or more than 25% from the separate files at any point.
+A mark is a finding to look at, not a failure. The whole check took 4.7 s
+on 8 cores and 20 s of CPU, about five reference runs of 3.85 s (working
+tree of 020403c with this change).
+
+The delay cells and buffers that we considered all pass at every point:
+``dlygate4sd1_1``, ``dlygate4sd2_1``, ``dlymetal6s2s_1``, ``dlymetal6s4s_1``,
+``dlymetal6s6s_1``, ``clkdlybuf4s15_1``, ``clkdlybuf4s18_1``,
+``clkdlybuf4s25_1``, ``clkdlybuf4s50_1``, ``clkdlybuf4s15_2``,
+``clkdlybuf4s25_2``, ``clkdlybuf4s50_2``, ``buf_1``, ``buf_2``,
+``clkbuf_1``, ``clkbuf_2``, ``dlclkp_1`` and ``dlclkp_4``
+(``hakdropsizer models --cells``). Only ``dlygate4sd3_1`` fails. The chain
+is now three ``clkdlybuf4s50_1``, whose long devices (``nfet_01v8`` 0.65 by
+0.5 um, ``pfet_01v8_hvt`` 0.82 by 0.5 um) pass and are not marked, and whose
+Liberty delay (0.43 ns at tt, 0.57 ns at ss -40 C for the first table
+entry) is closest to the old cell's. The other candidates give 0.07 to
+0.21 ns at tt, so a chain of them would need more stages for the same
+margin.
+
+The check marks four sizes on the design today:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Size
+     - In
+     - Mark
+   * - ``pfet_01v8_hvt`` W 1.0 L 0.15
+     - ``nor2_1``, ``or2_1``, ``clkdlybuf4s50_1``, ``clkbuf_4``,
+       ``buf_4``, ``mux2_1``, ``dfstp_1``
+     - 138.8 uA at ff 125 C against 149.2 uA at tt 125 C; 27% and 36%
+       below the separate files at ff 27 and 125 C
+   * - ``pfet_01v8_hvt`` W 0.84 L 0.15
+     - ``dfstp_1``
+     - 29% below the separate files at ff 125 C
+   * - ``pfet_01v8`` W 1.0 L 0.15
+     - comparator output inverters
+     - 30% and 27% below the separate files at ff -40 and 27 C
+   * - ``pfet_01v8`` W 2.0 L 0.15
+     - comparator precharge of the integration nodes
+     - 27% above the separate files at ss -40 C, 26% below at ff -40 C
+
+The first two lie in the register's clock and data paths, so the
+register-timing bench ran at ff 125 C with each library
+(``hakdropsizer compare-models register_timing ff_hot``, working tree of
+020403c with this change, our own headers with the passives at nominal;
+105 s of CPU for the four runs, 27 reference runs).
+At ss -40 C, the binding corner of the old chain, it ran the same way,
+though no size is marked there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure (ns)
+     - ff 125 C, combined
+     - ff 125 C, separate
+     - ss -40 C, combined
+     - ss -40 C, separate
+   * - direction to data
+     - 0.332
+     - 0.263
+     - 0.562
+     - 0.640
+   * - ready to clock
+     - 1.178
+     - 1.018
+     - 1.548
+     - 1.764
+   * - setup margin
+     - 0.711
+     - 0.649
+     - 0.779
+     - 0.885
+
+With the separate files both paths are faster at ff 125 C and the margin
+shrinks by 62 ps; at ss -40 C both are slower and it grows by 105 ps. No bit
+was wrong in any of the four runs. The comparator's two marked sizes were
+not run with the separate files; the noise and offset benches would be the
+ones affected. The unit switch (``pfet_01v8`` W 1.3 L 0.8) is not marked:
+its current lies within 14% of the separate files at every point.
 
 Switch array and capacitor
 --------------------------
@@ -269,24 +392,57 @@ margin. ``tests/register_timing.test`` applies a patch that clocks the rows
 from ``ready`` itself to a copy of the tool. At ff 125 C that copy gives a
 setup margin of -0.29 ns, with 124 bits wrong and 31 data unchanged.
 
-The hand figure for both paths is the sum of the kit's Liberty delays at
-tt (``sky130_fd_sc_hd__tt_025C_1v80``), each stage's load the input
-capacitance of what it drives and its slew the next stage's input. For the
-clock this is three ``dlygate4sd3_1`` stages and a ``clkbuf_4`` with 16
-flip-flop clocks, 1.824 ns. For the data it is a ``buf_4`` with 16 mux
-selects and the slower edge of a ``mux2_1`` select arc, 0.537 ns. The bench
-gives 1.336 and 0.400 ns at tt, about three quarters of each
-(``tests/register_timing.test`` timing-liberty-hand, which allows a factor
-of 1.5). The kit's cell netlists that the bench simulates carry no wiring
-capacitance, which would make them faster than the Liberty tables, but we
-have not checked that this is the whole difference.
+The hand figure for both paths is the sum of the kit's Liberty delays,
+each stage's load the input capacitance of what it drives and its slew the
+next stage's input. For the clock this is the three delay stages and a
+``clkbuf_4`` with 16 flip-flop clocks, for the data a ``buf_4`` with 16 mux
+selects and the slower edge of a ``mux2_1`` select arc.
+``tests/register_timing.test`` compares the bench with these sums at tt
+(``sky130_fd_sc_hd__tt_025C_1v80``, timing-liberty-hand) and at ss -40 C
+(``ss_n40C_1v76``, timing-liberty-hand-ss-cold), each within a factor of
+1.5. In the working tree of 020403c with the new chain:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Ready to clock, bench (ns)
+     - Liberty (ns)
+     - Direction to data, bench (ns)
+     - Liberty (ns)
+   * - tt
+     - 1.322
+     - 1.624
+     - 0.417
+     - 0.537
+   * - ss -40 C
+     - 1.548
+     - 2.155
+     - 0.562
+     - 0.900
+
+At tt the bench gives about four fifths of each sum. At ss -40 C the clock
+path is 0.72 of its sum, but the data path only 0.62, past the factor of
+1.5, so timing-liberty-hand-ss-cold stands in ``tests/misses``. Run at the
+Liberty's own 1.76 V (our header, same deck), the bench gives 0.606 ns of
+data path and 1.682 ns of clock path with the combined library, and 0.676
+and 1.887 ns with the separate corner files, that is 0.67 and 0.75 of the
+data path's sum. The lower supply thus moves the ratio from 0.62 to 0.67
+and the separate files to 0.75. The rest may be the wiring capacitance that
+the Liberty tables include and the kit's cell netlists lack, which we have
+not checked. Before the change the old chain
+gave 1.336 ns at tt against 1.824 ns from Liberty, and its ss -40 C figure
+(0.95 ns) was the model defect above.
 
 Results on the schematic
 ------------------------
 
-``signoff run`` in the CI run of commit 325508d on 2026-12-22, in a clean
-clone, with three delay cells and the PWL clock. The start states are the
-predictor's.
+``signoff run`` on 2026-12-22 in the working tree of 020403c with the
+``clkdlybuf4s50_1`` chain, the same product as the commit that carries
+these notes, on an 8-core machine (35.5 minutes, 10,660 s of CPU, or 2,770
+reference runs of the 3.85 s that the same machine gave when quiet).
+The start states are the predictor's.
 
 .. list-table::
    :header-rows: 1
@@ -302,24 +458,24 @@ predictor's.
    * - tt
      - 0.1 mA
      - 6, 1.5217
-     - 0.08
+     - 0.09
      -
      -
-     - 15.8
+     - 16.0
    * - tt
      - 0.5 mA
      - 24, 1.5048
      - -0.80
      - 22.5
      -
-     - 15.5
+     - 15.8
    * - tt
      - 1 mA
      - 48, 1.5077
      - 1.33
      -
      - 1.4911
-     - 16.3
+     - 16.5
    * - ss -40 C
      - 0.1 mA
      - 4, 1.5042
@@ -337,35 +493,35 @@ predictor's.
    * - ss -40 C
      - 1 mA
      - 46, 1.4909
-     - 1.57
+     - 2.13
      -
-     - 1.4894
-     - 16.2
+     - 1.4982
+     - 16.4
    * - ss 125 C
      - 0.1 mA
      - 4, 1.4933
-     - 4.01
+     - 4.00
      -
      -
-     - 19.2
+     - 15.7
    * - ss 125 C
      - 0.5 mA
      - 26, 1.4941
      - -2.50
-     - 19.9
+     - 19.8
      -
-     - 19.9
+     - 16.3
    * - ss 125 C
      - 1 mA
      - 54, 1.5045
      - 0.85
      -
      - 1.4974
-     - 21.3
+     - 17.9
    * - ff -40 C
      - 0.1 mA
      - 4, 1.4775
-     - 2.69
+     - 2.68
      -
      -
      - 15.5
@@ -375,7 +531,7 @@ predictor's.
      - 3.89
      - 30.3
      -
-     - 17.1
+     - 17.0
    * - ff -40 C
      - 1 mA
      - 42, 1.5057
@@ -393,7 +549,7 @@ predictor's.
    * - ff 125 C
      - 0.5 mA
      - 24, 1.5052
-     - -0.09
+     - -0.08
      - 23.9
      -
      - 18.1
@@ -403,22 +559,33 @@ predictor's.
      - 0.04
      -
      - 1.4918
-     - 18.4
+     - 18.8
 
-Every mean error lies within -2.5 and +4.0 mV. With two delay cells and a
-PULSE clock (CI run of 3e3f4fe) ss -40 C at 0.1 mA read -21.1 mV and missed
-the 20 mV row; it now reads +0.08 mV, and we have not separated which of the
-two changes, or another limit cycle, moved it. The load step from 0.1 to
-1 mA pulls VOUT down by 1.44 to 1.45 V at every corner (the stretch row
-allows 100 mV), because the register climbs one unit per period and needs
-about 40 periods to carry 1 mA. It settles in 4.3 to 5.0 us. The line
-regulation over the VIN step reads -57 to +29 mV/V against 5 mV/V: the
-mean of a limit cycle over 16 periods moves by more than the 0.5 mV that
-the row allows for 0.1 V, so the figure mostly shows which cycle the loop
-took after the step. These are the figures that the coarse-fine carry of
-the next release is meant to improve.
+Every row is met. Against the CI run of 325508d, with the
+``dlygate4sd3_1`` chain, the mean errors moved by less than 0.02 mV and the
+ripples by 0.1 mV or less, except at ss -40 C and 1 mA, where the mean error went
+from 1.57 to 2.13 mV and the lowest VOUT from 1.4894 to 1.4982 V. iq fell
+by 3.4 to 3.6 uA at ss 125 C and moved by less than 0.4 uA elsewhere. The
+old cell drew 1.28 uA from its supply at rest at ss 125 C, 0.46 uA at
+27 C and 0.13 uA at -40 C, in an operating point with the combined
+library and ``ng_nomodcheck``, against 19 pA for ``clkdlybuf4s50_1``, and
+three stages of it account for that fall.
 
-The dropout bench in the same run:
+With two delay cells and a PULSE clock (CI run of 3e3f4fe) ss -40 C at
+0.1 mA read -21.1 mV and missed the 20 mV row; it now reads +0.08 mV, and
+we have not separated which change, or another limit cycle, moved it. The
+load step from 0.1 to 1 mA pulls VOUT down by 1.44 to 1.45 V at every
+corner (the stretch row, now judged at tt only, allows 100 mV), because the
+register climbs one unit per period and needs about 40 periods to carry
+1 mA. It settles in 4.3 to 5.0 us. The line regulation over the VIN step
+reads -57 to +29 mV/V against 5 mV/V: the mean of a limit cycle over 16
+periods moves by more than the 0.5 mV that the row allows for 0.1 V, so the
+figure mostly shows which cycle the loop took after the step. These are
+the figures that the coarse-fine carry of the next release is meant to
+improve.
+
+The dropout bench in the same run gave the same figures as in the CI run
+of 325508d, since its code stays at the top:
 
 .. list-table::
    :header-rows: 1
@@ -467,37 +634,33 @@ The register-timing bench in the same run, worst of both directions:
      - Setup margin (ns)
      - Bits wrong
    * - tt
-     - 0.400
-     - 1.336
-     - 0.748
+     - 0.417
+     - 1.322
+     - 0.744
      - 0
    * - ss -40 C
-     - 0.530
-     - 0.953
-     - 0.207
+     - 0.562
+     - 1.548
+     - 0.779
      - 0
    * - ss 125 C
-     - 0.492
-     - 1.052
-     - 0.354
+     - 0.506
+     - 1.587
+     - 0.875
      - 0
    * - ff -40 C
-     - 0.345
-     - 1.067
-     - 0.547
+     - 0.347
+     - 1.143
+     - 0.640
      - 0
    * - ff 125 C
-     - 0.307
-     - 1.151
-     - 0.704
+     - 0.332
+     - 1.178
+     - 0.711
      - 0
 
-The setup margin is smallest at ss -40 C, where the data path is slowest
-and the delay chain fastest. The chain is slowest at tt
-(1.34 ns against 0.95 ns at ss -40 C), which we have not traced. The plan
-expected ff 125 C to bind, so every corner is judged.
-
-The start-up bench at tt and 1 mA in the same run held all 64 gates off
-while ``rst_n`` was low, kept VOUT above -0.06 mV and climbed for 49
-periods (the predictor gave 48), after which the window's mean error was
--0.20 mV.
+The delay chain is now slowest at the ss corners and fastest at ff, and the
+setup margin is smallest at ff -40 C. The start-up bench at tt and 1 mA
+held all 64 gates off while ``rst_n`` was low, kept VOUT above -0.06 mV and
+climbed for 49 periods (the predictor gave 48), after which the window's
+mean error was -0.20 mV, as before.

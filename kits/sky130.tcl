@@ -3,6 +3,8 @@ dict create \
     name sky130 \
     pdk sky130A \
     models {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice} \
+    separate_models {$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice} \
+    device_prefix sky130_fd_pr__ \
     corners {tt tt ss ss ff ff} \
     mismatch_suffix _mm \
     processes {tt ss ff sf fs} \
@@ -30,7 +32,7 @@ dict create \
         tie {cell conb_1 high HI low LO}
         nor {cell nor2_1 a A b B out Y}
         or {cell or2_1 a A b B out X}
-        delay {cell dlygate4sd3_1 in A out X}
+        delay {cell clkdlybuf4s50_1 in A out X}
         buffer {cell buf_4 in A out X}
         clock_buffer {cell clkbuf_4 in A out X}
     } \

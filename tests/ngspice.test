@@ -17,6 +17,22 @@ test ngspice-folder "each run has its own folder with its deck, log and one-thre
     list [file exists [file join $folder deck.sp]] [file exists [file join $folder run.log]] [string match *num_threads=1* $init]
 } -result {1 1 1}
 
+test ngspice-own-init "a job's own start-up lines replace the usual ones, and lines without one thread are refused" -body {
+    set lines {{set num_threads=1} {set ngbehavior=hsa}}
+    ::hakdropsizer::ngspice::pool [list [list driver-init $divider half [dict create init $lines]]]
+    set channel [open [file join $::env(HAKDROPSIZER_RUNS) driver-init .spiceinit]]
+    set init [read $channel]
+    close $channel
+    list [string match *ng_nomodcheck* $init] [string match *num_threads=1* $init] \
+        [::testing::message {::hakdropsizer::ngspice::prepare [file join $::env(HAKDROPSIZER_RUNS) driver-init-bad] $divider {{set ngbehavior=hsa}}}]
+} -match glob -result {0 1 {the start-up lines of */driver-init-bad do not set one thread}}
+
+test ngspice-raw "a raw job returns its log and status unjudged, where a judged one fails" -body {
+    set deck [string map {"r2 b 0 3k" "r2 b 0 3k\nm1 b b 0 0 nosuchmodel"} $divider]
+    set outcome [lindex [::hakdropsizer::ngspice::pool [list [list driver-raw $deck half [dict create raw 1]]]] 0]
+    list [lsort [dict keys $outcome]] [expr {[llength [::hakdropsizer::ngspice::errors [dict get $outcome log]]] > 0}]
+} -result {{cpu_s log status} 1}
+
 test ngspice-missing-figure "a figure that was not printed fails and names the run folder" -body {
     ::testing::message {::hakdropsizer::ngspice::run driver-missing $divider {half quarter}}
 } -match glob -result "ngspice run */driver-missing printed no figure quarter"

@@ -210,43 +210,61 @@ proc liberty_stage {cell out related edge slew load} {
     list $delay $next
 }
 
-test timing-liberty-hand "at tt the bench's ready-to-clock and direction-to-data times lie within a factor of 1.5 of the kit's Liberty sums" -body {
-    set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+# The hand figures of both paths at one Liberty corner: the clock through
+# the delay chain and a row's clock buffer to 16 flip-flop clocks, and the
+# direction through a row buffer to 16 mux selects and each mux's output
+proc liberty_paths {library} {
+    set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$library.lib]
     set text [::hakdropsizer::views::read_text $path]
-    foreach name {dlygate4sd3_1 clkbuf_4 buf_4 mux2_1 dfstp_1} {
-        set liberty_cells($name) [liberty_cell $text sky130_fd_sc_hd__$name]
+    set delay_cell [dict get $::kit stdcells delay cell]
+    foreach name [list $delay_cell clkbuf_4 buf_4 mux2_1 dfstp_1] {
+        set cells($name) [liberty_cell $text sky130_fd_sc_hd__$name]
     }
 
-    # ready, three delay stages, four row clock buffers, 16 flip-flop clocks a row
+    # ready, the delay stages, four row clock buffers
+    set stages [dict get $::spec controller delay_stages]
     set slew 0.05
     set clock 0.0
-    foreach load [list [liberty_capacitance $liberty_cells(dlygate4sd3_1) A] [liberty_capacitance $liberty_cells(dlygate4sd3_1) A] \
-            [expr {4 * [liberty_capacitance $liberty_cells(clkbuf_4) A]}]] {
-        lassign [liberty_stage $liberty_cells(dlygate4sd3_1) X A rise $slew $load] delay slew
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        set load [expr {$stage < $stages ? [liberty_capacitance $cells($delay_cell) A] : 4 * [liberty_capacitance $cells(clkbuf_4) A]}]
+        lassign [liberty_stage $cells($delay_cell) X A rise $slew $load] delay slew
         set clock [expr {$clock + $delay}]
     }
-    lassign [liberty_stage $liberty_cells(clkbuf_4) X A rise $slew [expr {16 * [liberty_capacitance $liberty_cells(dfstp_1) CLK]}]] delay
+    lassign [liberty_stage $cells(clkbuf_4) X A rise $slew [expr {16 * [liberty_capacitance $cells(dfstp_1) CLK]}]] delay
     set clock [expr {$clock + $delay}]
 
     # the direction through a row buffer to 16 mux selects, each mux to its flip-flop
     set data -Inf
     foreach edge {rise fall} {
-        lassign [liberty_stage $liberty_cells(buf_4) X A $edge 0.05 [expr {16 * [liberty_capacitance $liberty_cells(mux2_1) S]}]] buffer slew
+        lassign [liberty_stage $cells(buf_4) X A $edge 0.05 [expr {16 * [liberty_capacitance $cells(mux2_1) S]}]] buffer slew
         foreach out_edge {rise fall} {
-            lassign [liberty_stage $liberty_cells(mux2_1) X S $out_edge $slew [liberty_capacitance $liberty_cells(dfstp_1) D]] mux
+            lassign [liberty_stage $cells(mux2_1) X S $out_edge $slew [liberty_capacitance $cells(dfstp_1) D]] mux
             set data [expr {max($data, $buffer + $mux)}]
         }
     }
+    list $clock $data
+}
 
-    set header [::testing::write [file join $::env(HAKDROPSIZER_RUNS) register-timing-header.spice] \
-        [::hakdropsizer::benches::header $kit tt 27 $vdd 1]]
-    set run [::hakdropsizer::register_timing::run $spec $kit tt $header \
-        [file join $::testing::root build [dict get $spec name] dldo.spice] $vdd register-timing-tt]
+# The bench at one corner against the Liberty sums: the ratios of the
+# clock path and of the data path
+proc liberty_ratios {corner section temp library} {
+    lassign [liberty_paths $library] clock data
+    set header [::testing::write [file join $::env(HAKDROPSIZER_RUNS) register-timing-header-$corner.spice] \
+        [::hakdropsizer::benches::header $::kit $section $temp $::vdd 1]]
+    set run [::hakdropsizer::register_timing::run $::spec $::kit $corner $header \
+        [file join $::testing::root build [dict get $::spec name] dldo.spice] $::vdd register-timing-$corner]
     set figures [dict get $run figures]
-    puts [format "  tt: ready to clock %.3f ns in the bench, %.3f ns from Liberty; direction to data %.3f and %.3f ns; %.1f s of CPU" \
-        [dict get $figures ready_to_clock_ns] $clock [dict get $figures direction_to_data_ns] $data [dict get $run cpu_s]]
-    set ratios [list [expr {[dict get $figures ready_to_clock_ns] / $clock}] [expr {[dict get $figures direction_to_data_ns] / $data}]]
-    lmap ratio $ratios {expr {$ratio > 1 / 1.5 && $ratio < 1.5}}
+    puts [format "  %s: ready to clock %.3f ns in the bench, %.3f ns from Liberty %s; direction to data %.3f and %.3f ns; %.1f s of CPU" \
+        $corner [dict get $figures ready_to_clock_ns] $clock $library [dict get $figures direction_to_data_ns] $data [dict get $run cpu_s]]
+    list [expr {[dict get $figures ready_to_clock_ns] / $clock}] [expr {[dict get $figures direction_to_data_ns] / $data}]
+}
+
+test timing-liberty-hand "at tt the bench's ready-to-clock and direction-to-data times lie within a factor of 1.5 of the kit's Liberty sums" -body {
+    lmap ratio [liberty_ratios tt tt 27 tt_025C_1v80] {expr {$ratio > 1 / 1.5 && $ratio < 1.5}}
+} -result {1 1}
+
+test timing-liberty-hand-ss-cold "at ss -40 C the bench's two times lie within a factor of 1.5 of the Liberty sums at ss_n40C_1v76" -body {
+    lmap ratio [liberty_ratios ss_cold ss -40 ss_n40C_1v76] {expr {$ratio > 1 / 1.5 && $ratio < 1.5}}
 } -result {1 1}
 
 test timing-liberty-lookup "the Liberty lookup at a table's corner and midway between entries" -body {

@@ -6,6 +6,14 @@ namespace eval ::hakdropsizer::cli {
                            build/NAME/sizing.tcl and sizing.rpt
   predict [SPEC]           the loop predictor's table per corner; writes build/NAME/prediction.rpt
   sizing-test [SPEC]       a fresh run of the sized switch array at every corner and temperature
+  models [--cells LIST] [SPEC]
+                           the model check: one operating point of every device size of the
+                           netlists at tt, ss and ff and three temperatures, without
+                           ng_nomodcheck, beside the kit's separate corner files (LIST adds
+                           kit cells); writes build/NAME/models.rpt
+  compare-models BENCH CORNER [SPEC]
+                           the register_timing or dropout bench at one corner with the kit's
+                           combined library and with its separate corner files
   reference                the reference run of the cost accounting; writes build/reference_cpu_s
   views [SPEC]             write the xschem schematics, symbols and benches, and their netlists
   layout [SPEC]            run the generated Magic script; writes build/NAME/dldo_comparator.gds
@@ -35,6 +43,22 @@ proc ::hakdropsizer::cli::main {argv} {
                 set outcome [::hakdropsizer::switches::sizing_test $kit $spec [::hakdropsizer::views::sizing $spec switch]]
                 puts [dict get $outcome text]
                 return [expr {[dict get $outcome passed] ? 0 : 1}]
+            }
+            models {
+                set cells {}
+                if {[lindex $argv 0] eq "--cells"} {
+                    set argv [lassign $argv - cells]
+                }
+                set outcome [::hakdropsizer::modelcheck::command {*}[::hakdropsizer::target::load {*}$argv] $cells]
+                puts [dict get $outcome text]
+                puts [format "model check took %.1f s" [dict get $outcome seconds]]
+                return [expr {[dict get $outcome passed] ? 0 : 1}]
+            }
+            compare-models {
+                set argv [lassign $argv bench corner]
+                lassign [::hakdropsizer::target::load {*}$argv] spec kit
+                puts [::hakdropsizer::modelcheck::compare_report $bench $corner \
+                    [::hakdropsizer::modelcheck::compare_bench $spec $kit $bench $corner]]
             }
             views {
                 ::hakdropsizer::views::write {*}[::hakdropsizer::target::load {*}$argv]

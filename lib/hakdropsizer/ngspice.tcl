@@ -4,6 +4,10 @@ namespace eval ::hakdropsizer::ngspice {
     variable running 0
     variable finished {}
     variable output
+    # Start-up lines of every run. ng_nomodcheck skips BSIM4's parameter
+    # check, which saves minutes a start of a whole-block deck; the model
+    # check runs without it.
+    variable init {{set num_threads=1} {set ng_nomodcheck} {set norefvalue} {set numdgt=10} {set ngbehavior=hsa}}
     # Lines of a log that void its run
     variable error_pattern {(?i)^\s*(error\M|fatal\M)|simulation\(s\) aborted|timestep too small|no such command|is not a valid .* line, ignored|^\s*undefined parameter|unable to open input file|too (few|many) parameters for subcircuit|could not find a valid modelname|\.meas.* failed!|^\s*\S+\s*=\s*failed}
 }
@@ -29,11 +33,18 @@ proc ::hakdropsizer::ngspice::runs_dir {} {
 }
 
 # Write a run's folder: the deck and the start-up file that sets one thread
-proc ::hakdropsizer::ngspice::prepare {folder deck} {
+proc ::hakdropsizer::ngspice::prepare {folder deck {lines {}}} {
+    variable init
+    if {![llength $lines]} {
+        set lines $init
+    }
+    if {"set num_threads=1" ni $lines} {
+        error "the start-up lines of $folder do not set one thread"
+    }
     file delete -force $folder
     file mkdir $folder
     set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    puts $channel [join $lines \n]
     close $channel
     set channel [open [file join $folder deck.sp] w]
     puts -nonewline $channel $deck
@@ -83,10 +94,19 @@ proc ::hakdropsizer::ngspice::figures {results wanted folder} {
     return $values
 }
 
-proc ::hakdropsizer::ngspice::judge {folder status wanted} {
-    set channel [open [file join $folder run.log]]
+proc ::hakdropsizer::ngspice::read_log {folder} {
+    set path [file join $folder run.log]
+    if {![file readable $path]} {
+        error "ngspice run $folder left no log"
+    }
+    set channel [open $path]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+proc ::hakdropsizer::ngspice::judge {folder status wanted} {
+    set text [read_log $folder]
     set found [errors $text]
     if {[llength $found]} {
         error "ngspice run $folder failed: [join $found {; }]"
@@ -117,19 +137,25 @@ proc ::hakdropsizer::ngspice::run {name deck {wanted {}}} {
     lindex [pool [list [list $name $deck $wanted]]] 0
 }
 
-# Run decks {name deck wanted} at most one per core at a time; returns their
-# outcomes in order. Every run is waited for, and the first failure is raised.
+# Run decks {name deck wanted ?options?} at most one per core at a time;
+# returns their outcomes in order. Every run is waited for, and the first
+# failure is raised. Options: init, the start-up lines in place of the
+# usual ones, and raw 1, which returns {log status cpu_s} unjudged for a
+# caller that reads the errors itself.
 proc ::hakdropsizer::ngspice::pool {jobs} {
     variable running
     variable finished
     set width [cores]
     set waiting {}
     set index 0
+    set raw {}
     foreach job $jobs {
-        lassign $job name deck wanted
+        lassign $job name deck wanted options
+        set options [dict merge {init {} raw 0} $options]
         set folder [file join [runs_dir] $name]
-        prepare $folder $deck
+        prepare $folder $deck [dict get $options init]
         lappend waiting [list $index $folder $wanted]
+        lappend raw [dict get $options raw]
         incr index
     }
     set finished {}
@@ -144,7 +170,13 @@ proc ::hakdropsizer::ngspice::pool {jobs} {
     }
     set failures {}
     foreach {index folder wanted status} $finished {
-        if {[catch {judge $folder $status $wanted} outcome]} {
+        if {[lindex $raw $index]} {
+            if {[catch {dict create log [read_log $folder] status $status cpu_s [cpu $folder]} outcome]} {
+                lappend failures $outcome
+            } else {
+                lset outcomes $index $outcome
+            }
+        } elseif {[catch {judge $folder $status $wanted} outcome]} {
             lappend failures $outcome
         } else {
             lset outcomes $index $outcome

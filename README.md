@@ -4,7 +4,7 @@ hakdropsizer sizes a comparator-based digital LDO for an SRAM supply domain and 
 
 ## Set-up
 
-    make          # size the comparator and the unit switch, predict the loop, write the comparator's views and layout (embedded sky130 target)
+    make          # size the comparator and the unit switch, predict the loop, write the views and the comparator's layout, run the model check (embedded sky130 target)
     make test     # all that CI runs: the build, our tests, signoff run, and the open items
 
 `make SPEC=specs/NAME.tcl` takes another target. Generated GDS, netlists and runs stay under `build/`.
@@ -25,6 +25,8 @@ The project needs tclsh 8.6 with tcllib, ngspice 45, xschem 3.4, Magic 8.3, Netg
 | `bin/hakdropsizer predict [SPEC]` | the loop predictor's table of maximum load, ripple and mean error per corner for 0.1 to 1 mA; writes `build/NAME/prediction.rpt` |
 | `bin/hakdropsizer reference` | the reference run of the cost accounting; writes its CPU seconds to `build/reference_cpu_s` |
 | `bin/hakdropsizer sizing-test [SPEC]` | the sizing test: a fresh run of the 64 sized units at every corner and temperature against the margin at VOUT 1.47 V |
+| `bin/hakdropsizer models [--cells LIST] [SPEC]` | the model check: one operating point of every device size in the netlists that we and `signoff` simulate, at tt, ss and ff and -40, 27 and 125 C, without `ng_nomodcheck`, beside the kit's separate corner files; fails on any model error and marks a wrong corner order or a current more than 25% from the separate files; writes `build/NAME/models.rpt` (`--cells` adds kit cells, to try a cell before using it) |
+| `bin/hakdropsizer compare-models BENCH CORNER [SPEC]` | the register_timing or dropout bench at one corner with the kit's combined library and with its separate corner files, side by side, for a size that the model check marked |
 | `bin/hakdropsizer views [SPEC]` | xschem schematics, symbols and testbenches of the comparator, the controller, the top cell `dldo` and its regulation, dropout, start-up and register-timing benches under `sky130/`, netlists under `build/NAME/` |
 | `bin/hakdropsizer layout [SPEC]` | writes and runs the Magic script; `build/NAME/dldo_comparator.gds` |
 | `bin/hakdropsizer centroid [SPEC]` | the centroid check of the input quad on Magic's flat extraction |
