@@ -5,11 +5,11 @@ The review of the plan found twelve faults (R1 to R12), and a second reading
 of the plan and the specification added six cases (S1 to S6), whose
 severities are our own reading. The review of the regulator's schematic
 found a model defect under the delay chain (M1), and the review of the
-revised plan five more faults (T1 to T5). This table holds, for each finding, the
-failing case, its severity, the fix we build or the reason for none, and the
-test or run that covers it. Where the covering part does not exist yet, the
-step of the plan that adds it is named, and the item stands in
-``signoff/pending``.
+revised plan five more faults (T1 to T5). This table holds, for each
+finding, the failing case, its severity, the fix we build or the reason for
+none, and the test or run that covers it. Where the covering part does
+not exist yet, the step of the plan that adds it is named, and the item
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -78,20 +78,21 @@ also turns off BSIM4's parameter check. ``signoff``'s own start-up file sets
 it too, so a model that fails that check in a signed-off run can only be
 seen by our model check.
 
-The register-timing bench in the CI run of 020403c found the delay chain
+The register-timing bench in the CI run of 325508d found the delay chain
 slowest at tt (1.34 ns from ready to the first clock) and fastest at ss
--40 C (0.95 ns). In the run folders of ``signoff sim`` at ss -40 C each
+-40 C (0.95 ns). The review of the regulator's schematic traced this in the
+run folders of ``signoff sim`` at ss -40 C (commit 020403c): each
 ``dlygate4sd3_1`` stage took 0.22 ns, where the kit's Liberty gives 0.50 ns
 at tt and 0.66 ns at ss -40 C and 1.76 V. The cause is one device of that
 cell, the ``pfet_01v8_hvt`` of W 0.42 um and L 0.5 um. At full gate drive
 the combined library gives it 18.9 uA at tt 27 C but 82.3 uA at ss -40 C
 and 70.4 uA at ss 125 C, while the kit's separate corner files
-(``libs.tech/ngspice/sky130.lib.spice``) give 15.0 and 14.1 uA at ss. With
-the parameter check on, ngspice refuses the device in the combined ss
-section ("Dsub = -0.0586198 is negative", "Pclm = -0.145303 is not
-positive"). Every figure at ss that passed through that cell, the setup
-margin of 0.21 ns at ss -40 C among them, rested on a chain about three
-times too fast.
+(``libs.tech/ngspice/sky130.lib.spice``) give 15.0 and 14.1 uA at ss; the
+model check below gives the same five figures. With the parameter check
+on, ngspice refuses the device in the combined ss section ("Dsub =
+-0.0586198 is negative", "Pclm = -0.145303 is not positive"). Every figure
+at ss that passed through that cell, the setup margin of 0.21 ns at ss
+-40 C among them, rested on a chain about three times too fast.
 
 The model check (``hakdropsizer models``, run by ``make``) now collects
 every distinct device and size of the netlists that we and ``signoff``
@@ -431,9 +432,9 @@ and 1.887 ns with the separate corner files, that is 0.67 and 0.75 of the
 data path's sum. The lower supply thus moves the ratio from 0.62 to 0.67
 and the separate files to 0.75. The rest may be the wiring capacitance that
 the Liberty tables include and the kit's cell netlists lack, which we have
-not checked. Before the change the old chain
-gave 1.336 ns at tt against 1.824 ns from Liberty, and its ss -40 C figure
-(0.95 ns) was the model defect above.
+not checked. Before the change the old chain gave 1.336 ns at tt against
+1.824 ns from Liberty, and its ss -40 C figure (0.95 ns) was the model
+defect above.
 
 Results on the schematic
 ------------------------
