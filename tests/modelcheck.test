@@ -32,7 +32,6 @@ test models-marks-none "a sound order with the separate file's own figures is no
 } -result {}
 
 test models-marks-ss-above "an ss current just above tt is marked and one just below is not" -body {
-    set typical [currents]
     list [::hakdropsizer::modelcheck::marks [currents {ss,27 1.2501}] [currents {ss,27 1.2501}] $temperatures] \
         [::hakdropsizer::modelcheck::marks [currents {ss,27 1.2499}] [currents {ss,27 1.2499}] $temperatures]
 } -result {{{ss above tt at 27 C}} {}}

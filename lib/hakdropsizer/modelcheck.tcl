@@ -283,11 +283,16 @@ proc ::hakdropsizer::modelcheck::points {kit} {
     return $points
 }
 
-proc ::hakdropsizer::modelcheck::library_lines {kit library section} {
+# The kit table with its models taken from one library
+proc ::hakdropsizer::modelcheck::library_kit {kit library} {
     if {$library eq "separate"} {
-        set kit [dict replace $kit models [dict get $kit separate_models]]
+        return [dict replace $kit models [dict get $kit separate_models]]
     }
-    ::hakdropsizer::target::model_lines $kit $section
+    return $kit
+}
+
+proc ::hakdropsizer::modelcheck::library_lines {kit library section} {
+    ::hakdropsizer::target::model_lines [library_kit $kit $library] $section
 }
 
 # Runs the check: every point, without ng_nomodcheck. A device that BSIM4's
@@ -573,10 +578,9 @@ proc ::hakdropsizer::modelcheck::compare_bench {spec kit bench corner} {
     set netlist [file join [::hakdropsizer::target::build_dir $spec] dldo.spice]
     set outcome [dict create cpu_s 0.0]
     foreach library {combined separate} {
-        set models [dict get $kit [expr {$library eq "combined" ? "models" : "separate_models"}]]
         set header [file join [::hakdropsizer::ngspice::runs_dir] $bench-$corner-$library.header.spice]
         ::hakdropsizer::views::write_file $header \
-            "[::hakdropsizer::benches::header [dict replace $kit models $models] $section $temp $vdd 1]\n"
+            "[::hakdropsizer::benches::header [library_kit $kit $library] $section $temp $vdd 1]\n"
         set run [::hakdropsizer::${bench}::run $spec $kit $corner $header $netlist $vdd $bench-$corner-$library]
         dict set outcome $library [dict get $run figures]
         dict set outcome cpu_s [expr {[dict get $outcome cpu_s] + [dict get $run cpu_s]}]
