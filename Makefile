@@ -43,18 +43,27 @@ signoff:
 	signoff run signoff/$(NAME).toml
 
 # All that CI runs: the reference run, the build (whose committed views must
-# come out unchanged), our tests, the sign-off and the open items, each
-# part's CPU time printed in seconds and in reference runs
+# come out unchanged), then our tests beside the sign-off, and the open
+# items. Each part's CPU and wall time and share of the cores are printed,
+# the CPU in seconds and in reference runs. The tests run at a lower
+# priority, so that they take the cores that the sign-off leaves idle (its
+# last benches run one or a few at a time) without slowing its runs, and
+# their output is printed whole when they end.
 test:
-	@mkdir -p build
-	@rm -f build/costs build/reference_cpu_s
+	@tests/cost --start
+	@rm -f build/reference_cpu_s build/tests.out build/tests.status
 	tests/cost reference $(TOOL) reference
 	tests/cost build $(MAKE) all
 	@if git rev-parse --git-dir >/dev/null 2>&1; then \
 		git diff --exit-code --stat -- sky130 || { echo "the committed views under sky130/ differ from the built ones"; exit 1; }; \
 	fi
-	tests/cost tests $(MAKE) tests
-	tests/cost signoff $(MAKE) signoff
+	@echo "tests beside the sign-off; the tests' output follows when they end"
+	@( nice -n 10 tests/cost tests $(MAKE) --no-print-directory tests > build/tests.out 2>&1; \
+		echo $$? > build/tests.status; cat build/tests.out ) & \
+	status=0; tests/cost signoff $(MAKE) --no-print-directory signoff || status=$$?; \
+	wait; \
+	[ "$$(cat build/tests.status 2>/dev/null)" = 0 ] || { echo "the tests failed or did not end"; status=1; }; \
+	exit $$status
 	@tests/cost --total
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'

@@ -36,7 +36,7 @@ test cost-run-minutes "minutes and system time count: 1m2.5s of user and 0m0.5s 
 
 test cost-part "a part's CPU time agrees with this process's count within 20%, and the total adds the parts" -body {
     set ::env(HAKDROPSIZER_COSTS) [file join $folder costs]
-    file delete [file join $folder costs]
+    exec $cost --start
     set before [::testing::cpu_seconds]
     set first [exec $cost first {*}$busy]
     set second [exec $cost second {*}$busy]
@@ -52,14 +52,14 @@ test cost-part "a part's CPU time agrees with this process's count within 20%, a
 
 test cost-part-status "a part that fails keeps its exit status, and its cost is still counted" -body {
     set ::env(HAKDROPSIZER_COSTS) [file join $folder costs-failed]
-    file delete [file join $folder costs-failed]
+    exec $cost --start
     set status [catch {exec $cost failing sh -c "exit 3"} message options]
     unset ::env(HAKDROPSIZER_COSTS)
     set channel [open [file join $folder costs-failed]]
     set recorded [string trim [read $channel]]
     close $channel
     list $status [lindex [dict get $options -errorcode] end] $recorded
-} -result {1 3 {failing 0.0}}
+} -result {1 3 {failing 0.0 0.0}}
 
 test cost-total-empty "a total with no part recorded fails" -body {
     set ::env(HAKDROPSIZER_COSTS) [file join $folder none]
@@ -67,3 +67,45 @@ test cost-total-empty "a total with no part recorded fails" -body {
     unset ::env(HAKDROPSIZER_COSTS)
     list $status $message
 } -match glob -result {1 {no costs were recorded in */none}}
+
+test cost-total-no-start "a total whose start was not noted fails" -body {
+    set ::env(HAKDROPSIZER_COSTS) [file join $folder no-start]
+    file delete [file join $folder no-start.start]
+    ::testing::write [file join $folder no-start] "tests 1.0 2.0\n"
+    set status [catch {exec $cost --total} message]
+    unset ::env(HAKDROPSIZER_COSTS)
+    list $status $message
+} -match glob -result {1 {the start of make test was not noted in */no-start.start (tests/cost --start)}}
+
+test cost-total-garbled "a total over a garbled line of costs fails" -body {
+    set ::env(HAKDROPSIZER_COSTS) [file join $folder garbled]
+    exec $cost --start
+    ::testing::write [file join $folder garbled] "tests 1.0 2.0\nsignoff 1.0\n"
+    set status [catch {exec $cost --total} message]
+    unset ::env(HAKDROPSIZER_COSTS)
+    list $status $message
+} -match glob -result {1 {a line of */garbled is garbled}}
+
+# Two parts of about a second of CPU each, side by side: each counts its own
+# CPU, their walls overlap, and the share of the whole is the CPU over the
+# wall time and the cores
+test cost-side-by-side "two parts side by side: each its own CPU, and the whole's share against a hand figure" -body {
+    set ::env(HAKDROPSIZER_COSTS) [file join $folder side]
+    exec $cost --start
+    set first [open |[list $cost first {*}$busy] r]
+    set second [open |[list $cost second {*}$busy] r]
+    set outputs [list [read $first] [read $second]]
+    close $first
+    close $second
+    set total [exec $cost --total]
+    unset ::env(HAKDROPSIZER_COSTS)
+    set cores [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
+    regexp {cost of first: ([\d.]+) s of CPU, .*, ([\d.]+) s of wall time} [lindex $outputs 0] -> cpu1 wall1
+    regexp {cost of second: ([\d.]+) s of CPU, .*, ([\d.]+) s of wall time} [lindex $outputs 1] -> cpu2 wall2
+    regexp {cost of make test: ([\d.]+) s of CPU, .*, ([\d.]+) s of wall time, (\d+)% of (\d+) cores} $total -> sum wall share count
+    set hand [expr {100.0 * $sum / ($wall * $cores)}]
+    puts [format "side by side: %.1f and %.1f s of CPU in %.1f and %.1f s; whole %.1f s of CPU in %.1f s, %d%% of %d cores (hand %.1f%%)" \
+        $cpu1 $cpu2 $wall1 $wall2 $sum $wall $share $count $hand]
+    list [expr {$cpu1 > 0.3 && $cpu2 > 0.3}] [expr {abs($sum - $cpu1 - $cpu2) < 0.11}] [expr {$count == $cores}] \
+        [expr {abs($share - $hand) <= 1.0}] [expr {$wall < $wall1 + $wall2 || $cores == 1}]
+} -result {1 1 1 1 1}

@@ -85,6 +85,64 @@ test schedule "the window after the settle; the load step a quarter period after
         [format %.4g [expr {[dict get $light band_start] - [dict get $light step]}]] [dict get [::hakdropsizer::regulation::schedule $spec 1e-3] kind]
 } -result {4e-07 3.6e-06 5.075e-06 plain}
 
+test schedule-no-stretch "without the stretch steps every load runs the settle and the window alone" -body {
+    lmap load {1e-4 5e-4 1e-3} {
+        set plain [::hakdropsizer::regulation::schedule $spec $load 0]
+        list [dict get $plain kind] [format %.4g [dict get $plain stop]]
+    }
+} -result {{plain 3.6e-06} {plain 3.6e-06} {plain 3.6e-06}}
+
+test stretch-corners "the steps at tt alone by default, at every corner with all, at the corners of a list" -body {
+    list [lmap corner {tt ss_cold ff_hot} {::hakdropsizer::regulation::stretched $corner $::hakdropsizer::regulation::stretch_corners}] \
+        [lmap corner {tt ss_cold} {::hakdropsizer::regulation::stretched $corner all}] \
+        [lmap corner {tt ss_cold ff_hot} {::hakdropsizer::regulation::stretched $corner {ss_cold ff_hot}}]
+} -result {{1 0 0} {1 1} {0 1 1}}
+
+test solver-options "the benches' own solver is the plain one; bypass adds bypass=1; an unknown one fails" -body {
+    list [::hakdropsizer::regulation::options] [::hakdropsizer::regulation::options bypass] \
+        [::testing::message {::hakdropsizer::regulation::options nokit_solver}]
+} -result {{method=gear klu abstol=1e-10} {method=gear klu abstol=1e-10 bypass=1} {no solver 'nokit_solver' (there are default, plain, bypass)}}
+
+test bench-options "the regulation bench refuses an unknown option, an option without a value and an unknown solver" -body {
+    list [::testing::message {::hakdropsizer::regulation::command --steps all}] \
+        [::testing::message {::hakdropsizer::regulation::command --stretch}] \
+        [::testing::message {::hakdropsizer::regulation::command --solver nokit_solver}]
+} -result {{no option '--steps' of the regulation bench (there are --stretch and --solver)} {the option --stretch of the regulation bench needs a value} {no solver 'nokit_solver' (there are default, plain, bypass)}}
+
+test code-lines "one word of 16 units per row, a unit's bit set where its gate is below half the supply" -body {
+    set lines [::hakdropsizer::regulation::code_lines $spec $kit]
+    list [llength $lines] [string match {let code_word0 = 1 \* (v(x1.gate0) lt 0.9) + 2 \* (v(x1.gate1) lt 0.9) + *} [lindex $lines 0]] \
+        [string match {* + 32768 \* (v(x1.gate63) lt 0.9)} [lindex $lines 3]] [lindex $lines end]
+} -result {6 1 1 {wrdata codes.txt code_word0 code_word1 code_word2 code_word3}}
+
+test codes-read "the code at each period's start is the last point at or before it" -body {
+    set codes [::hakdropsizer::regulation::read_codes [file join $cases codes good.txt] 1e-7 4]
+    list $codes [lmap words $codes {::hakdropsizer::regulation::code_count $words}]
+} -result {{{65535 3 0 0} {65535 3 0 0} {65535 7 0 0} {65535 3 0 0}} {18 18 19 18}}
+
+test codes-bad "a missing, empty, garbled, short, fractional, backward or late code file fails" -body {
+    lmap name {absent empty garbled short_line fraction backwards late} {
+        regsub {(the code file) \S+} [::testing::message [list ::hakdropsizer::regulation::read_codes [file join $cases codes $name.txt] 1e-7 4]] {\1 F}
+    }
+} -result {{the code file F is missing} {the code file F holds no point} {line 2 of the code file F is garbled: 5.000000e-08 65535 x 0 0} {line 1 of the code file F is garbled: 0.000000e+00 65535 3 0} {line 1 of the code file F holds a word that is no whole number: 0.000000e+00 65535 3.5 0 0} {line 3 of the code file F goes back in time: 5.000000e-08 65535 3 0 0} {the code file F starts after the run's start}}
+
+test codes-compare "the first period whose code differs, in both orders; none where all agree; the shorter run's length" -body {
+    set a {{65535 3 0 0} {65535 7 0 0} {65535 3 0 0}}
+    set b {{65535 3 0 0} {65535 1 0 0} {65535 3 0 0}}
+    list [::hakdropsizer::regulation::compare_codes $a $b] [::hakdropsizer::regulation::compare_codes $b $a] \
+        [::hakdropsizer::regulation::compare_codes $a $a] [::hakdropsizer::regulation::compare_codes $a [lrange $a 0 1]]
+} -result {{3 1} {3 1} {3 {}} {2 {}}}
+
+test codes-report "two runs of different length are not the same run; a missing run folder fails" -body {
+    set one [::testing::scratch codes-one]
+    set two [::testing::scratch codes-two]
+    file copy [file join $cases codes good.txt] [file join $one codes.txt]
+    ::testing::write [file join $two codes.txt] " 0.0 65535 3 0 0\n 1.0e-07 65535 3 0 0\n"
+    list [lindex [split [lindex [::hakdropsizer::regulation::code_report $spec $one $two] 0] \n] end] \
+        [lindex [::hakdropsizer::regulation::code_report $spec $one $two] 1] \
+        [regsub {folder \S+} [::testing::message {::hakdropsizer::regulation::code_report $spec $one [file join $two absent]}] {folder F}]
+} -result {{the two runs hold 4 and 2 period starts: they are not the same run} 0 {the folder F is missing}}
+
 test start-state "the start state of a corner and load from the saved prediction" -body {
     ::hakdropsizer::regulation::start_state $spec tt 5e-4
 } -match regexp -result {^\d+ 1\.[45]\d*$}
@@ -133,6 +191,33 @@ test second-reading "the run's mean, extremes and supply current against a secon
         [expr {abs(([dict get $measured vout_high] - [dict get $measured vout_low]) - ([dict get $volts high] - [dict get $volts low])) < 0.1e-3}] \
         [expr {[::testing::off [dict get $measured vccd_current] [dict get $amps mean]] < 0.02}]
 } -result {1 1 1}
+
+# The code's sense and timing against the waveform: below the code every
+# unit is on, and where VOUT lies more than 1 mV (about four noise sigmas)
+# from VREF at a comparator clock edge, the code one period later has
+# moved one unit up below VREF and one down above it
+test codes-sense "the short run's codes: a thermometer from the start state, each step in the sense of VOUT at the decision" -body {
+    set codes [dict get $short codes]
+    lassign [::hakdropsizer::regulation::read_waveform [file join [dict get $short folder] waveform.txt]] t v
+    set period [dict get $short schedule period]
+    set vref [dict get $spec vref]
+    set thermometer [lmap words $codes {
+        set count [::hakdropsizer::regulation::code_count $words]
+        set full [lmap word {0 1 2 3} {expr {min(65535, max(0, (1 << max(0, min(16, $count - 16 * $word))) - 1))}}]
+        expr {$full eq $words}
+    }]
+    set steps {}
+    for {set k 0} {$k + 1 < [llength $codes]} {incr k} {
+        set edge [expr {($k + 0.5) * $period}]
+        set volts [dict get [::hakdropsizer::regulation::span_figures $t $v $edge [expr {$edge + 1e-12}]] low]
+        set step [expr {[::hakdropsizer::regulation::code_count [lindex $codes [expr {$k + 1}]]] - [::hakdropsizer::regulation::code_count [lindex $codes $k]]}]
+        if {abs($volts - $vref) > 1e-3} {
+            lappend steps [expr {$step == ($volts < $vref ? 1 : -1)}]
+        }
+    }
+    puts "  short run: codes [lmap words $codes {::hakdropsizer::regulation::code_count $words}], [llength $steps] steps judged"
+    list [::hakdropsizer::regulation::code_count [lindex $codes 0]] [lsort -unique $thermometer] [lsort -unique $steps] [expr {[llength $steps] >= 3}]
+} -result [list [lindex [dict get $short state] 0] 1 1 1]
 
 test iq-hand "iq against C V f of the switched nets, within a factor of 1.5" -body {
     set estimate [::hakdropsizer::regulation::iq_estimate $spec $kit $header [file join $build dldo_comparator.spice]]

@@ -14,11 +14,16 @@ namespace eval ::hakdropsizer::cli {
   compare-models BENCH CORNER [SPEC]
                            the register_timing or dropout bench at one corner with the kit's
                            combined library and with its separate corner files
+  compare-codes RUN RUN [SPEC]
+                           two regulation runs' codes at the start of each period, bit by bit
+                           (RUN: a run folder or a signoff sim output folder of one run)
   reference                the reference run of the cost accounting; writes build/reference_cpu_s
   views [SPEC]             write the xschem schematics, symbols and benches, and their netlists
   layout [SPEC]            run the generated Magic script; writes build/NAME/dldo_comparator.gds
   bench comparator_noise   the noise bench, as signoff's command (reads SIGNOFF_* variables)
-  bench regulation         the whole regulator's regulation bench, as signoff's command
+  bench regulation [--stretch CORNERS] [--solver NAME]
+                           the whole regulator's regulation bench, as signoff's command; the steps
+                           at CORNERS (comma list, or all; tt by default), solver plain or bypass
   bench dropout            the dropout bench (every switch on, the load ramped), likewise
   bench startup            the start-up bench (rst_n from a mixed code, the climb), likewise
   bench register_timing    the register's setup margin at both direction changes, likewise
@@ -59,6 +64,13 @@ proc ::hakdropsizer::cli::main {argv} {
                 lassign [::hakdropsizer::target::load {*}$argv] spec kit
                 puts [::hakdropsizer::modelcheck::compare_report $bench $corner \
                     [::hakdropsizer::modelcheck::compare_bench $spec $kit $bench $corner]]
+            }
+            compare-codes {
+                set argv [lassign $argv first second]
+                lassign [::hakdropsizer::target::load {*}$argv] spec kit
+                lassign [::hakdropsizer::regulation::code_report $spec $first $second] text same
+                puts $text
+                return [expr {$same ? 0 : 1}]
             }
             views {
                 ::hakdropsizer::views::write {*}[::hakdropsizer::target::load {*}$argv]

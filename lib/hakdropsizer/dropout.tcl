@@ -104,7 +104,7 @@ proc ::hakdropsizer::dropout::run {spec kit corner header netlist vdd {name drop
     lassign [control $spec $schedule] lines wanted
     set on [lrepeat [dict get $spec switch units] 1]
     set body [join [list {*}[::hakdropsizer::regulation::cell_includes $spec $kit $netlist] \
-        [::hakdropsizer::benches::body [file join $build dropout.spice]] ".option $::hakdropsizer::regulation::options" \
+        [::hakdropsizer::benches::body [file join $build dropout.spice]] ".option [::hakdropsizer::regulation::options]" \
         [::hakdropsizer::regulation::register_conditions $spec $kit $on 1 [dict get $spec vref]]] \n]
     set number ::hakdropsizer::regulation::number
     set parameters {}

@@ -214,7 +214,7 @@ proc ::hakdropsizer::register_timing::run {spec kit corner header netlist vdd {n
         set up [dict get $decision up]
         lassign [control $spec $controller $vdd $k] lines wanted
         set body [join [list {*}[::hakdropsizer::regulation::cell_includes $spec $kit $netlist] \
-            [::hakdropsizer::benches::body [file join $build register_timing.spice]] ".option $::hakdropsizer::regulation::options" \
+            [::hakdropsizer::benches::body [file join $build register_timing.spice]] ".option [::hakdropsizer::regulation::options]" \
             [::hakdropsizer::regulation::register_conditions $spec $kit [pattern $spec] [expr {1 - $up}] {}]] \n]
         set direction [expr {$up ? "up" : "down"}]
         set parameters [list dv [expr {$up ? $difference : -$difference}]]

@@ -2,11 +2,17 @@
 # costs seconds of CPU per clock period, so a run never climbs from reset:
 # it starts at the state that the loop predictor gives for the corner and
 # load, with .ic on VOUT, on the 64 register outputs and on the storage
-# nodes inside each flip-flop, settles and measures a fixed window. The
-# 0.1 mA run then steps the load to 1 mA, the 0.5 mA run steps VIN.
+# nodes inside each flip-flop, settles and measures a fixed window. At the
+# corners of the stretch rows (tt) the 0.1 mA run then steps the load to
+# 1 mA and the 0.5 mA run steps VIN; every run writes the register's code
+# at the start of each period.
 namespace eval ::hakdropsizer::regulation {
     variable settle_periods 4
     variable window_periods 32
+    # The corners at which the steps are appended. The locked stretch rows
+    # are judged at tt; a crossing run outside CI gives "all"
+    # (bench regulation --stretch all).
+    variable stretch_corners {tt}
     # after the load step: the run and its last periods, whose band is the
     # steady state that settling is measured against
     variable step_periods 61
@@ -24,7 +30,13 @@ namespace eval ::hakdropsizer::regulation {
     # currents of the reference and reset sources, which carry only gate
     # charge, failed their convergence test at a clock edge and ended runs
     # with a time step too small.
-    variable options {method=gear klu abstol=1e-10}
+    variable solvers {
+        plain {method=gear klu abstol=1e-10}
+        bypass {method=gear klu abstol=1e-10 bypass=1}
+    }
+    variable solver plain
+    # the register's code is read in words of this many bits
+    variable word_bits 16
     variable heavy_load 1e-3
     # The clock is a repeated PWL, rising half a period in and falling in
     # the last edge time of the period. A PULSE source at ss -40 C and 1 mA
@@ -136,8 +148,9 @@ proc ::hakdropsizer::regulation::register_conditions {spec kit on up volts {inst
     return "$keyword\n[join $lines \n]"
 }
 
-# Times of a run at a load: the window, and the step and its figures' spans
-proc ::hakdropsizer::regulation::schedule {spec load} {
+# Times of a run at a load: the window, and where stretch is true the step
+# and its figures' spans
+proc ::hakdropsizer::regulation::schedule {spec load {stretch 1}} {
     variable settle_periods
     variable window_periods
     variable step_periods
@@ -148,6 +161,9 @@ proc ::hakdropsizer::regulation::schedule {spec load} {
     set start [expr {$settle_periods * $period}]
     set end [expr {$start + $window_periods * $period}]
     set schedule [dict create period $period start $start end $end stop $end kind plain]
+    if {!$stretch} {
+        return $schedule
+    }
     if {abs($load - [dict get $spec loop light_load]) <= 1e-6 * $load} {
         set step [expr {$end + $period / 4}]
         set stop [expr {$end + $step_periods * $period}]
@@ -168,11 +184,11 @@ proc ::hakdropsizer::regulation::schedule {spec load} {
 }
 
 # Parameters and control lines of a run at a load
-proc ::hakdropsizer::regulation::control {spec sigma load} {
+proc ::hakdropsizer::regulation::control {spec kit sigma load {stretch 1}} {
     variable max_step
     variable heavy_load
     variable line_step
-    set schedule [schedule $spec $load]
+    set schedule [schedule $spec $load $stretch]
     dict with schedule {}
     set parameters [list iload [number $load] istep [number $load] nsigma [number $sigma]]
     if {$kind eq "load_step"} {
@@ -195,9 +211,104 @@ proc ::hakdropsizer::regulation::control {spec sigma load} {
         lappend lines "meas tran second_mean avg v(vout) from=[number $second_start] to=[number $second_end]"
         lappend wanted second_mean
     }
-    lappend lines "print [join $wanted { }]" "wrdata waveform.txt v(vout) i(vccd)"
+    lappend lines "print [join $wanted { }]" "wrdata waveform.txt v(vout) i(vccd)" {*}[code_lines $spec $kit]
     list $parameters $lines $wanted $schedule
 }
+
+# Control lines that write the register's code: one vector per word of
+# word_bits bits, bit i of a word set where that unit's gate is below half
+# the controller supply, which turns its switch on; codes.txt holds the time
+# and the words
+proc ::hakdropsizer::regulation::code_lines {spec kit {instance x1}} {
+    variable word_bits
+    set half [number [expr {[dict get $kit vdd] / 2.0}]]
+    set units [dict get $spec switch units]
+    set lines {}
+    set names {}
+    for {set first 0} {$first < $units} {incr first $word_bits} {
+        set terms {}
+        for {set bit $first} {$bit < min($units, $first + $word_bits)} {incr bit} {
+            lappend terms "[expr {1 << ($bit - $first)}] * (v($instance.gate$bit) lt $half)"
+        }
+        set name code_word[llength $names]
+        lappend names $name
+        lappend lines "let $name = [join $terms { + }]"
+    }
+    lappend lines "set wr_singlescale" "wrdata codes.txt [join $names { }]"
+}
+
+# The code at the start of each period of a run, from its codes.txt: a list
+# of words per period, period 0 being the start state, each word taken at
+# the last point at or before the period's start
+proc ::hakdropsizer::regulation::read_codes {path period words} {
+    if {![file readable $path]} {
+        error "the code file $path is missing"
+    }
+    set codes {}
+    set count 0
+    set last {}
+    set time {}
+    foreach line [split [::hakdropsizer::views::read_text $path] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        incr count
+        if {[llength $fields] != $words + 1 || [lsearch -not -inline [lmap field $fields {string is double -strict $field}] 1] ne ""} {
+            error "line $count of the code file $path is garbled: [string trim $line]"
+        }
+        set values {}
+        foreach field [lrange $fields 1 end] {
+            if {$field < 0 || $field != round($field)} {
+                error "line $count of the code file $path holds a word that is no whole number: [string trim $line]"
+            }
+            lappend values [expr {round($field)}]
+        }
+        set previous $time
+        set time [lindex $fields 0]
+        if {$previous ne "" && $time < $previous} {
+            error "line $count of the code file $path goes back in time: [string trim $line]"
+        }
+        while {$time > [llength $codes] * $period + 1e-12} {
+            if {$last eq ""} {
+                error "the code file $path starts after the run's start"
+            }
+            lappend codes $last
+        }
+        set last $values
+    }
+    if {$last eq ""} {
+        error "the code file $path holds no point"
+    }
+    while {[llength $codes] * $period <= $time + 1e-12} {
+        lappend codes $last
+    }
+    return $codes
+}
+
+# The number of units on in a code of words
+proc ::hakdropsizer::regulation::code_count {words} {
+    set count 0
+    foreach word $words {
+        for {} {$word > 0} {set word [expr {$word >> 1}]} {
+            incr count [expr {$word & 1}]
+        }
+    }
+    return $count
+}
+
+# Two runs' codes period by period: the number of periods compared and the
+# first period whose code differs, or "" where none does over the shorter run
+proc ::hakdropsizer::regulation::compare_codes {first second} {
+    set periods [expr {min([llength $first], [llength $second])}]
+    for {set k 0} {$k < $periods} {incr k} {
+        if {[lindex $first $k] ne [lindex $second $k]} {
+            return [list $periods $k]
+        }
+    }
+    list $periods {}
+}
+
 
 # Columns {time v(vout) i(vccd)} of the run's waveform, as written by wrdata
 proc ::hakdropsizer::regulation::read_waveform {path} {
@@ -217,7 +328,7 @@ proc ::hakdropsizer::regulation::read_waveform {path} {
         incr count
         if {[llength $words] != 4 || ![string is double -strict [lindex $words 0]]
                 || ![string is double -strict [lindex $words 1]] || ![string is double -strict [lindex $words 3]]} {
-            error "line $count of the waveform $path is garbled: $line"
+            error "line $count of the waveform $path is garbled: [string trim $line]"
         }
         lappend times [lindex $words 0]
         lappend volts [lindex $words 1]
@@ -348,34 +459,83 @@ proc ::hakdropsizer::regulation::noise_sigma {spec} {
     expr {[dict get $sizing comparator_estimate noise_mv] * 1e-3}
 }
 
+# The option line of a solver of the list, "default" naming the benches' own
+proc ::hakdropsizer::regulation::options {{name default}} {
+    variable solvers
+    variable solver
+    if {$name eq "default"} {
+        set name $solver
+    }
+    if {![dict exists $solvers $name]} {
+        error "no solver '$name' (there are default, [join [dict keys $solvers] {, }])"
+    }
+    dict get $solvers $name
+}
+
+# Whether a run at a corner appends its step: stretch is a list of corners
+# or "all"
+proc ::hakdropsizer::regulation::stretched {corner stretch} {
+    expr {$stretch eq "all" || $corner in $stretch}
+}
+
 # One run at a corner and load on a netlist, with a header of models,
 # temperature, seed and vdd. Returns the figures, the measured values, the
-# schedule, the start state and the run's CPU seconds.
-proc ::hakdropsizer::regulation::run {spec kit corner load header netlist {name regulation}} {
+# schedule, the start state, the code at the start of each period and the
+# run's CPU seconds. settings may give stretch (corners, or "all") and
+# solver (a name of the solver list).
+proc ::hakdropsizer::regulation::run {spec kit corner load header netlist {name regulation} {settings {}}} {
+    variable stretch_corners
+    variable word_bits
+    set settings [dict merge [dict create stretch $stretch_corners solver default] $settings]
     set build [::hakdropsizer::target::build_dir $spec]
     set body [::hakdropsizer::benches::body [file join $build regulation.spice]]
     set state [start_state $spec $corner $load]
-    lassign [control $spec [noise_sigma $spec] $load] parameters lines wanted schedule
-    set body [join [list {*}[cell_includes $spec $kit $netlist] $body ".option $::hakdropsizer::regulation::options" \
+    lassign [control $spec $kit [noise_sigma $spec] $load [stretched $corner [dict get $settings stretch]]] parameters lines wanted schedule
+    set body [join [list {*}[cell_includes $spec $kit $netlist] $body ".option [options [dict get $settings solver]]" \
         [initial_conditions $spec $kit $state]] \n]
     set deck [::hakdropsizer::benches::deck "regulation at $corner, [number $load] A" $header $netlist $body $parameters $lines]
     set outcome [::hakdropsizer::ngspice::run $name $deck $wanted]
     set folder [file join [::hakdropsizer::ngspice::runs_dir] $name]
+    set period [expr {1.0 / [dict get $spec fclk]}]
     set waveform [read_waveform [file join $folder waveform.txt]]
-    clock_edges_resolved [lindex $waveform 0] [expr {1.0 / [dict get $spec fclk]}]
+    clock_edges_resolved [lindex $waveform 0] $period
+    set codes [read_codes [file join $folder codes.txt] $period [expr {([dict get $spec switch units] + $word_bits - 1) / $word_bits}]]
     set measured [dict get $outcome figures]
     set figures [figures $spec $load $measured $schedule $waveform [expr {[::hakdropsizer::comparator::offset_target $spec] * 1e-3}]]
-    dict create figures $figures measured $measured schedule $schedule state $state cpu_s [dict get $outcome cpu_s] folder $folder
+    dict create figures $figures measured $measured schedule $schedule state $state codes $codes \
+        cpu_s [dict get $outcome cpu_s] folder $folder
 }
 
-# signoff's command bench at SIGNOFF_CORNER and SIGNOFF_ILOAD
+# signoff's command bench at SIGNOFF_CORNER and SIGNOFF_ILOAD, with
+# --stretch CORNERS (a comma list, or all) and --solver NAME before the
+# target
 proc ::hakdropsizer::regulation::command {args} {
+    set settings {}
+    while {[string match --* [lindex $args 0]]} {
+        set args [lassign $args option value]
+        if {$value eq ""} {
+            error "the option $option of the regulation bench needs a value"
+        }
+        switch -- $option {
+            --stretch {
+                dict set settings stretch [expr {$value eq "all" ? "all" : [split $value ,]}]
+            }
+            --solver {
+                options $value
+                dict set settings solver $value
+            }
+            default {
+                error "no option '$option' of the regulation bench (there are --stretch and --solver)"
+            }
+        }
+    }
     signoff_environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_ILOAD}
     lassign [::hakdropsizer::target::load {*}$args] spec kit
     set result [run $spec $kit $::env(SIGNOFF_CORNER) $::env(SIGNOFF_ILOAD) \
-        [file normalize $::env(SIGNOFF_HEADER)] [file normalize $::env(SIGNOFF_NETLIST)]]
+        [file normalize $::env(SIGNOFF_HEADER)] [file normalize $::env(SIGNOFF_NETLIST)] regulation $settings]
     lassign [dict get $result state] code volts
     puts "start state: code $code, VOUT [number $volts] V (predicted); CPU [format %.1f [dict get $result cpu_s]] s"
+    puts "code at the start of each period: [lmap word [dict get $result codes] {code_count $word}]"
     set figures [dict get $result figures]
     if {[dict exists $figures settling_bound]} {
         if {[dict get $figures settling_bound]} {
@@ -611,4 +771,53 @@ proc ::hakdropsizer::regulation::corner_map {spec corner} {
         error "no corner '$corner' in the tool's corner list"
     }
     ::hakdropsizer::predictor::corner_map [::hakdropsizer::views::sizing $spec switch] $triple
+}
+
+# The one codes.txt of a regulation run under a folder (a run folder, or
+# the output folder of one signoff sim of one corner and load)
+proc ::hakdropsizer::regulation::code_file {folder} {
+    if {![file isdirectory $folder]} {
+        error "the folder $folder is missing"
+    }
+    set found {}
+    set pending [list $folder]
+    while {[llength $pending]} {
+        set pending [lassign $pending current]
+        foreach path [lsort [glob -nocomplain -directory $current *]] {
+            if {[file isdirectory $path] && [file type $path] ne "link"} {
+                lappend pending $path
+            } elseif {[file tail $path] eq "codes.txt"} {
+                lappend found $path
+            }
+        }
+    }
+    if {[llength $found] != 1} {
+        error "the folder $folder holds [llength $found] code files (codes.txt), not one"
+    }
+    lindex $found 0
+}
+
+# The trial of a solver setting: two runs' codes compared period by period.
+# Returns the text and whether every period's code is the same.
+proc ::hakdropsizer::regulation::code_report {spec first second} {
+    variable word_bits
+    set period [expr {1.0 / [dict get $spec fclk]}]
+    set words [expr {([dict get $spec switch units] + $word_bits - 1) / $word_bits}]
+    set paths [list [code_file $first] [code_file $second]]
+    set codes [lmap path $paths {read_codes $path $period $words}]
+    lassign [compare_codes {*}$codes] periods differs
+    set lines {}
+    foreach path $paths series $codes {
+        lappend lines "$path: [llength $series] period starts, codes [lmap word $series {code_count $word}]"
+    }
+    if {[llength [lindex $codes 0]] != [llength [lindex $codes 1]]} {
+        lappend lines "the two runs hold [llength [lindex $codes 0]] and [llength [lindex $codes 1]] period starts: they are not the same run"
+        return [list [join $lines \n] 0]
+    }
+    if {$differs eq ""} {
+        lappend lines "the same code, every bit, at each of the $periods period starts"
+        return [list [join $lines \n] 1]
+    }
+    lappend lines "the codes part at the start of period $differs: [lindex $codes 0 $differs] against [lindex $codes 1 $differs] (words of $word_bits bits, unit 0 lowest)"
+    list [join $lines \n] 0
 }

@@ -183,7 +183,7 @@ proc ::hakdropsizer::startup::run {spec kit corner load header netlist vdd {name
     set parameters [list iload [$number $load] trelease [$number [dict get $schedule release]] \
         nsigma [$number [::hakdropsizer::regulation::noise_sigma $spec]]]
     set body [join [list {*}[::hakdropsizer::regulation::cell_includes $spec $kit $netlist] \
-        [::hakdropsizer::benches::body [file join $build startup.spice]] ".option $::hakdropsizer::regulation::options" \
+        [::hakdropsizer::benches::body [file join $build startup.spice]] ".option [::hakdropsizer::regulation::options]" \
         [::hakdropsizer::regulation::register_conditions $spec $kit [mixed_code $spec] 1 0]] \n]
     set cpu 0.0
     foreach {part part_schedule} [list reset [dict replace $schedule stop [dict get $schedule release]] whole $schedule] {

@@ -5,11 +5,11 @@ hakdropsizer sizes a comparator-based digital LDO for an SRAM supply domain and 
 ## Set-up
 
     make          # size the comparator and the unit switch, predict the loop, write the views and the comparator's layout, run the model check (embedded sky130 target)
-    make test     # all that CI runs: the build, our tests, signoff run, and the open items
+    make test     # all that CI runs: the build, our tests beside signoff run, and the open items
 
 `make SPEC=specs/NAME.tcl` takes another target. Generated GDS, netlists and runs stay under `build/`.
 
-`make test` starts with the reference run, one `comparator_offset` sample at tt on the schematic with one ngspice thread (the fixed deck `tests/cases/reference_run.sp`), and prints the CPU time of each part (the build with its sizing, each test file, `signoff run`) and of the whole, in seconds and in reference runs. Machines of our kind differ about four times in speed, so costs are compared in reference runs.
+`make test` starts with the reference run, one `comparator_offset` sample at tt on the schematic with one ngspice thread (the fixed deck `tests/cases/reference_run.sp`), and prints the CPU time of each part (the build with its sizing, each test file, `signoff run`) and of the whole, in seconds and in reference runs, with each part's wall time and the share of the cores that it kept busy. Machines of our kind differ about four times in speed, so costs are compared in reference runs. The test files run side by side, each in its own tclsh and run folder (`tclsh tests/all.tcl [FILE ...]`; `HAKDROPSIZER_TEST_JOBS` sets how many at once), and the whole suite runs at a lower priority beside `signoff run`, so that it takes the cores that the sign-off's last benches leave idle.
 
 ## Tools
 
@@ -31,7 +31,8 @@ The project needs tclsh 8.6 with tcllib, ngspice 45, xschem 3.4, Magic 8.3, Netg
 | `bin/hakdropsizer layout [SPEC]` | writes and runs the Magic script; `build/NAME/dldo_comparator.gds` |
 | `bin/hakdropsizer centroid [SPEC]` | the centroid check of the input quad on Magic's flat extraction |
 | `bin/hakdropsizer bench comparator_noise` | the noise bench, run by `signoff` as a command bench |
-| `bin/hakdropsizer bench regulation` | the regulation bench of the whole regulator, run by `signoff` as a command bench at each corner and load (reads `SIGNOFF_CORNER` and `SIGNOFF_ILOAD`) |
+| `bin/hakdropsizer bench regulation [--stretch CORNERS] [--solver NAME]` | the regulation bench of the whole regulator, run by `signoff` as a command bench at each corner and load (reads `SIGNOFF_CORNER` and `SIGNOFF_ILOAD`); the load and VIN steps of the stretch rows are appended at tt, or at the corners given (a comma list, or `all`); the solver is `plain` or `bypass`. Every run writes the register's code at each period's start to `codes.txt` and prints the unit counts. In `signoff sim`, `-D stretch=all` and `-D solver=NAME` set the two |
+| `bin/hakdropsizer compare-codes RUN RUN [SPEC]` | two regulation runs' codes compared bit by bit at the start of each period (RUN: a run folder, or the `--out` folder of one `signoff sim` run); exits 1 where they part, naming the first period |
 | `bin/hakdropsizer bench dropout` | every switch on and the load ramped: the load at which VOUT falls to its limit, against the sizing table's figure (reads `SIGNOFF_CORNER`) |
 | `bin/hakdropsizer bench startup` | power-up with `rst_n` low from a mixed code, then the climb and the mean VOUT after it (reads `SIGNOFF_CORNER` and `SIGNOFF_ILOAD`) |
 | `bin/hakdropsizer bench register_timing` | the register's setup margin after both direction changes (reads `SIGNOFF_CORNER`) |
