@@ -42,13 +42,25 @@ tests:
 signoff:
 	signoff run signoff/$(NAME).toml
 
+# Whole-block runs held in memory at once. One run of the regulator holds
+# about 2.0 GB (2.25 GB before its benches kept only the vectors they read),
+# and eight sign-off runs with the test files beside them ran a 24 GB
+# machine out of memory, so the count of runs at once is set from the
+# memory at 2.2 GB a run: two for the tests, the rest for signoff run, and
+# never more than the cores.
+CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+RUNS_IN_MEMORY := $(shell awk '/^MemTotal:/ { printf "%d", $$2 / (2.2 * 1024 * 1024) }' /proc/meminfo)
+TEST_RUNS := 2
+SIGNOFF_JOBS := $(shell n=$$(( $(RUNS_IN_MEMORY) - $(TEST_RUNS) )); [ $$n -gt $(CORES) ] && n=$(CORES); [ $$n -lt 1 ] && n=1; echo $$n)
+
 # All that CI runs: the reference run, the build (whose committed views must
 # come out unchanged), then our tests beside the sign-off, and the open
 # items. Each part's CPU and wall time and share of the cores are printed,
-# the CPU in seconds and in reference runs. The tests run at a lower
-# priority, so that they take the cores that the sign-off leaves idle (its
-# last benches run one or a few at a time) without slowing its runs, and
-# their output is printed whole when they end.
+# the CPU in seconds and in reference runs. The tests run two files at a
+# time with one ngspice run each, at a lower priority, so that they take
+# the cores that the sign-off leaves idle (its last benches run one or a
+# few at a time) without slowing its runs; their output is printed whole
+# when they end.
 test:
 	@tests/cost --start
 	@rm -f build/reference_cpu_s build/tests.out build/tests.status
@@ -57,10 +69,10 @@ test:
 	@if git rev-parse --git-dir >/dev/null 2>&1; then \
 		git diff --exit-code --stat -- sky130 || { echo "the committed views under sky130/ differ from the built ones"; exit 1; }; \
 	fi
-	@echo "tests beside the sign-off; the tests' output follows when they end"
-	@( nice -n 10 tests/cost tests $(MAKE) --no-print-directory tests > build/tests.out 2>&1; \
-		echo $$? > build/tests.status; cat build/tests.out ) & \
-	status=0; tests/cost signoff $(MAKE) --no-print-directory signoff || status=$$?; \
+	@echo "tests beside the sign-off ($(TEST_RUNS) test files of one run each, signoff run -j $(SIGNOFF_JOBS), $(CORES) cores, room for $(RUNS_IN_MEMORY) whole-block runs in memory); the tests' output follows when they end"
+	@( HAKDROPSIZER_TEST_JOBS=$(TEST_RUNS) HAKDROPSIZER_JOBS=1 nice -n 10 tests/cost tests $(MAKE) --no-print-directory tests \
+		> build/tests.out 2>&1; echo $$? > build/tests.status; cat build/tests.out ) & \
+	status=0; tests/cost signoff signoff run -j $(SIGNOFF_JOBS) signoff/$(NAME).toml || status=$$?; \
 	wait; \
 	[ "$$(cat build/tests.status 2>/dev/null)" = 0 ] || { echo "the tests failed or did not end"; status=1; }; \
 	exit $$status

@@ -326,6 +326,55 @@ within 3 ns of the two clock edges, so the 10 ns longest step costs little.
      - 384 s against 398 s of CPU, and another limit cycle (mean error
        2.78 against 1.27 mV). The bench keeps 10 ns.
 
+Bypass trial
+~~~~~~~~~~~~
+
+A limit cycle either keeps every decision or flips one and runs on in
+another mode, so a solver setting is judged by the register's code, bit by
+bit, at the start of every period of the settle and the window, and not by
+a band on the figures. Each point ran twice with ``signoff sim
+signoff/dldo_sky130.toml regulation --schematic`` on 2026-12-23, in the
+working tree of 7594e1d with the code writer of 597a1f0 (the same
+regulator and bench), once with ``-D solver=plain`` (``method=gear klu
+abstol=1e-10``) and once with ``-D solver=bypass`` (the same and
+``bypass=1``). The six runs ran side by side, each with one ngspice thread
+and its own folder. Each pair was compared with ``hakdropsizer
+compare-codes``. The points are the three nearest a limit, and none of them
+carries a stretch step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Point
+     - Codes over 37 period starts
+     - Figures, plain / bypass
+     - CPU, plain / bypass
+   * - ss -40 C, 0.1 mA
+     - the same, every bit
+     - mean error 0.080 / 0.082 mV, iq 15.017 / 14.995 uA
+     - 344.5 / 250.9 s
+   * - ff -40 C, 0.5 mA
+     - the same, every bit
+     - mean error 3.89 / 3.89 mV, ripple 30.311 / 30.302 mV, iq
+       16.981 / 16.949 uA
+     - 425.6 / 289.0 s
+   * - tt, 1 mA
+     - the same up to period 14; at the start of period 15 plain reads 49
+       units and bypass 47. Over periods 13 to 21 the codes run 49 48 49
+       48 47 48 49 48 49 with plain and 49 48 47 48 49 48 47 48 49 with
+       bypass, and they agree again from period 21 on
+     - mean error 1.33 / 0.82 mV, lowest VOUT 1.49107 / 1.49107 V, iq
+       16.544 / 16.312 uA
+     - 319.1 / 233.3 s
+
+``bypass=1`` saved 27 to 32% of the CPU, but at tt and 1 mA it flipped the
+decision of period 14, and the mean error moved by half a millivolt. The
+rule was that bypass is used only if the codes are the same at all three
+points, so no bench uses it. The solver stays ``plain``; ``bypass`` stays in
+the bench's list for the trial, which is to be repeated on the extracted
+netlist once the regulator is laid out.
+
 Dropout, start-up and register-timing runs
 ------------------------------------------
 

@@ -228,15 +228,34 @@ inverters back from ``Q``.
    * - Load
      - Run
    * - 0.1 mA
-     - 4 periods of settling, the 32-period window, then the load steps to
-       1 mA with a 100 ns edge a quarter period after the window, and the
-       run goes on for 61 periods
+     - 4 periods of settling and the 32-period window; at tt the load then
+       steps to 1 mA with a 100 ns edge a quarter period after the window,
+       and the run goes on for 61 periods
    * - 0.5 mA
-     - settling and the window, then VIN steps from 1.8 to 1.9 V with a
-       100 ns edge, 8 more periods of settling and a second window of 16
-       periods
+     - settling and the window; at tt VIN then steps from 1.8 to 1.9 V
+       with a 100 ns edge, followed by 8 more periods of settling and a
+       second window of 16 periods
    * - 1 mA
      - settling and the window
+
+The locked limits judge the stretch rows (undershoot, settling and line
+regulation) at tt alone, so the steps are appended only there
+(``--stretch``, tt by default). They cost 61 and 24 periods, which was 44%
+of the regulation runs' periods while they ran at every corner. The
+crossing run of the stretch rows at every corner is
+``signoff sim signoff/dldo_sky130.toml regulation --schematic --corner C
+-D stretch=all`` for each corner C. Its latest figures are under "Results
+on the schematic".
+
+Every run writes the register's code at the start of each period to
+``codes.txt`` (four words of 16 units, a unit's bit set where its gate lies
+below half the supply) and prints the unit counts. ``hakdropsizer
+compare-codes`` compares two runs bit by bit, period by period, which is
+how a solver setting is judged (the Run times notes). The test
+codes-sense in ``tests/regulation.test`` reads the codes of a short run.
+They form a thermometer from the start state. In each of the five periods
+in which VOUT lay more than 1 mV from VREF at the comparator's edge, the
+code moved one unit, up below VREF and down above it.
 
 The clock rises half a period into each period and falls in the last
 100 ps of it. It is a repeated PWL source, not a PULSE. With a PULSE clock,
@@ -574,16 +593,51 @@ three stages of it account for that fall.
 
 With two delay cells and a PULSE clock (CI run of 3e3f4fe) ss -40 C at
 0.1 mA read -21.1 mV and missed the 20 mV row; it now reads +0.08 mV, and
-we have not separated which change, or another limit cycle, moved it. The
-load step from 0.1 to 1 mA pulls VOUT down by 1.44 to 1.45 V at every
-corner (the stretch row, now judged at tt only, allows 100 mV), because the
-register climbs one unit per period and needs about 40 periods to carry
-1 mA. It settles in 4.3 to 5.0 us. The line regulation over the VIN step
-reads -57 to +29 mV/V against 5 mV/V: the mean of a limit cycle over 16
-periods moves by more than the 0.5 mV that the row allows for 0.1 V, so the
-figure mostly shows which cycle the loop took after the step. These are
-the figures that the coarse-fine carry of the next release is meant to
-improve.
+we have not separated which change, or another limit cycle, moved it.
+
+The stretch figures below come from the CI run of 7594e1d (clean clone,
+2026-12-22), the last that appended the steps at every corner. Its
+regulator and benches are the same as today's, so it serves as the
+crossing run of the stretch rows. Since 597a1f0 the steps run at tt alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Undershoot (mV)
+     - Settling (us)
+     - Line regulation (mV/V)
+   * - tt
+     - 1448.9
+     - 4.73
+     - -56.99
+   * - ss -40 C
+     - 1453.7
+     - 4.63
+     - 23.28
+   * - ss 125 C
+     - 1447.7
+     - 5.03 (a lower bound: VOUT was still outside its band one period
+       before the band began)
+     - 29.03
+   * - ff -40 C
+     - 1447.5
+     - 4.93
+     - -53.05
+   * - ff 125 C
+     - 1441.2
+     - 4.33
+     - -9.59
+
+The load step from 0.1 to 1 mA pulls VOUT down by 1.44 to 1.45 V at every
+corner, against the stretch row's 100 mV. The register climbs one unit per
+period and needs about 40 periods to carry 1 mA. The line regulation over
+the VIN step reads -57 to +29 mV/V against 5 mV/V. Over 16 periods, the
+mean of a limit cycle moves by more than the 0.5 mV that the row allows for
+0.1 V, so the figure mostly shows which cycle the loop took after the step.
+These are the figures that the coarse-fine carry of the next release is
+meant to improve.
 
 The dropout bench in the same run gave the same figures as in the CI run
 of 325508d, since its code stays at the top:

@@ -73,8 +73,8 @@ test dropout-ramp "two periods at half the table's load, then a ramp to one and 
     set schedule [::hakdropsizer::dropout::schedule $spec 1.4e-3]
     lassign [::hakdropsizer::dropout::control $spec $schedule] lines wanted
     list [lmap name {iload_low iload_high tsettle tramp stop} {format %.4g [dict get $schedule $name]}] \
-        [lindex $lines 1] [llength $wanted]
-} -result {{0.0007 0.0021 2e-07 1e-06 1.2e-06} {meas tran vin_current_at_limit find i(VIN) when v(vout)=1.47 fall=1} 66}
+        [lindex $lines 2] [llength $wanted] [string range [lindex $lines 0] 0 39]
+} -result {{0.0007 0.0021 2e-07 1e-06 1.2e-06} {meas tran vin_current_at_limit find i(VIN) when v(vout)=1.47 fall=1} 66 {save v(vout) i(VIN) v(level) v(x1.gate0)}}
 
 test dropout-table-hand "the table's least maximum load over the corners lies just above the sizing's target, 1.25 times 1 mA" -body {
     set least Inf

@@ -54,7 +54,8 @@ proc ::hakdropsizer::dropout::control {spec schedule} {
     set number ::hakdropsizer::regulation::number
     set period [expr {1.0 / [dict get $spec fclk]}]
     set limit [dict get $spec switch vout_min]
-    set lines [list "tran [$number [expr {$period / 100}]] [$number [dict get $schedule stop]] 0 [$number $::hakdropsizer::regulation::max_step]" \
+    set lines [list [::hakdropsizer::regulation::save_line $spec {i(VIN) v(level)}] \
+        "tran [$number [expr {$period / 100}]] [$number [dict get $schedule stop]] 0 [$number $::hakdropsizer::regulation::max_step]" \
         "meas tran vin_current_at_limit find i(VIN) when v(vout)=$limit fall=1" \
         "meas tran load_at_limit find v(level) when v(vout)=$limit fall=1"]
     set wanted {vin_current_at_limit load_at_limit}

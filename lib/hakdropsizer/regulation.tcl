@@ -198,7 +198,7 @@ proc ::hakdropsizer::regulation::control {spec kit sigma load {stretch 1}} {
         lappend parameters tline [number $step] dvin [number $line_step]
     }
     set window "from=[number $start] to=[number $end]"
-    set lines [list "tran [number [expr {$period / 100}]] [number $stop] 0 [number $max_step]" \
+    set lines [list [save_line $spec {i(vccd)}] "tran [number [expr {$period / 100}]] [number $stop] 0 [number $max_step]" \
         "meas tran vout_mean avg v(vout) $window" \
         "meas tran vout_high max v(vout) $window" \
         "meas tran vout_low min v(vout) $window" \
@@ -213,6 +213,18 @@ proc ::hakdropsizer::regulation::control {spec kit sigma load {stretch 1}} {
     }
     lappend lines "print [join $wanted { }]" "wrdata waveform.txt v(vout) i(vccd)" {*}[code_lines $spec $kit]
     list $parameters $lines $wanted $schedule
+}
+
+# The control line that keeps only the vectors that a whole-block bench
+# reads: VOUT, the given ones and the 64 gates. A run that kept every node
+# held about 2.2 GB after 97 periods, and eight of them beside the test
+# files ran the machine out of memory.
+proc ::hakdropsizer::regulation::save_line {spec extra {instance x1}} {
+    set vectors [list v(vout) {*}$extra]
+    foreach bit [bits $spec] {
+        lappend vectors v($instance.gate$bit)
+    }
+    return "save [join $vectors { }]"
 }
 
 # Control lines that write the register's code: one vector per word of

@@ -71,7 +71,8 @@ proc ::hakdropsizer::startup::schedule {spec climb} {
 proc ::hakdropsizer::startup::control {spec schedule vdd} {
     set number ::hakdropsizer::regulation::number
     dict with schedule {}
-    set lines [list "tran [$number [expr {$period / 100}]] [$number $stop] 0 [$number $::hakdropsizer::regulation::max_step]"]
+    set lines [list [::hakdropsizer::regulation::save_line $spec {}] \
+        "tran [$number [expr {$period / 100}]] [$number $stop] 0 [$number $::hakdropsizer::regulation::max_step]"]
     set wanted {}
     foreach bit [::hakdropsizer::regulation::bits $spec] {
         lappend lines "meas tran gate${bit}_low min v(x1.gate$bit) from=[$number $period] to=[$number $release]"
