@@ -43,11 +43,11 @@ signoff:
 	signoff run signoff/$(NAME).toml
 
 # Whole-block runs held in memory at once. One run of the regulator holds
-# about 2.0 GB (2.25 GB before its benches kept only the vectors they read),
-# and eight sign-off runs with the test files beside them ran a 24 GB
-# machine out of memory, so the count of runs at once is set from the
-# memory at 2.2 GB a run: two for the tests, the rest for signoff run, and
-# never more than the cores.
+# about 1.9 GiB (2.15 GiB before its benches kept only the vectors they
+# read), and eight sign-off runs with the test files beside them ran a
+# 23.5 GiB machine out of memory, so the count of runs at once is set from
+# the memory at 2.2 GiB a run: two for the tests, the rest for signoff run,
+# and never more than the cores.
 CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 RUNS_IN_MEMORY := $(shell awk '/^MemTotal:/ { printf "%d", $$2 / (2.2 * 1024 * 1024) }' /proc/meminfo)
 TEST_RUNS := 2

@@ -325,7 +325,10 @@ stands in ``signoff/pending``.
        cost 14,364 s of CPU in the CI run of 3e3f4fe (1,750 to 2,640
        reference runs, by the two reference runs of that CI run), so the
        sky130 configuration alone is above the 1,800 allowed for all three;
-       the table says what is left.
+       the table says what is left. The plan's line is now 4,000 reference
+       runs on 8 cores of the slower machine, 2,700 of them for sky130
+       after extraction; the measured shares and the estimates stand at
+       the top of the table (T1).
    * - M1
      - The kit's combined library fails BSIM4's parameter check on the
        ``pfet_01v8_hvt`` of W 0.42 um and L 0.5 um in its ss section
@@ -371,10 +374,17 @@ stands in ``signoff/pending``.
        before the controller's layout; the longest runs start first; the
        first extracted run is timed before the faults are planted and the
        shares are set again from it.
-     - Open. To be covered by the budget table of the Run times notes with
-       ``make test``'s printed wall time, CPU time and share of the cores
-       (the CI-hour repair, next), and by the timed first run of the whole
-       layout (step 3, last part).
+     - In part. The stretch steps run at tt alone; ``bypass`` was tried
+       and left out (T5); the test files run side by side beside
+       ``signoff run``, and ``make test`` prints each part's wall time, CPU
+       time and share of the cores. In ``.ci/run`` of 0f806f2 ``make test``
+       took 8,666 s of CPU (2,490 reference runs of 3.48 s) and 1,696 s on
+       8 cores, 64% of the cores, against 2,344 s for 7594e1d. The budget
+       table of the Run times notes estimates the sky130 configuration
+       after extraction with its faults at about 4,370 of its reference
+       runs, 3,400 with the gated row clocks (next issue), against 2,700.
+       That stays open until the first extracted run is timed and the
+       allocation is redone from it (step 3, last part).
    * - T2
      - The regulation bench injects the sizing's 0.27 mV of noise at every
        corner, while the noise row accepts an extracted comparator of up
@@ -432,5 +442,12 @@ stands in ``signoff/pending``.
        with and without it over the settle and the window at ss -40 C and
        0.1 mA, ff -40 C and 0.5 mA and tt and 1 mA, and the trial is
        repeated on the extracted netlist.
-     - Open. No bench uses ``bypass`` today. To be covered by the recorded
-       trial of the CI-hour repair (next) in the Run times notes.
+     - The trial of the Run times notes (``signoff sim`` with ``-D
+       solver=plain`` and ``-D solver=bypass``, compared by ``hakdropsizer
+       compare-codes``): the codes were the same, every bit, over 37 period
+       starts at ss -40 C and 0.1 mA and at ff -40 C and 0.5 mA, but at
+       tt and 1 mA bypass flipped the decision of period 14 and the mean
+       error moved from 1.33 to 0.82 mV. No bench uses ``bypass``; the trial
+       is to be repeated on the extracted netlist. ``tests/regulation.test``
+       (codes-read, codes-bad, codes-compare, codes-report, codes-sense)
+       covers the code's reading and comparison.

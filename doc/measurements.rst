@@ -23,6 +23,101 @@ same sample read through ``.lib`` took 10 to 11 s.
 Budget
 ------
 
+The plan's line (section "CI and budgets" of the plan): the whole ``make
+test``, three configurations with every fault, within 60 minutes on 8
+cores of the slower machine, which is about 4,000 reference runs of CPU.
+Of it, at most 2,700 are for the sky130 configuration after extraction
+with its faults, 1,000 for SG13G2 and 300 for the timer. The measured
+figures are from ``.ci/run`` of commit 0f806f2 in a clean clone with an
+empty HOME on this 8-core machine on 2026-12-23. Its reference run took
+3.48 s, and the sky130 regulator was still judged on its schematic. That
+run failed one test (ngspice-cores, which read the pool width that
+``make test`` now sets for the tests, mended in the next commit), and its
+costs are complete.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Item
+     - Budget
+     - Measured, or estimated from the cost of a period and of a start
+   * - whole ``make test``, three configurations with every fault
+     - 60 minutes on 8 cores of the slower machine, about 4,000 reference
+       runs
+     - sky130 alone, on the schematic: 8,666 s of CPU, 2,490 reference
+       runs of 3.48 s, 1,696 s of wall time on 8 cores, 64% of the cores
+   * - sky130: comparator, regulator after extraction, their tests and
+       faults
+     - 2,700 reference runs
+     - today 2,490 (build 139 s, tests 776 s, ``signoff run`` 7,747 s); after
+       extraction about 15,200 s, 4,370 reference runs (below); with
+       the gated row clocks of the next issue about 11,800 s, 3,400
+   * - SG13G2 configuration (schematics, corners, Monte Carlo)
+     - 1,000
+     - not built; about 10,900 s, 3,130 reference runs, if its
+       whole-block runs cost 1.45 times sky130's
+   * - replica timer
+     - 300
+     - not built; about 750 s, 215 reference runs
+   * - ``hakdropsizer size`` on sky130
+     - 5 minutes on 2 cores of the faster machine
+     - 134 s on 2 cores (below)
+   * - one predictor point
+     - 1 s
+     - 40 to 70 ms
+
+Cost of a period and of a start, from the same run and from two runs side
+by side on the quiet machine afterwards:
+
+- A start of the whole regulator costs 15.6 s of CPU: parsing, expansion
+  and the operating point with ``.ic``, from the tt and 1 mA deck of that
+  run stopped after 1 ns. The same deck over 10 periods took 80.6 s, so a
+  period costs 6.5 s there, about 1.9 reference runs.
+- Under the CI run's load (eight sign-off runs and two test runs) a
+  period costs about 7.2 s. The 1 mA run at tt took 278 s for 36
+  periods, the 0.5 mA run 456 s for 60 and the 0.1 mA run 745 s for 97.
+  Across the five corners the 36-period runs took 265 to 439 s.
+- The fifteen regulation runs took 5,293 s of CPU, the dropout bench 498 s,
+  the start-up bench 778 s and the register-timing bench 310 s, so the
+  whole-block benches took 6,877 s of the sign-off's 7,747 s. The
+  comparator's benches, DRC, LVS, extraction and the three faults took
+  the rest, about 870 s.
+
+The estimate after extraction takes the plan's 1.5 times the schematic's
+cost for every whole-block run (10,300 s). It adds the two faults of
+step 3: ``half_unit_width`` names ``spec:max_load``, which costs the dropout
+bench at five corners (750 s), and ``half_mim_fingers`` names
+``spec:ripple``, which costs the 0.5 mA runs at five corners, 204 periods
+and five starts (2,350 s). With the comparator's part, the build and the
+tests unchanged, that gives about 15,200 s, or 4,370 reference runs of
+3.48 s, against 2,700. A reference run of 3.48 s is a fast one: the plan
+counts 5.9 s, at which the same CPU is 2,580. The gated row clocks cut
+a period by about a quarter in the review's trial, which brings the
+estimate to about 11,800 s (3,400 of 3.48 s). The first extracted run is
+timed before the faults are planted, and the allocation is redone from it
+(the last part of step 3). SG13G2 is estimated as the sky130 schematic's
+whole-block runs at 1.45 times the CPU (the register's PSP models),
+with a comparator part like sky130's. The timer's estimate is one
+co-simulation of 36 periods at tt and fifteen replays of its column.
+
+Cores kept busy in that run, from the number of ngspice processes sampled
+every 20 s: eight to ten ran from 40 s to 902 s (the sign-off's fifteen
+regulation runs, the dropout, noise and offset benches, and the tests
+beside them, two files of one run each at a lower priority). Fewer than
+eight ran from 943 s on. One ran from 1,223 s to 1,704 s: the start-up
+bench, one run of 104 periods, which ``signoff`` starts after every bench
+of the locked rows (it orders benches by their rows, the locked file's
+first), so its place is not ours to set. The tests took 1,177 s of wall
+time beside the sign-off, against about 710 s of CPU one after another
+before. In the CI run of 7594e1d, with every part one after another and
+the stretch steps at every corner, ``make test`` took 11,644 s of CPU
+(2,733 reference runs of 4.26 s) and 2,344 s of wall time. That is 62% of
+the cores, against 64% now, in 72% of the wall time.
+
+The first budget line (1,800 reference runs for all three configurations,
+replaced by the plan's line above):
+
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
@@ -374,6 +469,44 @@ rule was that bypass is used only if the codes are the same at all three
 points, so no bench uses it. The solver stays ``plain``; ``bypass`` stays in
 the bench's list for the trial, which is to be repeated on the extracted
 netlist once the regulator is laid out.
+
+Memory of a whole-block run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first CI run of 597a1f0 ran the test files eight at a time, each with
+a pool as wide as the cores, beside ``signoff run -j 8``. The kernel ran
+out of memory and killed the two longest regulation runs (tt at 0.1 and
+0.5 mA, exit status 137; the one that the kernel log names held 2.15 GiB). Measured afterwards with
+``/usr/bin/time -v`` on the tt deck, four runs side by side:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Run
+     - Largest resident size
+     - User CPU
+   * - 3 periods, every vector kept
+     - 1.88 GiB
+     - 34.2 s
+   * - 3 periods, ``save`` of VOUT, the supply current and the 64 gates
+     - 1.86 GiB
+     - 32.1 s
+   * - 30 periods, every vector kept
+     - 2.14 GiB
+     - 235.0 s
+   * - 30 periods, the same ``save``
+     - 1.86 GiB
+     - 218.9 s
+
+About 1.86 GiB is held before the first time point, whatever is saved.
+The comparator's reference run holds 44 MiB. The regulation, start-up and
+dropout benches now save only the vectors that they read. ``make test``
+counts the whole-block runs that fit in memory at 2.2 GiB each: 10 on
+this machine's 23.5 GiB. It gives two of them to the tests, two files at a time
+with one ngspice run each, and the rest to ``signoff run -j``, never more
+than the cores. In the CI run of 0f806f2 the most memory in use was
+17.5 GiB with ten ngspice runs (``free``, sampled every 20 s).
 
 Dropout, start-up and register-timing runs
 ------------------------------------------

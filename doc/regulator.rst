@@ -307,8 +307,9 @@ linearly to nothing at 0 V.
        row
    * - line_regulation_mv_per_v
      - 0.5 mA
-     - the second window's mean less the first window's, over the 0.1 V
-       step
+     - the magnitude of the second window's mean less the first window's,
+       over the 0.1 V step (signed until 0f806f2, when ``signoff`` noted
+       that -57 mV/V met the 5 mV/V row by its sign alone)
 
 The figures come from ngspice's ``meas`` in the run. ``tests/regulation.test``
 reads the same run's waveform a second time in Tcl and compares the mean,
@@ -599,6 +600,11 @@ The stretch figures below come from the CI run of 7594e1d (clean clone,
 2026-12-22), the last that appended the steps at every corner. Its
 regulator and benches are the same as today's, so it serves as the
 crossing run of the stretch rows. Since 597a1f0 the steps run at tt alone.
+The CI run of 0f806f2, with the steps at tt alone, gave every row the same
+figure as that run, to the digits that ``signoff`` records. The exception is
+iq at 0.1 mA at the four other corners, which rose by 0.004 to 0.006 uA.
+Those runs now end at the window's end, and we did not trace the
+difference further.
 
 .. list-table::
    :header-rows: 1
@@ -607,7 +613,7 @@ crossing run of the stretch rows. Since 597a1f0 the steps run at tt alone.
    * - Corner
      - Undershoot (mV)
      - Settling (us)
-     - Line regulation (mV/V)
+     - Change of the mean over the VIN step (mV/V)
    * - tt
      - 1448.9
      - 4.73
@@ -630,8 +636,9 @@ crossing run of the stretch rows. Since 597a1f0 the steps run at tt alone.
      - 4.33
      - -9.59
 
-The load step from 0.1 to 1 mA pulls VOUT down by 1.44 to 1.45 V at every
-corner, against the stretch row's 100 mV. The register climbs one unit per
+The line regulation row takes the magnitude of the last column, 9.6 to
+57.0 mV/V. The load step from 0.1 to 1 mA pulls VOUT down by 1.44 to
+1.45 V at every corner, against the stretch row's 100 mV. The register climbs one unit per
 period and needs about 40 periods to carry 1 mA. The line regulation over
 the VIN step reads -57 to +29 mV/V against 5 mV/V. Over 16 periods, the
 mean of a limit cycle moves by more than the 0.5 mV that the row allows for

@@ -66,17 +66,42 @@ test ngspice-pool-failure "one failed run in a pool fails the pool after every r
     list [::testing::message {::hakdropsizer::ngspice::pool $jobs}] [file exists [file join $::env(HAKDROPSIZER_RUNS) driver-pool-ok run.log]]
 } -match glob -result {{ngspice run */driver-pool-bad printed no figure nothing} 1}
 
-test ngspice-cores "the pool is as wide as the cores that nproc sees, whatever OMP_NUM_THREADS says" -body {
-    set saved [expr {[info exists ::env(OMP_NUM_THREADS)] ? $::env(OMP_NUM_THREADS) : ""}]
-    set ::env(OMP_NUM_THREADS) 1
-    set width [::hakdropsizer::ngspice::cores]
-    if {$saved eq ""} {
-        unset ::env(OMP_NUM_THREADS)
-    } else {
-        set ::env(OMP_NUM_THREADS) $saved
+# The environment variables of a script, set to the values given ("" to
+# unset one) while it runs and put back afterwards
+proc with_environment {values script} {
+    set saved {}
+    foreach {name value} $values {
+        dict set saved $name [expr {[info exists ::env($name)] ? [list $::env($name)] : {}}]
+        if {$value eq ""} {
+            unset -nocomplain ::env($name)
+        } else {
+            set ::env($name) $value
+        }
     }
+    set status [catch {uplevel 1 $script} result]
+    dict for {name value} $saved {
+        if {[llength $value]} {
+            set ::env($name) [lindex $value 0]
+        } else {
+            unset -nocomplain ::env($name)
+        }
+    }
+    if {$status} {
+        error $result
+    }
+    return $result
+}
+
+test ngspice-cores "the pool is as wide as the cores that nproc sees, whatever OMP_NUM_THREADS says" -body {
+    set width [with_environment {OMP_NUM_THREADS 1 HAKDROPSIZER_JOBS ""} {::hakdropsizer::ngspice::cores}]
     expr {$width == [exec env -u OMP_NUM_THREADS nproc]}
 } -result 1
+
+test ngspice-cores-set "HAKDROPSIZER_JOBS sets the pool's width; one that is no number or below one fails" -body {
+    list [with_environment {HAKDROPSIZER_JOBS 3} {::hakdropsizer::ngspice::cores}] \
+        [with_environment {HAKDROPSIZER_JOBS many} {::testing::message ::hakdropsizer::ngspice::cores}] \
+        [with_environment {HAKDROPSIZER_JOBS 0} {::testing::message ::hakdropsizer::ngspice::cores}]
+} -result {3 {HAKDROPSIZER_JOBS is 'many', not a number of ngspice runs at once} {HAKDROPSIZER_JOBS is '0', not a number of ngspice runs at once}}
 
 # The benches' noise sources are trrandom, because trnoise takes a new draw
 # at every start whatever the seed. Should trnoise ever repeat, this test

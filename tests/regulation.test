@@ -71,6 +71,14 @@ test figures-by-load "each figure at the loads of its rows, from the measured va
         [format %.3f [dict get $heavy offset_trough_mv]] [format %.3f [dict get $line ripple_mv]] [format %.3f [dict get $line line_regulation_mv_per_v]]
 } -result {{iq_ua offset_trough_mv vout_error_mv vout_min_v} 5.000 20.000 18.001 30.000 2.000}
 
+test figures-line-both-senses "line regulation is the magnitude of the mean's change: a fall and a rise of 0.2 mV both read 2 mV/V" -body {
+    set schedule [dict create kind line_step]
+    lmap second {1.5048 1.5052} {
+        set measured [list vout_mean 1.505 vout_high 1.52 vout_low 1.49 vccd_current -2e-5 second_mean $second]
+        format %.3f [dict get [::hakdropsizer::regulation::figures $spec 5e-4 $measured $schedule {} 2.667e-3] line_regulation_mv_per_v]
+    }
+} -result {2.000 2.000}
+
 test figures-missing "a run without one of its measured values fails" -body {
     ::testing::message {::hakdropsizer::regulation::figures $spec 1e-3 {vout_mean 1.5 vout_high 1.52 vccd_current -2e-5} [dict create kind plain] {} 2.667e-3}
 } -result {the run gave no measured vout_low}

@@ -13,7 +13,10 @@ namespace eval ::hakdropsizer::ngspice {
 }
 
 proc ::hakdropsizer::ngspice::cores {} {
-    if {[info exists ::env(HAKDROPSIZER_JOBS)] && [string is integer -strict $::env(HAKDROPSIZER_JOBS)] && $::env(HAKDROPSIZER_JOBS) > 0} {
+    if {[info exists ::env(HAKDROPSIZER_JOBS)]} {
+        if {![string is integer -strict $::env(HAKDROPSIZER_JOBS)] || $::env(HAKDROPSIZER_JOBS) < 1} {
+            error "HAKDROPSIZER_JOBS is '$::env(HAKDROPSIZER_JOBS)', not a number of ngspice runs at once"
+        }
         return $::env(HAKDROPSIZER_JOBS)
     }
     # nproc honours OMP_NUM_THREADS, which is 1 where ngspice runs are set up

@@ -217,8 +217,8 @@ proc ::hakdropsizer::regulation::control {spec kit sigma load {stretch 1}} {
 
 # The control line that keeps only the vectors that a whole-block bench
 # reads: VOUT, the given ones and the 64 gates. A run that kept every node
-# held about 2.2 GB after 97 periods, and eight of them beside the test
-# files ran the machine out of memory.
+# grew from 1.9 GiB to 2.15 GiB over its periods, and eight of them beside
+# the test files ran the machine out of memory.
 proc ::hakdropsizer::regulation::save_line {spec extra {instance x1}} {
     set vectors [list v(vout) {*}$extra]
     foreach bit [bits $spec] {
@@ -320,7 +320,6 @@ proc ::hakdropsizer::regulation::compare_codes {first second} {
     }
     list $periods {}
 }
-
 
 # Columns {time v(vout) i(vccd)} of the run's waveform, as written by wrdata
 proc ::hakdropsizer::regulation::read_waveform {path} {
@@ -439,8 +438,9 @@ proc ::hakdropsizer::regulation::figures {spec load measured schedule waveform o
         dict set figures settling_us [expr {$time * 1e6}]
         dict set figures settling_bound $bound
     } elseif {$kind eq "line_step"} {
+        # the magnitude: a fall of the mean is as much a miss as a rise
         dict set figures line_regulation_mv_per_v \
-            [expr {([dict get $measured second_mean] - [dict get $measured vout_mean]) * 1e3 / $::hakdropsizer::regulation::line_step}]
+            [expr {abs([dict get $measured second_mean] - [dict get $measured vout_mean]) * 1e3 / $::hakdropsizer::regulation::line_step}]
     }
     return $figures
 }
