@@ -382,9 +382,13 @@ stands in ``signoff/pending``.
        8 cores, 64% of the cores, against 2,344 s for 7594e1d. The budget
        table of the Run times notes estimates the sky130 configuration
        after extraction with its faults at about 4,370 of its reference
-       runs, 3,400 with the gated row clocks (next issue), against 2,700.
-       That stays open until the first extracted run is timed and the
-       allocation is redone from it (step 3, last part).
+       runs against 2,700. The gated row clocks, built since, lowered iq
+       at tt and 1 mA from 16.5 to 10.7 uA, but without ``bypass`` (which
+       still flips a decision at tt and 1 mA) they cost 20% more a period
+       (Run times notes, "Gated rows: the cost of a period"), so they do
+       not bring the estimate down. That stays open until the first
+       extracted run is timed and the allocation is redone from it (step 3,
+       last part).
    * - T2
      - The regulation bench injects the sizing's 0.27 mV of noise at every
        corner, while the noise row accepts an extracted comparator of up

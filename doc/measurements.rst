@@ -51,8 +51,8 @@ costs are complete.
        faults
      - 2,700 reference runs
      - today 2,490 (build 139 s, tests 776 s, ``signoff run`` 7,747 s); after
-       extraction about 15,200 s, 4,370 reference runs (below); with
-       the gated row clocks of the next issue about 11,800 s, 3,400
+       extraction about 15,200 s, 4,370 reference runs (below), before
+       the gated rows, which cost 20% more a period without ``bypass``
    * - SG13G2 configuration (schematics, corners, Monte Carlo)
      - 1,000
      - not built; about 10,900 s, 3,130 reference runs, if its
@@ -92,9 +92,15 @@ bench at five corners (750 s), and ``half_mim_fingers`` names
 and five starts (2,350 s). With the comparator's part, the build and the
 tests unchanged, that gives about 15,200 s, or 4,370 reference runs of
 3.48 s, against 2,700. A reference run of 3.48 s is a fast one: the plan
-counts 5.9 s, at which the same CPU is 2,580. The gated row clocks cut
-a period by about a quarter in the review's trial, which brings the
-estimate to about 11,800 s (3,400 of 3.48 s). The first extracted run is
+counts 5.9 s, at which the same CPU is 2,580. The gated row clocks cut a
+period by about a quarter in the review's trial, but only with
+``bypass=1``. Without it they cost 20% more ("Gated rows: the cost of a
+period" below). In the sign-off run of the gated rows' working tree
+(``signoff run -j 7`` beside the test suite, 2026-12-23) the regulation runs
+took 5,904 s, the dropout bench 553 s, the start-up bench 975 s and the
+register-timing bench, now four cases a corner, 1,147 s. From those the
+same estimate gives about 18,700 s, 5,370 reference runs of 3.48 s. The
+first extracted run is
 timed before the faults are planted, and the allocation is redone from it
 (the last part of step 3). SG13G2 is estimated as the sky130 schematic's
 whole-block runs at 1.45 times the CPU (the register's PSP models),
@@ -469,6 +475,48 @@ rule was that bypass is used only if the codes are the same at all three
 points, so no bench uses it. The solver stays ``plain``; ``bypass`` stays in
 the bench's list for the trial, which is to be repeated on the extracted
 netlist once the regulator is laid out.
+
+Gated rows: the cost of a period
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The regulation deck at tt and 1 mA before the gated rows (from the CI run of
+850a65e) and after them (``signoff sim`` in the working tree of the gated
+rows), each stopped after 1 ns and after 20 periods. The four runs ran
+side by side on the quiet machine on 2026-12-23, with one thread each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Deck
+     - Start (1 ns)
+     - 20 periods
+     - A period
+     - Time points
+   * - every row clocked and steered
+     - 18.5 s
+     - 185.2 s
+     - 8.3 s
+     - 2,336
+   * - gated rows
+     - 22.4 s
+     - 222.2 s
+     - 10.0 s
+     - 2,462
+
+Without ``bypass`` ngspice evaluates every device at every Newton
+iteration, quiet or not. The gated rows cost 20% more a period, because
+they add the clock gates, the hold latches and the enable cells (224
+transistors in place of the four ``clkbuf_4``, 8% more devices) and 5% more
+time points. The review's trial cut a period by a
+quarter only on top of ``bypass=1``. The bypass trial was repeated on the
+gated rows (same points and commands as above, working tree of the gated
+rows). At ss -40 C and 0.1 mA and at ff -40 C and 0.5 mA the codes were
+the same, every bit, over 37 period starts (359.6 and 509.0 s of CPU
+plain, 229.2 and 324.4 s with bypass). At tt and 1 mA
+they parted at the start of period 15, exactly where they parted before the
+gates (358.1 s against 230.6 s, mean error 0.82 against 0.31 mV). So
+bypass stays out.
 
 Memory of a whole-block run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

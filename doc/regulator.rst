@@ -46,15 +46,97 @@ rises after the decision. ``outp`` (VREF above VOUT) sets a latch of two
 ``nor2_1`` cells and ``outn`` resets it, so the latch holds the direction
 through the precharge phase. The OR of the two outputs (``or2_1``) is the
 ready signal. It passes three ``clkdlybuf4s50_1`` stages and then one
-``clkbuf_4`` per row to the flip-flop clocks, while the direction reaches
-each row's muxes through one ``buf_4``. The delay chain is there so that
-the direction settles at every mux before any flop is clocked. The delay
+clock gate ``dlclkp_4`` per row to the flip-flop clocks, while the direction
+reaches each row's muxes through a ``dlxtp_1`` latch and one ``buf_4``. The
+delay chain is there so that the direction settles at every mux before any
+flop is clocked. The delay
 cell is a key of the kit table and the stage count a key of the target
 (``delay_stages``). With two ``dlygate4sd3_1`` stages the register-timing
 bench found the first clock 46 ps ahead of the last data change at ss
 -40 C, and 32 bits took the wrong value, so a third stage was added. That
 cell was then replaced, because one of its devices fails the kit's model
 check at ss (next section).
+
+Only the rows that a step can change are clocked and steered. In a
+thermometer code a step up turns on the first off bit (bit ``code``) and a
+step down turns off the last on bit (bit ``code - 1``), so a row needs its
+clock only when one of those two bits is its own. Each row computes its
+enable from four bits: the bit below the row, its lowest and top bits, and
+the bit above (on below bit 0 and off above bit 63, the tie cell's levels)::
+
+    enable = (below on and top off) or (lowest on and above off)
+
+The first term is true when a step up would change a bit of the row, the
+second when a step down would. Each term is one ``and2b_1`` and the two
+meet in an ``or2_1``. The enable feeds the row's clock gate and the
+``GATE`` of its direction latch. A quiet row gets no clock edge, and its
+mux selects hold the last direction that the row saw, so neither its 16
+flip-flops' clocks nor its 16 selects toggle. With the code's edge inside
+a row one row is enabled, and with the edge on a row boundary both rows
+that meet there are enabled:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Code (units on)
+     - Row 0
+     - Row 1
+     - Row 2
+     - Row 3
+   * - 0
+     - on
+     -
+     -
+     -
+   * - 1 to 15
+     - on
+     -
+     -
+     -
+   * - 16
+     - on
+     - on
+     -
+     -
+   * - 17 to 31
+     -
+     - on
+     -
+     -
+   * - 32
+     -
+     - on
+     - on
+     -
+   * - 33 to 47
+     -
+     -
+     - on
+     -
+   * - 48
+     -
+     -
+     - on
+     - on
+   * - 49 to 64
+     -
+     -
+     -
+     - on
+
+So at most two rows clock in a period. The enables change only after a
+register edge, when the new code has settled, and they are held by the
+clock gate's latch while the delayed ready is high. A row's enable is
+therefore settled a whole period before its next clock edge, and its
+direction latch is transparent from then on, so the select path keeps the
+timing that it had before the gates. ``tests/controller.test`` runs the
+generated enable cells at tt for every code from 0 to 64 and compares them
+with the rows of the two bits that a step would change (enable-netlist).
+A bit that flips inside a quiet row, away from that row's ends, stays
+flipped until the code's edge reaches the row or ``rst_n`` falls. A bit
+flipped at a row's lowest or top bit can enable that row, which then steps
+with its neighbours again.
 
 A stored 1 turns its switch off. On up (direction high) every mux passes
 its lower neighbour, so bit 0 takes the constant below it, the on level,
@@ -317,10 +399,19 @@ the extremes and the current.
 
 The hand figure for iq is C V f over the nets that ``vccd`` charges once in
 every period, each net's capacitance taken from a small-signal run of the
-cells alone: both integration nodes, one latch node, one output and the
-tail of the comparator, the ready path with the nets inside its cells, the
-clock nodes inside all 64 flip-flops, and the direction nets as if the
-decision changed in every period. At tt this comes to 0.89 pF and 15.9 uA.
+cells alone. It counts both integration nodes, one latch node, one output
+and the tail of the comparator, the ready path with the nets inside its
+cells, and the clock input of every row's clock gate with the nodes that
+follow it. For each clocked row it adds the rest of the gate, the row's
+clock net and the clock nodes inside its 16 flip-flops, and the row's
+direction path from its hold latch to its 16 mux selects, as if the
+decision changed in every period. The number of clocked rows is the mean
+over the run's periods, counted from its codes by the enable rule
+(``clocked_rows``). In the short run of ``tests/regulation.test`` at tt and
+0.7 mA (code 32 to 34, 1.2 rows clocked) this gives 0.49 pF and 8.8 uA,
+against 9.2 uA in the run. Before the gates, with every row clocked and
+steered, the same test in the CI run of 850a65e gave 0.91 pF and 16.5 uA
+by hand against 16.6 uA in the run.
 
 Dropout bench
 -------------
@@ -379,14 +470,37 @@ starts leaves the code flat and VOUT near 0 V, which fails
 Register-timing bench
 ---------------------
 
-VOUT is held by a source 10 mV from VREF, so the first decision of the run
-changes the direction: from up to down in one run and from down to up in
-another, both from the same code with two switches on and two off in turn.
-In that code the two neighbours of every bit differ, so the data of every
-flip-flop but the two at the ends change with the direction (62 of 64). The
-bench measures, for each run, the direction latch's change, the ready edge,
-the first rising clock of the four rows and the last data change at a
-flip-flop input, and 45 ns after the edge the level of every gate.
+VOUT is held by a source at VREF's nominal level, and VREF lies 10 mV above
+or below it in each period (a PWL that changes at the start of the
+period), so every decision goes the way that the case asks. Each corner
+runs four cases, one ngspice start each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Case
+     - Decisions
+     - What it shows
+   * - pairs
+     - down, from up
+     - two switches on and two off in turn, so the neighbours of every bit
+       differ. Rows 0 and 3 are enabled and take the step; rows 1 and 2
+       are quiet and must keep all 32 bits, although a step would change
+       16 of them
+   * - boundary16, boundary32, boundary48
+     - up, down, down, from down
+     - the thermometer code at the row boundary b: up at code b with both
+       rows enabled (bit b changes), down at b + 1 with one row (bit b),
+       down at b with both rows again (bit b - 1, in the row below). The
+       first two decisions turn the direction
+
+For every period the bench expects the register after the step, in the
+enabled rows only, and reads every gate 45 ns after the decision. It
+writes the direction latch, the ready signal, the four row clocks, the
+four enables and the data that change with the direction, and finds their
+crossings in Tcl. The data that change are the mux outputs of enabled rows
+that differ under the old and the new direction.
 
 .. list-table::
    :header-rows: 1
@@ -395,33 +509,39 @@ flip-flop input, and 45 ns after the edge the level of every gate.
    * - Figure
      - Definition
    * - direction_to_data_ns
-     - from the latch's change to the last data change, the longer of the
-       two runs
+     - from the latch's change to the last data change, the longest over
+       the periods that turn the direction
    * - ready_to_clock_ns
-     - from the ready edge to the first register clock, the shorter
+     - from the ready edge to the first clock of an enabled row, the
+       shortest
    * - setup_margin_ns
-     - first register clock less the last data change, the smaller
+     - first clock of an enabled row less the last data change, the
+       smallest
    * - bits_wrong
-     - gates that did not take the value of their data, both runs
+     - gates that did not take their expected value, over every period
+   * - row_clocks_wrong
+     - clocks that rose in a quiet row or stayed low in an enabled one
+   * - enable_margin_ns
+     - the first clock of an enabled row less the enable's last change
+       before it, the smallest (rows register_enable_settled)
    * - data_unchanged
      - data that should have changed and never crossed half of ``vccd``
 
-The data are written out and their crossings found in Tcl. When the
+The waveforms are written out and their crossings found in Tcl. When the
 register is clocked too early its outputs change the muxes' inputs and some
 data never change, where a failed ``meas`` would void the run and print no
-margin. ``tests/register_timing.test`` applies a patch that clocks the rows
-from ``ready`` itself to a copy of the tool. At ff 125 C that copy gives a
-setup margin of -0.29 ns, with 124 bits wrong and 31 data unchanged.
+margin.
 
 The hand figure for both paths is the sum of the kit's Liberty delays,
 each stage's load the input capacitance of what it drives and its slew the
 next stage's input. For the clock this is the three delay stages and a
-``clkbuf_4`` with 16 flip-flop clocks, for the data a ``buf_4`` with 16 mux
-selects and the slower edge of a ``mux2_1`` select arc.
-``tests/register_timing.test`` compares the bench with these sums at tt
-(``sky130_fd_sc_hd__tt_025C_1v80``, timing-liberty-hand) and at ss -40 C
-(``ss_n40C_1v76``, timing-liberty-hand-ss-cold), each within a factor of
-1.5. In the working tree of 020403c with the new chain:
+``dlclkp_4`` (``CLK`` to ``GCLK``) with 16 flip-flop clocks, for the data the
+row's ``dlxtp_1`` (``D`` to ``Q``), a ``buf_4`` with 16 mux selects and the
+slower edge of a ``mux2_1`` select arc. ``tests/register_timing.test``
+compares the bench with these sums at tt (``sky130_fd_sc_hd__tt_025C_1v80``,
+timing-liberty-hand) and at ss -40 C (``ss_n40C_1v76``,
+timing-liberty-hand-ss-cold), each within a factor of 1.5. In the test run
+of the gated rows' working tree on 2026-12-23:
 
 .. list-table::
    :header-rows: 1
@@ -433,41 +553,45 @@ selects and the slower edge of a ``mux2_1`` select arc.
      - Direction to data, bench (ns)
      - Liberty (ns)
    * - tt
-     - 1.322
-     - 1.624
-     - 0.417
-     - 0.537
+     - 1.393
+     - 1.746
+     - 0.611
+     - 0.852
    * - ss -40 C
-     - 1.548
-     - 2.155
-     - 0.562
-     - 0.900
+     - 1.668
+     - 2.350
+     - 0.793
+     - 1.416
 
-At tt the bench gives about four fifths of each sum. At ss -40 C the clock
-path is 0.72 of its sum, but the data path only 0.62, past the factor of
-1.5, so timing-liberty-hand-ss-cold stands in ``tests/misses``. Run at the
-Liberty's own 1.76 V (our header, same deck), the bench gives 0.606 ns of
-data path and 1.682 ns of clock path with the combined library, and 0.676
-and 1.887 ns with the separate corner files, that is 0.67 and 0.75 of the
-data path's sum. The lower supply thus moves the ratio from 0.62 to 0.67
-and the separate files to 0.75. The rest may be the wiring capacitance that
-the Liberty tables include and the kit's cell netlists lack, which we have
-not checked. Before the change the old chain gave 1.336 ns at tt against
-1.824 ns from Liberty, and its ss -40 C figure (0.95 ns) was the model
-defect above.
+At tt the bench gives 0.80 of the clock path's sum and 0.72 of the data
+path's. At ss -40 C the clock path is 0.71 of its sum, but the data path
+only 0.56, past the factor of 1.5, so timing-liberty-hand-ss-cold stands in
+``tests/misses``. The slowest arcs of the data path's sum there are the
+hold latch's ``D`` to ``Q`` (0.513 ns) and the mux select (0.620 ns). Before
+the gated rows, with a ``buf_4`` alone in the data path and a ``clkbuf_4``
+in the clock path, the data path was 0.62 of its sum at ss -40 C (0.562
+against 0.900 ns). Run at the Liberty's own 1.76 V, that bench gave 0.67 of
+the sum with the combined library and 0.75 with the separate corner files.
+The rest may be the wiring capacitance that the Liberty tables include and
+the kit's cell netlists lack, which we have not checked.
+
+The test timing-no-delay-chain applies a patch to a copy of the tool that
+clocks the row gates from ``ready`` itself. At ff 125 C that copy gives a
+setup margin of -0.34 ns, with 48 bits wrong, 9 row clocks wrong and 9
+data unchanged.
 
 Results on the schematic
 ------------------------
 
-``signoff run`` on 2026-12-22 in the working tree of 020403c with the
-``clkdlybuf4s50_1`` chain, the same product as the commit that carries
-these notes, on an 8-core machine (35.5 minutes, 10,660 s of CPU, or 2,770
-reference runs of the 3.85 s that the same machine gave when quiet).
-The start states are the predictor's.
+``signoff run -j 7`` on 2026-12-23 in the working tree of the gated rows
+(the product of the commit that carries these notes), on an 8-core machine
+with the test suite beside it: 34.5 minutes, 9,384 s of CPU. The start
+states are the predictor's. The last column is iq in the CI run of
+850a65e, before the gated rows.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 14 14 14 14 16
+   :widths: 14 10 14 14 12 14 11 11
 
    * - Corner
      - Load
@@ -476,12 +600,14 @@ The start states are the predictor's.
      - Ripple (mV)
      - Lowest VOUT (V)
      - iq (uA)
+     - iq before (uA)
    * - tt
      - 0.1 mA
      - 6, 1.5217
      - 0.09
      -
      -
+     - 8.6
      - 16.0
    * - tt
      - 0.5 mA
@@ -489,20 +615,23 @@ The start states are the predictor's.
      - -0.80
      - 22.5
      -
+     - 8.6
      - 15.8
    * - tt
      - 1 mA
      - 48, 1.5077
-     - 1.33
+     - 0.82
      -
      - 1.4911
+     - 10.7
      - 16.5
    * - ss -40 C
      - 0.1 mA
      - 4, 1.5042
-     - 0.08
+     - 0.07
      -
      -
+     - 8.2
      - 15.0
    * - ss -40 C
      - 0.5 mA
@@ -510,6 +639,7 @@ The start states are the predictor's.
      - -2.37
      - 21.0
      -
+     - 8.2
      - 15.0
    * - ss -40 C
      - 1 mA
@@ -517,6 +647,7 @@ The start states are the predictor's.
      - 2.13
      -
      - 1.4982
+     - 10.8
      - 16.4
    * - ss 125 C
      - 0.1 mA
@@ -524,13 +655,15 @@ The start states are the predictor's.
      - 4.00
      -
      -
+     - 8.7
      - 15.7
    * - ss 125 C
      - 0.5 mA
      - 26, 1.4941
-     - -2.50
-     - 19.8
+     - -2.67
+     - 18.3
      -
+     - 9.0
      - 16.3
    * - ss 125 C
      - 1 mA
@@ -538,20 +671,23 @@ The start states are the predictor's.
      - 0.85
      -
      - 1.4974
+     - 9.5
      - 17.9
    * - ff -40 C
      - 0.1 mA
      - 4, 1.4775
-     - 2.68
+     - 3.90
      -
      -
+     - 8.2
      - 15.5
    * - ff -40 C
      - 0.5 mA
      - 20, 1.4914
-     - 3.89
+     - 3.80
      - 30.3
      -
+     - 8.8
      - 17.0
    * - ff -40 C
      - 1 mA
@@ -559,6 +695,7 @@ The start states are the predictor's.
      - 0.29
      -
      - 1.4953
+     - 8.8
      - 17.2
    * - ff 125 C
      - 0.1 mA
@@ -566,40 +703,63 @@ The start states are the predictor's.
      - 0.61
      -
      -
+     - 10.3
      - 18.5
    * - ff 125 C
      - 0.5 mA
      - 24, 1.5052
-     - -0.08
+     - -0.09
      - 23.9
      -
-     - 18.1
+     - 10.2
+     - 18.2
    * - ff 125 C
      - 1 mA
      - 46, 1.4934
-     - 0.04
+     - 0.01
      -
      - 1.4918
+     - 12.2
      - 18.8
 
-Every row is met. Against the CI run of 325508d, with the
-``dlygate4sd3_1`` chain, the mean errors moved by less than 0.02 mV and the
-ripples by 0.1 mV or less, except at ss -40 C and 1 mA, where the mean error went
-from 1.57 to 2.13 mV and the lowest VOUT from 1.4894 to 1.4982 V. iq fell
-by 3.4 to 3.6 uA at ss 125 C and moved by less than 0.4 uA elsewhere. The
-old cell drew 1.28 uA from its supply at rest at ss 125 C, 0.46 uA at
-27 C and 0.13 uA at -40 C, in an operating point with the combined
-library and ``ng_nomodcheck``, against 19 pA for ``clkdlybuf4s50_1``, and
-three stages of it account for that fall.
+Every row is met. With the gated rows iq fell by 5.6 to 8.4 uA at every
+corner and load, to 8.2 to 12.2 uA. It is highest where the limit cycle
+straddles a row boundary, so that both rows clock in half of the periods:
+at tt and 1 mA the code runs 47, 48, 49 around the boundary at 48, and
+1.5 rows clock on average. The hand figure for that run (the tt and 1 mA
+codes of the window, 1.5 rows) is 0.55 pF and 9.9 uA against 10.7 uA in
+the run. Of it the comparator draws 2.6 uA, the ready path, the delay
+chain and the clock gates' inputs 1.5 uA, and the clocked rows 5.8 uA (row
+clocks 1.1, flip-flop clocks 2.2 and direction path 2.5). So iq at tt and
+1 mA stays above 8 uA because of the boundary at code 48. With the edge
+inside a row, as with a bubble below the code (next paragraph), the same
+point draws 9.5 uA. The ripples and lowest VOUTs are those of the CI run
+of 850a65e to the digits shown, except the ripple at ss 125 C and 0.5 mA
+(19.8 to 18.3 mV). The mean error moved by less than 0.1 mV at four
+points, and by more at ss 125 C and 0.5 mA (-2.50 to -2.67 mV), ff -40 C
+and 0.1 mA (2.68 to 3.90 mV) and tt and 1 mA (1.33 to 0.82 mV), where the
+loop took another limit cycle.
+
+A bit flipped in a quiet row stays until the code's edge reaches that row.
+The regulation bench at tt and 1 mA with unit 5 started off below the
+predicted code 48, two rows from the edge (``signoff sim
+signoff/dldo_sky130.toml regulation --schematic --corner tt --at
+iload=1e-3 -D bubble=5``, 2026-12-23), kept unit 5 off at every time
+point of the run (word 0 of its codes read 65503 throughout). Its mean
+error was 0.72 mV, its lowest VOUT 1.49107 V and iq 9.45 uA, so the
+regulation rows still hold: the loop carries the load with one more unit
+at the edge.
 
 With two delay cells and a PULSE clock (CI run of 3e3f4fe) ss -40 C at
 0.1 mA read -21.1 mV and missed the 20 mV row; it now reads +0.08 mV, and
 we have not separated which change, or another limit cycle, moved it.
 
 The stretch figures below come from the CI run of 7594e1d (clean clone,
-2026-12-22), the last that appended the steps at every corner. Its
-regulator and benches are the same as today's, so it serves as the
-crossing run of the stretch rows. Since 597a1f0 the steps run at tt alone.
+2026-12-22), the last that appended the steps at every corner, before the
+gated rows. Since 597a1f0 the steps run at tt alone. With the gated rows
+the sign-off run above gives at tt an undershoot of 1448.9 mV, a settling
+time of 4.73 us and a line regulation of 47.15 mV/V. The crossing run at
+the other corners has not been repeated on the gated rows.
 The CI run of 0f806f2, with the steps at tt alone, gave every row the same
 figure as that run, to the digits that ``signoff`` records. The exception is
 iq at 0.1 mA at the four other corners, which rose by 0.004 to 0.006 uA.
@@ -646,8 +806,9 @@ mean of a limit cycle moves by more than the 0.5 mV that the row allows for
 These are the figures that the coarse-fine carry of the next release is
 meant to improve.
 
-The dropout bench in the same run gave the same figures as in the CI run
-of 325508d, since its code stays at the top:
+The dropout bench in the same run gave the same figures as before the
+gated rows to four digits (and as in the CI run of 325508d), since its
+code stays at the top:
 
 .. list-table::
    :header-rows: 1
@@ -684,45 +845,61 @@ of 325508d, since its code stays at the top:
      - 2.32
      - 1.479
 
-The register-timing bench in the same run, worst of both directions:
+The register-timing bench in the same run, worst over its four cases:
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 16 14 14 14 14 14 14
 
    * - Corner
      - Direction to data (ns)
      - Ready to clock (ns)
      - Setup margin (ns)
+     - Enable margin (ns)
      - Bits wrong
+     - Row clocks wrong
    * - tt
-     - 0.417
-     - 1.322
-     - 0.744
+     - 0.611
+     - 1.393
+     - 0.677
+     - 99.48
+     - 0
      - 0
    * - ss -40 C
-     - 0.562
-     - 1.548
-     - 0.779
+     - 0.793
+     - 1.668
+     - 0.748
+     - 99.28
+     - 0
      - 0
    * - ss 125 C
-     - 0.506
-     - 1.587
-     - 0.875
+     - 0.767
+     - 1.660
+     - 0.770
+     - 99.32
+     - 0
      - 0
    * - ff -40 C
-     - 0.347
-     - 1.143
-     - 0.640
+     - 0.513
+     - 1.194
+     - 0.617
+     - 99.54
+     - 0
      - 0
    * - ff 125 C
-     - 0.332
-     - 1.178
-     - 0.711
+     - 0.503
+     - 1.245
+     - 0.677
+     - 99.56
+     - 0
      - 0
 
-The delay chain is now slowest at the ss corners and fastest at ff, and the
-setup margin is smallest at ff -40 C. The start-up bench at tt and 1 mA
-held all 64 gates off while ``rst_n`` was low, kept VOUT above -0.06 mV and
-climbed for 49 periods (the predictor gave 48), after which the window's
-mean error was -0.20 mV, as before.
+Against the bench before the gated rows the direction reaches the data
+0.17 to 0.26 ns later, through the hold latch, and the clock reaches the
+rows 0.05 to 0.12 ns later, through the clock gate. The setup margin fell
+by 0.02 to 0.11 ns and is still smallest at ff -40 C (0.617 ns).
+The start-up bench at tt and 1 mA held all 64 gates off while ``rst_n``
+was low, kept VOUT above -0.06 mV and climbed for 49 periods (the predictor
+gave 48), after which the window's mean error was +0.82 mV (-0.20 mV
+before the gated rows). While the register climbs, the code's edge crosses
+each row boundary once, and the rows take over one after another.

@@ -34,7 +34,9 @@ dict create \
         or {cell or2_1 a A b B out X}
         delay {cell clkdlybuf4s50_1 in A out X}
         buffer {cell buf_4 in A out X}
-        clock_buffer {cell clkbuf_4 in A out X}
+        clock_gate {cell dlclkp_4 clock CLK enable GATE out GCLK}
+        hold {cell dlxtp_1 data D enable GATE out Q}
+        and_not {cell and2b_1 a_n A_N b B out X}
     } \
     mim {
         model sky130_fd_pr__cap_mim_m3_1

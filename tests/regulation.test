@@ -115,7 +115,7 @@ test bench-options "the regulation bench refuses an unknown option, an option wi
     list [::testing::message {::hakdropsizer::regulation::command --steps all}] \
         [::testing::message {::hakdropsizer::regulation::command --stretch}] \
         [::testing::message {::hakdropsizer::regulation::command --solver nokit_solver}]
-} -result {{no option '--steps' of the regulation bench (there are --stretch and --solver)} {the option --stretch of the regulation bench needs a value} {no solver 'nokit_solver' (there are default, plain, bypass)}}
+} -result {{no option '--steps' of the regulation bench (there are --stretch, --solver and --bubble)} {the option --stretch of the regulation bench needs a value} {no solver 'nokit_solver' (there are default, plain, bypass)}}
 
 test code-lines "one word of 16 units per row, a unit's bit set where its gate is below half the supply" -body {
     set lines [::hakdropsizer::regulation::code_lines $spec $kit]
@@ -150,6 +150,15 @@ test codes-report "two runs of different length are not the same run; a missing 
         [lindex [::hakdropsizer::regulation::code_report $spec $one $two] 1] \
         [regsub {folder \S+} [::testing::message {::hakdropsizer::regulation::code_report $spec $one [file join $two absent]}] {folder F}]
 } -result {{the two runs hold 4 and 2 period starts: they are not the same run} 0 {the folder F is missing}}
+
+test start-bubble "a bubble starts its bit off and leaves the rest of the code; one at or above the code fails" -body {
+    set plain [::hakdropsizer::regulation::initial_conditions $spec $kit {48 1.5}]
+    set bubble [::hakdropsizer::regulation::initial_conditions $spec $kit {48 1.5} x1 {5}]
+    set changed [lmap a [split $plain \n] b [split $bubble \n] {expr {$a eq $b ? [continue] : $b}}]
+    list [lsort -unique [lmap line $changed {regexp -inline {x1\.(gate|xcontroller\.xflop)5\M} $line}]] \
+        [regexp {v\(x1\.gate5\)=1\.8} $bubble] [regexp {v\(x1\.gate5\)=0\M} $plain] \
+        [::testing::message {::hakdropsizer::regulation::initial_conditions $spec $kit {48 1.5} x1 {48}}]
+} -result {{{x1.gate5 gate} {x1.xcontroller.xflop5 xcontroller.xflop}} 1 1 {a bubble at '48' does not lie below the start code 48}}
 
 test start-state "the start state of a corner and load from the saved prediction" -body {
     ::hakdropsizer::regulation::start_state $spec tt 5e-4
@@ -227,11 +236,21 @@ test codes-sense "the short run's codes: a thermometer from the start state, eac
     list [::hakdropsizer::regulation::code_count [lindex $codes 0]] [lsort -unique $thermometer] [lsort -unique $steps] [expr {[llength $steps] >= 3}]
 } -result [list [lindex [dict get $short state] 0] 1 1 1]
 
-test iq-hand "iq against C V f of the switched nets, within a factor of 1.5" -body {
-    set estimate [::hakdropsizer::regulation::iq_estimate $spec $kit $header [file join $build dldo_comparator.spice]]
+test clocked-rows "the mean number of enabled rows: one inside a row, two at a boundary, one at each end" -body {
+    set inside {65535 7 0 0}
+    set boundary {65535 65535 0 0}
+    list [::hakdropsizer::regulation::clocked_rows $spec [list $inside]] [::hakdropsizer::regulation::clocked_rows $spec [list $boundary]] \
+        [::hakdropsizer::regulation::clocked_rows $spec [list $inside $boundary]] [::hakdropsizer::regulation::clocked_rows $spec [list $boundary $inside]] \
+        [::hakdropsizer::regulation::clocked_rows $spec {{0 0 0 0} {65535 65535 65535 65535}}] \
+        [::testing::message {::hakdropsizer::regulation::clocked_rows $spec {}}]
+} -result {1.0 2.0 1.5 1.5 1.0 {no codes to count the clocked rows of}}
+
+test iq-hand "iq against C V f of the switched nets with the run's clocked rows, within a factor of 1.5" -body {
+    set clocked [::hakdropsizer::regulation::clocked_rows $spec [lrange [dict get $short codes] 0 end-1]]
+    set estimate [::hakdropsizer::regulation::iq_estimate $spec $kit $header [file join $build dldo_comparator.spice] $clocked]
     set iq [dict get $short figures iq_ua]
     set hand [expr {[dict get $estimate ampere] * 1e6}]
-    puts [format "  iq %.2f uA in the run, %.2f uA from C V f (C %.1f fF: %s)" $iq $hand [expr {[dict get $estimate farad] * 1e15}] \
+    puts [format "  iq %.2f uA in the run, %.2f uA from C V f with %.2f rows clocked (C %.1f fF: %s)" $iq $hand $clocked [expr {[dict get $estimate farad] * 1e15}] \
         [join [lmap {term farad} [dict get $estimate terms] {format "%s %.1f" $term [expr {$farad * 1e15}]}] {, }]]
     expr {$iq / $hand < 1.5 && $hand / $iq < 1.5}
 } -result 1

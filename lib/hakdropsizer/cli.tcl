@@ -26,7 +26,8 @@ namespace eval ::hakdropsizer::cli {
                            at CORNERS (comma list, or all; tt by default), solver plain or bypass
   bench dropout            the dropout bench (every switch on, the load ramped), likewise
   bench startup            the start-up bench (rst_n from a mixed code, the climb), likewise
-  bench register_timing    the register's setup margin at both direction changes, likewise
+  bench register_timing    the register's setup margin and its gated rows: the pair code turning
+                           down and a step up and two down at each row boundary, likewise
   centroid [SPEC|FILE.ext] the centroid check of the input quad, on Magic's flat extraction
                            of build/NAME/dldo_comparator.gds or on a given .ext file
 SPEC is a target file under specs/; without one the embedded sky130 target is used.}

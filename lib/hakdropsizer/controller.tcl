@@ -4,6 +4,15 @@
 # short delay chain so that the direction reaches every mux first. A stored
 # bit at the kit's off level turns its switch off; up moves every bit to
 # its upper neighbour's place, so a run of on-levels grows from bit 0.
+#
+# Each row of 16 slices is clocked through a clock gate and steered through
+# a latch that holds its direction, both enabled only where a step up or
+# down would change one of the row's bits: the row's enable is
+#   (below on and top off) or (lowest on and above off)
+# of the bit below the row, the row's lowest and top bits and the bit
+# above, the ends taking the constants (on below bit 0, off above the top
+# bit). In a thermometer code one row is enabled, or the two that meet at
+# the code's edge when it lies on a row boundary.
 namespace eval ::hakdropsizer::controller {
     variable row_slices 16
     variable pitch_x 400
@@ -15,6 +24,11 @@ namespace eval ::hakdropsizer::controller {
 proc ::hakdropsizer::controller::cell {spec kit} {
     variable row_slices
     set cells [dict get $kit stdcells]
+    foreach role {flop mux tie nor or delay buffer clock_gate hold and_not} {
+        if {![dict exists $cells $role cell]} {
+            error "the kit table's stdcells has no $role cell"
+        }
+    }
     set units [dict get $spec switch units]
     set stages [dict get $spec controller delay_stages]
     if {$units % $row_slices} {
@@ -63,19 +77,35 @@ proc ::hakdropsizer::controller::cell {spec kit} {
         set net $next
     }
 
-    # Row buffers
-    set clock_buffer [dict get $cells clock_buffer]
-    set buffer [dict get $cells buffer]
-    for {set row 0} {$row < $rows} {incr row} {
-        lappend instances \
-            [instance xclock$row clock_buffer $cells [dict create [dict get $clock_buffer in] delayed [dict get $clock_buffer out] clock$row]] \
-            [instance xdirection$row buffer $cells [dict create [dict get $buffer in] direction [dict get $buffer out] direction$row]]
-    }
-
-    # Slices
+    # Slices' stored nets
     set stored {}
     for {set bit 0} {$bit < $units} {incr bit} {
         lappend stored [expr {$separate ? "bit$bit" : "gate$bit"}]
+    }
+
+    # Row enables, clock gates and direction holds. Each term is an AND of
+    # an on-test and an off-test, one of which reads its bit inverted: the
+    # off level's bit where stored_off is 0, the on level's where it is 1.
+    set and_not [dict get $cells and_not]
+    set clock_gate [dict get $cells clock_gate]
+    set hold [dict get $cells hold]
+    set buffer [dict get $cells buffer]
+    foreach {row terms} [enable_terms $units $row_slices $stored $below $above] {
+        set inputs {}
+        foreach term {up down} {
+            lassign [dict get $terms $term] on off
+            lassign [expr {$stored_off ? [list $on $off] : [list $off $on]}] inverted plain
+            lappend instances [instance xenable_${term}$row and_not $cells \
+                [dict create [dict get $and_not a_n] $inverted [dict get $and_not b] $plain [dict get $and_not out] enable_${term}$row]]
+            lappend inputs enable_${term}$row
+        }
+        lappend instances \
+            [instance xenable$row or $cells [dict create [dict get $or a] [lindex $inputs 0] [dict get $or b] [lindex $inputs 1] [dict get $or out] enable$row]] \
+            [instance xclock$row clock_gate $cells [dict create [dict get $clock_gate clock] delayed [dict get $clock_gate enable] enable$row \
+                [dict get $clock_gate out] clock$row]] \
+            [instance xhold$row hold $cells [dict create [dict get $hold data] direction [dict get $hold enable] enable$row \
+                [dict get $hold out] direction_held$row]] \
+            [instance xdirection$row buffer $cells [dict create [dict get $buffer in] direction_held$row [dict get $buffer out] direction$row]]
     }
     for {set bit 0} {$bit < $units} {incr bit} {
         set row [expr {$bit / $row_slices}]
@@ -93,6 +123,36 @@ proc ::hakdropsizer::controller::cell {spec kit} {
     }
     dict create name dldo_controller ports $ports instances $instances rows $rows stages $stages \
         below $below above $above
+}
+
+# The nets of each row's two enable terms, row by row: up {on off} is the
+# bit below the row and the row's top bit, down {on off} the row's lowest
+# bit and the bit above; a step up changes a bit of the row where the first
+# is on and the second off, a step down where the third is on and the
+# fourth off
+proc ::hakdropsizer::controller::enable_terms {units row_slices stored below above} {
+    set rows {}
+    for {set row 0} {$row * $row_slices < $units} {incr row} {
+        set low [expr {$row * $row_slices}]
+        set top [expr {min($units, $low + $row_slices) - 1}]
+        set under [expr {$low == 0 ? $below : [lindex $stored $low-1]}]
+        set over [expr {$top == $units - 1 ? $above : [lindex $stored $top+1]}]
+        dict set rows $row [dict create up [list $under [lindex $stored $top]] down [list [lindex $stored $low] $over]]
+    }
+    return $rows
+}
+
+# Which rows a code of on-flags enables, by the rule of the row enables
+proc ::hakdropsizer::controller::enabled_rows {on row_slices} {
+    set units [llength $on]
+    set rows {}
+    for {set low 0} {$low < $units} {incr low $row_slices} {
+        set top [expr {min($units, $low + $row_slices) - 1}]
+        set under [expr {$low == 0 ? 1 : [lindex $on $low-1]}]
+        set over [expr {$top == $units - 1 ? 0 : [lindex $on $top+1]}]
+        lappend rows [expr {($under && ![lindex $on $top]) || ([lindex $on $low] && !$over)}]
+    }
+    return $rows
 }
 
 proc ::hakdropsizer::controller::instance {name role cells pins} {

@@ -1,26 +1,63 @@
-# The register-timing bench. VOUT is held 10 mV from VREF, so the first
-# decision turns the direction, down in one run and up in the other, both
-# from a code of two units on and two off in turn, in which 62 of the 64 mux
-# outputs change with the direction. The setup margin is the first register
-# clock less the last data change at a flip-flop.
+# The register-timing bench. Only the rows that a step can change are
+# clocked and steered, so each corner runs four cases: the code of units on
+# in pairs turning down, in which two rows change and two must hold, and
+# the thermometer code at each row boundary stepping up, down and down
+# again across it. VOUT is held at VREF, and VREF lies 10 mV above or below
+# it in each period, so that each decision goes the way the case asks.
 namespace eval ::hakdropsizer::register_timing {
     variable difference 0.01
+    # the gates are read this far into the period after a decision
+    variable settled 0.45
 }
 
-# The code of the bench: units on in pairs, from bit 0
+# The code of the pair case: units on in pairs, from bit 0
 proc ::hakdropsizer::register_timing::pattern {spec} {
     lmap bit [::hakdropsizer::regulation::bits $spec] {expr {$bit % 4 < 2}}
 }
 
+# The cases of the bench, each a dict of name, the code at the start (one
+# on-flag per bit), the direction latched at the start (1 for up) and the
+# decision of each period
+proc ::hakdropsizer::register_timing::cases {spec} {
+    set slices $::hakdropsizer::controller::row_slices
+    set units [dict get $spec switch units]
+    set list [list [dict create name pairs on [pattern $spec] up 1 decisions {0}]]
+    for {set boundary $slices} {$boundary < $units} {incr boundary $slices} {
+        set on [lmap bit [::hakdropsizer::regulation::bits $spec] {expr {$bit < $boundary}}]
+        lappend list [dict create name boundary$boundary on $on up 0 decisions {1 0 0}]
+    }
+    return $list
+}
+
+# The most periods of a case, which the VREF source of the bench covers
+proc ::hakdropsizer::register_timing::period_count {spec} {
+    tcl::mathfunc::max {*}[lmap case [cases $spec] {llength [dict get $case decisions]}]
+}
+
 proc ::hakdropsizer::register_timing::testbench {spec kit symbol} {
     variable difference
-    set instances [::hakdropsizer::regulation::bench_instances $symbol {
-        VOUT {{vref}}
-        VREF {{vref+dv}}
-    }]
+    set count [period_count $spec]
+    set points [list 0 {{vref+dv0}}]
+    for {set k 1} {$k < $count} {incr k} {
+        set start [expr {$k == 1 ? "per" : "$k*per"}]
+        lappend points "{$start}" "{vref+dv[expr {$k - 1}]}" "{$start+tedge}" "{vref+dv$k}"
+    }
+    set instances [::hakdropsizer::regulation::bench_instances $symbol [dict create \
+        VOUT {{vref}} \
+        VREF "pwl([join $points { }])"]]
     set number ::hakdropsizer::regulation::number
-    set code [format ".param vdd=%s vref=%s per=%s tedge=%s dv=%s" [dict get $spec vin] [dict get $spec vref] \
-        [$number [expr {1.0 / [dict get $spec fclk]}]] [$number $::hakdropsizer::regulation::clock_edge] $difference]
+
+    # defaults: the decisions of the first boundary case
+    set steps [lmap up [dict get [lindex [cases $spec] 1] decisions] {
+        expr {$up ? $difference : -$difference}
+    }]
+    set code [format ".param vdd=%s vref=%s per=%s tedge=%s" [dict get $spec vin] [dict get $spec vref] \
+        [$number [expr {1.0 / [dict get $spec fclk]}]] [$number $::hakdropsizer::regulation::clock_edge]]
+    set k 0
+    foreach step $steps {
+        append code " dv$k=$step"
+        incr k
+    }
     dict create instances $instances code $code
 }
 
@@ -38,63 +75,91 @@ proc ::hakdropsizer::register_timing::step {on up} {
     return $next
 }
 
-# The decisions, one per run: down from up, then up from down. For each,
-# the clock edge, the direction it takes, the bits whose data change with
-# the direction and the register after it.
-proc ::hakdropsizer::register_timing::decisions {spec} {
+# The periods of a case, each a dict: the decision's clock edge, the
+# direction before it (old) and after it (up), the rows that the code
+# before it enables, the bits whose data change with the direction and the
+# register after it. A row that is not enabled keeps its bits.
+proc ::hakdropsizer::register_timing::periods {spec case} {
+    set slices $::hakdropsizer::controller::row_slices
     set period [expr {1.0 / [dict get $spec fclk]}]
-    set on [pattern $spec]
+    set on [dict get $case on]
+    set old [dict get $case up]
     set list {}
-    foreach up {0 1} {
-        # the muxes' outputs under the old direction and under the new one
-        set before [step $on [expr {1 - $up}]]
-        set after [step $on $up]
+    set k 0
+    foreach up [dict get $case decisions] {
+        set enabled [::hakdropsizer::controller::enabled_rows $on $slices]
+        set before [step $on $old]
+        set moved [step $on $up]
+        set after {}
         set changing {}
         foreach bit [::hakdropsizer::regulation::bits $spec] {
-            if {[lindex $before $bit] != [lindex $after $bit]} {
-                lappend changing $bit
+            if {[lindex $enabled [expr {$bit / $slices}]]} {
+                lappend after [lindex $moved $bit]
+                if {[lindex $before $bit] != [lindex $moved $bit]} {
+                    lappend changing $bit
+                }
+            } else {
+                lappend after [lindex $on $bit]
             }
         }
-        lappend list [dict create edge [expr {0.5 * $period}] up $up changing $changing after $after]
+        lappend list [dict create edge [expr {($k + 0.5) * $period}] old $old up $up enabled $enabled \
+            changing $changing after $after]
+        set on $after
+        set old $up
+        incr k
     }
     return $list
 }
 
-# Control lines of decision k's run
-proc ::hakdropsizer::register_timing::control {spec controller vdd k} {
+# The waveforms that a case's run writes, as {key vector}: the direction,
+# ready, every row's clock and enable, and the data of every bit that
+# changes in one of its periods
+proc ::hakdropsizer::register_timing::waves {spec rows case} {
+    set prefix x1.xcontroller
+    set waves [list direction v($prefix.direction) ready v($prefix.ready)]
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend waves clock$row v($prefix.clock$row) enable$row v($prefix.enable$row)
+    }
+    set bits {}
+    foreach period [periods $spec $case] {
+        lappend bits {*}[dict get $period changing]
+    }
+    foreach bit [lsort -integer -unique $bits] {
+        lappend waves data$bit v($prefix.d$bit)
+    }
+    return $waves
+}
+
+# Control lines of a case's run and the figures that it prints: every
+# gate's level in each period
+proc ::hakdropsizer::register_timing::control {spec rows case} {
+    variable settled
     set number ::hakdropsizer::regulation::number
     set period [expr {1.0 / [dict get $spec fclk]}]
-    set half [$number [expr {$vdd / 2}]]
-    set rows [dict get $controller rows]
-    set decision [lindex [decisions $spec] $k]
-    set stop [expr {[dict get $decision edge] + 0.5 * $period}]
-    set lines [list "tran [$number [expr {$period / 1000}]] [$number $stop] 0 [$number [expr {$period / 100}]]"]
+    set waves [waves $spec $rows $case]
+    set stop [expr {[llength [dict get $case decisions]] * $period}]
+    set lines [list [::hakdropsizer::regulation::save_line $spec [dict values $waves]] \
+        "tran [$number [expr {$period / 1000}]] [$number $stop] 0 [$number [expr {$period / 100}]]"]
     set wanted {}
-    set edge [$number [dict get $decision edge]]
-    set settled [$number [expr {[dict get $decision edge] + 0.45 * $period}]]
-    lappend lines "meas tran latch$k when v(x1.xcontroller.direction)=$half cross=1 td=$edge" \
-        "meas tran ready$k when v(x1.xcontroller.ready)=$half rise=1 td=$edge"
-    lappend wanted latch$k ready$k
-
-    for {set row 0} {$row < $rows} {incr row} {
-        lappend lines "meas tran clock${row}_$k when v(x1.xcontroller.clock$row)=$half rise=1 td=$edge"
-        lappend wanted clock${row}_$k
+    set k 0
+    foreach entry [periods $spec $case] {
+        set at [$number [expr {[dict get $entry edge] + $settled * $period}]]
+        foreach bit [::hakdropsizer::regulation::bits $spec] {
+            lappend lines "meas tran gate${bit}_$k find v(x1.gate$bit) at=$at"
+            lappend wanted gate${bit}_$k
+        }
+        incr k
     }
 
-    foreach bit [::hakdropsizer::regulation::bits $spec] {
-        lappend lines "meas tran gate${bit}_$k find v(x1.gate$bit) at=$settled"
-        lappend wanted gate${bit}_$k
-    }
-
-    # The data are written out and their crossings found afterwards,
-    # because a register clocked too early changes its muxes' inputs and
-    # some data then never cross, where a failed measure would void the run.
-    set vectors [lmap bit [dict get $decision changing] {string cat "v(x1.xcontroller.d" $bit ")"}]
-    lappend lines "print [join $wanted { }]" "wrdata data.txt [join $vectors { }]"
+    # The crossings are found afterwards from the written waveforms,
+    # because a row that is not enabled never clocks and a register
+    # clocked too early changes its muxes' inputs so that some data never
+    # cross, and a failed measure would void the run.
+    lappend lines "print [join $wanted { }]" "wrdata waves.txt [join [dict values $waves] { }]"
     list $lines $wanted
 }
 
-# The data waveforms of a run: the times and a list of values per vector,
+# The waveforms of a run: the times and a list of values per vector,
 # from wrdata's pairs of columns
 proc ::hakdropsizer::register_timing::read_data {path count} {
     if {![file readable $path]} {
@@ -123,124 +188,239 @@ proc ::hakdropsizer::register_timing::read_data {path count} {
     list $times $columns
 }
 
-# The first time after a start at which a waveform crosses a level, linear
-# between points, or "" where it never does
-proc ::hakdropsizer::register_timing::crossing {times values level start} {
+# The times between a start and a stop at which a waveform crosses a
+# level, rising or falling, linear between points; at most limit of them
+# where limit is above 0
+proc ::hakdropsizer::register_timing::crossings {times values level start {stop Inf} {limit 0}} {
+    set found {}
     set previous_time {}
     set previous_value {}
     foreach time $times value $values {
         if {$previous_time ne "" && $time > $start
                 && ($previous_value - $level) * ($value - $level) <= 0 && $value != $previous_value} {
             set at [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
-            if {$at > $start} {
-                return $at
+            if {$at >= $stop} {
+                break
             }
+            if {$at > $start} {
+                lappend found $at
+                if {[llength $found] == $limit} {
+                    break
+                }
+            }
+        }
+        if {$time >= $stop} {
+            break
         }
         set previous_time $time
         set previous_value $value
     }
-    return ""
+    return $found
 }
 
-# The figures from the measured times (s) and levels (V): per decision the
-# time from the latch's change to the last data change, from the ready edge
-# to the first register clock and between the two, each worst over both
-# decisions, the bits that did not take the value of their data and the
-# data that should have changed and never did. A data time that is absent
-# stands for no crossing.
+# The first crossing after a start, or "" where there is none before the stop
+proc ::hakdropsizer::register_timing::crossing {times values level start {stop Inf}} {
+    lindex [crossings $times $values $level $start $stop 1] 0
+}
+
+# The times of a case's run, as figures takes them. For each period k,
+# the first crossing within one period after its decision's clock edge of
+# the direction (latchK), ready (readyK), each row's clock (clockR_K) and
+# each changing data (dataB_K), left out where there is none, and the
+# crossings of each row's enable (enableR_K, a list) from the decision
+# before to the end of that period.
+proc ::hakdropsizer::register_timing::measure {spec rows case path vdd} {
+    set period [expr {1.0 / [dict get $spec fclk]}]
+    set waves [waves $spec $rows $case]
+    lassign [read_data $path [dict size $waves]] times columns
+    ::hakdropsizer::regulation::clock_edges_resolved $times $period
+    set level [expr {$vdd / 2.0}]
+    set values {}
+    foreach key [dict keys $waves] column $columns {
+        dict set values $key $column
+    }
+    set measured {}
+    set start 0.0
+    set k 0
+    foreach entry [periods $spec $case] {
+        set edge [dict get $entry edge]
+        set stop [expr {$edge + $period}]
+        set firsts [list latch$k direction ready$k ready]
+        for {set row 0} {$row < $rows} {incr row} {
+            lappend firsts clock${row}_$k clock$row
+        }
+        foreach bit [dict get $entry changing] {
+            lappend firsts data${bit}_$k data$bit
+        }
+        foreach {name key} $firsts {
+            set at [crossing $times [dict get $values $key] $level $edge $stop]
+            if {$at ne ""} {
+                dict set measured $name $at
+            }
+        }
+        for {set row 0} {$row < $rows} {incr row} {
+            dict set measured enable${row}_$k [crossings $times [dict get $values enable$row] $level $start $stop]
+        }
+        set start $edge
+        incr k
+    }
+    return $measured
+}
+
+# A measured value that must be a number
+proc ::hakdropsizer::register_timing::value {measured case name} {
+    if {![dict exists $measured $name] || ![string is double -strict [dict get $measured $name]]
+            || [regexp -nocase {nan|inf} [dict get $measured $name]]} {
+        error "the register-timing run of case $case gave no measured $name"
+    }
+    dict get $measured $name
+}
+
+# The figures from the measured times (s) and levels (V) of every case, a
+# dict of case name and the values that measure and the gates' figures
+# give. Per period, the first clock of an enabled row less the last data
+# change (the setup margin) and less the ready edge, the last data change
+# less the direction's change, and the first clock less each enable's last
+# crossing before it (the enable margin), each the worst over every period
+# of every case. Counted are the bits that did not take their expected
+# value, the rows whose clock rose without their enable or stayed low with
+# it, and the data that should have changed and never did. A period none
+# of whose data changed gives no margin, because a register clocked too
+# early can leave every data of a later period where it was.
 proc ::hakdropsizer::register_timing::figures {spec rows measured vdd} {
     set direction_to_data -Inf
     set ready_to_clock Inf
     set margin Inf
+    set enable_margin Inf
     set wrong 0
+    set clocks_wrong 0
     set unchanged 0
-    set k 0
-    foreach decision [decisions $spec] {
-        set names [list latch$k ready$k]
-        for {set row 0} {$row < $rows} {incr row} {
-            lappend names clock${row}_$k
+    foreach case [cases $spec] {
+        set name [dict get $case name]
+        if {![dict exists $measured $name]} {
+            error "the register-timing runs gave no case $name"
         }
-        foreach bit [::hakdropsizer::regulation::bits $spec] {
-            lappend names gate${bit}_$k
-        }
-        foreach bit [dict get $decision changing] {
-            if {[dict exists $measured data${bit}_$k]} {
-                lappend names data${bit}_$k
-            } else {
-                incr unchanged
+        set values [dict get $measured $name]
+        set k 0
+        foreach entry [periods $spec $case] {
+            set enabled [dict get $entry enabled]
+            set changing [dict get $entry changing]
+
+            # Row clocks
+            set first_clock Inf
+            for {set row 0} {$row < $rows} {incr row} {
+                set clocked [dict exists $values clock${row}_$k]
+                if {$clocked} {
+                    set at [value $values $name clock${row}_$k]
+                    if {[lindex $enabled $row]} {
+                        set first_clock [expr {min($first_clock, $at)}]
+                    }
+                }
+                if {$clocked != [lindex $enabled $row]} {
+                    incr clocks_wrong
+                }
             }
-        }
-        foreach name $names {
-            if {![dict exists $measured $name] || ![string is double -strict [dict get $measured $name]]
-                    || [regexp -nocase {nan|inf} [dict get $measured $name]]} {
-                error "the register-timing run gave no measured $name"
+
+            # Ready, direction and data
+            set ready [value $values $name ready$k]
+            if {$first_clock < Inf} {
+                set ready_to_clock [expr {min($ready_to_clock, $first_clock - $ready)}]
             }
-        }
-        set last_data -Inf
-        foreach bit [dict get $decision changing] {
-            if {[dict exists $measured data${bit}_$k]} {
-                set last_data [expr {max($last_data, [dict get $measured data${bit}_$k])}]
+            set last_data -Inf
+            foreach bit $changing {
+                if {[dict exists $values data${bit}_$k]} {
+                    set last_data [expr {max($last_data, [value $values $name data${bit}_$k])}]
+                } else {
+                    incr unchanged
+                }
             }
-        }
-        if {$last_data == -Inf} {
-            error "decision $k changes no flip-flop's data"
-        }
-        set first_clock Inf
-        for {set row 0} {$row < $rows} {incr row} {
-            set first_clock [expr {min($first_clock, [dict get $measured clock${row}_$k])}]
-        }
-        set direction_to_data [expr {max($direction_to_data, $last_data - [dict get $measured latch$k])}]
-        set ready_to_clock [expr {min($ready_to_clock, $first_clock - [dict get $measured ready$k])}]
-        set margin [expr {min($margin, $first_clock - $last_data)}]
-        foreach bit [::hakdropsizer::regulation::bits $spec] {
-            set on [expr {[dict get $measured gate${bit}_$k] < $vdd / 2}]
-            if {$on != [lindex [dict get $decision after] $bit]} {
-                incr wrong
+            if {$last_data > -Inf} {
+                set latch [value $values $name latch$k]
+                set direction_to_data [expr {max($direction_to_data, $last_data - $latch)}]
+                if {$first_clock < Inf} {
+                    set margin [expr {min($margin, $first_clock - $last_data)}]
+                }
             }
+
+            # Enables. One that has not changed since the decision before
+            # counts from that decision; none comes before the first.
+            for {set row 0} {$row < $rows} {incr row} {
+                if {![dict exists $values enable${row}_$k]} {
+                    error "the register-timing run of case $name gave no crossings enable${row}_$k"
+                }
+                set last [expr {$k > 0 ? $previous_edge : -Inf}]
+                foreach at [dict get $values enable${row}_$k] {
+                    if {![string is double -strict $at] || [regexp -nocase {nan|inf} $at]} {
+                        error "the register-timing run of case $name gave a crossing of enable${row}_$k that is no number: $at"
+                    }
+                    if {$at < $first_clock} {
+                        set last [expr {max($last, $at)}]
+                    }
+                }
+                if {$first_clock < Inf && $last > -Inf} {
+                    set enable_margin [expr {min($enable_margin, $first_clock - $last)}]
+                }
+            }
+
+            # Bits
+            foreach bit [::hakdropsizer::regulation::bits $spec] {
+                set on [expr {[value $values $name gate${bit}_$k] < $vdd / 2}]
+                if {$on != [lindex [dict get $entry after] $bit]} {
+                    incr wrong
+                }
+            }
+            set previous_edge [dict get $entry edge]
+            incr k
         }
-        incr k
+    }
+    if {$margin == Inf} {
+        error "no period of the register-timing runs clocked an enabled row after its data changed"
+    }
+    if {$enable_margin == Inf} {
+        error "no period of the register-timing runs clocked an enabled row after a decision or an enable change"
     }
     dict create direction_to_data_ns [expr {$direction_to_data * 1e9}] ready_to_clock_ns [expr {$ready_to_clock * 1e9}] \
-        setup_margin_ns [expr {$margin * 1e9}] bits_wrong $wrong data_unchanged $unchanged
+        setup_margin_ns [expr {$margin * 1e9}] enable_margin_ns [expr {$enable_margin * 1e9}] \
+        bits_wrong $wrong row_clocks_wrong $clocks_wrong data_unchanged $unchanged
+}
+
+# The case's title in its deck
+proc ::hakdropsizer::register_timing::title {corner case} {
+    set steps [join [lmap up [dict get $case decisions] {expr {$up ? "up" : "down"}}] ", "]
+    if {[dict get $case name] eq "pairs"} {
+        return "register timing at $corner, units on in pairs, $steps"
+    }
+    format "register timing at %s, code %d, %s" $corner [::tcl::mathop::+ {*}[dict get $case on]] $steps
 }
 
 proc ::hakdropsizer::register_timing::run {spec kit corner header netlist vdd {name register_timing}} {
-    set build [::hakdropsizer::target::build_dir $spec]
-    set controller [::hakdropsizer::controller::cell $spec $kit]
     variable difference
+    set build [::hakdropsizer::target::build_dir $spec]
+    set rows [dict get [::hakdropsizer::controller::cell $spec $kit] rows]
     set jobs {}
-    set k 0
-    foreach decision [decisions $spec] {
-        set up [dict get $decision up]
-        lassign [control $spec $controller $vdd $k] lines wanted
+    foreach case [cases $spec] {
+        lassign [control $spec $rows $case] lines wanted
         set body [join [list {*}[::hakdropsizer::regulation::cell_includes $spec $kit $netlist] \
             [::hakdropsizer::benches::body [file join $build register_timing.spice]] ".option [::hakdropsizer::regulation::options]" \
-            [::hakdropsizer::regulation::register_conditions $spec $kit [pattern $spec] [expr {1 - $up}] {}]] \n]
-        set direction [expr {$up ? "up" : "down"}]
-        set parameters [list dv [expr {$up ? $difference : -$difference}]]
-        set deck [::hakdropsizer::benches::deck "register timing at $corner, turning $direction" $header $netlist $body $parameters $lines]
-        lappend jobs [list $name-$direction $deck $wanted]
-        incr k
+            [::hakdropsizer::regulation::register_conditions $spec $kit [dict get $case on] [dict get $case up] {}]] \n]
+        set parameters {}
+        set k 0
+        foreach up [dict get $case decisions] {
+            lappend parameters dv$k [expr {$up ? $difference : -$difference}]
+            incr k
+        }
+        set deck [::hakdropsizer::benches::deck [title $corner $case] $header $netlist $body $parameters $lines]
+        lappend jobs [list $name-[dict get $case name] $deck $wanted]
     }
+
     set measured {}
     set cpu 0.0
-    set k 0
-    foreach outcome [::hakdropsizer::ngspice::pool $jobs] decision [decisions $spec] job $jobs {
-        set measured [dict merge $measured [dict get $outcome figures]]
+    foreach outcome [::hakdropsizer::ngspice::pool $jobs] case [cases $spec] job $jobs {
         set cpu [expr {$cpu + [dict get $outcome cpu_s]}]
-        set changing [dict get $decision changing]
-        set path [file join [::hakdropsizer::ngspice::runs_dir] [lindex $job 0] data.txt]
-        lassign [read_data $path [llength $changing]] times columns
-        ::hakdropsizer::regulation::clock_edges_resolved $times [expr {1.0 / [dict get $spec fclk]}]
-        foreach bit $changing values $columns {
-            set at [crossing $times $values [expr {$vdd / 2.0}] [dict get $decision edge]]
-            if {$at ne ""} {
-                dict set measured data${bit}_$k $at
-            }
-        }
-        incr k
+        set path [file join [::hakdropsizer::ngspice::runs_dir] [lindex $job 0] waves.txt]
+        dict set measured [dict get $case name] [dict merge [dict get $outcome figures] [measure $spec $rows $case $path $vdd]]
     }
-    dict create figures [figures $spec [dict get $controller rows] $measured $vdd] cpu_s $cpu
+    dict create figures [figures $spec $rows $measured $vdd] cpu_s $cpu
 }
 
 # signoff's command bench at SIGNOFF_CORNER

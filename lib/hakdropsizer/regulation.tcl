@@ -97,12 +97,18 @@ proc ::hakdropsizer::regulation::start_state {spec corner load} {
 }
 
 # .ic of a start state: VOUT, every register output, the storage nodes of
-# every flip-flop and the direction latch. Bits below the code are on.
-proc ::hakdropsizer::regulation::initial_conditions {spec kit state {instance x1}} {
+# every flip-flop and the direction latch. Bits below the code are on, but
+# for the bits of bubble, which start off.
+proc ::hakdropsizer::regulation::initial_conditions {spec kit state {instance x1} {bubble {}}} {
     lassign $state code volts
     set on {}
     for {set bit 0} {$bit < [dict get $spec switch units]} {incr bit} {
-        lappend on [expr {$bit < $code}]
+        lappend on [expr {$bit < $code && $bit ni $bubble}]
+    }
+    foreach bit $bubble {
+        if {![string is integer -strict $bit] || $bit < 0 || $bit >= $code} {
+            error "a bubble at '$bit' does not lie below the start code $code"
+        }
     }
     register_conditions $spec $kit $on [expr {$volts < [dict get $spec vref]}] $volts $instance
 }
@@ -493,18 +499,19 @@ proc ::hakdropsizer::regulation::stretched {corner stretch} {
 # One run at a corner and load on a netlist, with a header of models,
 # temperature, seed and vdd. Returns the figures, the measured values, the
 # schedule, the start state, the code at the start of each period and the
-# run's CPU seconds. settings may give stretch (corners, or "all") and
-# solver (a name of the solver list).
+# run's CPU seconds. settings may give stretch (corners, or "all"), solver
+# (a name of the solver list) and bubble (bits below the start code that
+# start off).
 proc ::hakdropsizer::regulation::run {spec kit corner load header netlist {name regulation} {settings {}}} {
     variable stretch_corners
     variable word_bits
-    set settings [dict merge [dict create stretch $stretch_corners solver default] $settings]
+    set settings [dict merge [dict create stretch $stretch_corners solver default bubble {}] $settings]
     set build [::hakdropsizer::target::build_dir $spec]
     set body [::hakdropsizer::benches::body [file join $build regulation.spice]]
     set state [start_state $spec $corner $load]
     lassign [control $spec $kit [noise_sigma $spec] $load [stretched $corner [dict get $settings stretch]]] parameters lines wanted schedule
     set body [join [list {*}[cell_includes $spec $kit $netlist] $body ".option [options [dict get $settings solver]]" \
-        [initial_conditions $spec $kit $state]] \n]
+        [initial_conditions $spec $kit $state x1 [dict get $settings bubble]]] \n]
     set deck [::hakdropsizer::benches::deck "regulation at $corner, [number $load] A" $header $netlist $body $parameters $lines]
     set outcome [::hakdropsizer::ngspice::run $name $deck $wanted]
     set folder [file join [::hakdropsizer::ngspice::runs_dir] $name]
@@ -519,8 +526,8 @@ proc ::hakdropsizer::regulation::run {spec kit corner load header netlist {name 
 }
 
 # signoff's command bench at SIGNOFF_CORNER and SIGNOFF_ILOAD, with
-# --stretch CORNERS (a comma list, or all) and --solver NAME before the
-# target
+# --stretch CORNERS (a comma list, or all), --solver NAME and --bubble BITS
+# (a comma list, or none) before the target
 proc ::hakdropsizer::regulation::command {args} {
     set settings {}
     while {[string match --* [lindex $args 0]]} {
@@ -536,8 +543,11 @@ proc ::hakdropsizer::regulation::command {args} {
                 options $value
                 dict set settings solver $value
             }
+            --bubble {
+                dict set settings bubble [expr {$value eq "none" ? {} : [split $value ,]}]
+            }
             default {
-                error "no option '$option' of the regulation bench (there are --stretch and --solver)"
+                error "no option '$option' of the regulation bench (there are --stretch, --solver and --bubble)"
             }
         }
     }
@@ -562,11 +572,16 @@ proc ::hakdropsizer::regulation::command {args} {
 # period, each at its capacitance from a small-signal run of the cells
 # alone, I = C V f. Counted: both integration nodes, one latch node, one
 # output with the inputs it drives and the tail of the comparator; the ready
-# path with the nets inside its cells; the clock nodes inside every
-# flip-flop; the direction nets as if the decision changed in every period,
-# which a limit cycle of two periods does. Left out: the one slice that
-# changes in a period.
-proc ::hakdropsizer::regulation::iq_estimate {spec kit header comparator {name iq_estimate}} {
+# path with the nets inside its cells and the clock inputs of every row's
+# clock gate with the nodes that follow them; for each clocked row (clocked,
+# the mean number of rows enabled in a period) the rest of its gate, its
+# clock net and the clock nodes inside its flip-flops, and its direction
+# path from the hold latch to the 16 mux selects as if the decision changed
+# in every period, which a limit cycle of two periods does; the hold
+# latches' data inputs. Left out: the enable logic, which changes only when
+# the code's edge moves between rows, and the one slice that changes in a
+# period.
+proc ::hakdropsizer::regulation::iq_estimate {spec kit header comparator clocked {name iq_estimate}} {
     set cells [dict get $kit stdcells]
     set controller [::hakdropsizer::controller::cell $spec $kit]
     set vdd [dict get $kit vdd]
@@ -584,7 +599,7 @@ proc ::hakdropsizer::regulation::iq_estimate {spec kit header comparator {name i
         "xcomparator clk vref vref outp outn vccd vss dldo_comparator"]
     set probes {}
     set sources {}
-    foreach role {or nor delay clock_buffer buffer mux flop} {
+    foreach role {or nor delay clock_gate hold buffer mux flop} {
         set cell [dict get $cells $role cell]
         set subckt [::hakdropsizer::stdcells::subckt $kit $cell]
         set nets {}
@@ -592,7 +607,11 @@ proc ::hakdropsizer::regulation::iq_estimate {spec kit header comparator {name i
             if {[dict exists $power $pin]} {
                 lappend nets [dict get $power $pin]
             } elseif {$pin in [input_pins $kit $role]} {
-                set level [expr {$role eq "flop" && $pin eq [dict get $cells flop preset] ? "{vdd}" : 0}]
+                # the preset held off; the gate and the hold enabled, so
+                # that their clocked and transparent paths are loaded
+                set level [expr {($role eq "flop" && $pin eq [dict get $cells flop preset])
+                    || ($role eq "clock_gate" && $pin eq [dict get $cells clock_gate enable])
+                    || ($role eq "hold" && $pin eq [dict get $cells hold enable]) ? "{vdd}" : 0}]
                 lappend nets $role.$pin
                 lappend lines "V$role.$pin $role.$pin 0 dc $level ac 0"
                 dict set sources $role.$pin V$role.$pin
@@ -647,21 +666,27 @@ proc ::hakdropsizer::regulation::iq_estimate {spec kit header comparator {name i
     set or [dict get $cells or]
     set nor [dict get $cells nor]
     set delay [dict get $cells delay]
-    set clock_buffer [dict get $cells clock_buffer]
+    set gate [dict get $cells clock_gate]
+    set hold [dict get $cells hold]
     set flop [dict get $cells flop]
+    set slices [expr {$units / $rows}]
+    set gate_front [dict get $c clock_gate.[dict get $gate clock]]
+    foreach net [::hakdropsizer::stdcells::follower_nodes $kit [dict get $gate cell] [dict get $gate clock]] {
+        set gate_front [expr {$gate_front + [dict get $c clock_gate.$net]}]
+    }
     set terms [dict create]
     dict set terms comparator [expr {[dict get $c comparator.intp] + [dict get $c comparator.intn] + [dict get $c comparator.latp] \
         + [dict get $c comparator.tail] + [dict get $c comparator.outp] + [dict get $c or.[dict get $or a]] + [dict get $c nor.[dict get $nor a]]}]
     dict set terms ready [expr {[inside $kit $c or] + [dict get $c or.[dict get $or out]] + [dict get $c delay.[dict get $delay in]]}]
     dict set terms delay_chain [expr {$stages * ([inside $kit $c delay] + [dict get $c delay.[dict get $delay out]]) \
-        + ($stages - 1) * [dict get $c delay.[dict get $delay in]] + $rows * [dict get $c clock_buffer.[dict get $clock_buffer in]]}]
-    dict set terms row_clocks [expr {$rows * ([inside $kit $c clock_buffer] + [dict get $c clock_buffer.[dict get $clock_buffer out]]) \
-        + $units * [dict get $c flop.[dict get $flop clock]]}]
+        + ($stages - 1) * [dict get $c delay.[dict get $delay in]] + $rows * $gate_front}]
+    dict set terms row_clocks [expr {$clocked * ([inside $kit $c clock_gate] + [dict get $c clock_gate.[dict get $gate clock]] - $gate_front \
+        + [dict get $c clock_gate.[dict get $gate out]] + $slices * [dict get $c flop.[dict get $flop clock]])}]
     set inside 0.0
     foreach net [::hakdropsizer::stdcells::follower_nodes $kit [dict get $flop cell] [dict get $flop clock]] {
         set inside [expr {$inside + [dict get $c flop.$net]}]
     }
-    dict set terms flop_clocks [expr {$units * $inside}]
+    dict set terms flop_clocks [expr {$clocked * $slices * $inside}]
     set buffer [dict get $cells buffer]
     set mux [dict get $cells mux]
     set select [dict get $c mux.[dict get $mux select]]
@@ -669,13 +694,33 @@ proc ::hakdropsizer::regulation::iq_estimate {spec kit header comparator {name i
         set select [expr {$select + [dict get $c mux.$net]}]
     }
     dict set terms direction [expr {2 * ([dict get $c nor.[dict get $nor out]] + [dict get $c nor.[dict get $nor b]]) \
-        + $rows * ([dict get $c buffer.[dict get $buffer in]] + [inside $kit $c buffer] + [dict get $c buffer.[dict get $buffer out]]) \
-        + $units * $select}]
+        + $rows * [dict get $c hold.[dict get $hold data]] \
+        + $clocked * ([inside $kit $c hold] + [dict get $c hold.[dict get $hold out]] + [dict get $c buffer.[dict get $buffer in]] \
+            + [inside $kit $c buffer] + [dict get $c buffer.[dict get $buffer out]] + $slices * $select)}]
     set total 0.0
     dict for {term farad} $terms {
         set total [expr {$total + $farad}]
     }
-    dict create terms $terms farad $total ampere [expr {$total * $vdd * [dict get $spec fclk]}]
+    dict create terms $terms farad $total ampere [expr {$total * $vdd * [dict get $spec fclk]}] clocked $clocked
+}
+
+# The mean number of rows enabled over the periods of a run, from its codes
+# (words per period) and the rule of the row enables
+proc ::hakdropsizer::regulation::clocked_rows {spec codes} {
+    variable word_bits
+    if {![llength $codes]} {
+        error "no codes to count the clocked rows of"
+    }
+    set units [dict get $spec switch units]
+    set total 0
+    foreach words $codes {
+        set on {}
+        for {set bit 0} {$bit < $units} {incr bit} {
+            lappend on [expr {([lindex $words [expr {$bit / $word_bits}]] >> ($bit % $word_bits)) & 1}]
+        }
+        incr total [::tcl::mathop::+ {*}[::hakdropsizer::controller::enabled_rows $on $::hakdropsizer::controller::row_slices]]
+    }
+    expr {double($total) / [llength $codes]}
 }
 
 # The capacitance of the nets inside a cell of a role, summed
@@ -692,7 +737,9 @@ proc ::hakdropsizer::regulation::input_pins {kit role} {
     set cell [dict get $kit stdcells $role]
     switch -- $role {
         or - nor {list [dict get $cell a] [dict get $cell b]}
-        delay - clock_buffer - buffer {list [dict get $cell in]}
+        delay - buffer {list [dict get $cell in]}
+        clock_gate {list [dict get $cell clock] [dict get $cell enable]}
+        hold {list [dict get $cell data] [dict get $cell enable]}
         flop {list [dict get $cell clock] [dict get $cell data] [dict get $cell preset]}
         mux {list [dict get $cell when_low] [dict get $cell when_high] [dict get $cell select]}
         default {error "no input pins known for role $role"}

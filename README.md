@@ -1,6 +1,6 @@
 # hakdropsizer
 
-hakdropsizer sizes a comparator-based digital LDO for an SRAM supply domain and writes its views. It is a Tcl tool run under tclsh. It drives ngspice in batch for characterisation, writes xschem schematics, symbols and testbenches, and writes the Magic Tcl that draws the layout. The first target is the sky130 regulator (VIN 1.8 V, VREF 1.5 V, 10 MHz clock, 100 pF MIM output capacitor). Its first cell, the StrongARM comparator `dldo_comparator`, is sized, drawn, laid out and signed off today. The unit switch is sized and the loop predictor gives the regulator's ripple and mean error per corner and load. The whole regulator `dldo` (comparator, the 64-bit controller `dldo_controller` on `sky130_fd_sc_hd`, 64 unit switches and the MIM capacitor) exists as an xschem schematic, and `signoff` judges its regulation, dropout, start-up and register-timing rows on that schematic until the layout comes.
+hakdropsizer sizes a comparator-based digital LDO for an SRAM supply domain and writes its views. It is a Tcl tool run under tclsh. It drives ngspice in batch for characterisation, writes xschem schematics, symbols and testbenches, and writes the Magic Tcl that draws the layout. The first target is the sky130 regulator (VIN 1.8 V, VREF 1.5 V, 10 MHz clock, 100 pF MIM output capacitor). Its first cell, the StrongARM comparator `dldo_comparator`, is sized, drawn, laid out and signed off today. The unit switch is sized and the loop predictor gives the regulator's ripple and mean error per corner and load. The whole regulator `dldo` (comparator, the 64-bit controller `dldo_controller` on `sky130_fd_sc_hd` with its rows clocked only where the code's edge is, 64 unit switches and the MIM capacitor) exists as an xschem schematic, and `signoff` judges its regulation, dropout, start-up and register-timing rows on that schematic until the layout comes.
 
 ## Set-up
 
@@ -31,11 +31,11 @@ The project needs tclsh 8.6 with tcllib, ngspice 45, xschem 3.4, Magic 8.3, Netg
 | `bin/hakdropsizer layout [SPEC]` | writes and runs the Magic script; `build/NAME/dldo_comparator.gds` |
 | `bin/hakdropsizer centroid [SPEC]` | the centroid check of the input quad on Magic's flat extraction |
 | `bin/hakdropsizer bench comparator_noise` | the noise bench, run by `signoff` as a command bench |
-| `bin/hakdropsizer bench regulation [--stretch CORNERS] [--solver NAME]` | the regulation bench of the whole regulator, run by `signoff` as a command bench at each corner and load (reads `SIGNOFF_CORNER` and `SIGNOFF_ILOAD`); the load and VIN steps of the stretch rows are appended at tt, or at the corners given (a comma list, or `all`); the solver is `plain` or `bypass`. Every run writes the register's code at each period's start to `codes.txt` and prints the unit counts. In `signoff sim`, `-D stretch=all` and `-D solver=NAME` set the two |
+| `bin/hakdropsizer bench regulation [--stretch CORNERS] [--solver NAME] [--bubble BITS]` | the regulation bench of the whole regulator, run by `signoff` as a command bench at each corner and load (reads `SIGNOFF_CORNER` and `SIGNOFF_ILOAD`); the load and VIN steps of the stretch rows are appended at tt, or at the corners given (a comma list, or `all`); the solver is `plain` or `bypass`; the bits of BITS (a comma list, or `none`) start off below the predicted code. Every run writes the register's code at each period's start to `codes.txt` and prints the unit counts. In `signoff sim`, `-D stretch=all`, `-D solver=NAME` and `-D bubble=BITS` set the three |
 | `bin/hakdropsizer compare-codes RUN RUN [SPEC]` | two regulation runs' codes compared bit by bit at the start of each period (RUN: a run folder, or the `--out` folder of one `signoff sim` run); exits 1 where they part, naming the first period |
 | `bin/hakdropsizer bench dropout` | every switch on and the load ramped: the load at which VOUT falls to its limit, against the sizing table's figure (reads `SIGNOFF_CORNER`) |
 | `bin/hakdropsizer bench startup` | power-up with `rst_n` low from a mixed code, then the climb and the mean VOUT after it (reads `SIGNOFF_CORNER` and `SIGNOFF_ILOAD`) |
-| `bin/hakdropsizer bench register_timing` | the register's setup margin after both direction changes (reads `SIGNOFF_CORNER`) |
+| `bin/hakdropsizer bench register_timing` | the register's setup margin and its gated rows: the pair code turning down, in which two rows must hold, and a step up and two down at each row boundary, every bit checked after each step (reads `SIGNOFF_CORNER`) |
 
 A target (`specs/*.tcl`) is a Tcl dict. Without one the tool takes `specs/dldo_sky130.tcl`. Kit tables are in `kits/`.
 
