@@ -116,3 +116,9 @@ test enable-netlist "the generated enable cells give the rule's rows at every co
     list $found $wrong
 } -result {13 {}}
 
+
+test controller-nokit "the views of a target on a kit that is not on this machine fail before any controller is written" -body {
+    set path [::testing::write [file join [::testing::scratch controller-nokit] nokit.tcl] \
+        [string map {"kit sky130" "kit nokit"} [::hakdropsizer::views::read_text [file join $::testing::root specs dldo_sky130.tcl]]]]
+    list [catch {exec tclsh [file join $::testing::root bin hakdropsizer] views $path} message] $message
+} -result {1 {hakdropsizer views: kit 'nokit' is not known: there is no kits/nokit.tcl (known kits: sky130)}}
