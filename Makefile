@@ -4,11 +4,11 @@ NAME := dldo_sky130
 BUILD := build/$(NAME)
 TOOL := bin/hakdropsizer
 SIZING_SOURCES := $(addprefix lib/hakdropsizer/,target.tcl ngspice.tcl stats.tcl circuit.tcl comparator.tcl switches.tcl predictor.tcl) \
-	kits/sky130.tcl specs/dldo_sky130.tcl
+	kits/sky130.tcl specs/dldo_sky130.tcl $(wildcard sky130/dldo_switches_wiring.tcl)
 
-.PHONY: all size predict views layout models check-centroid check-sizing test tests signoff clean
+.PHONY: all size predict views layout wiring models check-centroid check-sizing test tests signoff clean
 
-all: layout predict models
+all: layout wiring predict models
 
 $(BUILD)/sizing.tcl: $(SIZING_SOURCES)
 	$(TOOL) size $(SPEC)
@@ -25,6 +25,11 @@ views: size
 
 layout: views
 	$(TOOL) layout $(SPEC)
+
+# The switch row's wiring measured on its layout, which the sizing reads;
+# the committed file must come out of the build unchanged
+wiring: layout
+	$(TOOL) wiring $(SPEC)
 
 # The model check of every device size in the netlists, without ng_nomodcheck
 models: views

@@ -216,8 +216,15 @@ stands in ``signoff/pending``.
      - The controller and switch rows sit under the capacitor array.
      - In part. The tool computes the count from the kit generator's
        coefficients: 55 units, trimmed to 29.97 um for 100.05 pF
-       (``tests/regulator.test`` capacitor-hand). The rows' footprint and
-       the area row come with the layout (step 3), pending.
+       (``tests/regulator.test`` capacitor-hand). The controller
+       (241.09 by 39.90 um) and the switch row (228.16 by 35.55 um), both on
+       li1 to met2 only, stack to 241.09 by 75.45 um inside the capacitor's
+       outline of 248.56 by 217.39 um, which ``hakdropsizer layout`` prints
+       in ``floorplan.rpt`` (``tests/layout_controller.test``
+       layout-controller-floorplan, -layers and -outline). Both cells pass
+       DRC, LVS and extraction in the ``signoff run`` of the working tree of
+       the commit that lays them out (2026-12-23) and in its CI run. The
+       area row waits for the whole layout, pending.
    * - S1
      - A comparator with 8 mV sigma passes the offset row, but with zero
        nominal mean error the 20 mV limit is only 2.5 sigma, and about 1.2% of

@@ -121,6 +121,21 @@ the stretch steps at every corner, ``make test`` took 11,644 s of CPU
 (2,733 reference runs of 4.26 s) and 2,344 s of wall time. That is 62% of
 the cores, against 64% now, in 72% of the wall time.
 
+Layout of the controller and the switch row. In the ``signoff run -j 7``
+of the working tree that lays them out (2026-12-23, reference run 3.86 s),
+DRC of the comparator, the controller and the switch row took 11 s of wall
+time together, LVS 10 s and extraction 10 s, each group's cells side by
+side. The controller's LVS (3,160 devices) took about 8 s and the switch
+row's about 2 s, and the switch row's ``rc`` extraction about 6 s, from the
+times of their files. Run alone afterwards (``signoff run --only
+drc,lvs,pex``), the three groups took 9.5 s of wall time and 24.1 s of CPU,
+6.2 reference runs, for the three cells. The build adds about 14 s for the
+three layouts and 2 s for the wiring measurement, and the three test files
+of the layouts and the wiring about 40 s of CPU. In the same sign-off run
+the fifteen regulation runs took 6,182 s of CPU with the unit sized for the
+measured wiring (5,904 s before), and the whole run 9,330 s in 32.9
+minutes.
+
 The first budget line (1,800 reference runs for all three configurations,
 replaced by the plan's line above):
 

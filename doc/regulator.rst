@@ -4,7 +4,7 @@ The regulator
 The whole regulator ``dldo`` is written by ``hakdropsizer views`` as an
 xschem schematic with its symbol, and netlisted by xschem into
 ``build/dldo_sky130/dldo.spice``, which carries the subcircuits of the
-comparator and the controller after its own. Until it is laid out,
+comparator, the controller and the switch row after its own. Until it is laid out,
 ``signoff`` judges every regulation row on this schematic.
 
 .. list-table::
@@ -269,15 +269,20 @@ With the separate files both paths are faster at ff 125 C and the margin
 shrinks by 62 ps; at ss -40 C both are slower and it grows by 105 ps. No bit
 was wrong in any of the four runs. The comparator's two marked sizes were
 not run with the separate files; the noise and offset benches would be the
-ones affected. The unit switch (``pfet_01v8`` W 1.3 L 0.8) is not marked:
-its current lies within 14% of the separate files at every point.
+ones affected. The unit switch is not marked: at W 1.3 L 0.8 its current
+lay within 14% of the separate files at every point, and at W 1.62 L 1.0,
+the size since the measured wiring, within 17% (16% at ss -40 C, in the
+model check of the build of 2026-12-23).
 
 Switch array and capacitor
 --------------------------
 
 The 64 unit switches are separate ``pfet_01v8`` instances of the size that
-the unit switch sizing chose (W 1.30 um, L 0.80 um), gate ``gate<k>`` on
-flop ``k``, source and n-well on ``vin``, drain on ``vout``.
+the unit switch sizing chose (W 1.62 um, L 1.00 um, with the switch row's
+measured wiring), gate ``gate<k>`` on flop ``k``, source and n-well on
+``vin``, drain on ``vout``. They form the subcircuit ``dldo_switches``, the
+switch row, which is laid out as a cell of its own (Controller and switch
+row layout notes).
 
 The capacitor is an array of equal square ``cap_mim_m3_1`` units, top plate
 on ``vout`` and bottom plate on ``vss``. The tool reads the area and
@@ -580,13 +585,171 @@ clocks the row gates from ``ready`` itself. At ff 125 C that copy gives a
 setup margin of -0.34 ns, with 48 bits wrong, 9 row clocks wrong and 9
 data unchanged.
 
-Results on the schematic
-------------------------
+Results on the schematic with the measured wiring
+-------------------------------------------------
+
+``signoff run -j 7`` on 2026-12-23 in the working tree of the commit that
+lays out the controller and the switch row, on an 8-core machine with the
+test suite beside it at one file at a time: 32.9 minutes, 9,330 s of CPU.
+The unit is W 1.62 um L 1.00 um, sized with the switch row's extracted
+wiring (Controller and switch row layout notes), and each unit carries that
+wiring in the sizing only: the whole regulator is still its schematic. The
+start states are the predictor's. The last column is iq with the unit of
+W 1.30 um L 0.80 um and the estimated wiring (next section).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 14 14 12 14 11 11
+
+   * - Corner
+     - Load
+     - Start code, VOUT
+     - Mean error (mV)
+     - Ripple (mV)
+     - Lowest VOUT (V)
+     - iq (uA)
+     - iq at W 1.30 um (uA)
+   * - tt
+     - 0.1 mA
+     - 4, 1.5166
+     - -6.70
+     -
+     -
+     - 8.4
+     - 8.6
+   * - tt
+     - 0.5 mA
+     - 24, 1.4928
+     - 1.90
+     - 22.5
+     -
+     - 8.5
+     - 8.6
+   * - tt
+     - 1 mA
+     - 48, 1.4969
+     - -2.11
+     -
+     - 1.4937
+     - 11.3
+     - 10.7
+   * - ss -40 C
+     - 0.1 mA
+     - 4, 1.4967
+     - 2.28
+     -
+     -
+     - 8.0
+     - 8.2
+   * - ss -40 C
+     - 0.5 mA
+     - 24, 1.4922
+     - 2.28
+     - 20.9
+     -
+     - 8.2
+     - 8.2
+   * - ss -40 C
+     - 1 mA
+     - 48, 1.4969
+     - -2.07
+     -
+     - 1.4939
+     - 10.8
+     - 10.8
+   * - ss 125 C
+     - 0.1 mA
+     - 4, 1.4888
+     - 0.59
+     -
+     -
+     - 9.0
+     - 8.7
+   * - ss 125 C
+     - 0.5 mA
+     - 28, 1.5093
+     - -1.87
+     - 8.2
+     -
+     - 9.6
+     - 9.0
+   * - ss 125 C
+     - 1 mA
+     - 54, 1.5008
+     - 1.64
+     -
+     - 1.4982
+     - 9.5
+     - 9.5
+   * - ff -40 C
+     - 0.1 mA
+     - 6, 1.5244
+     - 3.84
+     -
+     -
+     - 8.3
+     - 8.2
+   * - ff -40 C
+     - 0.5 mA
+     - 22, 1.5012
+     - 3.28
+     - 12.2
+     -
+     - 8.9
+     - 8.8
+   * - ff -40 C
+     - 1 mA
+     - 44, 1.5050
+     - -1.59
+     -
+     - 1.4933
+     - 8.9
+     - 8.8
+   * - ff 125 C
+     - 0.1 mA
+     - 4, 1.5152
+     - -0.24
+     -
+     -
+     - 10.3
+     - 10.3
+   * - ff 125 C
+     - 0.5 mA
+     - 24, 1.4994
+     - 1.26
+     - 23.9
+     -
+     - 10.2
+     - 10.2
+   * - ff 125 C
+     - 1 mA
+     - 48, 1.4966
+     - -2.49
+     -
+     - 1.4931
+     - 13.4
+     - 12.2
+
+Every row is met at every corner: mean error -6.7 to +3.8 mV, ripple 8.2
+to 23.9 mV at 0.5 mA, lowest VOUT 1.4931 to 1.4982 V at 1 mA, iq 8.0 to
+13.4 uA, and at most 14.9 mV of VREF less the lowest VOUT plus three offset
+sigmas. The dropout bench held 1.295 mA at ss 125 C to 1.603 mA at
+ff -40 C with VOUT at 1.47 V, within 1.28 to 1.62% of the sizing table.
+The register's setup margin was 0.617 ns (ff -40 C) to 0.770 ns
+(ss 125 C), no bit or row clock was wrong, and each enable settled at
+least 99.26 ns before its gate's edge. Start-up at tt and 1 mA held all 64
+gates off, climbed 48 periods and settled at -2.11 mV. At tt the load step
+undershot by 1449.96 mV and settled in 4.73 us, and the mean moved by
+31.18 mV/V over the VIN step. iq is highest at ff 125 C and 1 mA
+(13.4 uA), where the code straddles the row boundary at 48 as at tt.
+
+Results on the schematic with the estimated wiring
+--------------------------------------------------
 
 ``signoff run -j 7`` on 2026-12-23 in the working tree of the gated rows
-(the product of the commit that carries these notes), on an 8-core machine
-with the test suite beside it: 34.5 minutes, 9,384 s of CPU. The start
-states are the predictor's. The last column is iq in the CI run of
+(the product of commit b5376b4, unit W 1.30 um L 0.80 um sized with the
+estimated wiring), on an 8-core machine with the test suite beside it:
+34.5 minutes, 9,384 s of CPU. The start states are the predictor's. The last column is iq in the CI run of
 850a65e, before the gated rows.
 
 .. list-table::

@@ -2,7 +2,7 @@ Unit switch and loop predictor
 ==============================
 
 Each of the 64 register bits drives the gate of one unit switch, a
-``sky130_fd_pr__pfet_01v8`` between ``vin`` and ``vout`` with its own
+``sky130_fd_pr__pfet_01v8`` between ``vin`` and ``vout`` with its
 n-well on ``vin``. A bit of 0 turns its unit on, so the code is the number
 of units that are on. The unit must be strong enough that all 64 hold the
 load at the weakest corner, and weak enough that one step of the code does
@@ -17,8 +17,11 @@ Sizing the unit
 of unit sizes: L of 0.15, 0.25, 0.35, 0.5, 0.6, 0.7, 0.8 and 1.0 um, and W
 from 0.84 um (twice the kit's minimum, so that the half-width fault is still
 a legal device) to 2.0 um in 0.02 um steps. Each unit sits behind its share
-of the wiring, 100 ohm in the target until the switch row's extraction
-gives the real figure. The sweeps run at the five process corners of the
+of the wiring. Before the switch row was laid out that was the target's
+estimate, 100 ohm at the drain. Now it is the switch row's extracted
+wiring, 276.4 ohm at the source and 240.0 ohm at the drain, which
+``hakdropsizer wiring`` measures after every build (Controller and switch
+row layout notes, section "Wiring of the switch row"). The sweeps run at the five process corners of the
 kit (tt, ss, ff, sf and fs), one ngspice session each, with -40, 27 and
 125 C looped inside the session, so the whole characterisation is five kit
 loads.
@@ -36,11 +39,13 @@ is also taken at 99% and 101% of the unit table, because the ripple jumps
 between limit-cycle modes (design review R4), and a size that looks good on
 the nominal table alone may sit right next to a mode edge. In the build of
 2026-12-21 the nominal ripple ranged from 9 to 11 mV for several sizes, but
-their worst over the three tables was 25 to 29 mV. The tool took
-W 1.30 um L 0.8 um at 25.3 mV, with ff -40 C as its worst corner.
+their worst over the three tables was 25 to 29 mV. With the estimated
+wiring the tool took W 1.30 um L 0.8 um at 25.3 mV. With the measured
+wiring it takes W 1.62 um L 1.00 um at 24.4 mV, with ss -40 C as its worst
+corner, ahead of W 0.86 um L 0.5 um at 24.7 mV.
 
-Unit current of the chosen size at VOUT 1.47 V, wiring included, in uA
-(``hakdropsizer size``, build of 2026-12-21):
+Unit current of the chosen size at VOUT 1.47 V, measured wiring included,
+in uA (``hakdropsizer size``, build of 2026-12-23):
 
 .. list-table::
    :header-rows: 1
@@ -50,29 +55,29 @@ Unit current of the chosen size at VOUT 1.47 V, wiring included, in uA
      - 27 C
      - 125 C
    * - tt
-     - 24.24
-     - 22.87
-     - 21.60
+     - 23.32
+     - 22.15
+     - 21.09
    * - ss
-     - 22.67
-     - 21.42
-     - 20.24
+     - 22.04
+     - 20.96
+     - 19.98
    * - ff
-     - 25.88
-     - 24.39
-     - 23.01
+     - 24.65
+     - 23.39
+     - 22.24
    * - sf
-     - 21.93
-     - 21.01
-     - 20.13
+     - 21.24
+     - 20.46
+     - 19.74
    * - fs
-     - 26.54
-     - 24.74
-     - 23.08
+     - 25.39
+     - 23.85
+     - 22.44
 
-The weakest point is sf at 125 C, where 64 units carry 1.288 mA, a margin
-of 1.288 against the 1.25 needed. The spread from the weakest to the
-strongest point is 1.32.
+The weakest point is sf at 125 C, where 64 units carry 1.264 mA, a margin
+of 1.264 against the 1.25 needed. The spread from the weakest to the
+strongest point is 1.29.
 
 The sizing test runs 64 separate instances of the chosen unit, each on its
 own wiring resistor, at every process corner and temperature, and fails
@@ -116,7 +121,7 @@ review, case 5). The tolerances are 5% for the maximum load and 25% for the
 ripple. A point costs about 70 ms of Tcl, and the whole table about 7 s.
 
 Predicted figures of the chosen size (``hakdropsizer predict``, build of
-2026-12-21):
+2026-12-23, W 1.62 um L 1.00 um with the measured wiring):
 
 .. list-table::
    :header-rows: 1
@@ -127,30 +132,30 @@ Predicted figures of the chosen size (``hakdropsizer predict``, build of
      - At 99% / 101% (mV)
      - Largest mean error, 0.1 to 1 mA (mV)
    * - tt
-     - 1.464
-     - 9.40
-     - 9.44 / 24.70
-     - 4.46
+     - 1.418
+     - 23.70
+     - 9.02 / 21.89
+     - 4.62
    * - ss -40 C
-     - 1.451
-     - 9.57
-     - 24.40 / 9.52
-     - 6.62
+     - 1.410
+     - 24.39
+     - 9.17 / 22.38
+     - 4.24
    * - ss 125 C
-     - 1.296
-     - 8.26
-     - 19.06 / 8.22
-     - 2.97
+     - 1.279
+     - 19.11
+     - 20.50 / 8.27
+     - 6.92
    * - ff -40 C
-     - 1.656
-     - 10.95
-     - 25.32 / 10.90
-     - 6.15
+     - 1.577
+     - 10.45
+     - 24.22 / 10.40
+     - 5.59
    * - ff 125 C
-     - 1.473
-     - 9.26
-     - 9.30 / 23.93
-     - 3.92
+     - 1.423
+     - 22.99
+     - 8.90 / 21.46
+     - 5.21
 
 So the ripple row (40 mV at 0.5 mA) and the mean error row (20 mV) hold in
 the model at every corner (design review R1). At 0.1 mA the ripple is
@@ -169,9 +174,10 @@ A behavioural ngspice deck of the same loop, built from the same unit table
 and noise samples (the table as a ``pwl()`` of VOUT times the rounded code,
 the decision sampled into a hold node, the code stepped by a current
 pulse), gives the same ripple within 0.1% and the same end code at
-ff -40 C 0.5 mA and at tt 0.1 mA. The unit current at tt 27 C and 1.47 V,
-22.87 uA in the table, is 23.37 uA by a square-law hand calculation from
-the unit's threshold and its current at 10 mV. The predictor's maximum
+ff -40 C 0.5 mA and at tt 0.1 mA (both for the unit of 2026-12-21,
+W 1.30 um L 0.80 um). That unit's current at tt 27 C and 1.47 V, 22.87 uA
+in the table, was 23.37 uA by a square-law hand calculation from the
+unit's threshold and its current at 10 mV. The predictor's maximum
 load at each corner agrees within 0.5% with the sizing test's fresh run of
 64 separate units there. The output model is checked
 against the thesis's worked values (50 mV, 100 uA, 10 ohm and 100 nF).

@@ -23,6 +23,9 @@ dict create \
         library sky130_fd_sc_hd
         prefix sky130_fd_sc_hd__
         spice {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice}
+        lef {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef}
+        tap tapvpwrvgnd_1
+        fill {fill_1 fill_2 fill_4 fill_8}
         symbols sky130_stdcells
         power {VGND vss VNB vss VPB vccd VPWR vccd}
         rails {VGND VPWR}
@@ -38,10 +41,14 @@ dict create \
         hold {cell dlxtp_1 data D enable GATE out Q}
         and_not {cell and2b_1 a_n A_N b B out X}
     } \
+    sheet_ohm {li 12.8 m1 0.125 m2 0.125} \
+    diffusion_contact {pdiffc 585.0 0.17 0.17} \
+    upper_metal {69/44 70/* 71/* 72/* 74/* 89/44 97/44} \
     mim {
         model sky130_fd_pr__cap_mim_m3_1
         symbol sky130_fd_pr/cap_mim_m3_1.sym
         generator {$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tcl}
         defaults sky130::sky130_fd_pr__cap_mim_m3_1_defaults
+        draw sky130::sky130_fd_pr__cap_mim_m3_1_draw
         grid 0.01
     }

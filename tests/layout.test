@@ -51,7 +51,7 @@ test layout-other-sizing "a layout of a smaller sizing keeps the quad, with the 
     set cell [::hakdropsizer::circuit::comparator $kit $size]
     set script [::testing::write [file join $folder dldo_comparator_layout.tcl] \
         [::hakdropsizer::layout::comparator_script $kit $cell $size $::hakdropsizer::views::slots $folder]]
-    ::hakdropsizer::layout::run_magic $script $folder
+    ::hakdropsizer::layout_cells::run_magic $kit $script $folder dldo_comparator
     set ext [::hakdropsizer::views::extract_flat $spec $kit $folder]
     list [verdict $ext inp inn] [lindex [verdict $ext inn inp] 0]
 } -match glob -result {{1 {quad ABBA at pitch * with dummies at both ends, centroids equal}} 1}

@@ -58,3 +58,36 @@ proc ::hakdropsizer::capacitor::size {kit target} {
     dict create count $count side $side unit_farad [unit_farad $coefficients $side] \
         total_farad [expr {$count * [unit_farad $coefficients $side]}] coefficients $coefficients
 }
+
+# The array's outline: the units in a near-square grid at the spacing and
+# with the bottom plate's surround of the kit generator's draw procedure
+proc ::hakdropsizer::capacitor::footprint {kit capacitor} {
+    set mim [dict get $kit mim]
+    set path [dict get $mim generator]
+    if {![file readable $path]} {
+        error "the kit's device generator $path can't be read"
+    }
+    set text [::hakdropsizer::views::read_text $path]
+    set name [dict get $mim draw]
+    set start [string first "proc $name " $text]
+    if {$start < 0} {
+        error "the kit's device generator $path has no procedure $name"
+    }
+    set body [string range $text $start [expr {$start + 2000}]]
+    set rules {}
+    foreach key {cap_spacing bot_surround} {
+        if {![regexp "\\m$key\[ \t\]+(\[0-9.\]+)" $body -> value] || ![string is double -strict $value]} {
+            error "the procedure $name in $path gives no $key"
+        }
+        dict set rules $key $value
+    }
+    set count [dict get $capacitor count]
+    set side [dict get $capacitor side]
+    set columns [expr {int(ceil(sqrt($count) - 1e-9))}]
+    set rows [expr {int(ceil(double($count) / $columns - 1e-9))}]
+    set spacing [dict get $rules cap_spacing]
+    set surround [dict get $rules bot_surround]
+    dict create columns $columns rows $rows spacing $spacing surround $surround \
+        width [expr {$columns * $side + ($columns - 1) * $spacing + 2 * $surround}] \
+        height [expr {$rows * $side + ($rows - 1) * $spacing + 2 * $surround}]
+}

@@ -19,7 +19,11 @@ namespace eval ::hakdropsizer::cli {
                            (RUN: a run folder or a signoff sim output folder of one run)
   reference                the reference run of the cost accounting; writes build/reference_cpu_s
   views [SPEC]             write the xschem schematics, symbols and benches, and their netlists
-  layout [SPEC]            run the generated Magic script; writes build/NAME/dldo_comparator.gds
+  layout [SPEC]            run the generated Magic scripts; writes the GDS of the comparator, the
+                           controller and the switch row in build/NAME, and the floorplan report
+  wiring [SPEC]            the switch row's wiring resistance per unit from Magic's resistance
+                           extraction of its layout; writes sky130/dldo_switches_wiring.tcl, which
+                           the sizing reads in place of its estimate
   bench comparator_noise   the noise bench, as signoff's command (reads SIGNOFF_* variables)
   bench regulation [--stretch CORNERS] [--solver NAME]
                            the whole regulator's regulation bench, as signoff's command; the steps
@@ -79,6 +83,9 @@ proc ::hakdropsizer::cli::main {argv} {
             layout {
                 ::hakdropsizer::views::layout {*}[::hakdropsizer::target::load {*}$argv]
             }
+            wiring {
+                puts [::hakdropsizer::wiring::command {*}[::hakdropsizer::target::load {*}$argv]]
+            }
             reference {
                 set outcome [::hakdropsizer::benches::reference]
                 ::hakdropsizer::views::write_file [file join $::hakdropsizer::root build reference_cpu_s] [format %.2f [dict get $outcome cpu_s]]\n
@@ -123,6 +130,7 @@ proc ::hakdropsizer::cli::size {args} {
         }
     }
     lassign [::hakdropsizer::target::load {*}$args] spec kit
+    set spec [::hakdropsizer::wiring::sizing_spec $spec $kit]
     set started [clock milliseconds]
     set folder [::hakdropsizer::target::build_dir $spec]
     set sizing [dict create spec [dict get $spec name] kit [dict get $kit name]]

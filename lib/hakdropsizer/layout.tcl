@@ -732,30 +732,6 @@ proc ::hakdropsizer::layout::comparator_script {kit cell size slots outdir} {
             "label $net c m2"
     }
 
-    lappend lines "select top cell" "save $name" "gds write $name"
-    lappend lines "\} message\]\} \{"
-    lappend lines "    puts stderr \"hakdropsizer layout error: \$message\""
-    lappend lines "    exit 1"
-    lappend lines "\}"
-    lappend lines "quit -noprompt"
+    lappend lines {*}[::hakdropsizer::layout_cells::script_end $name]
     return "[join $lines \n]\n"
-}
-
-# Run a Magic script in batch and check that it wrote the GDS
-proc ::hakdropsizer::layout::run_magic {script_path outdir} {
-    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    set gds [file join $outdir dldo_comparator.gds]
-    file delete -force $gds
-    set failed [catch {
-        exec -ignorestderr magic -dnull -noconsole -rcfile $magicrc \
-            [file normalize $script_path] < /dev/null 2>@1
-    } output]
-    set tail [join [lrange [split [string trim $output] \n] end-15 end] \n]
-    if {$failed || [string match "*hakdropsizer layout error*" $output]} {
-        error "Magic failed on the comparator layout in $outdir:\n$tail"
-    }
-    if {![file exists $gds]} {
-        error "Magic wrote no dldo_comparator.gds in $outdir:\n$tail"
-    }
-    return
 }

@@ -1,12 +1,27 @@
-# The regulator's top cell dldo: the comparator, the controller, one unit
-# switch per register bit and the MIM units of the output capacitor
+# The regulator's top cell dldo: the comparator, the controller, the row of
+# unit switches (one per register bit) and the MIM units of the output
+# capacitor
 namespace eval ::hakdropsizer::regulator {
     variable ports {vin inout vccd inout vss inout vref in vout out clk in rst_n in}
     variable columns 16
 }
 
+# The switch row: one unit between vin and vout per register bit, its gate
+# on the bit's register output
+proc ::hakdropsizer::regulator::switches {spec kit unit} {
+    set units [dict get $spec switch units]
+    set ports [dict create vin inout vout inout]
+    set instances {}
+    foreach bit [bits $units] {
+        dict set ports gate$bit in
+        lappend instances [dict create name XS$bit kind switch model [dict get $kit pfet] \
+            pins [dict create d vout g gate$bit s vin b vin] w [dict get $unit w] l [dict get $unit l]]
+    }
+    dict create name dldo_switches ports $ports instances $instances
+}
+
 # Ports and instances of the top cell, each instance a dict of name, kind
-# (comparator, controller, switch or capacitor), pins and its sizes
+# (comparator, controller, switches or capacitor), pins and its sizes
 proc ::hakdropsizer::regulator::cell {spec kit unit capacitor} {
     variable ports
     set units [dict get $spec switch units]
@@ -16,10 +31,8 @@ proc ::hakdropsizer::regulator::cell {spec kit unit capacitor} {
         [dict create name xcontroller kind controller \
             pins [dict merge {outp outp outn outn rst_n rst_n vccd vccd vss vss} \
                 [concat {*}[lmap bit [bits $units] {list gate$bit gate$bit}]]]]]
-    foreach bit [bits $units] {
-        lappend instances [dict create name XS$bit kind switch model [dict get $kit pfet] \
-            pins [dict create d vout g gate$bit s vin b vin] w [dict get $unit w] l [dict get $unit l]]
-    }
+    lappend instances [dict create name xswitches kind switches \
+        pins [dict merge {vin vin vout vout} [concat {*}[lmap bit [bits $units] {list gate$bit gate$bit}]]]]
     foreach index [bits [dict get $capacitor count]] {
         lappend instances [dict create name XC$index kind capacitor model [dict get $kit mim model] \
             pins {c0 vout c1 vss} w [dict get $capacitor side] l [dict get $capacitor side]]
@@ -47,8 +60,8 @@ proc ::hakdropsizer::regulator::placed {kit cell symbols} {
         set kind [dict get $instance kind]
         set pins [dict get $instance pins]
         switch -- $kind {
-            comparator - controller {
-                set x [expr {$kind eq "comparator" ? 200 : 700}]
+            comparator - controller - switches {
+                set x [dict get {comparator 200 controller 700 switches 1200} $kind]
                 lappend placed [dict create symbol [dict get $symbols $kind] x $x y 0 \
                     attributes [dict create name $name] connections $pins]
             }

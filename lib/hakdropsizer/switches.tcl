@@ -35,6 +35,18 @@ proc ::hakdropsizer::switches::table_name {temperature} {
     return "iv_[string map {- m} $temperature].txt"
 }
 
+# One unit k on its wiring: a resistor at its drain and, once the row is
+# laid out, one at its source, both in ohm from the sizing's switch entry
+proc ::hakdropsizer::switches::unit_lines {kit switch k w l out} {
+    set source vin
+    set lines {}
+    if {[dict exists $switch wire_source_ohm] && [dict get $switch wire_source_ohm] > 0} {
+        set source s$k
+        lappend lines "rs$k vin s$k [dict get $switch wire_source_ohm]"
+    }
+    lappend lines "x$k d$k g $source vin [dict get $kit pfet] w=$w l=$l nf=1" "r$k d$k $out [dict get $switch wire_ohm]"
+}
+
 # One deck per process corner: every size of the grid on its own wiring
 # resistor and current meter, VOUT swept at each temperature in turn
 proc ::hakdropsizer::switches::sweep_deck {kit spec sizes process} {
@@ -47,8 +59,7 @@ proc ::hakdropsizer::switches::sweep_deck {kit spec sizes process} {
     foreach size $sizes {
         incr k
         lassign $size w l
-        lappend lines "x$k d$k g vin vin [dict get $kit pfet] w=$w l=$l nf=1" \
-            "r$k d$k m$k [dict get $switch wire_ohm]" "vm$k m$k vout 0"
+        lappend lines {*}[unit_lines $kit $switch $k $w $l m$k] "vm$k m$k vout 0"
     }
     set meters [lmap k [lseq 1 $k] {string cat "i(vm$k)"}]
     lappend lines .control "set wr_singlescale" "set wr_vecnames"
@@ -297,7 +308,11 @@ proc ::hakdropsizer::switches::size {kit spec} {
 # The sizing result that the views and the predictor take
 proc ::hakdropsizer::switches::result {spec chosen} {
     set switch [dict get $spec switch]
+    set estimate [expr {[dict exists $switch wire_estimate_ohm] ? [dict get $switch wire_estimate_ohm] : [dict get $switch wire_ohm]}]
+    set source [expr {[dict exists $switch wire_source] ? [dict get $switch wire_source] : "estimate"}]
     dict create w [dict get $chosen w] l [dict get $chosen l] wire_ohm [dict get $switch wire_ohm] \
+        wire_source_ohm [expr {[dict exists $switch wire_source_ohm] ? [dict get $switch wire_source_ohm] : 0}] \
+        wire_estimate_ohm $estimate wire_source $source \
         units [dict get $switch units] margin [dict get $switch margin] vout_min [dict get $switch vout_min] \
         weakest [dict get $chosen weakest] weakest_ua [expr {[dict get $chosen current] * 1e6}] \
         array_ma [dict get $chosen array_ma] ripple_mv [dict get $chosen ripple_mv] \
@@ -310,7 +325,12 @@ proc ::hakdropsizer::switches::report {spec kit result} {
     set switch [dict get $spec switch]
     set chosen [dict get $result chosen]
     set needed [expr {[dict get $switch margin] * [dict get $spec iload_max] / [dict get $switch units]}]
-    set lines [list "" "Unit switch: one [dict get $kit pfet] per register bit, [dict get $switch units] units, [dict get $switch wire_ohm] ohm of wiring each"]
+    if {[dict exists $switch wire_source] && [dict get $switch wire_source] ne "estimate"} {
+        set lines [list "" "Unit switch: one [dict get $kit pfet] per register bit, [dict get $switch units] units, each with [dict get $switch wire_source_ohm] ohm of wiring at its source and [dict get $switch wire_ohm] ohm at its drain"]
+        lappend lines "  wiring measured on the switch row's layout ([dict get $switch wire_source]); the estimate before the layout was [dict get $switch wire_estimate_ohm] ohm at the drain"
+    } else {
+        set lines [list "" "Unit switch: one [dict get $kit pfet] per register bit, [dict get $switch units] units, [dict get $switch wire_ohm] ohm of wiring each (estimated, at the drain)"]
+    }
     lappend lines "  DC sweeps of VOUT from 0 to [dict get $spec vin] V in [dict get $switch sweep_step] V steps at [join [dict get $kit processes] {, }], each at [join [dict get $kit temperatures] {, }] C in one session"
     lappend lines "  grid: L [join [dict get $switch lengths] {, }] um; W from [um [expr {2 * [dict get $kit wmin]}]] to [dict get $switch width_max] um in [dict get $switch width_step] um steps"
     lappend lines [format "  each unit must carry %s x %.3f mA / %d = %.3f uA at VOUT %s V at its weakest corner and temperature" \
@@ -358,8 +378,7 @@ proc ::hakdropsizer::switches::sizing_test {kit spec unit} {
         lappend lines {*}[::hakdropsizer::target::model_lines $kit $process] \
             "vin vin 0 [dict get $spec vin]" "vout vout 0 [dict get $unit vout_min]" "vg g 0 0"
         for {set k 1} {$k <= $units} {incr k} {
-            lappend lines "x$k d$k g vin vin [dict get $kit pfet] w=[dict get $unit w] l=[dict get $unit l] nf=1" \
-                "r$k d$k vout [dict get $unit wire_ohm]"
+            lappend lines {*}[unit_lines $kit $unit $k [dict get $unit w] [dict get $unit l] vout]
         }
         lappend lines .control
         set index 0

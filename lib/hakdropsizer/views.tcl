@@ -65,9 +65,9 @@ proc ::hakdropsizer::views::write {spec kit} {
     regulator $spec $kit
 }
 
-# The controller, the top cell and its benches. The top cell's
-# netlist carries the subcircuits of the comparator and the controller
-# after its own; the kit's cells come from the kit.
+# The controller, the switch row, the top cell and its benches. The top
+# cell's netlist carries the subcircuits of the comparator, the controller
+# and the switch row after its own; the kit's cells come from the kit.
 proc ::hakdropsizer::views::regulator {spec kit} {
     set views [view_dir $kit]
     set build [::hakdropsizer::target::build_dir $spec]
@@ -78,9 +78,14 @@ proc ::hakdropsizer::views::regulator {spec kit} {
     write_file [file join $views dldo_controller.sym] [::hakdropsizer::xschem::symbol $controller $command]
     write_file [file join $build stdcells.spice] [::hakdropsizer::stdcells::library $kit $controller]
 
+    set switches [::hakdropsizer::regulator::switches $spec $kit [sizing $spec switch]]
+    write_file [file join $views dldo_switches.sch] [::hakdropsizer::regulator::schematic $kit $switches {} $command]
+    write_file [file join $views dldo_switches.sym] [::hakdropsizer::xschem::symbol $switches $command]
+
     set capacitor [::hakdropsizer::capacitor::size $kit [dict get $spec cout]]
     set top [::hakdropsizer::regulator::cell $spec $kit [sizing $spec switch] $capacitor]
-    set symbols [dict create comparator [file join $views dldo_comparator.sym] controller [file join $views dldo_controller.sym]]
+    set symbols [dict create comparator [file join $views dldo_comparator.sym] controller [file join $views dldo_controller.sym] \
+        switches [file join $views dldo_switches.sym]]
     write_file [file join $views dldo.sch] [::hakdropsizer::regulator::schematic $kit $top $symbols $command]
     write_file [file join $views dldo.sym] [::hakdropsizer::xschem::symbol $top $command]
 
@@ -90,13 +95,13 @@ proc ::hakdropsizer::views::regulator {spec kit} {
         write_file [file join $views $name.sch] [::hakdropsizer::xschem::testbench $name $command $bench]
     }
 
-    foreach name [list dldo_controller {*}$benches] {
+    foreach name [list dldo_controller dldo_switches {*}$benches] {
         ::hakdropsizer::xschem::netlist [file join $views $name.sch] [file join $build $name.spice.part]
         file rename -force [file join $build $name.spice.part] [file join $build $name.spice]
     }
     ::hakdropsizer::xschem::netlist [file join $views dldo.sch] [file join $build dldo.spice.part]
     set text [read_text [file join $build dldo.spice.part]]
-    foreach name {dldo_controller dldo_comparator} {
+    foreach name {dldo_controller dldo_switches dldo_comparator} {
         append text \n [read_text [file join $build $name.spice]]
     }
     write_file [file join $build dldo.spice] $text
@@ -126,8 +131,62 @@ proc ::hakdropsizer::views::layout {spec kit {place {}} {folder {}}} {
     file mkdir $folder
     set script [file join $folder dldo_comparator_layout.tcl]
     write_file $script [::hakdropsizer::layout::comparator_script $kit $cell $size $place $folder]
-    ::hakdropsizer::layout::run_magic $script $folder
+    ::hakdropsizer::layout_cells::run_magic $kit $script $folder dldo_comparator
     puts "wrote [file join $folder dldo_comparator.gds]"
+    if {$place ne $slots} {
+        return
+    }
+
+    set controller [::hakdropsizer::controller::cell $spec $kit]
+    set plan [::hakdropsizer::layout_controller::plan $kit $controller]
+    set script [file join $folder dldo_controller_layout.tcl]
+    write_file $script [::hakdropsizer::layout_controller::script $kit $controller $plan $folder]
+    ::hakdropsizer::layout_cells::run_magic $kit $script $folder dldo_controller
+    puts "wrote [file join $folder dldo_controller.gds]"
+
+    # the switch row, its gates above the controller's outputs
+    set switches [::hakdropsizer::regulator::switches $spec $kit [sizing $spec switch]]
+    set pitch [dict get $plan quarter]
+    set order [::hakdropsizer::layout_switches::interleave [dict size [dict get $plan outputs]] [dict get $controller rows]]
+    set row [::hakdropsizer::layout_switches::floorplan $kit $switches $pitch $order]
+    set script [file join $folder dldo_switches_layout.tcl]
+    write_file $script [::hakdropsizer::layout_switches::script $kit $switches $pitch $order $folder]
+    ::hakdropsizer::layout_cells::run_magic $kit $script $folder dldo_switches
+    puts "wrote [file join $folder dldo_switches.gds]"
+
+    set report [floorplan_report $spec $kit $plan $row]
+    write_file [file join $folder floorplan.rpt] $report
+    puts -nonewline $report
+}
+
+# The rows' outline against the capacitor's: the controller and the switch
+# row stacked, each as wide as it is drawn
+proc ::hakdropsizer::views::floorplan {plan row outline} {
+    set controller_width [expr {[dict get $plan right] - [dict get $plan left]}]
+    set controller_height [expr {[dict get $plan top] + 0.24}]
+    set row_y [dict values [dict get $plan row_y]]
+    set width [expr {max($controller_width, [dict get $row width])}]
+    set height [expr {$controller_height + [dict get $row height]}]
+    dict create controller_width $controller_width controller_height $controller_height \
+        row_pitch [expr {[lindex $row_y end] - [lindex $row_y end-1]}] width $width height $height \
+        fits [expr {$width <= [dict get $outline width] + 1e-9 && $height <= [dict get $outline height] + 1e-9}]
+}
+
+proc ::hakdropsizer::views::floorplan_report {spec kit plan row} {
+    set capacitor [::hakdropsizer::capacitor::size $kit [dict get $spec cout]]
+    set outline [::hakdropsizer::capacitor::footprint $kit $capacitor]
+    set floor [floorplan $plan $row $outline]
+    set lines [list "Floorplan of [dict get $spec name], written by hakdropsizer layout" ""]
+    lappend lines [format "capacitor: %d units of %s um in %d columns and %d rows, %.2f x %.2f um" \
+        [dict get $capacitor count] [dict get $capacitor side] [dict get $outline columns] [dict get $outline rows] \
+        [dict get $outline width] [dict get $outline height]]
+    lappend lines [format "controller: %.2f x %.2f um, slice pitch %.3f um, row pitch %.3f um, widest gap to a tap %.2f um" \
+        [dict get $floor controller_width] [dict get $floor controller_height] [dict get $plan period] \
+        [dict get $floor row_pitch] [dict get $plan tap_distance]]
+    lappend lines [format "switch row: %.2f x %.2f um, unit pitch %.3f um" [dict get $row width] [dict get $row height] [dict get $row pitch]]
+    lappend lines [format "rows under the capacitor: %.2f x %.2f um, %s" [dict get $floor width] [dict get $floor height] \
+        [expr {[dict get $floor fits] ? "inside its outline" : "outside its outline"}]] ""
+    join $lines \n
 }
 
 proc ::hakdropsizer::views::sizing_report {spec kit result} {

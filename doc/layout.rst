@@ -1,0 +1,187 @@
+Controller and switch row layout
+================================
+
+``hakdropsizer layout`` writes a Magic Tcl script for each cell and runs it
+in batch. The controller ``dldo_controller`` and the switch row
+``dldo_switches`` are drawn to sit under the output capacitor, so both use
+li1, met1 and met2 only: met3 above them is the capacitor's bottom plate on
+``vss``. The controller's register outputs leave at its top edge at the
+switch row's unit pitch, so that each gate wire runs straight up into its
+unit.
+
+Controller
+----------
+
+The controller is five rows of ``sky130_fd_sc_hd`` cells. The bottom row
+holds the control cells in the schematic's order: the tie cell, the
+direction latch, the ready OR, the delay chain, and for each register row
+its two enable ANDs, the enable OR, the clock gate, the direction hold latch
+and the direction buffer. A tap cell stands wherever the next cell would end
+more than 14 um from the last tap. Above it, the four register rows each
+hold sixteen slices in bit order from the left, and each slice is a tap, the
+``mux2_1`` and the ``dfstp_1`` (14.26 um). A tap closes every row. Every cell
+is placed by reference to the kit's own layout (``getcell``), and Magic
+copies the kit's GDS of each cell into ours, so nothing of the kit is kept
+in the repository.
+
+The rows are not abutted. Above each row runs a channel of met1 tracks, and
+every signal pin reaches its net's track through a met2 stub straight up
+from a contact on the pin. The generator reads the pins and obstructions of
+each cell from the kit's LEF and picks, for every pin, the contact (an mcon
+on li1 with the via1 stacked on it, or a via1 on a met1 pin such as
+``SET_B``) whose met1 pad clears the cell's own met1 and whose met2 column
+clears the other pins' columns. One slice is planned and repeated, with the
+columns compared across the slice boundary. So met1 only runs along the
+channels, met2 only crosses them, and no wire of ours crosses another on
+its own layer.
+
+Nets that join rows run in a spine of met2 columns left of the rows: the
+row clocks and directions from the control row, ``rst_n``, the ties, and
+the bits at each row's ends, which the next row's mux and the row enables
+read. Each register output leaves the channel above its row in a met2
+column of its own, a quarter slice (3.565 um) from the next one, and runs
+up through the rows above to the top edge, where ``gate<k>`` is labelled.
+The four rows' columns interleave, so position ``j`` at the top edge is bit
+``(j % 4) * 16 + j / 4``. The rails of every row run out to met2 straps on
+``vss`` and ``vccd`` at both ends of the rows.
+
+Switch row
+----------
+
+The 64 units stand in one row at the 3.565 um pitch, in the controller's
+interleaved order, each from the kit's ``pfet_01v8`` generator with its
+gate contacted below it and carried to the bottom edge on met2. The units
+share one n-well with an n-tap strip along the row just above the devices,
+tied to every source stub, so the well and the sources are on ``vin``
+together. The ``vout`` bus is met2, 20 um wide, over the devices, and takes
+each drain through a via column. The ``vin`` bus above it is 14 um of met1
+and met2 joined by vias, which the source stubs reach under ``vout``. Both
+buses are labelled at both ends. At L 1.0 um the source and drain stubs
+narrow to fit the pitch.
+
+Floorplan under the capacitor
+-----------------------------
+
+``hakdropsizer layout`` writes ``build/dldo_sky130/floorplan.rpt``, which
+sets the rows against the capacitor's outline. The outline is the units'
+grid (eight columns for 55 units) at the kit generator's spacing (1.2 um)
+and bottom-plate surround (0.2 um). Build of this commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Width (um)
+     - Height (um)
+   * - capacitor, 55 units of 29.97 um in 8 by 7
+     - 248.56
+     - 217.39
+   * - controller (spine and straps included)
+     - 241.09
+     - 39.90
+   * - switch row
+     - 228.16
+     - 35.55
+   * - both stacked
+     - 241.09
+     - 75.45
+
+The register rows are 6.94 um apart and no cell lies more than 6.9 um from
+a tap. Both cells fit inside the capacitor's outline, and the height left
+over is room for the comparator at the array's edge and its sense wire
+(design review R12).
+
+Wiring of the switch row
+------------------------
+
+``hakdropsizer wiring`` extracts the switch row with Magic (``extresist``
+on the GDS) and solves the extracted resistor network in ngspice, each unit
+replaced by a current source of the unit current at the sizing's weakest
+point, 19.74 uA. The mean drop from ``vin`` to a unit's source and from its
+drain to ``vout``, over the unit current, is the resistance that the
+sizing then puts in series with each unit's source and drain in its sweeps
+and in the sizing test. The hand figure adds the diffusion contact (585 ohm
+a cut in the kit's extraction table, over the cuts that fit the drawn
+contact), the li1 over it (12.8 ohm a square, as a strip that collects its
+current along its length, R / 3) and the unit's share of its bus, fed from
+both ends (64 R / 12).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit
+     - Side
+     - Extracted (ohm)
+     - Worst unit (ohm)
+     - Hand (ohm)
+   * - W 1.30 um, L 0.80 um (3 cuts)
+     - source
+     - 266.0
+     - 271.8
+     - 230.1
+   * -
+     - drain
+     - 229.6
+     - 233.5
+     - 232.2
+   * - W 1.62 um, L 1.00 um (4 cuts)
+     - source
+     - 276.4
+     - 282.3
+     - 189.3
+   * -
+     - drain
+     - 240.0
+     - 243.9
+     - 191.5
+
+The buses themselves are 1.02 ohm (``vin``) and 1.43 ohm (``vout``) end to
+end, 5 to 8 ohm a unit. Almost all of the wiring is the unit's own diffusion
+contacts and the li1 on them, about 230 ohm a side. The sizing's estimate
+was 100 ohm at the drain and nothing at the source. With the first
+measurement the weakest current of W 1.30 um L 0.80 um fell from 20.13 to
+19.61 uA, still above the 19.53 uA that the margin needs, but every
+candidate's map moved with it, and the sizing took W 1.62 um L 1.00 um
+(predicted worst ripple 24.6 mV, against 25.5 mV for W 1.30 um L 0.80 um).
+Laid out at that size, the row measured within 5% of the first figures,
+and the sizing with those chose the same unit (1.264 mA for 64 units at
+sf 125 C, 24.4 mV), so the sizing and the layout agree. ``make`` measures the row after every build, and CI
+fails when the committed measurement changes.
+
+The source side measures more than the hand figure (1.46 times at L 1.0 um),
+and the difference is not traced. ``tests/wiring.test`` holds each side to
+a factor of 1.5 of the hand figure. Note that the kit's BSIM4 models carry a
+source and drain resistance of their own (``rdsw``), fitted to measured
+devices, so part of the contact resistance may be counted twice. We keep
+the extraction's figure, because the extracted netlist that ``signoff``
+simulates carries the same resistors.
+
+Run times
+---------
+
+In ``signoff run`` of the working tree of this commit (2026-12-23, 8 cores,
+seven runs at once), DRC of the three cells took 11 s, LVS 10 s and
+extraction 10 s of wall time. The controller's LVS took about 8 s of that
+(3,160 devices and 69 ports), the switch row's about 2 s, and the switch
+row's ``rc`` extraction about 6 s. ``hakdropsizer layout`` takes about 14 s
+for the three cells, most of it the controller's contact search, and
+``hakdropsizer wiring`` about 2 s.
+
+Tests
+-----
+
+``tests/layout_controller.test`` checks that every instance of the
+schematic is placed once with the slices in bit order, the tap reach on the
+built plan and on rows just past 14 um and just inside it (both orders of
+two rows), the output columns at one pitch, a missing slice, a repeated
+instance, a kit cell that the LEF lacks, a missing and a garbled LEF, an
+unlabelled port, no via2 or metal above met2 in the built GDS, a planted
+met3 shape, a cut-off and a missing GDS, and the stacked rows against the
+capacitor's outline and against outlines 0.01 um smaller.
+``tests/layout_switches.test`` checks the row's placement and pitch, its
+labels, its layers and a missing, repeated or garbled order entry.
+``tests/wiring.test`` checks the measurement against the hand figure, the
+hand figure of a bus against its squares, and the extraction's inputs that
+must fail: a missing netlist or layout, a garbled resistor, a device that
+is no unit switch, a stray port, a missing subcircuit and a garbled
+measurement file.
