@@ -163,9 +163,15 @@ stands in ``signoff/pending``.
        state; a missed half-capacitor fault stays pending with its figures.
      - In part. The regulation bench starts each run in the predictor's worst
        entry state for its corner and load. The capacitor count is one value
-       of ``capacitor::size``, which the schematic takes and the layout will
-       take. The half_mim_fingers fault comes with the layout (step 3, last
-       part), pending.
+       of ``capacitor::size``, which the schematic and the capacitor array's
+       layout take (``tests/fault_patches.test``). The ``half_mim_fingers``
+       fault is planted on the schematic, and it is missed: in ``signoff run
+       --only faults`` of 2026-12-23 the ripple at 0.5 mA with 27 units was
+       13.3 to 32.5 mV (ss -40 C the highest) against 40 mV, as the
+       predictor expected (at most 34.5 mV). It runs at a release only,
+       because its five serial runs take about 25 minutes, and it stands in
+       ``signoff/pending``. The run on the extracted regulator is still to
+       come.
    * - R9
      - The replica bench ran the regulator only at 500 uA, where the loop model
        gives 24 to 53 mV of ripple, against 43 to 226 mV at 100 uA. The swing
@@ -218,13 +224,14 @@ stands in ``signoff/pending``.
        coefficients: 55 units, trimmed to 29.97 um for 100.05 pF
        (``tests/regulator.test`` capacitor-hand). The controller
        (241.09 by 39.90 um) and the switch row (228.16 by 35.55 um), both on
-       li1 to met2 only, stack to 241.09 by 75.45 um inside the capacitor's
-       outline of 248.56 by 217.39 um, which ``hakdropsizer layout`` prints
-       in ``floorplan.rpt`` (``tests/layout_controller.test``
-       layout-controller-floorplan, -layers and -outline). Both cells pass
-       DRC, LVS and extraction in the ``signoff run`` of the working tree of
-       the commit that lays them out (2026-12-23) and in its CI run. The
-       area row waits for the whole layout, pending.
+       li1 to met2 only, stack to 241.09 by 75.45 um inside the capacitor
+       array's drawn outline of 254.64 by 221.39 um, which ``hakdropsizer
+       layout`` prints in ``floorplan.rpt`` (``tests/layout_controller.test``
+       layout-controller-floorplan and -layers, ``tests/layout_capacitor.test``).
+       The controller and the switch row pass DRC, LVS and extraction in the
+       ``signoff run`` of the working tree of caf205c (2026-12-23) and in the
+       CI run of caf205c, and the capacitor array in those of the commit that
+       draws it. The area row waits for the whole layout, pending.
    * - S1
      - A comparator with 8 mV sigma passes the offset row, but with zero
        nominal mean error the 20 mV limit is only 2.5 sigma, and about 1.2% of

@@ -1,11 +1,11 @@
-Controller and switch row layout
-================================
+Controller, switch row and capacitor layout
+===========================================
 
 ``hakdropsizer layout`` writes a Magic Tcl script for each cell and runs it
 in batch. The controller ``dldo_controller`` and the switch row
-``dldo_switches`` are drawn to sit under the output capacitor, so both use
-li1, met1 and met2 only: met3 above them is the capacitor's bottom plate on
-``vss``. The controller's register outputs leave at its top edge at the
+``dldo_switches`` are drawn to sit under the output capacitor
+``dldo_capacitor``, so both use li1, met1 and met2 only: met3 above them is
+the capacitor's bottom plate on ``vss``. The controller's register outputs leave at its top edge at the
 switch row's unit pitch, so that each gate wire runs straight up into its
 unit.
 
@@ -59,13 +59,27 @@ and met2 joined by vias, which the source stubs reach under ``vout``. Both
 buses are labelled at both ends. At L 1.0 um the source and drain stubs
 narrow to fit the pitch.
 
+Capacitor
+---------
+
+The 55 units of ``cap_mim_m3_1`` (29.97 um square) come from the kit's
+generator, one at every point of a grid of eight columns, filled row by row
+from the bottom left, so the last row holds seven. The unit count is the
+one parameter that the schematic's ``dldo_capacitor`` shares, and both
+take it from ``capacitor::size``. The generator puts each bottom plate's
+contact at the unit's right, so the met3 plates abut along a row at
+31.83 um, and the rows stand 31.17 um apart, the generator's 1.2 um between
+mims. Met3 fills the gaps between the rows, so the bottom plates are one
+``vss`` sheet over the rows below. Each top plate's met4 is joined by a
+6 um bridge to the unit above it, and the top unit of each column reaches
+a 3 um met4 bus on ``vout`` above the array. The bridges pass left of the
+met4 strip that the generator puts over each bottom plate's contact.
+
 Floorplan under the capacitor
 -----------------------------
 
 ``hakdropsizer layout`` writes ``build/dldo_sky130/floorplan.rpt``, which
-sets the rows against the capacitor's outline. The outline is the units'
-grid (eight columns for 55 units) at the kit generator's spacing (1.2 um)
-and bottom-plate surround (0.2 um). Build of this commit:
+sets the rows against the capacitor's drawn outline. Build of this commit:
 
 .. list-table::
    :header-rows: 1
@@ -73,9 +87,9 @@ and bottom-plate surround (0.2 um). Build of this commit:
    * - Part
      - Width (um)
      - Height (um)
-   * - capacitor, 55 units of 29.97 um in 8 by 7
-     - 248.56
-     - 217.39
+   * - capacitor, 55 units of 29.97 um in 8 by 7, with its vout bus
+     - 254.64
+     - 221.39
    * - controller (spine and straps included)
      - 241.09
      - 39.90

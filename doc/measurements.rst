@@ -28,12 +28,13 @@ test``, three configurations with every fault, within 60 minutes on 8
 cores of the slower machine, which is about 4,000 reference runs of CPU.
 Of it, at most 2,700 are for the sky130 configuration after extraction
 with its faults, 1,000 for SG13G2 and 300 for the timer. The measured
-figures are from ``.ci/run`` of commit 0f806f2 in a clean clone with an
-empty HOME on this 8-core machine on 2026-12-23. Its reference run took
-3.48 s, and the sky130 regulator was still judged on its schematic. That
-run failed one test (ngspice-cores, which read the pool width that
-``make test`` now sets for the tests, mended in the next commit), and its
-costs are complete.
+figures are from ``.ci/run`` of commit caf205c in a clean clone with an
+empty HOME on this 8-core machine on 2026-12-23 (exit 0). Its reference
+run took 3.40 s. The sky130 regulator was still judged on its schematic,
+with the gated rows and the unit of W 1.62 um L 1.00 um, and the
+controller and switch row were laid out as cells. The figures of the
+earlier CI run of 0f806f2 (ungated rows, W 1.30 um L 0.80 um) follow in
+the text.
 
 .. list-table::
    :header-rows: 1
@@ -45,14 +46,16 @@ costs are complete.
    * - whole ``make test``, three configurations with every fault
      - 60 minutes on 8 cores of the slower machine, about 4,000 reference
        runs
-     - sky130 alone, on the schematic: 8,666 s of CPU, 2,490 reference
-       runs of 3.48 s, 1,696 s of wall time on 8 cores, 64% of the cores
+     - sky130 alone, on the schematic: 10,661 s of CPU, 3,136 reference
+       runs of 3.40 s, 1,957 s of wall time on 8 cores, 68% of the cores
    * - sky130: comparator, regulator after extraction, their tests and
        faults
      - 2,700 reference runs
-     - today 2,490 (build 139 s, tests 776 s, ``signoff run`` 7,747 s); after
-       extraction about 15,200 s, 4,370 reference runs (below), before
-       the gated rows, which cost 20% more a period without ``bypass``
+     - today 3,136 (build 148 s, tests 1,093 s, ``signoff run`` 9,417 s),
+       over the share on the schematic already; 2,490 in the CI run of
+       0f806f2 before the gated rows (build 139 s, tests 776 s, ``signoff
+       run`` 7,747 s); after extraction about 18,700 s, 5,370 reference runs
+       of 3.48 s (below)
    * - SG13G2 configuration (schematics, corners, Monte Carlo)
      - 1,000
      - not built; about 10,900 s, 3,130 reference runs, if its
@@ -67,8 +70,8 @@ costs are complete.
      - 1 s
      - 40 to 70 ms
 
-Cost of a period and of a start, from the same run and from two runs side
-by side on the quiet machine afterwards:
+Cost of a period and of a start, from the CI run of 0f806f2 and from two
+runs side by side on the quiet machine afterwards:
 
 - A start of the whole regulator costs 15.6 s of CPU: parsing, expansion
   and the operating point with ``.ic``, from the tt and 1 mA deck of that
@@ -107,7 +110,7 @@ whole-block runs at 1.45 times the CPU (the register's PSP models),
 with a comparator part like sky130's. The timer's estimate is one
 co-simulation of 36 periods at tt and fifteen replays of its column.
 
-Cores kept busy in that run, from the number of ngspice processes sampled
+Cores kept busy in the CI run of 0f806f2, from the number of ngspice processes sampled
 every 20 s: eight to ten ran from 40 s to 902 s (the sign-off's fifteen
 regulation runs, the dropout, noise and offset benches, and the tests
 beside them, two files of one run each at a lower priority). Fewer than
@@ -135,6 +138,18 @@ of the layouts and the wiring about 40 s of CPU. In the same sign-off run
 the fifteen regulation runs took 6,182 s of CPU with the unit sized for the
 measured wiring (5,904 s before), and the whole run 9,330 s in 32.9
 minutes.
+
+The two faults of the switch width and the capacitor, on the schematic
+(``signoff run --only faults -j 8``, 2026-12-23). ``half_unit_width``
+ran the dropout bench at five corners, 476 s of CPU (140 reference runs of
+3.40 s), and ``half_mim_fingers`` the 0.5 mA regulation runs at five
+corners, 1,860 s (547 reference runs). Within each fault the corners ran one
+after another, so they took about 8 and 25 minutes of wall time, and the
+second would take the CI run past its hour. Only the first runs in CI, and
+the second at a release. Run with ``--only faults``, ``signoff`` also
+re-ran the clean design's regulation rows one after another; in the whole
+run of caf205c's working tree, with three faults, the faults check took
+29 s.
 
 The first budget line (1,800 reference runs for all three configurations,
 replaced by the plan's line above):

@@ -281,8 +281,8 @@ The 64 unit switches are separate ``pfet_01v8`` instances of the size that
 the unit switch sizing chose (W 1.62 um, L 1.00 um, with the switch row's
 measured wiring), gate ``gate<k>`` on flop ``k``, source and n-well on
 ``vin``, drain on ``vout``. They form the subcircuit ``dldo_switches``, the
-switch row, which is laid out as a cell of its own (Controller and switch
-row layout notes).
+switch row, which is laid out as a cell of its own (Controller, switch
+row and capacitor layout notes).
 
 The capacitor is an array of equal square ``cap_mim_m3_1`` units, top plate
 on ``vout`` and bottom plate on ``vss``. The tool reads the area and
@@ -293,7 +293,8 @@ perimeter coefficients from the kit's Magic device generator (2.00 fF/um2 and
 coefficients. The kit's SPICE model, whose edge term is 0.15 fF/um rather
 than 0.19, gives 99.79 pF for the same units at nominal, so the simulations
 run 0.2% below the target. The count is one value of ``capacitor::size``,
-which the schematic takes and the layout generator is to take.
+which the schematic's subcircuit ``dldo_capacitor`` and its layout both
+take (Controller, switch row and capacitor layout notes).
 
 Regulation bench
 ----------------
@@ -588,13 +589,13 @@ data unchanged.
 Results on the schematic with the measured wiring
 -------------------------------------------------
 
-``signoff run -j 7`` on 2026-12-23 in the working tree of the commit that
+``signoff run -j 7`` on 2026-12-23 in the working tree of caf205c, which
 lays out the controller and the switch row, on an 8-core machine with the
 test suite beside it at one file at a time: 32.9 minutes, 9,330 s of CPU.
 The unit is W 1.62 um L 1.00 um, sized with the switch row's extracted
-wiring (Controller and switch row layout notes), and each unit carries that
-wiring in the sizing only: the whole regulator is still its schematic. The
-start states are the predictor's. The last column is iq with the unit of
+wiring (Controller, switch row and capacitor layout notes), and each unit
+carries that wiring in the sizing only: the whole regulator is still its
+schematic. The start states are the predictor's. The last column is iq with the unit of
 W 1.30 um L 0.80 um and the estimated wiring (next section).
 
 .. list-table::
@@ -742,6 +743,36 @@ gates off, climbed 48 periods and settled at -2.11 mV. At tt the load step
 undershot by 1449.96 mV and settled in 4.73 us, and the mean moved by
 31.18 mV/V over the VIN step. iq is highest at ff 125 C and 1 mA
 (13.4 uA), where the code straddles the row boundary at 48 as at tt.
+
+Faults of the switch width and the capacitor
+--------------------------------------------
+
+Two planted faults change the generator's parameter, so that the
+schematic and the layout change together (``tests/fault_patches.test``
+builds both in a copy with each patch). Before planting each, we estimated
+with the predictor whether the specification's row should catch it.
+
+``half_unit_width`` halves the unit width in the sizing that both views
+read (W 0.81 um). The sizing test's deck with 64 such units gave 0.67 to
+0.89 mA at VOUT 1.47 V over the corners, so the 1 mA of ``max_load``
+should fail at every corner. In ``signoff run --only faults`` on
+2026-12-23 the dropout bench held 0.667 mA at ss 125 C to 0.875 mA at
+ff -40 C, and the fault was caught. The same patch names ``load_1ma`` in a
+second entry that runs at a release.
+
+``half_mim_fingers`` keeps the unit side and halves the unit count (27 of
+55 units, 49.1 pF). The predictor at 49.1 pF gave 13.2 to 25.9 mV of
+ripple at 0.5 mA with the nominal map, and at most 34.5 mV at +-1% of it
+(ff -40 C), under the ripple row's 40 mV, so it expected the fault to be
+missed. The same run gave the regulation bench's ripple at 0.5 mA as
+16.3 mV at tt, 32.5 mV at ss -40 C, 13.3 mV at ss 125 C, 18.8 mV at
+ff -40 C and 16.7 mV at ff 125 C, so the ripple row holds with half the
+capacitor and the fault is missed, as the predictor said and as design
+review R8 warned. The design is not weakened to catch it. It stands in
+``signoff/pending`` with these figures. Its five regulation runs ran one
+after another in the faults check, about 25 minutes of wall time, which
+the CI hour does not hold beside the rest, so its entry runs at a
+release.
 
 Results on the schematic with the estimated wiring
 --------------------------------------------------

@@ -20,11 +20,11 @@ a legal device) to 2.0 um in 0.02 um steps. Each unit sits behind its share
 of the wiring. Before the switch row was laid out that was the target's
 estimate, 100 ohm at the drain. Now it is the switch row's extracted
 wiring, 276.4 ohm at the source and 240.0 ohm at the drain, which
-``hakdropsizer wiring`` measures after every build (Controller and switch
-row layout notes, section "Wiring of the switch row"). The sweeps run at the five process corners of the
-kit (tt, ss, ff, sf and fs), one ngspice session each, with -40, 27 and
-125 C looped inside the session, so the whole characterisation is five kit
-loads.
+``hakdropsizer wiring`` measures after every build (Controller, switch
+row and capacitor layout notes, section "Wiring of the switch row"). The
+sweeps run at the five process corners of the kit (tt, ss, ff, sf and fs),
+one ngspice session each, with -40, 27 and 125 C looped inside the
+session, so the whole characterisation is five kit loads.
 
 For each size the tool then finds its own weakest corner and temperature at
 VOUT 1.47 V. The weakest point moves with L. At L 0.15 to 0.25 um it is

@@ -159,168 +159,6 @@ C {devices/lab_pin.sym} 1100 570 0 0 {name=l139 lab=gate60}
 C {devices/lab_pin.sym} 1100 590 0 0 {name=l140 lab=gate61}
 C {devices/lab_pin.sym} 1100 610 0 0 {name=l141 lab=gate62}
 C {devices/lab_pin.sym} 1100 630 0 0 {name=l142 lab=gate63}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1000 0 0 {name=C0 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 970 0 1 {name=l143 lab=vout}
-C {devices/lab_pin.sym} 1400 1030 0 1 {name=l144 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1000 0 0 {name=C1 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 970 0 1 {name=l145 lab=vout}
-C {devices/lab_pin.sym} 1560 1030 0 1 {name=l146 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 1000 0 0 {name=C2 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 970 0 1 {name=l147 lab=vout}
-C {devices/lab_pin.sym} 1720 1030 0 1 {name=l148 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1000 0 0 {name=C3 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1880 970 0 1 {name=l149 lab=vout}
-C {devices/lab_pin.sym} 1880 1030 0 1 {name=l150 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 1000 0 0 {name=C4 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 970 0 1 {name=l151 lab=vout}
-C {devices/lab_pin.sym} 2040 1030 0 1 {name=l152 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1000 0 0 {name=C5 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2200 970 0 1 {name=l153 lab=vout}
-C {devices/lab_pin.sym} 2200 1030 0 1 {name=l154 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2360 1000 0 0 {name=C6 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 970 0 1 {name=l155 lab=vout}
-C {devices/lab_pin.sym} 2360 1030 0 1 {name=l156 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 1000 0 0 {name=C7 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 970 0 1 {name=l157 lab=vout}
-C {devices/lab_pin.sym} 2520 1030 0 1 {name=l158 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2680 1000 0 0 {name=C8 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2680 970 0 1 {name=l159 lab=vout}
-C {devices/lab_pin.sym} 2680 1030 0 1 {name=l160 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2840 1000 0 0 {name=C9 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2840 970 0 1 {name=l161 lab=vout}
-C {devices/lab_pin.sym} 2840 1030 0 1 {name=l162 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1000 0 0 {name=C10 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3000 970 0 1 {name=l163 lab=vout}
-C {devices/lab_pin.sym} 3000 1030 0 1 {name=l164 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3160 1000 0 0 {name=C11 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 970 0 1 {name=l165 lab=vout}
-C {devices/lab_pin.sym} 3160 1030 0 1 {name=l166 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3320 1000 0 0 {name=C12 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3320 970 0 1 {name=l167 lab=vout}
-C {devices/lab_pin.sym} 3320 1030 0 1 {name=l168 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3480 1000 0 0 {name=C13 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3480 970 0 1 {name=l169 lab=vout}
-C {devices/lab_pin.sym} 3480 1030 0 1 {name=l170 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3640 1000 0 0 {name=C14 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3640 970 0 1 {name=l171 lab=vout}
-C {devices/lab_pin.sym} 3640 1030 0 1 {name=l172 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 1000 0 0 {name=C15 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3800 970 0 1 {name=l173 lab=vout}
-C {devices/lab_pin.sym} 3800 1030 0 1 {name=l174 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1200 0 0 {name=C16 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1170 0 1 {name=l175 lab=vout}
-C {devices/lab_pin.sym} 1400 1230 0 1 {name=l176 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1200 0 0 {name=C17 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 1170 0 1 {name=l177 lab=vout}
-C {devices/lab_pin.sym} 1560 1230 0 1 {name=l178 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 1200 0 0 {name=C18 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1170 0 1 {name=l179 lab=vout}
-C {devices/lab_pin.sym} 1720 1230 0 1 {name=l180 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1200 0 0 {name=C19 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1880 1170 0 1 {name=l181 lab=vout}
-C {devices/lab_pin.sym} 1880 1230 0 1 {name=l182 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 1200 0 0 {name=C20 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 1170 0 1 {name=l183 lab=vout}
-C {devices/lab_pin.sym} 2040 1230 0 1 {name=l184 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1200 0 0 {name=C21 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2200 1170 0 1 {name=l185 lab=vout}
-C {devices/lab_pin.sym} 2200 1230 0 1 {name=l186 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2360 1200 0 0 {name=C22 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 1170 0 1 {name=l187 lab=vout}
-C {devices/lab_pin.sym} 2360 1230 0 1 {name=l188 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 1200 0 0 {name=C23 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 1170 0 1 {name=l189 lab=vout}
-C {devices/lab_pin.sym} 2520 1230 0 1 {name=l190 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2680 1200 0 0 {name=C24 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2680 1170 0 1 {name=l191 lab=vout}
-C {devices/lab_pin.sym} 2680 1230 0 1 {name=l192 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2840 1200 0 0 {name=C25 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2840 1170 0 1 {name=l193 lab=vout}
-C {devices/lab_pin.sym} 2840 1230 0 1 {name=l194 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1200 0 0 {name=C26 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3000 1170 0 1 {name=l195 lab=vout}
-C {devices/lab_pin.sym} 3000 1230 0 1 {name=l196 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3160 1200 0 0 {name=C27 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 1170 0 1 {name=l197 lab=vout}
-C {devices/lab_pin.sym} 3160 1230 0 1 {name=l198 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3320 1200 0 0 {name=C28 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3320 1170 0 1 {name=l199 lab=vout}
-C {devices/lab_pin.sym} 3320 1230 0 1 {name=l200 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3480 1200 0 0 {name=C29 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3480 1170 0 1 {name=l201 lab=vout}
-C {devices/lab_pin.sym} 3480 1230 0 1 {name=l202 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3640 1200 0 0 {name=C30 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3640 1170 0 1 {name=l203 lab=vout}
-C {devices/lab_pin.sym} 3640 1230 0 1 {name=l204 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 1200 0 0 {name=C31 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3800 1170 0 1 {name=l205 lab=vout}
-C {devices/lab_pin.sym} 3800 1230 0 1 {name=l206 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1400 0 0 {name=C32 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1370 0 1 {name=l207 lab=vout}
-C {devices/lab_pin.sym} 1400 1430 0 1 {name=l208 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1400 0 0 {name=C33 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 1370 0 1 {name=l209 lab=vout}
-C {devices/lab_pin.sym} 1560 1430 0 1 {name=l210 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 1400 0 0 {name=C34 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1370 0 1 {name=l211 lab=vout}
-C {devices/lab_pin.sym} 1720 1430 0 1 {name=l212 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1400 0 0 {name=C35 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1880 1370 0 1 {name=l213 lab=vout}
-C {devices/lab_pin.sym} 1880 1430 0 1 {name=l214 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 1400 0 0 {name=C36 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 1370 0 1 {name=l215 lab=vout}
-C {devices/lab_pin.sym} 2040 1430 0 1 {name=l216 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1400 0 0 {name=C37 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2200 1370 0 1 {name=l217 lab=vout}
-C {devices/lab_pin.sym} 2200 1430 0 1 {name=l218 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2360 1400 0 0 {name=C38 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 1370 0 1 {name=l219 lab=vout}
-C {devices/lab_pin.sym} 2360 1430 0 1 {name=l220 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 1400 0 0 {name=C39 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 1370 0 1 {name=l221 lab=vout}
-C {devices/lab_pin.sym} 2520 1430 0 1 {name=l222 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2680 1400 0 0 {name=C40 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2680 1370 0 1 {name=l223 lab=vout}
-C {devices/lab_pin.sym} 2680 1430 0 1 {name=l224 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2840 1400 0 0 {name=C41 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2840 1370 0 1 {name=l225 lab=vout}
-C {devices/lab_pin.sym} 2840 1430 0 1 {name=l226 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1400 0 0 {name=C42 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3000 1370 0 1 {name=l227 lab=vout}
-C {devices/lab_pin.sym} 3000 1430 0 1 {name=l228 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3160 1400 0 0 {name=C43 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 1370 0 1 {name=l229 lab=vout}
-C {devices/lab_pin.sym} 3160 1430 0 1 {name=l230 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3320 1400 0 0 {name=C44 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3320 1370 0 1 {name=l231 lab=vout}
-C {devices/lab_pin.sym} 3320 1430 0 1 {name=l232 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3480 1400 0 0 {name=C45 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3480 1370 0 1 {name=l233 lab=vout}
-C {devices/lab_pin.sym} 3480 1430 0 1 {name=l234 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3640 1400 0 0 {name=C46 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3640 1370 0 1 {name=l235 lab=vout}
-C {devices/lab_pin.sym} 3640 1430 0 1 {name=l236 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 1400 0 0 {name=C47 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3800 1370 0 1 {name=l237 lab=vout}
-C {devices/lab_pin.sym} 3800 1430 0 1 {name=l238 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1600 0 0 {name=C48 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1570 0 1 {name=l239 lab=vout}
-C {devices/lab_pin.sym} 1400 1630 0 1 {name=l240 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1600 0 0 {name=C49 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 1570 0 1 {name=l241 lab=vout}
-C {devices/lab_pin.sym} 1560 1630 0 1 {name=l242 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 1600 0 0 {name=C50 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1570 0 1 {name=l243 lab=vout}
-C {devices/lab_pin.sym} 1720 1630 0 1 {name=l244 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1600 0 0 {name=C51 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1880 1570 0 1 {name=l245 lab=vout}
-C {devices/lab_pin.sym} 1880 1630 0 1 {name=l246 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 1600 0 0 {name=C52 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 1570 0 1 {name=l247 lab=vout}
-C {devices/lab_pin.sym} 2040 1630 0 1 {name=l248 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1600 0 0 {name=C53 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2200 1570 0 1 {name=l249 lab=vout}
-C {devices/lab_pin.sym} 2200 1630 0 1 {name=l250 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2360 1600 0 0 {name=C54 W=29.970 L=29.970 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 1570 0 1 {name=l251 lab=vout}
-C {devices/lab_pin.sym} 2360 1630 0 1 {name=l252 lab=vss}
+C {dldo_capacitor.sym} 1700 0 0 0 {name=xcapacitor}
+C {devices/lab_pin.sym} 1700 -30 0 1 {name=l143 lab=vout}
+C {devices/lab_pin.sym} 1700 30 0 1 {name=l144 lab=vss}

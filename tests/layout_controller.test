@@ -160,7 +160,7 @@ test layout-controller-gds-garbled "a missing or cut-off GDS file fails the laye
 
 test layout-controller-floorplan "the controller and the switch row stacked fit the capacitor's outline for 100 pF, and an outline 0.01 um smaller either way does not hold them" -body {
     set capacitor [::hakdropsizer::capacitor::size $kit [dict get $spec cout]]
-    set outline [::hakdropsizer::capacitor::footprint $kit $capacitor]
+    set outline [::hakdropsizer::layout_capacitor::floorplan $kit $capacitor]
     set switches [::hakdropsizer::regulator::switches $spec $kit [::hakdropsizer::views::sizing $spec switch]]
     set row [::hakdropsizer::layout_switches::floorplan $kit $switches [dict get $plan quarter] [::hakdropsizer::layout_switches::interleave 64 4]]
     set floor [::hakdropsizer::views::floorplan $plan $row $outline]
@@ -171,7 +171,7 @@ test layout-controller-floorplan "the controller and the switch row stacked fit 
         [dict get [::hakdropsizer::views::floorplan $plan $row $low] fits] [dict get [::hakdropsizer::views::floorplan $plan $row $exact] fits]
 } -result {1 0 0 1}
 
-test layout-controller-outline "the capacitor's outline is the units' grid at the kit generator's spacing and surround" -body {
+test layout-controller-outline "the capacitor's grid is the units' at the kit generator's spacing and surround" -body {
     # 55 units of 29.97 um in 8 columns and 7 rows, 1.2 um apart, 0.2 um of plate around
     set outline [::hakdropsizer::capacitor::footprint $kit [dict create count 55 side 29.97]]
     list [dict get $outline columns] [dict get $outline rows] [format %.2f [dict get $outline width]] [format %.2f [dict get $outline height]]

@@ -147,11 +147,12 @@ test capacitor-hand "the count and side for 100 pF, against a hand calculation f
         [expr {[dict get $size total_farad] >= 100e-12}] [expr {55 * (2.00 * 29.96 * 29.96 + 0.19 * 4 * 29.96) < 100000}]
 } -result {55 29.970 1 1 1}
 
-test capacitor-netlist "the netlist holds that many MIM units, each top plate on vout and bottom plate on vss" -body {
+test capacitor-netlist "the capacitor's subcircuit holds that many MIM units, each top plate on vout and bottom plate on vss, and the top cell places it between vout and vss" -body {
     set size [::hakdropsizer::capacitor::size $kit [dict get $spec cout]]
-    set units [of_cell $top [dict get $kit mim model]]
-    list [expr {[dict size $units] == [dict get $size count]}] [lsort -unique [lmap {name value} $units {lindex $value 0}]]
-} -result {1 {{vout vss}}}
+    set units [of_cell [instances [file join $build dldo.spice] dldo_capacitor] [dict get $kit mim model]]
+    list [expr {[dict size $units] == [dict get $size count]}] [lsort -unique [lmap {name value} $units {lindex $value 0}]] \
+        [dict get [of_cell $top dldo_capacitor] xcapacitor]
+} -result {1 {{vout vss}} {{vout vss} dldo_capacitor}}
 
 test capacitor-one-more "a target just above 55 units' worth takes 56" -body {
     dict get [::hakdropsizer::capacitor::size $kit [expr {55 * 1822.8e-15 * 1.0001}]] count

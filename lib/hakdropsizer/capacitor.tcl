@@ -59,8 +59,10 @@ proc ::hakdropsizer::capacitor::size {kit target} {
         total_farad [expr {$count * [unit_farad $coefficients $side]}] coefficients $coefficients
 }
 
-# The array's outline: the units in a near-square grid at the spacing and
-# with the bottom plate's surround of the kit generator's draw procedure
+# The array's grid: the units in a near-square grid at the spacing and
+# with the bottom plate's surround of the kit generator's draw procedure.
+# The width and height leave out the bottom plate's contact beside each
+# unit; the layout's floorplan gives the drawn outline.
 proc ::hakdropsizer::capacitor::footprint {kit capacitor} {
     set mim [dict get $kit mim]
     set path [dict get $mim generator]

@@ -20,7 +20,8 @@ namespace eval ::hakdropsizer::cli {
   reference                the reference run of the cost accounting; writes build/reference_cpu_s
   views [SPEC]             write the xschem schematics, symbols and benches, and their netlists
   layout [SPEC]            run the generated Magic scripts; writes the GDS of the comparator, the
-                           controller and the switch row in build/NAME, and the floorplan report
+                           controller, the switch row and the capacitor in build/NAME, and the
+                           floorplan report
   wiring [SPEC]            the switch row's wiring resistance per unit from Magic's resistance
                            extraction of its layout; writes sky130/dldo_switches_wiring.tcl, which
                            the sizing reads in place of its estimate

@@ -1,6 +1,6 @@
 # The regulator's top cell dldo: the comparator, the controller, the row of
-# unit switches (one per register bit) and the MIM units of the output
-# capacitor
+# unit switches (one per register bit) and the array of MIM units of the
+# output capacitor
 namespace eval ::hakdropsizer::regulator {
     variable ports {vin inout vccd inout vss inout vref in vout out clk in rst_n in}
     variable columns 16
@@ -21,7 +21,7 @@ proc ::hakdropsizer::regulator::switches {spec kit unit} {
 }
 
 # Ports and instances of the top cell, each instance a dict of name, kind
-# (comparator, controller, switches or capacitor), pins and its sizes
+# (comparator, controller, switches or capacitors), pins and its sizes
 proc ::hakdropsizer::regulator::cell {spec kit unit capacitor} {
     variable ports
     set units [dict get $spec switch units]
@@ -33,11 +33,18 @@ proc ::hakdropsizer::regulator::cell {spec kit unit capacitor} {
                 [concat {*}[lmap bit [bits $units] {list gate$bit gate$bit}]]]]]
     lappend instances [dict create name xswitches kind switches \
         pins [dict merge {vin vin vout vout} [concat {*}[lmap bit [bits $units] {list gate$bit gate$bit}]]]]
+    lappend instances [dict create name xcapacitor kind capacitors pins {vout vout vss vss}]
+    dict create name dldo ports $ports instances $instances
+}
+
+# The output capacitor: its units between vout (the top plate) and vss
+proc ::hakdropsizer::regulator::capacitors {kit capacitor} {
+    set instances {}
     foreach index [bits [dict get $capacitor count]] {
         lappend instances [dict create name XC$index kind capacitor model [dict get $kit mim model] \
             pins {c0 vout c1 vss} w [dict get $capacitor side] l [dict get $capacitor side]]
     }
-    dict create name dldo ports $ports instances $instances
+    dict create name dldo_capacitor ports {vout inout vss inout} instances $instances
 }
 
 proc ::hakdropsizer::regulator::bits {count} {
@@ -60,8 +67,8 @@ proc ::hakdropsizer::regulator::placed {kit cell symbols} {
         set kind [dict get $instance kind]
         set pins [dict get $instance pins]
         switch -- $kind {
-            comparator - controller - switches {
-                set x [dict get {comparator 200 controller 700 switches 1200} $kind]
+            comparator - controller - switches - capacitors {
+                set x [dict get {comparator 200 controller 700 switches 1200 capacitors 1700} $kind]
                 lappend placed [dict create symbol [dict get $symbols $kind] x $x y 0 \
                     attributes [dict create name $name] connections $pins]
             }

@@ -65,9 +65,10 @@ proc ::hakdropsizer::views::write {spec kit} {
     regulator $spec $kit
 }
 
-# The controller, the switch row, the top cell and its benches. The top
-# cell's netlist carries the subcircuits of the comparator, the controller
-# and the switch row after its own; the kit's cells come from the kit.
+# The controller, the switch row, the capacitor, the top cell and its
+# benches. The top cell's netlist carries the subcircuits of the
+# comparator, the controller, the switch row and the capacitor after its
+# own; the kit's cells come from the kit.
 proc ::hakdropsizer::views::regulator {spec kit} {
     set views [view_dir $kit]
     set build [::hakdropsizer::target::build_dir $spec]
@@ -83,9 +84,13 @@ proc ::hakdropsizer::views::regulator {spec kit} {
     write_file [file join $views dldo_switches.sym] [::hakdropsizer::xschem::symbol $switches $command]
 
     set capacitor [::hakdropsizer::capacitor::size $kit [dict get $spec cout]]
+    set capacitors [::hakdropsizer::regulator::capacitors $kit $capacitor]
+    write_file [file join $views dldo_capacitor.sch] [::hakdropsizer::regulator::schematic $kit $capacitors {} $command]
+    write_file [file join $views dldo_capacitor.sym] [::hakdropsizer::xschem::symbol $capacitors $command]
+
     set top [::hakdropsizer::regulator::cell $spec $kit [sizing $spec switch] $capacitor]
     set symbols [dict create comparator [file join $views dldo_comparator.sym] controller [file join $views dldo_controller.sym] \
-        switches [file join $views dldo_switches.sym]]
+        switches [file join $views dldo_switches.sym] capacitors [file join $views dldo_capacitor.sym]]
     write_file [file join $views dldo.sch] [::hakdropsizer::regulator::schematic $kit $top $symbols $command]
     write_file [file join $views dldo.sym] [::hakdropsizer::xschem::symbol $top $command]
 
@@ -95,13 +100,13 @@ proc ::hakdropsizer::views::regulator {spec kit} {
         write_file [file join $views $name.sch] [::hakdropsizer::xschem::testbench $name $command $bench]
     }
 
-    foreach name [list dldo_controller dldo_switches {*}$benches] {
+    foreach name [list dldo_controller dldo_switches dldo_capacitor {*}$benches] {
         ::hakdropsizer::xschem::netlist [file join $views $name.sch] [file join $build $name.spice.part]
         file rename -force [file join $build $name.spice.part] [file join $build $name.spice]
     }
     ::hakdropsizer::xschem::netlist [file join $views dldo.sch] [file join $build dldo.spice.part]
     set text [read_text [file join $build dldo.spice.part]]
-    foreach name {dldo_controller dldo_switches dldo_comparator} {
+    foreach name {dldo_controller dldo_switches dldo_capacitor dldo_comparator} {
         append text \n [read_text [file join $build $name.spice]]
     }
     write_file [file join $build dldo.spice] $text
@@ -154,6 +159,14 @@ proc ::hakdropsizer::views::layout {spec kit {place {}} {folder {}}} {
     ::hakdropsizer::layout_cells::run_magic $kit $script $folder dldo_switches
     puts "wrote [file join $folder dldo_switches.gds]"
 
+    # the capacitor, its unit count shared with the schematic
+    set capacitor [::hakdropsizer::capacitor::size $kit [dict get $spec cout]]
+    set capacitors [::hakdropsizer::regulator::capacitors $kit $capacitor]
+    set script [file join $folder dldo_capacitor_layout.tcl]
+    write_file $script [::hakdropsizer::layout_capacitor::script $kit $capacitors $capacitor $folder]
+    ::hakdropsizer::layout_cells::run_magic $kit $script $folder dldo_capacitor
+    puts "wrote [file join $folder dldo_capacitor.gds]"
+
     set report [floorplan_report $spec $kit $plan $row]
     write_file [file join $folder floorplan.rpt] $report
     puts -nonewline $report
@@ -174,10 +187,10 @@ proc ::hakdropsizer::views::floorplan {plan row outline} {
 
 proc ::hakdropsizer::views::floorplan_report {spec kit plan row} {
     set capacitor [::hakdropsizer::capacitor::size $kit [dict get $spec cout]]
-    set outline [::hakdropsizer::capacitor::footprint $kit $capacitor]
+    set outline [::hakdropsizer::layout_capacitor::floorplan $kit $capacitor]
     set floor [floorplan $plan $row $outline]
     set lines [list "Floorplan of [dict get $spec name], written by hakdropsizer layout" ""]
-    lappend lines [format "capacitor: %d units of %s um in %d columns and %d rows, %.2f x %.2f um" \
+    lappend lines [format "capacitor: %d units of %s um in %d columns and %d rows with its vout bus, %.2f x %.2f um" \
         [dict get $capacitor count] [dict get $capacitor side] [dict get $outline columns] [dict get $outline rows] \
         [dict get $outline width] [dict get $outline height]]
     lappend lines [format "controller: %.2f x %.2f um, slice pitch %.3f um, row pitch %.3f um, widest gap to a tap %.2f um" \
