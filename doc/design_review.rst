@@ -230,8 +230,8 @@ stands in ``signoff/pending``.
        layout-controller-floorplan and -layers, ``tests/layout_capacitor.test``).
        The controller and the switch row pass DRC, LVS and extraction in the
        ``signoff run`` of the working tree of caf205c (2026-12-23) and in the
-       CI run of caf205c, and the capacitor array in those of the commit that
-       draws it. The area row waits for the whole layout, pending.
+       CI run of caf205c, and the capacitor array in the CI run of 88eb54e.
+       The area row waits for the whole layout, pending.
    * - S1
      - A comparator with 8 mV sigma passes the offset row, but with zero
        nominal mean error the 20 mV limit is only 2.5 sigma, and about 1.2% of
@@ -400,9 +400,13 @@ stands in ``signoff/pending``.
        at tt and 1 mA from 16.5 to 10.7 uA, but without ``bypass`` (which
        still flips a decision at tt and 1 mA) they cost 20% more a period
        (Run times notes, "Gated rows: the cost of a period"), so they do
-       not bring the estimate down. That stays open until the first
-       extracted run is timed and the allocation is redone from it (step 3,
-       last part).
+       not bring the estimate down. In ``.ci/run`` of 88eb54e, with the
+       gated rows, the controller, switch row and capacitor laid out as
+       cells and the half-width fault, ``make test`` took 11,332 s of CPU
+       (3,314 reference runs of 3.42 s) and 2,430 s on 8 cores, already
+       above the sky130 share on the schematic. That stays open until the
+       first extracted run is timed and the allocation is redone from it
+       (step 3, last part).
    * - T2
      - The regulation bench injects the sizing's 0.27 mV of noise at every
        corner, while the noise row accepts an extracted comparator of up

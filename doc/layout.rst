@@ -5,9 +5,9 @@ Controller, switch row and capacitor layout
 in batch. The controller ``dldo_controller`` and the switch row
 ``dldo_switches`` are drawn to sit under the output capacitor
 ``dldo_capacitor``, so both use li1, met1 and met2 only: met3 above them is
-the capacitor's bottom plate on ``vss``. The controller's register outputs leave at its top edge at the
-switch row's unit pitch, so that each gate wire runs straight up into its
-unit.
+the capacitor's bottom plate on ``vss``. The controller's register outputs
+leave at its top edge at the switch row's unit pitch, so that each gate
+wire runs straight up into its unit.
 
 Controller
 ----------
@@ -31,9 +31,9 @@ each cell from the kit's LEF and picks, for every pin, the contact (an mcon
 on li1 with the via1 stacked on it, or a via1 on a met1 pin such as
 ``SET_B``) whose met1 pad clears the cell's own met1 and whose met2 column
 clears the other pins' columns. One slice is planned and repeated, with the
-columns compared across the slice boundary. So met1 only runs along the
-channels, met2 only crosses them, and no wire of ours crosses another on
-its own layer.
+columns compared across the slice boundary. So our met1 only runs along
+the channels, our met2 only crosses them, and no wire of ours crosses
+another on its own layer.
 
 Nets that join rows run in a spine of met2 columns left of the rows: the
 row clocks and directions from the control row, ``rst_n``, the ties, and
@@ -159,16 +159,18 @@ candidate's map moved with it, and the sizing took W 1.62 um L 1.00 um
 (predicted worst ripple 24.6 mV, against 25.5 mV for W 1.30 um L 0.80 um).
 Laid out at that size, the row measured within 5% of the first figures,
 and the sizing with those chose the same unit (1.264 mA for 64 units at
-sf 125 C, 24.4 mV), so the sizing and the layout agree. ``make`` measures the row after every build, and CI
-fails when the committed measurement changes.
+sf 125 C, 24.4 mV), so the sizing and the layout agree. ``make`` measures
+the row after every build, and CI fails when the committed measurement
+changes.
 
 The source side measures more than the hand figure (1.46 times at L 1.0 um),
 and the difference is not traced. ``tests/wiring.test`` holds each side to
 a factor of 1.5 of the hand figure. Note that the kit's BSIM4 models carry a
 source and drain resistance of their own (``rdsw``), fitted to measured
 devices, so part of the contact resistance may be counted twice. We keep
-the extraction's figure, because the extracted netlist that ``signoff``
-simulates carries the same resistors.
+the extraction's figure, because the switch row's ``rc`` netlist from
+``signoff`` carries the same resistors (1,986 of them), and the regulator's
+extracted netlist will.
 
 Run times
 ---------
@@ -177,9 +179,11 @@ In ``signoff run`` of the working tree of this commit (2026-12-23, 8 cores,
 seven runs at once), DRC of the three cells took 11 s, LVS 10 s and
 extraction 10 s of wall time. The controller's LVS took about 8 s of that
 (3,160 devices and 69 ports), the switch row's about 2 s, and the switch
-row's ``rc`` extraction about 6 s. ``hakdropsizer layout`` takes about 14 s
-for the three cells, most of it the controller's contact search, and
-``hakdropsizer wiring`` about 2 s.
+row's ``rc`` extraction about 6 s. With the capacitor array as a fourth
+cell, in the CI run of 88eb54e (under the load of the whole sign-off and
+the tests), DRC took 29 s, LVS 10 s and extraction 10 s. ``hakdropsizer
+layout`` takes about 14 s for the four cells, most of it the controller's
+contact search, and ``hakdropsizer wiring`` about 2 s.
 
 Tests
 -----
@@ -194,8 +198,11 @@ met3 shape, a cut-off and a missing GDS, and the stacked rows against the
 capacitor's outline and against outlines 0.01 um smaller.
 ``tests/layout_switches.test`` checks the row's placement and pitch, its
 labels, its layers and a missing, repeated or garbled order entry.
-``tests/wiring.test`` checks the measurement against the hand figure, the
-hand figure of a bus against its squares, and the extraction's inputs that
-must fail: a missing netlist or layout, a garbled resistor, a device that
-is no unit switch, a stray port, a missing subcircuit and a garbled
-measurement file.
+``tests/layout_capacitor.test`` checks the array's grid and pitch, half the
+count in both views, a garbled count or side, and its layers, and
+``tests/fault_patches.test`` builds both views with each planted fault's
+patch in a copy. ``tests/wiring.test`` checks the measurement against the
+hand figure, the hand figure of a bus against its squares, and the
+extraction's inputs that must fail: a missing netlist or layout, a garbled
+resistor, a device that is no unit switch, a stray port, a missing
+subcircuit and a garbled measurement file.

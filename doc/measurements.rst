@@ -139,6 +139,12 @@ the fifteen regulation runs took 6,182 s of CPU with the unit sized for the
 measured wiring (5,904 s before), and the whole run 9,330 s in 32.9
 minutes.
 
+The CI run of 88eb54e, which adds the capacitor array as a cell and the
+half-width fault, took 11,332 s of CPU (3,314 reference runs of 3.42 s)
+and 2,430 s of wall time on 8 cores (58% of the cores). Its faults check
+took 503 s of wall time, almost all of it the half-width fault's five
+dropout runs one after another.
+
 The two faults of the switch width and the capacitor, on the schematic
 (``signoff run --only faults -j 8``, 2026-12-23). ``half_unit_width``
 ran the dropout bench at five corners, 476 s of CPU (140 reference runs of

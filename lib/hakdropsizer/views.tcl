@@ -193,7 +193,7 @@ proc ::hakdropsizer::views::floorplan_report {spec kit plan row} {
     lappend lines [format "capacitor: %d units of %s um in %d columns and %d rows with its vout bus, %.2f x %.2f um" \
         [dict get $capacitor count] [dict get $capacitor side] [dict get $outline columns] [dict get $outline rows] \
         [dict get $outline width] [dict get $outline height]]
-    lappend lines [format "controller: %.2f x %.2f um, slice pitch %.3f um, row pitch %.3f um, widest gap to a tap %.2f um" \
+    lappend lines [format "controller: %.2f x %.2f um, slice pitch %.3f um, row pitch %.3f um, no cell further than %.2f um from a tap" \
         [dict get $floor controller_width] [dict get $floor controller_height] [dict get $plan period] \
         [dict get $floor row_pitch] [dict get $plan tap_distance]]
     lappend lines [format "switch row: %.2f x %.2f um, unit pitch %.3f um" [dict get $row width] [dict get $row height] [dict get $row pitch]]
