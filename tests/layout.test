@@ -31,7 +31,7 @@ test layout-patch "the layout of the planted fault's patch fails the centroid ch
     file mkdir [file join $copy build [dict get $spec name]]
     file copy [file join $build sizing.tcl] [file join $copy build [dict get $spec name] sizing.tcl]
     exec patch -d $copy -p1 -i [file join $::testing::root tests faults centroid_pair_moved.patch]
-    exec tclsh [file join $copy bin hakdropsizer] layout
+    exec tclsh [file join $copy bin hakdropsizer] layout --only comparator
     list [catch {exec tclsh [file join $copy bin hakdropsizer] centroid} message] $message
 } -match glob -result {1 {*centroid check FAILED on *: the input units are not adjacent at one pitch*}}
 

@@ -19,9 +19,11 @@ namespace eval ::hakdropsizer::cli {
                            (RUN: a run folder or a signoff sim output folder of one run)
   reference                the reference run of the cost accounting; writes build/reference_cpu_s
   views [SPEC]             write the xschem schematics, symbols and benches, and their netlists
-  layout [SPEC]            run the generated Magic scripts; writes the GDS of the comparator, the
-                           controller, the switch row and the capacitor in build/NAME, and the
-                           floorplan report
+  layout [--only comparator] [SPEC]
+                           run the generated Magic scripts; writes the GDS of the comparator, the
+                           controller, the switch row, the capacitor and the whole regulator dldo
+                           in build/NAME, our extraction of dldo (dldo_extracted.spice) and the
+                           floorplan report (--only comparator draws the comparator alone)
   wiring [SPEC]            the switch row's wiring resistance per unit from Magic's resistance
                            extraction of its layout; writes sky130/dldo_switches_wiring.tcl, which
                            the sizing reads in place of its estimate
@@ -82,7 +84,14 @@ proc ::hakdropsizer::cli::main {argv} {
                 ::hakdropsizer::views::write {*}[::hakdropsizer::target::load {*}$argv]
             }
             layout {
-                ::hakdropsizer::views::layout {*}[::hakdropsizer::target::load {*}$argv]
+                set only {}
+                if {[lindex $argv 0] eq "--only"} {
+                    set argv [lassign $argv - only]
+                    if {$only ne "comparator"} {
+                        error "--only takes comparator, not '$only'"
+                    }
+                }
+                ::hakdropsizer::views::layout {*}[::hakdropsizer::target::load {*}$argv] {} {} $only
             }
             wiring {
                 puts [::hakdropsizer::wiring::command {*}[::hakdropsizer::target::load {*}$argv]]

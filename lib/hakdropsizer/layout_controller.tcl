@@ -681,12 +681,17 @@ proc ::hakdropsizer::layout_controller::plan {kit cell} {
         }
     }
 
-    # tracks
+    # tracks; every inner net is named on its first track, so that the
+    # extraction keeps the schematic's names
+    set names [dict create]
     dict for {row assigned} $channel_tracks {
         dict for {net entry} $assigned {
             lassign $entry index low high
             set ty [dict get $track_y $row $net]
             dict lappend paint m1 [list $low [expr {$ty - $half}] $high [expr {$ty + $half}]]
+            if {![dict exists $ports $net] && ![dict exists $names $net]} {
+                dict set names $net [list $net m1 $low [expr {$ty - $half}] [expr {$low + 0.3}] [expr {$ty + $half}]]
+            }
         }
     }
 
@@ -756,7 +761,7 @@ proc ::hakdropsizer::layout_controller::plan {kit cell} {
         lappend labels [list $net m2 $strap_x [expr {$cell_top - 0.6}] [expr {$strap_x + $strap}] $cell_top]
     }
 
-    dict create rows $rows row_y $row_y paint $paint labels $labels outputs $outputs \
+    dict create rows $rows row_y $row_y paint $paint labels $labels names [dict values $names] outputs $outputs \
         spine $spine_x offset $offset period $period quarter $quarter left $left top $cell_top \
         right [expr {[lindex [dict get $straps $ground_net] 1] + $strap}] \
         tap_distance [tap_distance $rows $library] library $library contacts $row_contacts
@@ -812,6 +817,12 @@ proc ::hakdropsizer::layout_controller::script {kit cell plan outdir} {
         set class [dict get {in input out output inout inout} $direction]
         lappend lines "box values [$um $x1] [$um $y1] [$um $x2] [$um $y2]" "label $port c $layer" \
             "port make $index" "port class $class" "port use $use"
+    }
+
+    # inner nets by name
+    foreach label [dict get $plan names] {
+        lassign $label net layer x1 y1 x2 y2
+        lappend lines "box values [$um $x1] [$um $y1] [$um $x2] [$um $y2]" "label $net c $layer"
     }
 
     lappend lines {*}[::hakdropsizer::layout_cells::script_end $name]

@@ -122,8 +122,8 @@ proc ::hakdropsizer::views::read_text {path} {
 }
 
 # The layout in build/NAME, or in another folder with other slots of the
-# input quad (the tests move units)
-proc ::hakdropsizer::views::layout {spec kit {place {}} {folder {}}} {
+# input quad (the tests move units); only "comparator" draws that cell alone
+proc ::hakdropsizer::views::layout {spec kit {place {}} {folder {}} {only {}}} {
     variable slots
     set size [sizing $spec comparator]
     set cell [::hakdropsizer::circuit::comparator $kit $size]
@@ -138,7 +138,7 @@ proc ::hakdropsizer::views::layout {spec kit {place {}} {folder {}}} {
     write_file $script [::hakdropsizer::layout::comparator_script $kit $cell $size $place $folder]
     ::hakdropsizer::layout_cells::run_magic $kit $script $folder dldo_comparator
     puts "wrote [file join $folder dldo_comparator.gds]"
-    if {$place ne $slots} {
+    if {$place ne $slots || $only eq "comparator"} {
         return
     }
 
@@ -167,7 +167,21 @@ proc ::hakdropsizer::views::layout {spec kit {place {}} {folder {}}} {
     ::hakdropsizer::layout_cells::run_magic $kit $script $folder dldo_capacitor
     puts "wrote [file join $folder dldo_capacitor.gds]"
 
-    set report [floorplan_report $spec $kit $plan $row]
+    # the whole regulator from the four cells
+    set top [::hakdropsizer::regulator::cell $spec $kit [sizing $spec switch] $capacitor]
+    set top_plan [::hakdropsizer::layout_top::floorplan $kit $plan $row \
+        [::hakdropsizer::layout_capacitor::floorplan $kit $capacitor] \
+        [::hakdropsizer::layout_top::mag_geometry [file join $folder dldo_comparator.mag]]]
+    set script [file join $folder dldo_layout.tcl]
+    write_file $script [::hakdropsizer::layout_top::script $kit $top $top_plan $folder]
+    ::hakdropsizer::layout_cells::run_magic $kit $script $folder dldo
+    puts "wrote [file join $folder dldo.gds]"
+    set extracted [::hakdropsizer::extraction::run $spec $kit $controller $plan $top $top_plan $folder]
+    puts [format "wrote %s: %d resistors, %d capacitors of %.1f pF in all, %d kit nodes named as in the schematic" \
+        [dict get $extracted path] [expr {[::tcl::mathop::+ {*}[dict values [dict get $extracted resistors]]] / 2}] \
+        [dict get $extracted capacitors] [expr {[dict get $extracted capacitance] * 1e12}] [dict get $extracted renamed]]
+
+    set report [floorplan_report $spec $kit $plan $row $top_plan]
     write_file [file join $folder floorplan.rpt] $report
     puts -nonewline $report
 }
@@ -185,7 +199,7 @@ proc ::hakdropsizer::views::floorplan {plan row outline} {
         fits [expr {$width <= [dict get $outline width] + 1e-9 && $height <= [dict get $outline height] + 1e-9}]
 }
 
-proc ::hakdropsizer::views::floorplan_report {spec kit plan row} {
+proc ::hakdropsizer::views::floorplan_report {spec kit plan row {top_plan {}}} {
     set capacitor [::hakdropsizer::capacitor::size $kit [dict get $spec cout]]
     set outline [::hakdropsizer::layout_capacitor::floorplan $kit $capacitor]
     set floor [floorplan $plan $row $outline]
@@ -198,7 +212,13 @@ proc ::hakdropsizer::views::floorplan_report {spec kit plan row} {
         [dict get $floor row_pitch] [dict get $plan tap_distance]]
     lappend lines [format "switch row: %.2f x %.2f um, unit pitch %.3f um" [dict get $row width] [dict get $row height] [dict get $row pitch]]
     lappend lines [format "rows under the capacitor: %.2f x %.2f um, %s" [dict get $floor width] [dict get $floor height] \
-        [expr {[dict get $floor fits] ? "inside its outline" : "outside its outline"}]] ""
+        [expr {[dict get $floor fits] ? "inside its outline" : "outside its outline"}]]
+    if {[llength $top_plan]} {
+        lappend lines [format "whole regulator dldo: %.2f x %.2f um, %.0f um2, the comparator in the array's empty place at %.2f, %.2f um" \
+            [dict get $top_plan width] [dict get $top_plan height] [expr {[dict get $top_plan width] * [dict get $top_plan height]}] \
+            {*}[dict get $top_plan comparator]]
+    }
+    lappend lines ""
     join $lines \n
 }
 

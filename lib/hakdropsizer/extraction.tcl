@@ -1,0 +1,240 @@
+# Our extraction of the whole regulator dldo: capacitance on every net,
+# and Magic's resistance on the nets that carry the load current or the
+# sensed voltage and on the controller's nets that span its rows.
+#
+# Magic's extresist only traces a net through the cell that holds its
+# devices, so the controller is flattened first, its kit cells into it.
+# The flattened controller stands in for the drawn one under a copy of the
+# top cell, and each cell's nets are traced in that cell: the controller's
+# row-spanning nets, vin and vout in the switch row, vout in the capacitor
+# (plates, bridges and bus) and vin and vout at the top (the channel, the
+# riser and the sense via). ext2spice then writes one flat netlist with the
+# resistor networks in place. The kit cells' inner nodes, which the
+# flattening renames after their position, get back the names of the
+# schematic's hierarchy, so that a bench's .ic reaches the same nodes on
+# both netlists.
+namespace eval ::hakdropsizer::extraction {
+    variable top_nets {vin vout}
+    variable cell_nets {dldo_switches {vin vout} dldo_capacitor {vout}}
+    variable controller_pattern {^(direction|delayed|direction\d+|clock\d+|enable\d+)$}
+    variable stand_in dldo_controller_flat
+    variable work_top dldo_rc
+    variable scale 0.005
+}
+
+# The controller's nets that carry resistance: the direction, the delayed
+# ready and each row's direction, gated clock and enable
+proc ::hakdropsizer::extraction::controller_nets {controller} {
+    variable controller_pattern
+    set nets {}
+    foreach instance [dict get $controller instances] {
+        dict for {pin net} [dict get $instance pins] {
+            if {[regexp $controller_pattern $net] && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    if {![llength $nets]} {
+        error "extraction: the controller has no net of the direction, the delayed ready, the row clocks or enables"
+    }
+    lsort -dictionary $nets
+}
+
+# The Magic script: the flattened controller, the top cell drawn again over
+# it, hierarchical extraction, resistance per cell, one flat netlist
+proc ::hakdropsizer::extraction::script {cell plan nets build folder} {
+    variable top_nets
+    variable cell_nets
+    variable stand_in
+    variable work_top
+    set lines [list "# extraction of [dict get $cell name], written by hakdropsizer" "if \{\[catch \{" \
+        [list cd [file normalize $folder]] [list addpath [file normalize $build]] "snap internal" "drc off" \
+        "load dldo_controller -silent" "flatten $stand_in" "load $work_top -silent" "box values 0 0 0 0"]
+    lappend lines {*}[::hakdropsizer::layout_top::drawing $cell $plan [dict create dldo_controller $stand_in]]
+    lappend lines "select top cell" [list extract path [file normalize $folder]] "extract all"
+    set traced [dict merge $cell_nets [dict create $stand_in $nets $work_top $top_nets]]
+    dict for {name names} $traced {
+        lappend lines "load $name -silent" "select top cell" "ext2sim labels on" "ext2sim" "extresist tolerance 1"
+        foreach net $names {
+            lappend lines "extresist include $net"
+        }
+        lappend lines "extresist all"
+    }
+    lappend lines "load $work_top -silent" "select top cell" "ext2spice format ngspice" "ext2spice cthresh 0" \
+        "ext2spice rthresh 0" "ext2spice subcircuit top on" "ext2spice hierarchy off" "ext2spice extresist on" \
+        "ext2spice -o $work_top.spice" "\} message\]\} \{" "    puts stderr \"hakdropsizer extraction error: \$message\"" \
+        "    exit 1" "\}" "quit -noprompt"
+    return "[join $lines \n]\n"
+}
+
+# Flat names of the kit cells' inner nodes after the controller is
+# flattened, mapped to the schematic's hierarchical names. Magic names an
+# unlabelled node a_X_Y# after its lowest, leftmost point; the kit cells
+# stand unrotated, so that point only moves by the cell's offset.
+proc ::hakdropsizer::extraction::kit_names {kit controller_plan} {
+    variable scale
+    set prefix [dict get $kit stdcells prefix]
+    set names [dict create]
+    set nodes [dict create]
+    dict for {row content} [dict get $controller_plan rows] {
+        set y [dict get $controller_plan row_y $row]
+        foreach member [dict get $content instances] {
+            lassign $member instance macro x
+            if {![string match ${prefix}* $macro]} {
+                error "extraction: $instance is $macro, which is no kit cell"
+            }
+            set short [string range $macro [string length $prefix] end]
+            if {![dict exists $nodes $short]} {
+                set found {}
+                foreach device [dict get [::hakdropsizer::stdcells::subckt $kit $short] devices] {
+                    foreach node [lrange $device 1 4] {
+                        if {[regexp {^a_(\d+)_(\d+)#$} $node] && $node ni $found} {
+                            lappend found $node
+                        }
+                    }
+                }
+                dict set nodes $short $found
+            }
+            set dx [expr {round($x / $scale)}]
+            set dy [expr {round($y / $scale)}]
+            foreach node [dict get $nodes $short] {
+                regexp {^a_(\d+)_(\d+)#$} $node -> nx ny
+                set flat "xcontroller/a_[expr {$nx + $dx}]_[expr {$ny + $dy}]#"
+                # a point that two nodes share names neither for sure
+                if {[dict exists $names $flat]} {
+                    dict set names $flat {}
+                } else {
+                    dict set names $flat "xcontroller.$instance.$node"
+                }
+            }
+        }
+    }
+    dict filter $names value ?*
+}
+
+# The netlist with the schematic's names: the kit cells' inner nodes by
+# kit_names, every other hierarchical name with dots, and the subcircuit
+# named as the cell. Returns the text and the count of renamed kit nodes.
+proc ::hakdropsizer::extraction::rename {text names name} {
+    variable work_top
+    if {![regexp -line "^\\.subckt $work_top\\s" $text]} {
+        error "extraction: the netlist holds no subcircuit $work_top"
+    }
+    if {![regexp -line {^\.ends} $text]} {
+        error "extraction: the netlist has no .ends"
+    }
+    set lines {}
+    set renamed 0
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt\s} $line]} {
+            set line [regsub "^\\.subckt $work_top" $line ".subckt $name"]
+        } elseif {[regexp {^[XRCxrc]} $line]} {
+            set words [regexp -all -inline {\S+} $line]
+            if {[regexp {^[Cc]} $line] && [llength $words] == 4 && [lindex $words 3] in {0 0.0}} {
+                continue
+            }
+            set out {}
+            foreach word $words {
+                if {[dict exists $names $word]} {
+                    set word [dict get $names $word]
+                    incr renamed
+                } elseif {[string first / $word] >= 0 && [string first = $word] < 0} {
+                    set word [string map {/ .} $word]
+                }
+                lappend out $word
+            }
+            set line [join $out " "]
+        }
+        lappend lines $line
+    }
+    list [join $lines \n] $renamed
+}
+
+# Count of resistors per net, of capacitors, and the total capacitance in
+# F, from a flat netlist
+proc ::hakdropsizer::extraction::summary {text} {
+    set resistors [dict create]
+    set capacitors 0
+    set total 0.0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -regexp -- [lindex $words 0] {
+            {^[Rr]} {
+                if {[llength $words] < 4 || ![string is double -strict [lindex $words 3]]} {
+                    error "extraction: a resistor line can't be read: $line"
+                }
+                foreach node [lrange $words 1 2] {
+                    regsub {\.[nt]?\d+$} $node {} net
+                    dict incr resistors $net
+                }
+            }
+            {^[Cc]} {
+                if {[llength $words] < 4} {
+                    error "extraction: a capacitor line can't be read: $line"
+                }
+                set value [::hakdropsizer::extraction::farads [lindex $words 3]]
+                incr capacitors
+                set total [expr {$total + $value}]
+            }
+        }
+    }
+    dict create resistors $resistors capacitors $capacitors capacitance $total
+}
+
+# A SPICE value with an optional scale suffix, in its base unit
+proc ::hakdropsizer::extraction::farads {value} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {[regexp -nocase {^([-+0-9.eE]+?)([fpnum])?$} $value -> number suffix] && [string is double -strict $number]} {
+        return [expr {$number * ($suffix eq "" ? 1.0 : [dict get $scales [string tolower $suffix]])}]
+    }
+    error "extraction: the value '$value' can't be read"
+}
+
+# Our extraction of the top cell, written to build/NAME/dldo_extracted.spice
+proc ::hakdropsizer::extraction::run {spec kit controller controller_plan top top_plan build} {
+    variable work_top
+    set folder [file join $build extraction]
+    file delete -force $folder
+    file mkdir $folder
+    set nets [controller_nets $controller]
+    set path [file join $folder extract.tcl]
+    ::hakdropsizer::views::write_file $path [script $top $top_plan $nets $build $folder]
+    set failed [catch {
+        exec -ignorestderr magic -dnull -noconsole -rcfile [dict get $kit magicrc] [file normalize $path] < /dev/null 2>@1
+    } output]
+    set tail [join [lrange [split [string trim $output] \n] end-15 end] \n]
+    set raw [file join $folder $work_top.spice]
+    if {$failed || [string match "*hakdropsizer extraction error*" $output] || ![file exists $raw]} {
+        error "Magic failed on the extraction of [dict get $top name] in $folder:\n$tail"
+    }
+    lassign [rename [::hakdropsizer::views::read_text $raw] [kit_names $kit $controller_plan] [dict get $top name]] text renamed
+    set figures [summary $text]
+
+    # every flip-flop's inner nodes, which the benches' start state sets
+    set flop [dict get $kit stdcells flop cell]
+    dict for {row content} [dict get $controller_plan rows] {
+        foreach member [dict get $content instances] {
+            lassign $member instance macro
+            if {$macro ne "[dict get $kit stdcells prefix]$flop"} {
+                continue
+            }
+            foreach node [dict keys [::hakdropsizer::stdcells::state_nodes $kit $flop [dict get $kit stdcells flop stored] 1]] {
+                if {[string match a_* $node] && [string first " xcontroller.$instance.$node " " [string map {\n " "} $text] "] < 0} {
+                    error "extraction: the inner node $node of $instance has no name of the schematic in the netlist"
+                }
+            }
+        }
+    }
+    set traced [dict get $figures resistors]
+    foreach net [concat {vout xswitches.vin xswitches.vout xcapacitor.vout} [lmap net $nets {string cat xcontroller. $net}]] {
+        if {![dict exists $traced $net]} {
+            error "extraction: Magic traced no resistance on $net"
+        }
+    }
+    set header "* [dict get $top name], extracted by hakdropsizer layout with Magic: resistance on vin, vout and the controller's [join $nets {, }]; capacitance on every net\n"
+    set target [file join $build dldo_extracted.spice]
+    ::hakdropsizer::views::write_file $target $header$text
+    dict set figures renamed $renamed
+    dict set figures path $target
+    return $figures
+}

@@ -1,10 +1,10 @@
 # hakdropsizer
 
-hakdropsizer sizes a comparator-based digital LDO for an SRAM supply domain and writes its views. It is a Tcl tool run under tclsh. It drives ngspice in batch for characterisation, writes xschem schematics, symbols and testbenches, and writes the Magic Tcl that draws the layout. The first target is the sky130 regulator (VIN 1.8 V, VREF 1.5 V, 10 MHz clock, 100 pF MIM output capacitor). Its first cell, the StrongARM comparator `dldo_comparator`, is sized, drawn, laid out and signed off today. The unit switch is sized and the loop predictor gives the regulator's ripple and mean error per corner and load. The whole regulator `dldo` (comparator, the 64-bit controller `dldo_controller` on `sky130_fd_sc_hd` with its rows clocked only where the code's edge is, the switch row `dldo_switches` of 64 unit switches and the MIM capacitor) exists as an xschem schematic, and `signoff` judges its regulation, dropout, start-up and register-timing rows on that schematic until the whole layout comes. The controller, the switch row and the capacitor array `dldo_capacitor` are laid out as cells and signed off in DRC, LVS and extraction; the switch row's extracted wiring resistance goes back into the unit sizing.
+hakdropsizer sizes a comparator-based digital LDO for an SRAM supply domain and writes its views. It is a Tcl tool run under tclsh. It drives ngspice in batch for characterisation, writes xschem schematics, symbols and testbenches, and writes the Magic Tcl that draws the layout. The first target is the sky130 regulator (VIN 1.8 V, VREF 1.5 V, 10 MHz clock, 100 pF MIM output capacitor). Its first cell, the StrongARM comparator `dldo_comparator`, is sized, drawn, laid out and signed off today. The unit switch is sized and the loop predictor gives the regulator's ripple and mean error per corner and load. The whole regulator `dldo` (comparator, the 64-bit controller `dldo_controller` on `sky130_fd_sc_hd` with its rows clocked only where the code's edge is, the switch row `dldo_switches` of 64 unit switches and the MIM capacitor array `dldo_capacitor`) is laid out whole: the controller and the switch row under the capacitor's plates, the comparator in the place that the array's last row leaves empty. Each cell and the whole block are signed off in DRC and LVS, and `signoff` judges the regulation, dropout, start-up and register-timing rows on our own extraction of the whole block, which carries Magic's resistance on `vin`, `vout` and the controller's row-spanning nets and the capacitance of every net. The switch row's extracted wiring resistance goes back into the unit sizing.
 
 ## Set-up
 
-    make          # size the comparator and the unit switch, predict the loop, write the views and the layouts of the comparator, controller, switch row and capacitor, measure the switch row's wiring, run the model check (embedded sky130 target)
+    make          # size the comparator and the unit switch, predict the loop, write the views, the layouts of the four cells and of the whole regulator and our extraction of it, measure the switch row's wiring, run the model check (embedded sky130 target)
     make test     # all that CI runs: the build, our tests beside signoff run, and the open items
 
 `make SPEC=specs/NAME.tcl` takes another target. Generated GDS, netlists and runs stay under `build/`.
@@ -28,7 +28,7 @@ The project needs tclsh 8.6 with tcllib, ngspice 45, xschem 3.4, Magic 8.3, Netg
 | `bin/hakdropsizer models [--cells LIST] [SPEC]` | the model check: one operating point of every device size in the netlists that we and `signoff` simulate, at tt, ss and ff and -40, 27 and 125 C, without `ng_nomodcheck`, beside the kit's separate corner files; fails on any model error and marks a wrong corner order or a current more than 25% from the separate files; writes `build/NAME/models.rpt` (`--cells` adds kit cells, to try a cell before using it) |
 | `bin/hakdropsizer compare-models BENCH CORNER [SPEC]` | the register_timing or dropout bench at one corner with the kit's combined library and with its separate corner files, side by side, for a size that the model check marked |
 | `bin/hakdropsizer views [SPEC]` | xschem schematics, symbols and testbenches of the comparator, the controller, the switch row, the capacitor, the top cell `dldo` and its regulation, dropout, start-up and register-timing benches under `sky130/`, netlists under `build/NAME/` |
-| `bin/hakdropsizer layout [SPEC]` | writes and runs the Magic scripts of the comparator, the controller, the switch row and the capacitor array; `build/NAME/dldo_comparator.gds`, `dldo_controller.gds`, `dldo_switches.gds`, `dldo_capacitor.gds` and `floorplan.rpt`, which sets the rows' outline against the capacitor's |
+| `bin/hakdropsizer layout [--only comparator] [SPEC]` | writes and runs the Magic scripts of the comparator, the controller, the switch row, the capacitor array and the whole regulator `dldo`, then our extraction of `dldo`; `build/NAME/dldo_comparator.gds`, `dldo_controller.gds`, `dldo_switches.gds`, `dldo_capacitor.gds`, `dldo.gds`, `dldo_extracted.spice` and `floorplan.rpt`, which sets the rows' outline against the capacitor's and gives the whole block's area (`--only comparator` draws the comparator alone) |
 | `bin/hakdropsizer wiring [SPEC]` | Magic's resistance extraction of the switch row, its network solved with each unit as a current source; writes the resistance per unit at the source and at the drain, with the hand figure beside them, to `sky130/dldo_switches_wiring.tcl`, which `size` reads in place of the target's estimate. The build must leave that committed file unchanged |
 | `bin/hakdropsizer centroid [SPEC]` | the centroid check of the input quad on Magic's flat extraction |
 | `bin/hakdropsizer bench comparator_noise` | the noise bench, run by `signoff` as a command bench |
