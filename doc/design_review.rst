@@ -4,8 +4,9 @@ Design review findings
 The review of the plan found twelve faults (R1 to R12), and a second reading
 of the plan and the specification added six cases (S1 to S6), whose
 severities are our own reading. The review of the regulator's schematic
-found a model defect under the delay chain (M1), and the review of the
-revised plan five more faults (T1 to T5). This table holds, for each
+found a model defect under the delay chain (M1), the review of the
+revised plan five more faults (T1 to T5), and the review of the extraction
+and budget revision five more (U1 to U5). This table holds, for each
 finding, the failing case, its severity, the fix we build or the reason for
 none, and the test or run that covers it. Where the covering part does
 not exist yet, the step of the plan that adds it is named, and the item
@@ -473,3 +474,59 @@ stands in ``signoff/pending``.
        is to be repeated on the extracted netlist. ``tests/regulation.test``
        (codes-read, codes-bad, codes-compare, codes-report, codes-sense)
        covers the code's reading and comparison.
+   * - U1
+     - A shorter window can only ease a row: a peak-to-peak or lowest value
+       over 16 periods never exceeds the one over 32, so a run that changes
+       mode after period 16 would pass.
+     - blocks a requirement
+     - No lever shortens a window; every window stays 32 periods.
+     - The regulation bench's schedule (``tests/regulation.test``) keeps the
+       4-period settle and the 32-period window.
+   * - U2
+     - After extraction sky130 comes to about 17,500 s of CPU with its CI
+       faults, SG13G2 to about 14,000 s and the timer to 750 s, against the
+       24,500 s that 85% of 8 cores give in an hour.
+     - blocks a requirement
+     - The overrun is stated; CI prints its wall time and CPU, and the
+       levers (one pool, fewer starts, solver settings judged by the codes,
+       a lighter start-up climb, the gated SG13G2 register) are tried one
+       by one.
+     - Not yet: the levers are the next step of the plan. The Run times
+       notes give the cost of the extracted regulator.
+   * - U3
+     - The own extraction had no completed second opinion: signoff's "rc"
+       of the whole top cell stopped with "timestep too small" inside a row's
+       clock gate after 3.5 periods, and cost about six times our period;
+       the register-timing bench at ss -40 C gave a setup margin of 0.75 ns
+       on the schematic, 0.35 ns with the controller in "c" and 0.15 ns in
+       "rc".
+     - blocks a requirement
+     - The whole regulator is signed off on our extraction, which carries
+       Magic's resistance on ``vin``, ``vout`` and the controller's nets
+       that span its rows (the direction, the delayed ready, each row's
+       direction, gated clock and enable) and the capacitance of every net
+       (the Layout notes). On it the setup margin at ss -40 C was -0.42 ns
+       with three delay stages (``signoff sim`` of 6ce6edd), so the chain
+       now has six. The comparison with signoff's "rc" at the three points
+       of T5 and the register-timing margins within 20 ps has not run.
+     - ``signoff run`` judges every regulator row on our extraction (the
+       Regulator notes); ``tests/extraction.test`` holds its resistances
+       against hand figures and its capacitance against signoff's "c".
+       The second opinion stands in ``signoff/pending`` as
+       ``hakdropsizer:part:extraction_second_opinion``.
+   * - U4
+     - After extraction the 102-period start-up run costs about 1,400 s on
+       one core, and ``signoff`` starts it after the locked rows' runs, so it
+       is the longest serial chain.
+     - blocks a requirement
+     - The plan budgets the longest chain beside the total; one pool and a
+       lighter start-up climb are the levers.
+     - Not yet: CI prints each part's wall time; the pool is the next step.
+   * - U5
+     - The timer's column benches read the VOUT waveforms of the sky130
+       regulation runs, so started beside them they fail on a fresh machine.
+     - blocks a requirement
+     - The timer's benches start after the regulation runs end, and a
+       waveform older than the regulator's netlist fails.
+     - Not yet: the timer is not built (``rbltimer_sky130`` in
+       ``signoff/pending``).

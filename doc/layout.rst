@@ -1,5 +1,5 @@
-Controller, switch row and capacitor layout
-===========================================
+Layout
+======
 
 ``hakdropsizer layout`` writes a Magic Tcl script for each cell and runs it
 in batch. The controller ``dldo_controller`` and the switch row
@@ -104,6 +104,90 @@ The register rows are 6.94 um apart and no cell lies more than 6.9 um from
 a tap. Both cells fit inside the capacitor's outline, and the height left
 over is room for the comparator at the array's edge and its sense wire
 (design review R12).
+
+Whole regulator
+---------------
+
+The top cell ``dldo`` places the four cells by reference and wires them
+with a few rectangles of its own. The capacitor array is placed mirrored,
+so that the place its last row leaves empty (55 units in 8 columns leave
+one) lies at the top left, 31.83 um wide and 32.17 um tall between the
+plates below it and the ``vout`` bus. The comparator sits there. It senses
+``vout`` through a via2 and via3 stack from its ``inn`` track onto the
+met4 bridge that joins the plate below it to the bus, so the sense wire is
+a few micrometres long and carries no switch current.
+
+The controller and the switch row are both flipped upside down and stand
+under the plates, the controller on top. Its ports at the left end then
+face the comparator, and its gate columns at its lower edge meet the
+switch row's gate pins, 0.5 um below, through short met2 bridges. The
+switch row is shifted by 0.075 um against the controller so that each pin
+lies on its column.
+
+A channel 9 um wide left of the array carries what must reach met3 and
+met4, which the plates cover everywhere else:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Route
+   * - ``vout``
+     - the switch row's ``vout`` bus, continued on met2 into the channel, a
+       via2 and via3 array onto a met4 riser 2.5 um wide, which climbs to
+       the array's met4 bus
+   * - ``vin``
+     - the switch row's ``vin`` bus, continued on met2 to the left edge
+   * - ``vccd``, ``vss``
+     - met3 straps, fed by met1 bands from the controller's straps and from
+       the comparator's rings; a met3 tab joins the ``vss`` strap to the
+       plates
+   * - ``outp``, ``outn``
+     - met2 lanes from the comparator's outputs down the channel to the
+       controller's own met1 stubs
+   * - ``clk``, ``vref``
+     - a via2 on the comparator's track, met3 to the channel, then met2 to
+       the left edge
+   * - ``rst_n``
+     - met1 from the controller's spine column to the left edge
+
+Every port is labelled on metal, ``vout`` on the riser. The block measures
+263.64 by 221.39 um, 58,367 um2 against the 60,000 um2 of the area row
+(``dldo.area_um2`` in ``signoff run``). The capacitor alone is 56,375 um2.
+
+The comparator's place is fixed by the array. The planted centroid fault
+moves two input units ten pitches along the row, which widens the
+comparator past that place, so the fault's build draws the comparator
+alone (``hakdropsizer layout --only comparator``).
+
+Our extraction
+--------------
+
+``hakdropsizer layout`` ends with our extraction of ``dldo``, which
+``signoff`` takes in place of its own (``extracted`` in the cell's entry).
+It carries Magic's resistance on ``vin`` and ``vout`` and on the
+controller's nets that span its rows, and the capacitance of every net.
+Magic's ``extresist`` only traces a net through the cell that holds its
+devices, so the controller is flattened first. A copy of the top cell is
+drawn over the flattened controller, each cell's nets are traced in that
+cell (the switch row's buses, the capacitor's plates, bridges and bus, the
+channel's wires at the top), and ``ext2spice`` writes one flat netlist
+with the resistor networks in place.
+
+The kit cells' inner nodes are renamed after their position by the
+flattening (``a_X_Y#`` at the node's lowest, leftmost point). The kit
+cells stand unrotated in the controller, so that point only moves by the
+cell's offset, and the extraction gives each node back its name in the
+schematic's hierarchy (``xcontroller.xflop7.a_1032_413#``). A bench's
+``.ic`` therefore reaches the same flip-flop nodes on both netlists, and
+the extraction fails if a flip-flop's storage node is missing. Each other
+hierarchical name keeps Magic's path with dots, and the controller labels
+its inner nets, so the schematic's names (``xcontroller.direction``) hold.
+
+Build of this commit: 2,175 resistors (766 on the switch row's ``vin``,
+356 on each row's direction, 304 on each row clock, 240 on ``vout`` at the
+top, 217 in the capacitor) and 16.1 pF of wiring capacitance on 13,872
+capacitors.
 
 Wiring of the switch row
 ------------------------

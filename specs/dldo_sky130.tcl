@@ -43,5 +43,5 @@ dict create \
         cout_esr 0.5
     } \
     controller {
-        delay_stages 3
+        delay_stages 6
     }

@@ -3,19 +3,34 @@
 # sensed voltage and on the controller's nets that span its rows.
 #
 # Magic's extresist only traces a net through the cell that holds its
-# devices, so the controller is flattened first, its kit cells into it.
-# The flattened controller stands in for the drawn one under a copy of the
-# top cell, and each cell's nets are traced in that cell: the controller's
-# row-spanning nets, vin and vout in the switch row, vout in the capacitor
-# (plates, bridges and bus) and vin and vout at the top (the channel, the
-# riser and the sense via). ext2spice then writes one flat netlist with the
-# resistor networks in place. The kit cells' inner nodes, which the
-# flattening renames after their position, get back the names of the
-# schematic's hierarchy, so that a bench's .ic reaches the same nodes on
-# both netlists.
+# devices, so the controller is flattened first, its kit cells into it,
+# and stands in for the drawn one under a copy of the top cell. The switch
+# row and the capacitor are flattened into that copy, so that vin and vout
+# are each traced as one network from the channel through the switch
+# row's buses, the riser, the plates and the sense via to the comparator's
+# input. The comparator stays a cell of its own: flattened too, vout was
+# traced through the input pair's gate poly (about 740 ohm a gate), and
+# three periods of the regulation bench had not ended after 32 minutes of
+# CPU, against 75 s with the comparator kept whole (2026-12-23).
+# The controller's row-spanning nets are traced in the flattened
+# controller. ext2spice then writes one flat netlist with the resistor
+# networks in place. The kit cells' inner nodes, which the flattening
+# renames after their position, get back the names of the schematic's
+# hierarchy, so that a bench's .ic reaches the same nodes on both
+# netlists.
+#
+# Coupling capacitance between two signal nets is written as a capacitor
+# from each net to vss. With the coupling kept, three periods of the
+# regulation bench at tt and 1 mA had not ended after 16 minutes of CPU,
+# against 102 s lumped and 65 s on the schematic (2026-12-23, before the
+# switch row and the capacitor were flattened in). Each net
+# keeps its whole capacitance; the capacitors that extresist adds to vss
+# at its new nodes, which repeat capacitance that ext2spice writes too,
+# are left out.
 namespace eval ::hakdropsizer::extraction {
     variable top_nets {vin vout}
-    variable cell_nets {dldo_switches {vin vout} dldo_capacitor {vout}}
+    variable flattened {xswitches xcapacitor}
+    variable supplies {vss vccd vin}
     variable controller_pattern {^(direction|delayed|direction\d+|clock\d+|enable\d+)$}
     variable stand_in dldo_controller_flat
     variable work_top dldo_rc
@@ -44,15 +59,18 @@ proc ::hakdropsizer::extraction::controller_nets {controller} {
 # it, hierarchical extraction, resistance per cell, one flat netlist
 proc ::hakdropsizer::extraction::script {cell plan nets build folder} {
     variable top_nets
-    variable cell_nets
+    variable flattened
     variable stand_in
     variable work_top
     set lines [list "# extraction of [dict get $cell name], written by hakdropsizer" "if \{\[catch \{" \
         [list cd [file normalize $folder]] [list addpath [file normalize $build]] "snap internal" "drc off" \
         "load dldo_controller -silent" "flatten $stand_in" "load $work_top -silent" "box values 0 0 0 0"]
     lappend lines {*}[::hakdropsizer::layout_top::drawing $cell $plan [dict create dldo_controller $stand_in]]
+    foreach instance $flattened {
+        lappend lines "select cell $instance" "flatten -doinplace"
+    }
     lappend lines "select top cell" [list extract path [file normalize $folder]] "extract all"
-    set traced [dict merge $cell_nets [dict create $stand_in $nets $work_top $top_nets]]
+    set traced [dict create $stand_in $nets $work_top $top_nets]
     dict for {name names} $traced {
         lappend lines "load $name -silent" "select top cell" "ext2sim labels on" "ext2sim" "extresist tolerance 1"
         foreach net $names {
@@ -117,6 +135,7 @@ proc ::hakdropsizer::extraction::kit_names {kit controller_plan} {
 # named as the cell. Returns the text and the count of renamed kit nodes.
 proc ::hakdropsizer::extraction::rename {text names name} {
     variable work_top
+    variable supplies
     if {![regexp -line "^\\.subckt $work_top\\s" $text]} {
         error "extraction: the netlist holds no subcircuit $work_top"
     }
@@ -130,8 +149,10 @@ proc ::hakdropsizer::extraction::rename {text names name} {
             set line [regsub "^\\.subckt $work_top" $line ".subckt $name"]
         } elseif {[regexp {^[XRCxrc]} $line]} {
             set words [regexp -all -inline {\S+} $line]
-            if {[regexp {^[Cc]} $line] && [llength $words] == 4 && [lindex $words 3] in {0 0.0}} {
-                continue
+            if {[regexp {^[Cc]} $line]} {
+                if {[string match {*\$ \*\*FLOATING*} $line] || ([llength $words] == 4 && [lindex $words 3] in {0 0.0})} {
+                    continue
+                }
             }
             set out {}
             foreach word $words {
@@ -142,6 +163,11 @@ proc ::hakdropsizer::extraction::rename {text names name} {
                     set word [string map {/ .} $word]
                 }
                 lappend out $word
+            }
+            lassign $out device first second value
+            if {[regexp {^[Cc]} $device] && [llength $out] == 4 && $first ni $supplies && $second ni $supplies} {
+                lappend lines "${device}a $first vss $value" "${device}b $second vss $value"
+                continue
             }
             set line [join $out " "]
         }
@@ -226,12 +252,12 @@ proc ::hakdropsizer::extraction::run {spec kit controller controller_plan top to
         }
     }
     set traced [dict get $figures resistors]
-    foreach net [concat {vout xswitches.vin xswitches.vout xcapacitor.vout} [lmap net $nets {string cat xcontroller. $net}]] {
+    foreach net [concat {vin vout} [lmap net $nets {string cat xcontroller. $net}]] {
         if {![dict exists $traced $net]} {
             error "extraction: Magic traced no resistance on $net"
         }
     }
-    set header "* [dict get $top name], extracted by hakdropsizer layout with Magic: resistance on vin, vout and the controller's [join $nets {, }]; capacitance on every net\n"
+    set header "* [dict get $top name], extracted by hakdropsizer layout with Magic: resistance on vin, vout and the controller's [join $nets {, }]; capacitance on every net, coupling lumped to vss\n"
     set target [file join $build dldo_extracted.spice]
     ::hakdropsizer::views::write_file $target $header$text
     dict set figures renamed $renamed

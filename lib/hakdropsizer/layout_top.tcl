@@ -50,6 +50,8 @@ proc ::hakdropsizer::layout_top::mag_geometry {path} {
                 set box [list [expr {min([lindex $box 0], [lindex $rect 0])}] [expr {min([lindex $box 1], [lindex $rect 1])}] \
                     [expr {max([lindex $box 2], [lindex $rect 2])}] [expr {max([lindex $box 3], [lindex $rect 3])}]]
             }
+        } elseif {$section ne "checkpaint" && [string match "rect*" $line]} {
+            error "layout_top: a shape in $path can't be read: $line"
         } elseif {[regexp {^rlabel\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+\d+\s+(\S+)\s*$} $line -> layer x1 y1 x2 y2 name]} {
             dict set labels $name [list $layer {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]]
         }
