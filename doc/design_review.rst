@@ -501,18 +501,23 @@ stands in ``signoff/pending``.
        on the schematic, 0.35 ns with the controller in "c" and 0.15 ns in
        "rc".
      - blocks a requirement
-     - The whole regulator is signed off on our extraction, which carries
-       Magic's resistance on ``vin``, ``vout`` and the controller's nets
-       that span its rows (the direction, the delayed ready, each row's
-       direction, gated clock and enable) and the capacitance of every net
-       (the Layout notes). On it the setup margin at ss -40 C was -0.42 ns
-       with three delay stages (``signoff sim`` of 6ce6edd), so the chain
-       now has six. The comparison with signoff's "rc" at the three points
-       of T5 and the register-timing margins within 20 ps has not run.
-     - ``signoff run`` judges every regulator row on our extraction (the
-       Regulator notes); ``tests/extraction.test`` holds its resistances
-       against hand figures and its capacitance against signoff's "c".
-       The second opinion stands in ``signoff/pending`` as
+     - The whole regulator is to be signed off on our extraction, which
+       carries Magic's resistance on ``vin``, ``vout`` and the controller's
+       nets that span its rows (the direction, the delayed ready, each
+       row's direction, gated clock and enable) and the capacitance of
+       every net (the Layout notes). On its first form the setup margin at
+       ss -40 C was -0.42 ns with three delay stages and 18 bits wrong
+       (``signoff sim`` of 6ce6edd), so the chain now has six (1.41 ns at
+       ss -40 C, 1.33 ns at ff -40 C). The comparison with signoff's "rc"
+       at the three points of T5 has not run.
+     - In part. ``signoff run`` with the layout and our extraction named
+       passed DRC, LVS and extraction on ``dldo``, but every regulation
+       run on the extraction stopped with "timestep too small" at a clock
+       edge, as the "rc" run of the plan did, so the configuration judges
+       ``dldo`` on its schematic (the Layout notes). ``tests/extraction.test``
+       holds the extraction's capacitance against signoff's "c" and its
+       resistances against hand figures (two listed misses). The second
+       opinion stands in ``signoff/pending`` as
        ``hakdropsizer:part:extraction_second_opinion``.
    * - U4
      - After extraction the 102-period start-up run costs about 1,400 s on

@@ -163,16 +163,20 @@ alone (``hakdropsizer layout --only comparator``).
 Our extraction
 --------------
 
-``hakdropsizer layout`` ends with our extraction of ``dldo``, which
-``signoff`` takes in place of its own (``extracted`` in the cell's entry).
-It carries Magic's resistance on ``vin`` and ``vout`` and on the
+``hakdropsizer layout`` ends with our extraction of ``dldo``, meant for
+``signoff`` to take in place of its own (``extracted`` in the cell's
+entry). It carries Magic's resistance on ``vin`` and ``vout`` and on the
 controller's nets that span its rows, and the capacitance of every net.
 Magic's ``extresist`` only traces a net through the cell that holds its
 devices, so the controller is flattened first. A copy of the top cell is
-drawn over the flattened controller, each cell's nets are traced in that
-cell (the switch row's buses, the capacitor's plates, bridges and bus, the
-channel's wires at the top), and ``ext2spice`` writes one flat netlist
-with the resistor networks in place.
+drawn over the flattened controller, the switch row and the capacitor are
+flattened into it, and ``vin`` and ``vout`` are each traced as one network
+from the channel through the switch row's buses, the riser and the plates
+to the comparator's input. The controller's nets are traced in the
+flattened controller, and ``ext2spice`` writes one flat netlist with the
+resistor networks in place. The comparator stays a cell of its own, and
+coupling capacitance between two signal nets is written as a capacitor
+from each net to ``vss``; the Run times notes give the reason for both.
 
 The kit cells' inner nodes are renamed after their position by the
 flattening (``a_X_Y#`` at the node's lowest, leftmost point). The kit
@@ -184,10 +188,26 @@ the extraction fails if a flip-flop's storage node is missing. Each other
 hierarchical name keeps Magic's path with dots, and the controller labels
 its inner nets, so the schematic's names (``xcontroller.direction``) hold.
 
-Build of this commit: 2,175 resistors (766 on the switch row's ``vin``,
-356 on each row's direction, 304 on each row clock, 240 on ``vout`` at the
-top, 217 in the capacitor) and 16.1 pF of wiring capacitance on 13,872
-capacitors.
+Build of this commit: 2,066 resistors (768 on ``vin``, 492 on ``vout``,
+356 on each row's direction, 304 on each row clock, 70 on the direction,
+40 on each row enable) and 11.0 pF of capacitance, each coupling counted
+on both of its nets. ``tests/extraction.test`` sets that against
+signoff's "c" extraction of the same cell counted the same way (11.4 pF,
+a ratio of 0.96), and the load path from ``vout`` to the 64 drains (2.74
+ohm) against a hand figure of the drawn band, vias and riser (1.74 ohm),
+which misses the drain contacts and is a listed miss. So is the sense
+path, because ``ext2spice`` names both ends of the via stack between the
+top cell's ``vout`` and the comparator's input ``vout``.
+
+``signoff run`` with the cell's layout and our extraction named passed
+DRC, LVS and extraction on ``dldo`` (2026-12-23, outside CI). Every
+regulation run on the extraction then stopped with "timestep too small"
+at a rising clock edge, at 350 ns at tt and 1 mA (trouble at the branch
+of the ``vref`` source), and at 450 ns with the controller's resistance
+collapsed (at the ``rst_n`` source), as signoff's own "rc" of the whole
+cell had stopped in the plan's probe. The cause is not traced yet, so the
+configuration judges ``dldo`` on its schematic and the layout is not
+named there.
 
 Wiring of the switch row
 ------------------------

@@ -249,6 +249,49 @@ of its noise bench (57 to 81 s per corner in the CI run of 072f177), and the
 noise emulation test (695 s), whose halving case alone took 209 s in the CI
 run of 072f177, because it halves the source step.
 
+The extracted regulator
+-----------------------
+
+Before the whole layout's first regulation run, three periods of the
+regulation bench at tt and 1 mA (the deck that ``signoff sim`` wrote,
+ended at 300 ns, one thread, six to eight such runs side by side on the
+8-core machine, 2026-12-23) were run on the schematic and on forms of our
+extraction. CPU time includes the start:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - CPU for 3 periods
+   * - schematic
+     - 65 s
+   * - our extraction with coupling capacitance kept
+     - not ended after 16 minutes
+   * - signoff's "c" extraction of ``dldo``
+     - 367 s (its flip-flop nodes have other names, so the bench's
+       ``.ic`` did not reach them)
+   * - ours, coupling lumped to ``vss``, each cell's nets traced in that cell
+     - 102 s
+   * - ours, switch row, capacitor and comparator flattened in
+     - not ended after 32 minutes
+   * - ours, switch row and capacitor flattened in, comparator whole
+     - 75 s
+
+Splitting the coupling capacitors by the nets they join showed the cost
+in the 65 that touch the comparator's inner nodes and in the controller's
+(with only the capacitors to the supplies kept, 60 ns cost 53 s against
+26 s on the schematic). With the comparator flattened in, ``vout`` was
+traced through the input pair's gate poly, about 740 ohm a gate. The last
+form is what the build writes. Run past three periods, it stops: every
+regulation run of ``signoff run`` on it ended with "timestep too small"
+at a rising clock edge, the tt and 1 mA run after 83 s of CPU at 350 ns.
+With the controller's resistance collapsed the same deck stopped at 450
+ns, at its end. The register-timing bench, whose runs are shorter, ran
+through on the first form of the extraction at ss and ff -40 C (about 6
+minutes of CPU a corner for its four cases). So no per-corner cost of the
+extracted benches exists yet, and the sky130 configuration still runs its
+whole-block benches on the schematic.
+
 Cost of each part
 -----------------
 

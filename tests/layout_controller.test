@@ -50,7 +50,7 @@ test layout-controller-placement "every instance of the schematic is placed once
     }
     set wanted [lsort [lmap instance [dict get $controller instances] {dict get $instance name}]]
     list [expr {[lsort $seen] eq $wanted}] [llength $seen] [llength [lsort -unique $seen]] $order
-} -result {1 159 159 ok}
+} -result {1 162 162 ok}
 
 test layout-controller-taps "no cell lies more than 14 um from a tap, and the slices repeat at one pitch" -body {
     list [expr {[dict get $plan tap_distance] <= 14.0}] [format %.2f [dict get $plan period]]

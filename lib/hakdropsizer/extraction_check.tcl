@@ -545,7 +545,7 @@ proc ::hakdropsizer::extraction_check::signoff_netlist {root config build cell f
         file copy $path [file join $folder $relative]
     }
 
-    # the cell's block without its extracted entry
+    # the cell's block with its built layout and without an extracted entry
     set copied [file join $folder $config]
     set blocks [regexp -all -inline -indices -line {^\[\[.*$} [::hakdropsizer::views::read_text $copied]]
     set text [::hakdropsizer::views::read_text $copied]
@@ -557,6 +557,7 @@ proc ::hakdropsizer::extraction_check::signoff_netlist {root config build cell f
         set block [string range $text [lindex $starts $k] [lindex $starts $k+1]-1]
         if {[regexp -line {^\[\[cell\]\]} $block] && [regexp -line "^name\\s*=\\s*\"$cell\"\\s*$" $block]} {
             set block [regsub -all -line {^extracted\s*=.*\n} $block {}]
+            set block [regsub -line {^layout\s*=.*$} $block "layout = \"$relative/$cell.gds\""]
             set seen 1
         }
         append out $block

@@ -1,6 +1,6 @@
 # hakdropsizer
 
-hakdropsizer sizes a comparator-based digital LDO for an SRAM supply domain and writes its views. It is a Tcl tool run under tclsh. It drives ngspice in batch for characterisation, writes xschem schematics, symbols and testbenches, and writes the Magic Tcl that draws the layout. The first target is the sky130 regulator (VIN 1.8 V, VREF 1.5 V, 10 MHz clock, 100 pF MIM output capacitor). Its first cell, the StrongARM comparator `dldo_comparator`, is sized, drawn, laid out and signed off today. The unit switch is sized and the loop predictor gives the regulator's ripple and mean error per corner and load. The whole regulator `dldo` (comparator, the 64-bit controller `dldo_controller` on `sky130_fd_sc_hd` with its rows clocked only where the code's edge is, the switch row `dldo_switches` of 64 unit switches and the MIM capacitor array `dldo_capacitor`) is laid out whole: the controller and the switch row under the capacitor's plates, the comparator in the place that the array's last row leaves empty. Each cell and the whole block are signed off in DRC and LVS, and `signoff` judges the regulation, dropout, start-up and register-timing rows on our own extraction of the whole block, which carries Magic's resistance on `vin`, `vout` and the controller's row-spanning nets and the capacitance of every net. The switch row's extracted wiring resistance goes back into the unit sizing.
+hakdropsizer sizes a comparator-based digital LDO for an SRAM supply domain and writes its views. It is a Tcl tool run under tclsh. It drives ngspice in batch for characterisation, writes xschem schematics, symbols and testbenches, and writes the Magic Tcl that draws the layout. The first target is the sky130 regulator (VIN 1.8 V, VREF 1.5 V, 10 MHz clock, 100 pF MIM output capacitor). Its first cell, the StrongARM comparator `dldo_comparator`, is sized, drawn, laid out and signed off today. The unit switch is sized and the loop predictor gives the regulator's ripple and mean error per corner and load. The whole regulator `dldo` (comparator, the 64-bit controller `dldo_controller` on `sky130_fd_sc_hd` with its rows clocked only where the code's edge is, the switch row `dldo_switches` of 64 unit switches and the MIM capacitor array `dldo_capacitor`) is laid out whole: the controller and the switch row under the capacitor's plates, the comparator in the place that the array's last row leaves empty. Each cell is signed off in DRC, LVS and extraction. The build also writes our own extraction of the whole block, which carries Magic's resistance on `vin`, `vout` and the controller's row-spanning nets and the capacitance of every net, but the regulation runs on it stop at a clock edge, so `signoff` still judges the regulation, dropout, start-up and register-timing rows on the whole block's schematic. The switch row's extracted wiring resistance goes back into the unit sizing.
 
 ## Set-up
 
