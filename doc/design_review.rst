@@ -124,7 +124,8 @@ stands in ``signoff/pending``.
        the Regulator notes) starts each corner and load from the predicted
        state with ``.ic`` on VOUT, the 64 gate nets and the storage nodes
        inside every flip-flop, settles 4 periods and measures 32, with Gear,
-       KLU, abstol 1e-10 and a 10 ns longest step. The trials that set these
+       KLU, abstol 1e-10, 1 Tohm from every node to ground (U3) and a 10 ns
+       longest step. The trials that set these
        and the cost of each run are in the Run times notes, and ``signoff
        run`` judges every regulation row on the schematic at the five
        corners (CI run of 3e3f4fe: 14,364 s of CPU for the fifteen runs). The extracted run is step 3's last part.
@@ -291,7 +292,9 @@ stands in ``signoff/pending``.
        lowest VOUT of -0.06 mV and -0.20 mV of mean error after a climb of
        49 periods. The fault set_b_tied_high in the sign-off
        configuration ties ``SET_B`` to the constant high net in every slice
-       of a copy and must fail startup_gates_off. In the CI run of 325508d it
+       of a copy but each row's top one (which keeps ``rst_n``, so that the
+       patched layout still draws the net through every row) and must fail
+       startup_gates_off. In the CI run of 325508d it
        did, with no gate off (32 s for the faults check).
        ``tests/startup.test`` checks the figures: the 0.9 ``vccd`` threshold
        from both sides, a gate on at either end, the window's place, 20.1 mV
@@ -492,7 +495,11 @@ stands in ``signoff/pending``.
        a lighter start-up climb, the gated SG13G2 register) are tried one
        by one.
      - Not yet: the levers are the next step of the plan. The Run times
-       notes give the cost of the extracted regulator.
+       notes give the cost of the extracted regulator: in the sign-off run
+       on our extraction outside CI (2026-12-24) the four whole-block
+       benches took 15,933 s of CPU, 4,295 reference runs of 3.71 s, and
+       the run 4,542 s of wall time on 8 cores, so CI judges ``dldo`` on
+       its schematic until the levers land.
    * - U3
      - The own extraction had no completed second opinion: signoff's "rc"
        of the whole top cell stopped with "timestep too small" inside a row's
@@ -501,23 +508,40 @@ stands in ``signoff/pending``.
        on the schematic, 0.35 ns with the controller in "c" and 0.15 ns in
        "rc".
      - blocks a requirement
-     - The whole regulator is to be signed off on our extraction, which
+     - The whole regulator is signed off on our extraction, which
        carries Magic's resistance on ``vin``, ``vout`` and the controller's
        nets that span its rows (the direction, the delayed ready, each
        row's direction, gated clock and enable) and the capacitance of
        every net (the Layout notes). On its first form the setup margin at
        ss -40 C was -0.42 ns with three delay stages and 18 bits wrong
-       (``signoff sim`` of 6ce6edd), so the chain now has six (1.41 ns at
-       ss -40 C, 1.33 ns at ff -40 C). The comparison with signoff's "rc"
-       at the three points of T5 has not run.
-     - In part. ``signoff run`` with the layout and our extraction named
-       passed DRC, LVS and extraction on ``dldo``, but every regulation
-       run on the extraction stopped with "timestep too small" at a clock
-       edge, as the "rc" run of the plan did, so the configuration judges
-       ``dldo`` on its schematic (the Layout notes). ``tests/extraction.test``
-       holds the extraction's capacitance against signoff's "c" and its
-       resistances against hand figures (two listed misses). The second
-       opinion stands in ``signoff/pending`` as
+       (``signoff sim`` of 6ce6edd), so the chain has six. Every regulation
+       run on that form stopped with "timestep too small" at a clock edge,
+       as the "rc" run of the plan did; the trials (the Run times notes,
+       "The extracted regulator") did not trace it to a node; it went away
+       with Sparse 1.3 in place of KLU, with the resistors under 1 ohm
+       shorted, or with 1 Tohm from every node to ground, and the benches
+       take the last (``rshunt=1e12``). Judged by
+       the codes at T5's three points, the shunts move no code on the
+       schematic; on our extraction they agree with Sparse 1.3 at tt 1 mA
+       and ff -40 C 0.5 mA and part at one decision at ss -40 C 0.1 mA
+       (period 5; mean error 1.65 against 2.79 mV). The extraction also
+       lacked every node's substrate capacitance (20 to 40% low on the
+       row nets against signoff's "c"); it holds it now (11.6 pF against
+       11.4 pF). The comparison with signoff's "rc" at T5's points has not
+       run.
+     - In part. ``signoff run`` with ``-D dldo_layout=... -D
+       dldo_extracted=...`` (2026-12-24, outside CI, 4,542 s of wall time on 8 cores) passed
+       DRC, LVS and extraction on ``dldo`` and judged every regulator row
+       on our extraction at the five corners: all met, the setup margin
+       1.50 ns at ff -40 C to 2.06 ns at ss 125 C; ``half_unit_width``
+       was caught by max_load, and ``set_b_tied_high`` gave no value there
+       until its patch kept ``rst_n`` in every row (the Run times notes).
+       CI judges ``dldo`` on
+       its schematic, because the extracted benches would end the CI hour
+       (U2). ``tests/extraction.test`` holds the extraction's capacitance
+       against signoff's "c" (ratio 1.02) and its resistances against
+       hand figures (two listed misses). The second opinion stands in
+       ``signoff/pending`` as
        ``hakdropsizer:part:extraction_second_opinion``.
    * - U4
      - After extraction the 102-period start-up run costs about 1,400 s on

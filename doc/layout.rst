@@ -188,26 +188,42 @@ the extraction fails if a flip-flop's storage node is missing. Each other
 hierarchical name keeps Magic's path with dots, and the controller labels
 its inner nets, so the schematic's names (``xcontroller.direction``) hold.
 
+``ext2spice`` marks each node's capacitance to the substrate
+"``**FLOATING``". The first form of the extraction left all of those out,
+on the reading that they repeated what the net's own node held; they do
+only on the nodes that ``extresist`` adds to a traced net, which carry
+again the coupling that ``ext2spice`` writes on the net's own node. So
+the substrate capacitance of every net is kept, and the capacitors on
+``extresist``'s nodes are left out unless the net's own node holds none
+(the delayed ready, whose node ``extresist`` replaced by two of its own).
+Net by net, the first form read the controller's row clocks and
+directions 20 to 40% below signoff's "c" extraction of the same cell, the
+delayed ready at nothing against 33 fF, and the comparator's inner nodes
+20% low; the present form agrees with it within 10% on 163 of its 177
+nets (a comparison of the two netlists' capacitance per net, each coupling
+counted on both of its nets, 2026-12-24).
+
 Build of this commit: 2,066 resistors (768 on ``vin``, 492 on ``vout``,
 356 on each row's direction, 304 on each row clock, 70 on the direction,
-40 on each row enable) and 11.0 pF of capacitance, each coupling counted
-on both of its nets. ``tests/extraction.test`` sets that against
-signoff's "c" extraction of the same cell counted the same way (11.4 pF,
-a ratio of 0.96), and the load path from ``vout`` to the 64 drains (2.74
-ohm) against a hand figure of the drawn band, vias and riser (1.74 ohm),
-which misses the drain contacts and is a listed miss. So is the sense
-path, because ``ext2spice`` names both ends of the via stack between the
-top cell's ``vout`` and the comparator's input ``vout``.
+40 on each row enable) and 11.6 pF of capacitance. ``tests/extraction.test``
+sets the total against signoff's "c" extraction of the same cell counted
+the same way (11.4 pF), and the load path from ``vout`` to the 64 drains
+(2.74 ohm) against a hand figure of the drawn band, vias and riser (1.74
+ohm), which misses the drain contacts and is a listed miss. So is the
+sense path, because ``ext2spice`` names both ends of the via stack between
+the top cell's ``vout`` and the comparator's input ``vout``.
 
-``signoff run`` with the cell's layout and our extraction named passed
-DRC, LVS and extraction on ``dldo`` (2026-12-23, outside CI). Every
-regulation run on the extraction then stopped with "timestep too small"
-at a rising clock edge, at 350 ns at tt and 1 mA (trouble at the branch
-of the ``vref`` source), and at 450 ns with the controller's resistance
-collapsed (at the ``rst_n`` source), as signoff's own "rc" of the whole
-cell had stopped in the plan's probe. The cause is not traced yet, so the
-configuration judges ``dldo`` on its schematic and the layout is not
-named there.
+``signoff run`` with the cell's layout and our extraction named passes
+DRC, LVS and extraction on ``dldo`` (2026-12-24, outside CI, with
+``-D dldo_layout=... -D dldo_extracted=...``). Every regulation run on the
+extraction with the benches' former solver (Gear and KLU) stopped with
+"timestep too small" at a rising clock edge, at 350 ns at tt and 1 mA;
+with 1 Tohm from every node to ground (ngspice's ``rshunt``) or with
+Sparse 1.3 in place of KLU the same runs go through (the Run times notes,
+"The extracted regulator"). The benches now take the shunts. CI still
+judges ``dldo`` on its schematic, because the extracted benches would end
+the CI hour; the configuration's comment gives the variables that sign it
+off on the extraction.
 
 Wiring of the switch row
 ------------------------

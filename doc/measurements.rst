@@ -282,15 +282,257 @@ in the 65 that touch the comparator's inner nodes and in the controller's
 (with only the capacitors to the supplies kept, 60 ns cost 53 s against
 26 s on the schematic). With the comparator flattened in, ``vout`` was
 traced through the input pair's gate poly, about 740 ohm a gate. The last
-form is what the build writes. Run past three periods, it stops: every
-regulation run of ``signoff run`` on it ended with "timestep too small"
-at a rising clock edge, the tt and 1 mA run after 83 s of CPU at 350 ns.
-With the controller's resistance collapsed the same deck stopped at 450
-ns, at its end. The register-timing bench, whose runs are shorter, ran
-through on the first form of the extraction at ss and ff -40 C (about 6
-minutes of CPU a corner for its four cases). So no per-corner cost of the
-extracted benches exists yet, and the sky130 configuration still runs its
-whole-block benches on the schematic.
+form is what the build writes.
+
+The stop at a clock edge
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run past three periods, that form stopped: every regulation run of
+``signoff run`` on it ended with "timestep too small" at a rising clock
+edge. The deck of ``signoff sim`` at tt and 1 mA, run to 500 ns (one
+thread, four to eight runs side by side, 2026-12-23 and 24, on the form
+of that day, before the capacitance fix below), stopped or ran through as
+follows; each stop is at a clock edge, with the time step at 1.25e-20 s,
+and the node that ngspice names changes from trial to trial:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Outcome
+   * - the benches' solver then (Gear, KLU, ``abstol=1e-10``)
+     - stopped at 350 ns ("trouble with node vrst#branch")
+   * - trapezoidal integration; ``abstol=1e-9``; ``pivrel=1e-2``
+     - each stopped at 350 ns
+   * - resistors under 0.1 ohm shorted; under 1 ohm shorted on ``vout`` only
+     - each stopped at 350 ns
+   * - the controller's resistance collapsed
+     - stopped at 450 ns
+   * - resistors under 1 ohm shorted on every net; ``vin`` and ``vout``
+       collapsed; every resistor collapsed
+     - ran through (the last to 1.5 us)
+   * - Sparse 1.3 in place of KLU
+     - ran through
+   * - 1 Gohm, 10 Gohm or 1 Tohm from every node to ground (``rshunt``)
+     - ran through (the last two to 1.5 us)
+
+The stop is not traced to a node or a device. It depends on KLU (Sparse
+goes through with the same netlist and tolerances) and on the resistors
+of ``vin`` and ``vout`` under 1 ohm, and a conductance of 1 pS at each
+node removes it. The benches now take ``rshunt=1e12`` with KLU (solver
+``shunt``). Judged by the code at each period start (``hakdropsizer
+compare-codes``) at the three points of design review T5, on ``signoff
+sim`` runs side by side (eight to ten at once, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Schematic, plain against shunt
+     - Our extraction, shunt against sparse
+   * - tt, 1 mA
+     - the same code at all 37 period starts; 426.5 and 425.7 s; iq 12.19
+       and 12.21 uA
+     - the same code at all 37; 695.6 and 1,267.8 s; mean error 1.353 and
+       1.352 mV, iq 24.26 and 24.24 uA
+   * - ss -40 C, 0.1 mA
+     - the same code at all 37; 405.7 and 398.6 s; mean error 0.368 and
+       0.367 mV, iq 8.932 and 8.943 uA
+     - part at the start of period 5 (code 3 against 5), after a decision
+       at 450 ns with VOUT 1.65 and 1.62 mV above 1.5 V; 645.3 and
+       1,198.1 s; mean error 1.65 and 2.79 mV
+   * - ff -40 C, 0.5 mA
+     - the same code at all 37; 623.1 and 626.6 s; ripple 12.175 mV in
+       both, iq 9.850 and 9.869 uA
+     - the same code at all 37; 773.4 and 1,366.8 s; ripple 11.502 and
+       11.501 mV
+
+On the schematic the shunts move no code and add 0.01 to 0.02 uA of iq
+(1 pS at each node). On our extraction, where KLU alone does not run,
+the two settings that do agree at two of the three points and part at
+one decision at ss -40 C; there is no third setting to arbitrate, so the
+benches take the one that costs 0.55 times the CPU, and the parting is
+recorded here and in design review U3.
+
+Capacitance on the substrate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same day the extraction's capacitance was set net by net against
+signoff's "c" extraction of ``dldo``: the controller's row clocks and
+directions read 20 to 40% low, the delayed ready nothing against 33 fF.
+Each node's capacitance to the substrate, which ``ext2spice`` marks
+"floating", had been left out; the Layout notes give the fix. The total
+went from 11.0 to 11.6 pF (signoff's 11.4 pF). The runs of this section
+after the stop table are on the fixed form.
+
+The extracted runs timed
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first extracted regulation run at tt and 1 mA (the ``shunt`` run of
+the table, 36 periods, 695.6 s of CPU, 6,357 time points against 5,720
+on the schematic) was split by two runs of its own deck, cut at 1 ns and
+at 4 periods (2026-12-24, niced, beside nine other runs): the start (the
+netlist, the models and the operating point) took 77 s, the 4-period
+settle from the predicted state 184 s (46 s a period), and the 32 periods
+of the window the remaining 435 s, 13.6 s a period. The schematic's run
+at the same point took 425.7 s in all.
+
+Where the extra iq comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt and 1 mA our extraction draws 24.26 uA from ``vccd`` and the
+schematic 12.21 uA (the two ``shunt`` runs of the table above): 12.05 uA
+more. A hand figure of the wiring capacitance that ``vccd`` charges in a
+period, each net's capacitance taken from our extraction (coupling counted
+on both nets) and how often it rises from the extracted run's codes (48 49
+48 49 48 49 48 47 48 ...: 24 direction changes in 35 period pairs, 18 steps
+down in 36, 1.5 rows enabled on average, since the code's edge sits on the
+boundary of rows 2 and 3 at 48 and inside one row at 47 and 49):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Rises a period
+     - fF a period
+   * - the comparator's ``intp``, ``intn``, ``latp``, ``latn`` (13.34,
+       13.97, 7.78, 8.07 fF), precharged each period; one of ``outp`` and
+       ``outn`` (12.77, 13.58 fF)
+     - 1
+     - 56.3
+   * - ``ready``, the five delay nets (10.5 fF) and the delayed ready (26.65)
+     - 1
+     - 39.4
+   * - the enabled rows' clocks ``clock2`` and ``clock3`` (119.66, 124.29 fF)
+     - 1.5 rows
+     - 183.0
+   * - the two clock nodes inside each of the enabled rows' 16 flip-flops
+       (3.02 fF on average)
+     - 1.5 rows
+     - 144.9
+   * - four nodes inside each enabled row's clock gate (5.38 fF)
+     - 1.5 rows
+     - 8.1
+   * - ``direction`` or ``direction_b`` (44.56, 7.72 fF)
+     - 0.69
+     - 17.9
+   * - the enabled rows' direction nets (139.65, 142.23 fF), rising on half
+       the changes
+     - 0.69 x 1.5 x 0.5
+     - 72.5
+   * - ``gate47`` or ``gate48`` (106.78, 115.31 fF), raised by a step down
+     - 0.5
+     - 55.5
+
+That is 577.5 fF a period, or 10.40 uA at 1.8 V and 10 MHz, 0.86 of the
+12.05 uA measured. Left out: the kit cells' junction capacitance, which
+the schematic's cells lack (they give no drain areas) and our extraction
+holds, the mux outputs and enables, and the shunts' 0.01 to 0.02 uA.
+
+The whole-block benches after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/dldo_sky130.toml -D
+dldo_layout=build/dldo_sky130/dldo.gds -D
+dldo_extracted=build/dldo_sky130/dldo_extracted.spice -j 8``
+(2026-12-24, outside CI, eight runs at once; beside it at times two test
+files, the two timing runs above and the five half-capacitor runs below)
+judged every
+regulator row on our extraction. Beside it, the same benches' CPU on the
+schematic in the CI run of deed65e on this machine; the reference runs
+are those of that run's 3.71 s:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Schematic (CI of deed65e)
+     - Our extraction
+     - Ratio
+   * - regulation, 15 runs (per run: ss 551 to 714 s, ff 612 to 799 s,
+       tt 673 s at 1 mA, 1,013 s at 0.5 mA with the VIN step, 1,640 s at
+       0.1 mA with the load step)
+     - 8,669 s
+     - 11,221 s, 3,025 reference runs
+     - 1.12 to 1.43 a run, 1.29 in all
+   * - dropout, five corners (175 to 201 s each)
+     - 683 s
+     - 966 s, 260 reference runs
+     - 1.25 to 1.58
+   * - register timing, five corners of four cases (340 to 444 s each)
+     - 1,272 s
+     - 1,914 s, 516 reference runs
+     - 1.10 to 1.88
+   * - start-up at tt, a climb of 49 periods
+     - 1,244 s
+     - 1,832 s, 494 reference runs
+     - 1.47
+
+The four benches on our extraction take 15,933 s, 4,295 reference runs:
+more than the sky130 share of 4,000 reference runs in the plan's new line
+for the whole configuration, before the comparator's benches, the faults
+and the tests. The spec group took 3,543 s of wall time against 2,561 s
+in CI on the schematic: the regulation runs ended at 1,749 s and the
+start-up run, which signoff queues after every locked row's runs, started
+at 1,696 s and ended at 3,542 s. With the faults after it, CI on our
+extraction would end past the hour, so CI judges ``dldo`` on its schematic
+and this run signs it off on the extraction outside CI; the overrun and
+its levers are the next step of the plan (design review U2 and U4).
+Every regulator row was met on our extraction (the figures are in
+``signoff/pending``, where the rows stand because CI does not judge them
+on the layout; in this run the pending rows themselves failed, since
+nothing under them failed).
+
+The whole run took 4,542 s of wall time: the spec group 3,543 s and the
+faults 998 s after it. On our extraction ``half_unit_width`` was caught by
+max_load (0.667 to 0.876 mA at the five corners, against 1 mA), and the
+two faults without a simulation were caught as in CI. ``set_b_tied_high``
+was not: its patch then kept ``rst_n`` on the top bit alone, so in the
+patched controller ``rst_n`` reached one row, lost its met2 column and
+became a port on the cell's left edge, and the top cell's ``rst_n`` band,
+which looks for a met2 column under the label, landed on another net; our
+extraction of the patched layout had no ``rst_n`` port and the run gave no
+value. The patch now keeps ``rst_n`` on each row's top bit, so the net
+reaches every row as in the product; ``signoff sim`` of the start-up row
+on a patched copy then gave 19 gates off (at least 64) both on our
+extraction of its layout (49 s of CPU, the reset run alone) and on its
+schematic (2026-12-24). The full run with that patch has not been
+repeated.
+
+At tt and 1 mA, the extraction against the schematic (the ``shunt`` runs
+of the trial table, the same netlists and settings as the sign-off runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Our extraction
+   * - mean error
+     - -2.109 mV
+     - +1.353 mV
+   * - lowest VOUT
+     - 1.49368 V
+     - 1.49225 V
+   * - offset trough budget
+     - 14.32 mV
+     - 15.75 mV
+   * - iq
+     - 12.21 uA
+     - 24.26 uA
+   * - codes at the period starts
+     - 48 and 47 in turn
+     - 48 49 48 49 48 49 48 47 48 ..., between 47 and 49
+
+Half the output capacitor on our extraction: the ``half_mim_fingers``
+patch applied to a copy of the tree, its build (``views`` and ``layout``,
+which writes our extraction of the patched layout: 27 MIM units, 9.0 pF of
+wiring), then ``signoff sim`` of the regulation bench at 0.5 mA at each
+corner with the layout named (2026-12-24): ripple 31.0 mV at tt, 31.0 at
+ss -40 C, 12.7 at ss 125 C, 18.0 at ff -40 C and 30.9 at ff 125 C, all
+under the 40 mV limit, so the fault stays missed, as the predictor at
+49.1 pF expected (13.2 to 25.9 mV with the nominal map, at most 34.5 mV at
++-1% of it). Its five runs took 614 to 1,022 s of CPU each.
 
 Cost of each part
 -----------------

@@ -165,7 +165,7 @@ test extraction-capacitance-signoff "our extraction's total capacitance lies wit
     expr {[dict get $figures ratio] > 1.0 / 1.1 && [dict get $figures ratio] < 1.1}
 } -result 1
 
-test extraction-rename "the work subcircuit takes the cell's name, '/' becomes '.', a kit node its schematic name, a zero or floating capacitor is dropped and a coupling between two signal nets goes to vss from each" -body {
+test extraction-rename "the work subcircuit takes the cell's name, '/' becomes '.', a kit node its schematic name, a zero capacitor is dropped, a coupling between two signal nets goes to vss from each, a substrate capacitor (marked floating) is kept on a net's own node and on extresist's nodes of a net whose own node holds none, and dropped on those of a net whose own node holds one" -body {
     set names [dict create xcontroller/a_2027_47# xcontroller.xb2.a_27_47#]
     ::hakdropsizer::extraction::rename [case rename.spice] $names dldo
 } -result [list [join {
@@ -179,6 +179,10 @@ test extraction-rename "the work subcircuit takes the cell's name, '/' becomes '
     "C4a vout vss 0.3f"
     "C4b xcomparator.tail vss 0.3f"
     "C5 vin vout 0.4f"
+    "C6 xcontroller.d0 vss 0.05f"
+    "C7a xcontroller.clock0 vss 0.9f"
+    "C7b xcontroller.d0 vss 0.9f"
+    "C9 xcontroller.delayed.t0 vss 0.6f"
     ".ends"
     ""
 } \n] 2]

@@ -131,7 +131,7 @@ test layout-controller-unlabelled-port "a port that the layout gives no label st
     set cell $controller
     dict set cell ports extra in
     ::testing::message {::hakdropsizer::layout_controller::script $kit $cell $plan [::testing::scratch unlabelled]}
-} -result {the controller's port extra has no label in its layout}
+} -result {the port extra of dldo_controller has no label in its layout}
 
 test layout-controller-layers "the built controller draws nothing on via2, met3 or above" -body {
     ::hakdropsizer::layout_cells::upper_metal $kit [file join $build dldo_controller.gds]

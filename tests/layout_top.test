@@ -101,3 +101,23 @@ test layout-top-area "the floorplan's width times height is the area that the fl
     set report [::hakdropsizer::views::read_text [file join $build floorplan.rpt]]
     list $area [expr {[string first $line $report] >= 0}]
 } -result {58367 1}
+
+# The floorplan's inputs as the layout builds them, with the controller's
+# plan given
+proc floorplan_with {controller_plan} {
+    set controller [::hakdropsizer::controller::cell $::spec $::kit]
+    set switches [::hakdropsizer::regulator::switches $::spec $::kit [::hakdropsizer::views::sizing $::spec switch]]
+    set order [::hakdropsizer::layout_switches::interleave [dict size [dict get $controller_plan outputs]] [dict get $controller rows]]
+    set row [::hakdropsizer::layout_switches::floorplan $::kit $switches [dict get $controller_plan quarter] $order]
+    ::hakdropsizer::layout_top::floorplan $::kit $controller_plan $row \
+        [::hakdropsizer::layout_capacitor::floorplan $::kit $::capacitor] \
+        [::hakdropsizer::layout_top::mag_geometry [file join $::build dldo_comparator.mag]]
+}
+
+test layout-top-rst-n-column "the controller's rst_n on its met2 column is drawn; a label on met1 at the controller's edge fails" -body {
+    set plan [::hakdropsizer::layout_controller::plan $kit [::hakdropsizer::controller::cell $spec $kit]]
+    set good [expr {[lsearch -index 0 [dict get [floorplan_with $plan] labels] rst_n] >= 0}]
+    set labels [lmap label [dict get $plan labels] {expr {[lindex $label 0] eq "rst_n" ? [lreplace $label 1 1 m1] : $label}}]
+    dict set plan labels $labels
+    list $good [::testing::message {floorplan_with $plan}]
+} -result {1 {layout_top: the controller's rst_n label lies on m1, not on a met2 column}}

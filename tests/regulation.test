@@ -106,16 +106,16 @@ test stretch-corners "the steps at tt alone by default, at every corner with all
         [lmap corner {tt ss_cold ff_hot} {::hakdropsizer::regulation::stretched $corner {ss_cold ff_hot}}]
 } -result {{1 0 0} {1 1} {0 1 1}}
 
-test solver-options "the benches' own solver is the plain one; bypass adds bypass=1; an unknown one fails" -body {
+test solver-options "the benches' own solver is KLU with the 1 Tohm shunts; bypass adds bypass=1 to the plain one; an unknown one fails" -body {
     list [::hakdropsizer::regulation::options] [::hakdropsizer::regulation::options bypass] \
         [::testing::message {::hakdropsizer::regulation::options nokit_solver}]
-} -result {{method=gear klu abstol=1e-10} {method=gear klu abstol=1e-10 bypass=1} {no solver 'nokit_solver' (there are default, plain, bypass)}}
+} -result {{method=gear klu abstol=1e-10 rshunt=1e12} {method=gear klu abstol=1e-10 bypass=1} {no solver 'nokit_solver' (there are default, plain, bypass, shunt, sparse)}}
 
 test bench-options "the regulation bench refuses an unknown option, an option without a value and an unknown solver" -body {
     list [::testing::message {::hakdropsizer::regulation::command --steps all}] \
         [::testing::message {::hakdropsizer::regulation::command --stretch}] \
         [::testing::message {::hakdropsizer::regulation::command --solver nokit_solver}]
-} -result {{no option '--steps' of the regulation bench (there are --stretch, --solver and --bubble)} {the option --stretch of the regulation bench needs a value} {no solver 'nokit_solver' (there are default, plain, bypass)}}
+} -result {{no option '--steps' of the regulation bench (there are --stretch, --solver and --bubble)} {the option --stretch of the regulation bench needs a value} {no solver 'nokit_solver' (there are default, plain, bypass, shunt, sparse)}}
 
 test code-lines "one word of 16 units per row, a unit's bit set where its gate is below half the supply" -body {
     set lines [::hakdropsizer::regulation::code_lines $spec $kit]

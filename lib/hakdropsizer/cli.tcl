@@ -30,7 +30,7 @@ namespace eval ::hakdropsizer::cli {
   bench comparator_noise   the noise bench, as signoff's command (reads SIGNOFF_* variables)
   bench regulation [--stretch CORNERS] [--solver NAME]
                            the whole regulator's regulation bench, as signoff's command; the steps
-                           at CORNERS (comma list, or all; tt by default), solver plain or bypass
+                           at CORNERS (comma list, or all; tt by default), solver plain, bypass, shunt or sparse
   bench dropout            the dropout bench (every switch on, the load ramped), likewise
   bench startup            the start-up bench (rst_n from a mixed code, the climb), likewise
   bench register_timing    the register's setup margin and its gated rows: the pair code turning

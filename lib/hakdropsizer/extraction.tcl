@@ -23,10 +23,16 @@
 # from each net to vss. With the coupling kept, three periods of the
 # regulation bench at tt and 1 mA had not ended after 16 minutes of CPU,
 # against 102 s lumped and 65 s on the schematic (2026-12-23, before the
-# switch row and the capacitor were flattened in). Each net
-# keeps its whole capacitance; the capacitors that extresist adds to vss
-# at its new nodes, which repeat capacitance that ext2spice writes too,
-# are left out.
+# switch row and the capacitor were flattened in). ext2spice marks each
+# node's capacitance to the substrate "**FLOATING"; those are kept. On a
+# net that extresist traced, the capacitors at extresist's new nodes
+# repeat the coupling that ext2spice writes on the net's own node, and are
+# left out, unless that node holds no capacitor (the delayed ready, whose
+# own node extresist replaced by two of its own). Net by net this agrees
+# with signoff's "c" extraction of dldo within 10% on 163 of 177 nets, and
+# in total within 2% (a comparison of the two netlists, 2026-12-24; the
+# extraction tests hold the total); before, with every substrate capacitor
+# left out, the controller's row nets read 20 to 40% low.
 namespace eval ::hakdropsizer::extraction {
     variable top_nets {vin vout}
     variable flattened {xswitches xcapacitor}
@@ -142,6 +148,20 @@ proc ::hakdropsizer::extraction::rename {text names name} {
     if {![regexp -line {^\.ends} $text]} {
         error "extraction: the netlist has no .ends"
     }
+    # The nets whose own node holds a capacitor: their capacitors on
+    # extresist's nodes repeat the coupling that ext2spice writes on the
+    # net's own node
+    set rooted [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^[Cc]} $line]} {
+            foreach node [lrange [regexp -all -inline {\S+} $line] 1 2] {
+                if {$node eq [net_of $node]} {
+                    dict set rooted $node 1
+                }
+            }
+        }
+    }
+
     set lines {}
     set renamed 0
     foreach line [split $text \n] {
@@ -150,8 +170,15 @@ proc ::hakdropsizer::extraction::rename {text names name} {
         } elseif {[regexp {^[XRCxrc]} $line]} {
             set words [regexp -all -inline {\S+} $line]
             if {[regexp {^[Cc]} $line]} {
-                if {[string match {*\$ \*\*FLOATING*} $line] || ([llength $words] == 4 && [lindex $words 3] in {0 0.0})} {
+                if {[llength $words] >= 4 && [lindex $words 3] in {0 0.0}} {
                     continue
+                }
+                if {[string match {*\$ \*\*FLOATING*} $line]} {
+                    set node [lindex $words 1]
+                    if {$node ne [net_of $node] && [dict exists $rooted [net_of $node]]} {
+                        continue
+                    }
+                    set words [lrange $words 0 3]
                 }
             }
             set out {}
@@ -174,6 +201,12 @@ proc ::hakdropsizer::extraction::rename {text names name} {
         lappend lines $line
     }
     list [join $lines \n] $renamed
+}
+
+# The net that a node of extresist's belongs to: its name without the
+# .nN or .tN that extresist adds
+proc ::hakdropsizer::extraction::net_of {node} {
+    regsub {\.[nt]\d+$} $node {}
 }
 
 # Count of resistors per net, of capacitors, and the total capacitance in

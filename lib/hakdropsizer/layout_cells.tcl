@@ -87,6 +87,32 @@ proc ::hakdropsizer::layout_cells::lef_macros {path names} {
     return $macros
 }
 
+# Magic lines that label a cell's ports in its port order and then its
+# inner nets by name. ports is the cell's {port direction ...}; placed maps
+# a port to {layer x1 y1 x2 y2} in um; use is a command prefix that gives a
+# port's use from its name and direction; um turns um into Magic's units;
+# names holds {net layer x1 y1 x2 y2} labels that make no port. A port
+# with no label is an error that names the cell.
+proc ::hakdropsizer::layout_cells::label_lines {cell ports placed use um names} {
+    set lines {}
+    set index 0
+    foreach {port direction} $ports {
+        if {![dict exists $placed $port]} {
+            error "the port $port of $cell has no label in its layout"
+        }
+        incr index
+        lassign [dict get $placed $port] layer x1 y1 x2 y2
+        set class [dict get {in input out output inout inout} $direction]
+        lappend lines "box values [{*}$um $x1] [{*}$um $y1] [{*}$um $x2] [{*}$um $y2]" "label $port c $layer" \
+            "port make $index" "port class $class" "port use [{*}$use $port $direction]"
+    }
+    foreach label $names {
+        lassign $label net layer x1 y1 x2 y2
+        lappend lines "box values [{*}$um $x1] [{*}$um $y1] [{*}$um $x2] [{*}$um $y2]" "label $net c $layer"
+    }
+    return $lines
+}
+
 # The last lines of a cell's Magic script: save the cell, write its GDS,
 # and close the catch that the script opens, so that an error exits 1
 proc ::hakdropsizer::layout_cells::script_end {name} {

@@ -767,6 +767,11 @@ proc ::hakdropsizer::layout_controller::plan {kit cell} {
         tap_distance [tap_distance $rows $library] library $library contacts $row_contacts
 }
 
+# A port's use in the controller's LEF: its supplies power and ground
+proc ::hakdropsizer::layout_controller::port_use {port direction} {
+    expr {$direction eq "inout" ? ($port eq "vss" ? "ground" : "power") : "signal"}
+}
+
 # The Magic script that places the kit cells, paints the wiring and labels
 # the ports, and writes the .mag and GDS in outdir
 proc ::hakdropsizer::layout_controller::script {kit cell plan outdir} {
@@ -801,29 +806,13 @@ proc ::hakdropsizer::layout_controller::script {kit cell plan outdir} {
         }
     }
 
-    # ports, in the cell's port order
-    set index 0
+    # ports, in the cell's port order, then the inner nets by name
     set placed [dict create]
     foreach label [dict get $plan labels] {
-        dict set placed [lindex $label 0] $label
+        dict set placed [lindex $label 0] [lrange $label 1 end]
     }
-    dict for {port direction} [dict get $cell ports] {
-        if {![dict exists $placed $port]} {
-            error "the controller's port $port has no label in its layout"
-        }
-        incr index
-        lassign [dict get $placed $port] net layer x1 y1 x2 y2
-        set use [expr {$direction eq "inout" ? ($port eq "vss" ? "ground" : "power") : "signal"}]
-        set class [dict get {in input out output inout inout} $direction]
-        lappend lines "box values [$um $x1] [$um $y1] [$um $x2] [$um $y2]" "label $port c $layer" \
-            "port make $index" "port class $class" "port use $use"
-    }
-
-    # inner nets by name
-    foreach label [dict get $plan names] {
-        lassign $label net layer x1 y1 x2 y2
-        lappend lines "box values [$um $x1] [$um $y1] [$um $x2] [$um $y2]" "label $net c $layer"
-    }
+    lappend lines {*}[::hakdropsizer::layout_cells::label_lines $name [dict get $cell ports] $placed \
+        ::hakdropsizer::layout_controller::port_use $um [dict get $plan names]]
 
     lappend lines {*}[::hakdropsizer::layout_cells::script_end $name]
     return "[join $lines \n]\n"

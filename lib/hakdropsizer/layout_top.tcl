@@ -294,6 +294,11 @@ proc ::hakdropsizer::layout_top::floorplan {kit controller_plan row capacitor_pl
 
     # rst_n: a met1 band from its spine column out to the edge
     lassign [dict get $plabels rst_n] layer rx1 ry1 rx2 ry2
+    if {$layer ne "m2"} {
+        # a controller whose rst_n reaches one row labels it on its left
+        # edge, where a met2 rect under the label would be another net's
+        error "layout_top: the controller's rst_n label lies on $layer, not on a met2 column"
+    }
     set column {}
     foreach rect [dict get $controller_plan paint m2] {
         lassign $rect ax1 ay1 ax2 ay2
@@ -352,6 +357,11 @@ proc ::hakdropsizer::layout_top::floorplan {kit controller_plan row capacitor_pl
         width [expr {[dict get $capacitor_plan width] - $edge}] height [lindex $bus 3] left $edge
 }
 
+# A port's use in the top cell's LEF: vss is the ground, vin and vccd power
+proc ::hakdropsizer::layout_top::port_use {port direction} {
+    expr {$port eq "vss" ? "ground" : $port in {vin vccd} ? "power" : "signal"}
+}
+
 # Script lines that place the four cells under the current cell, paint
 # the wiring and put every label; children maps a cell to the name of the
 # cell that stands in for it
@@ -381,22 +391,8 @@ proc ::hakdropsizer::layout_top::drawing {cell plan {children {}}} {
     foreach label [dict get $plan labels] {
         dict set placed [lindex $label 0] [lrange $label 1 end]
     }
-    set index 0
-    foreach {port direction} [dict get $cell ports] {
-        if {![dict exists $placed $port]} {
-            error "layout_top: the port $port of [dict get $cell name] has no label"
-        }
-        incr index
-        lassign [dict get $placed $port] layer x1 y1 x2 y2
-        set use [expr {$port eq "vss" ? "ground" : $port in {vin vccd} ? "power" : "signal"}]
-        set class [dict get {in input out output inout inout} $direction]
-        lappend lines "box values [$um $x1] [$um $y1] [$um $x2] [$um $y2]" "label $port c $layer" \
-            "port make $index" "port class $class" "port use $use"
-    }
-    foreach label [dict get $plan names] {
-        lassign $label net layer x1 y1 x2 y2
-        lappend lines "box values [$um $x1] [$um $y1] [$um $x2] [$um $y2]" "label $net c $layer"
-    }
+    lappend lines {*}[::hakdropsizer::layout_cells::label_lines [dict get $cell name] [dict get $cell ports] $placed \
+        ::hakdropsizer::layout_top::port_use $um [dict get $plan names]]
     return $lines
 }
 

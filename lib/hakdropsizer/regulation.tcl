@@ -29,12 +29,21 @@ namespace eval ::hakdropsizer::regulation {
     # Gear with KLU. abstol is raised from 1e-12 A because the branch
     # currents of the reference and reset sources, which carry only gate
     # charge, failed their convergence test at a clock edge and ended runs
-    # with a time step too small.
+    # with a time step too small. shunt, the benches' choice, adds 1 Tohm
+    # from every node to ground (ngspice's rshunt): on our extraction of
+    # dldo every run with KLU alone stopped with a time step too small at a
+    # rising clock edge, and with the shunts it ran through. sparse takes
+    # ngspice's Sparse 1.3 in place of KLU, which ran through as well at
+    # 1.8 times the CPU. The trials are in the Run times notes ("The
+    # extracted regulator"): on the schematic shunt gave plain's code at
+    # every period start at the three points of design review T5.
     variable solvers {
         plain {method=gear klu abstol=1e-10}
         bypass {method=gear klu abstol=1e-10 bypass=1}
+        shunt {method=gear klu abstol=1e-10 rshunt=1e12}
+        sparse {method=gear abstol=1e-10}
     }
-    variable solver plain
+    variable solver shunt
     # the register's code is read in words of this many bits
     variable word_bits 16
     variable heavy_load 1e-3

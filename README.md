@@ -1,6 +1,6 @@
 # hakdropsizer
 
-hakdropsizer sizes a comparator-based digital LDO for an SRAM supply domain and writes its views. It is a Tcl tool run under tclsh. It drives ngspice in batch for characterisation, writes xschem schematics, symbols and testbenches, and writes the Magic Tcl that draws the layout. The first target is the sky130 regulator (VIN 1.8 V, VREF 1.5 V, 10 MHz clock, 100 pF MIM output capacitor). Its first cell, the StrongARM comparator `dldo_comparator`, is sized, drawn, laid out and signed off today. The unit switch is sized and the loop predictor gives the regulator's ripple and mean error per corner and load. The whole regulator `dldo` (comparator, the 64-bit controller `dldo_controller` on `sky130_fd_sc_hd` with its rows clocked only where the code's edge is, the switch row `dldo_switches` of 64 unit switches and the MIM capacitor array `dldo_capacitor`) is laid out whole: the controller and the switch row under the capacitor's plates, the comparator in the place that the array's last row leaves empty. Each cell is signed off in DRC, LVS and extraction. The build also writes our own extraction of the whole block, which carries Magic's resistance on `vin`, `vout` and the controller's row-spanning nets and the capacitance of every net, but the regulation runs on it stop at a clock edge, so `signoff` still judges the regulation, dropout, start-up and register-timing rows on the whole block's schematic. The switch row's extracted wiring resistance goes back into the unit sizing.
+hakdropsizer sizes a comparator-based digital LDO for an SRAM supply domain and writes its views. It is a Tcl tool run under tclsh. It drives ngspice in batch for characterisation, writes xschem schematics, symbols and testbenches, and writes the Magic Tcl that draws the layout. The first target is the sky130 regulator (VIN 1.8 V, VREF 1.5 V, 10 MHz clock, 100 pF MIM output capacitor). Its first cell, the StrongARM comparator `dldo_comparator`, is sized, drawn, laid out and signed off today. The unit switch is sized and the loop predictor gives the regulator's ripple and mean error per corner and load. The whole regulator `dldo` (comparator, the 64-bit controller `dldo_controller` on `sky130_fd_sc_hd` with its rows clocked only where the code's edge is, the switch row `dldo_switches` of 64 unit switches and the MIM capacitor array `dldo_capacitor`) is laid out whole: the controller and the switch row under the capacitor's plates, the comparator in the place that the array's last row leaves empty. Each cell is signed off in DRC, LVS and extraction. The build also writes our own extraction of the whole block, which carries Magic's resistance on `vin`, `vout` and the controller's row-spanning nets and the capacitance of every net. The whole-block benches run with 1 Tohm from every node to ground (ngspice's `rshunt`), without which every regulation run on our extraction stopped at a clock edge. On our extraction those benches cost 1.1 to 1.9 times their CPU on the schematic and would end past the CI hour, so CI judges the regulation, dropout, start-up and register-timing rows on the whole block's schematic, and the sign-off on our extraction runs outside CI (below). The switch row's extracted wiring resistance goes back into the unit sizing.
 
 ## Set-up
 
@@ -15,7 +15,7 @@ hakdropsizer sizes a comparator-based digital LDO for an SRAM supply domain and 
 
 The project needs tclsh 8.6 with tcllib, ngspice 45, xschem 3.4, Magic 8.3, Netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. `.ci/run` installs the Debian packages that are missing.
 
-`signoff run signoff/dldo_sky130.toml` judges the design: DRC, LVS and extraction of each cell, and our benches on the extracted netlists over corners and mismatch. Its last line is the verdict. Only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell and fault of the specification that is not built or not met yet.
+`signoff run signoff/dldo_sky130.toml` judges the design: DRC, LVS and extraction of each cell, and our benches on the extracted netlists over corners and mismatch. Its last line is the verdict. Only a last line `SIGNOFF PASS` is signed off. With `-D dldo_layout=build/dldo_sky130/dldo.gds -D dldo_extracted=build/dldo_sky130/dldo_extracted.spice` it judges the whole regulator on its layout and our extraction in place of its schematic (4,542 s of wall time on 8 cores on 2026-12-24, outside CI). `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell and fault of the specification that is not built or not met yet.
 
 ## Commands
 
