@@ -316,10 +316,9 @@ and the node that ngspice names changes from trial to trial:
    * - 1 Gohm, 10 Gohm or 1 Tohm from every node to ground (``rshunt``)
      - ran through (the last two to 1.5 us)
 
-The stop is not traced to a node or a device. It depends on KLU (Sparse
-goes through with the same netlist and tolerances) and on the resistors
-of ``vin`` and ``vout`` under 1 ohm, and a conductance of 1 pS at each
-node removes it. The benches now take ``rshunt=1e12`` with KLU (solver
+The stop is not traced to a node or a device. It goes away with Sparse in
+place of KLU (the same netlist and tolerances), with the resistors under
+1 ohm shorted on every net, and with a conductance of 1 pS at each node. The benches now take ``rshunt=1e12`` with KLU (solver
 ``shunt``). Judged by the code at each period start (``hakdropsizer
 compare-codes``) at the three points of design review T5, on ``signoff
 sim`` runs side by side (eight to ten at once, 2026-12-24):
