@@ -136,11 +136,11 @@ test extraction-path-nodes-small "the switches' drains, the inn gates and the to
         [::testing::message {::hakdropsizer::extraction_check::sense_nodes [string map {"X2 xcomparator.tail vout.t2" "X2 xcomparator.tail vx"} $flat] $schematic}]
 } -result {{vout.t6 vout.t7} {{vout.t1 vout.t2} {w 11.28 l 0.5}} {vout.t3 vout.t4 vout.t5} {extraction_check: the netlist has 2 drain nodes of sky130_fd_pr__pfet_01v8 switches of W 1.62 on vin, not 3} {extraction_check: the netlist has 3 top plates of sky130_fd_pr__cap_mim_m3_1, not 4} {extraction_check: the comparator's schematic has 0 channels of devices with the gate inn, not one} {extraction_check: the extracted device X2 from xcomparator.intn to xcomparator.tail has its gate on vx, off the vout network}}
 
-test extraction-capacitance "the total capacitance against another netlist's, a coupling between two signal nets counted twice and a floating one not at all, and its report" -body {
+test extraction-capacitance "the total capacitance against another netlist's, a coupling between two signal nets counted twice and a substrate capacitor marked floating once, and its report" -body {
     set figures [::hakdropsizer::extraction_check::capacitance [case summary.spice] [file join $cases signoff_c.spice]]
     list [format %.3e [dict get $figures ours]] [format %.3e [dict get $figures signoff]] [format %.3f [dict get $figures ratio]] \
         [::hakdropsizer::extraction_check::capacitance_report $figures]
-} -result {2.000e-12 1.800e-12 1.111 {capacitance: our extraction 2.000 pF, signoff's extraction (signoff_c.spice) 1.800 pF, ratio 1.111}}
+} -result {2.000e-12 2.000e-12 1.000 {capacitance: our extraction 2.000 pF, signoff's extraction (signoff_c.spice) 2.000 pF, ratio 1.000}}
 
 test extraction-capacitance-errors "a missing or garbled netlist, or ours without capacitance, fails" -body {
     list [::testing::message {::hakdropsizer::extraction_check::capacitance [case summary.spice] [file join $folder none.spice]}] \

@@ -223,8 +223,7 @@ proc ::hakdropsizer::extraction::summary {text} {
                     error "extraction: a resistor line can't be read: $line"
                 }
                 foreach node [lrange $words 1 2] {
-                    regsub {\.[nt]?\d+$} $node {} net
-                    dict incr resistors $net
+                    dict incr resistors [net_of $node]
                 }
             }
             {^[Cc]} {

@@ -477,7 +477,8 @@ proc ::hakdropsizer::extraction_check::hand_sense {kit plan comparator tech gate
 
 # Total capacitance of a netlist file, in F, counted as our extraction
 # writes it: a coupling capacitor between two nets that are no supply
-# once on each net, and a floating one not at all
+# once on each net, and a node's capacitance to the substrate (which
+# Magic marks floating) once
 proc ::hakdropsizer::extraction_check::netlist_capacitance {path} {
     set supplies $::hakdropsizer::extraction::supplies
     if {![file readable $path]} {
@@ -492,9 +493,6 @@ proc ::hakdropsizer::extraction_check::netlist_capacitance {path} {
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] < 4 || [catch {::hakdropsizer::extraction::farads [lindex $words 3]} value]} {
             error "extraction_check: a capacitor line of $path can't be read: $line"
-        }
-        if {[string match {*\$ \*\*FLOATING*} $line]} {
-            continue
         }
         if {[lindex $words 1] ni $supplies && [lindex $words 2] ni $supplies} {
             set value [expr {2 * $value}]

@@ -6,5 +6,5 @@ C1 vin vss 100f
 C2 vin vout 0.25p
 C3 vout vss 2.5e-13
 C4 vout tail 0.1p
-C5 tail clk 1f $ **FLOATING
+C5 tail vss 0.2p $ **FLOATING
 .ends dldo
