@@ -109,8 +109,15 @@ stands in ``signoff/pending``.
        mode that a 1% error of the table would lose (``tests/switches.test``,
        the Unit switch and loop predictor notes). ``tests/predictor.test``
        predictor-deck compares the predictor with a behavioural ngspice deck
-       of the same loop. The map of the extracted array and the comparison
-       with the regulation bench at 490, 500 and 510 uA are step 4.
+       of the same loop. The regulation bench's post step now runs the
+       predictor on the run's own inputs, its map from a run of the same
+       netlist with the register held at the run's code (1.0 to 1.5% above
+       the unit table at VREF), and judges its ripple in ripple_prediction:
+       0.12 to 0.58% on the schematic and 0.55 to 1.50% on our extraction at
+       0.5 mA at the five corners (the Regulator notes, "The predictor on the
+       run's own inputs"; ``tests/runprediction.test``, and prediction-short
+       and kick-against-run in ``tests/regulation.test``). The runs at 490
+       and 510 uA have not been made.
    * - R5
      - A schematic-level deck of the 64 slices and units with 100 pF cost 58 s
        of CPU per simulated microsecond, and a run from reset climbs for 5.5 us
@@ -172,8 +179,10 @@ stands in ``signoff/pending``.
        13.3 to 32.5 mV (ss -40 C the highest) against 40 mV, as the
        predictor expected (at most 34.5 mV). It runs at a release only,
        because its five serial runs take about 25 minutes, and it stands in
-       ``signoff/pending``. The run on the extracted regulator is still to
-       come.
+       ``signoff/pending``. On our extraction of the patched layout (the
+       fault's build, then ``signoff sim`` of the ripple row at each corner
+       with the layout named, 2026-12-24) it was missed as well: 12.7 to
+       31.0 mV, with the figures in its pending row.
    * - R9
      - The replica bench ran the regulator only at 500 uA, where the loop model
        gives 24 to 53 mV of ripple, against 43 to 226 mV at 100 uA. The swing
@@ -317,8 +326,16 @@ stands in ``signoff/pending``.
        the build saves one table a corner. The dropout bench compares the
        sizing table's maximum load with its own figure at every corner (row
        load_prediction), within 2.0 to 2.7% on the schematic (CI run of
-       325508d). The ripple comparison is step 4, pending as
-       ``hakdropsizer:part:loop_predictor`` and the row ripple_prediction.
+       325508d). The ripple row follows the later plan step (step 4, first
+       part): ripple_prediction judges the predictor on the run's own inputs,
+       and the bench prints the saved table's ripple and its error beside it
+       (``table_ripple_mv``, ``table_error_pct``) without judging them. At
+       0.5 mA on the schematic that error was 3.8 to 17.1% at four corners
+       and 133.6% at ss 125 C, where the table predicts the four-period mode
+       (19.11 mV) and the bench runs in the two-period one (8.18 mV; the
+       Regulator notes). The design figure that a user of ``predict`` has
+       (the worse mode within the map's uncertainty) is the plan's next
+       part, pending as ``hakdropsizer:part:loop_predictor``.
    * - S6
      - A 2-core machine has 120 core-minutes in the 60 minutes of CI. The items
        of the plan already add to 110 core-minutes, and about 45 more for the

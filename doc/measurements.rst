@@ -747,6 +747,44 @@ within 3 ns of the two clock edges, so the 10 ns longest step costs little.
      - 384 s against 398 s of CPU, and another limit cycle (mean error
        2.78 against 1.27 mV). The bench keeps 10 ns.
 
+The predictor's post step
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After each regulation run the bench runs the loop predictor on the run's
+own inputs (the Regulator notes, "The predictor on the run's own inputs").
+Its ngspice runs are the map (the whole netlist with ``.ic``, 41 levels of
+11 ns each: its operating point with ``.ic`` is most of it), the trip
+point (14 short transients of the comparator and three cells) and the
+kickback (two); the loop itself takes well under a second of Tcl. In the
+``signoff sim`` runs of 2026-12-24 at 0.5 mA, with 8 to 12 runs sharing
+the 8 cores:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Runs
+     - post step, s of CPU
+     - run, s of CPU
+     - ratio
+   * - schematic, the five corners
+     - 69 to 148
+     - 485 to 858
+     - 0.09 to 0.20
+   * - our extraction, the five corners
+     - 100 to 229
+     - 761 to 1,025
+     - 0.12 to 0.26
+   * - schematic, tt from the three entries (112 periods)
+     - 63 to 68
+     - 1,533 to 1,568
+     - 0.04
+
+In ``tests/runprediction.test`` on a machine shared with one other run the
+map of the schematic at code 24 took 36.8 s, about ten reference runs; the
+trip point 1.4 s and the kickback 1.5 s. A DC sweep of the same circuit
+took about 10 s of CPU a point, against about 0.3 s a level here.
+
 Bypass trial
 ~~~~~~~~~~~~
 

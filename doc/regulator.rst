@@ -419,6 +419,246 @@ against 9.2 uA in the run. Before the gates, with every row clocked and
 steered, the same test in the CI run of 850a65e gave 0.91 pF and 16.5 uA
 by hand against 16.6 uA in the run.
 
+The predictor on the run's own inputs
+-------------------------------------
+
+After each regulation run the bench's command runs the loop predictor again
+on what that run saw, and prints its figures beside the bench's. Every input
+is measured, none is fitted to the bench's answer:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Input
+     - How it is measured
+   * - map
+     - The same netlist at the same corner with the clock held low, the
+       register set by ``.ic`` at the code that the run holds at its window's
+       start, and VOUT on a source that steps from VREF - 100 mV to VREF +
+       100 mV in 5 mV levels, each held 10 ns; the current into the source at
+       the end of each level, divided by the code. A DC sweep of the same
+       circuit gave the same current at 1.49 V to nine digits at tt, at
+       about ten times the CPU a point. ``map_against_table_pct`` compares
+       the map at VREF with the unit table.
+   * - capacitance
+     - From the same run: the charge that the source gives VOUT at each
+       step beyond the switches' own current, over the 5 mV step.
+   * - update delay
+     - From the run's code file: each rising clock edge to the middle of
+       the two time points between which the code changed after it,
+       averaged over the changes before the window's end.
+   * - noise
+     - The run's own VREF, written by the bench to ``reference.txt`` and
+       read at each decision, less VREF's DC value.
+   * - trip point
+     - The comparator of the run's netlist (the build's schematic of the
+       cell where the netlist is flat, as our extraction is) with the
+       direction latch and the ready gate on its outputs as in the
+       controller, its inputs on VREF and VOUT as in the regulator, and
+       VOUT fed through 1 Mohm onto the measured capacitance, so that the
+       kickback moves it as in the regulator; the offset bench's bisection,
+       no mismatch.
+   * - kickback
+     - The same comparator under the regulator's clock with VOUT on a
+       source 5 mV below and then 5 mV above VREF: the charge that it draws
+       from VOUT from the rising clock edge to the start of the falling one,
+       and the charge that it gives back from there to the next rising
+       edge, each over the capacitance.
+   * - start, load, window
+     - The run's own start state, load, 4 periods of settling and 32-period
+       window.
+
+The loop runs on the bench's time line (``predictor::timeline``): the start
+code holds until the first rising clock edge half a period in; at each edge
+VOUT is compared with VREF plus the noise sample plus the trip point, VOUT
+steps down by the kickback of that decision, the code moves one unit after
+the update delay, and VOUT steps back up at the end of the period, where the
+clock falls. Between events the capacitor integrates the code's current from
+the map less the load, in Runge-Kutta steps. The command prints the
+predicted code at every period start, the first period where it parts from
+the run's (``codes_part_at``, -1 where none), the predicted ripple, mean
+error and lowest VOUT over the same window, each input, and at 0.5 mA
+``prediction_error_pct``, the magnitude of the predicted ripple less the
+bench's over the bench's, which the ripple_prediction row holds to 25%. It
+also prints the ripple of the table saved with the sizing at that corner and
+load, on the unit table alone, and that table's error
+(``table_ripple_mv``, ``table_error_pct``; design review S5).
+
+What the model lacked, found period by period. The first form of the
+predictor on the run's inputs (the map, delay, noise and start state, the
+capacitance taken as the target's 100 pF, no trip point, no kickback) gave
+the run's code at every one of the 37 period starts of ``signoff sim`` at
+tt and 0.5 mA on the schematic (2026-12-24), but 21.86 mV of ripple against
+the bench's 22.43 mV. VOUT at each decision agreed with the run's within
+0.27 mV; the difference lay at the lows. In the short run of
+``tests/regulation.test`` (tt, 0.7 mA) VOUT fell by 0.89 mV over the 3.7 ns
+from each rising clock edge to the update, where the code's own net current
+moves it by under 1 uV: the comparator's input pair draws charge from VOUT
+as it evaluates. The kickback deck measures 79.6 fC (decision up) and
+80.5 fC (down) drawn while it evaluates and 80.9 and 81.5 fC given back
+while it precharges, 0.80 and 0.81 mV on 99 pF. The capacitance on VOUT
+measures 98.98 pF at tt against 100.05 pF for the 55 MIM units by the kit
+generator's coefficients. With VOUT on that capacitance instead of an ideal
+source, the trip point moved from -0.004 mV to +0.191 mV: the kickback
+during the decision biases it by about 0.7 of the noise sigma. Each addition
+on the same run, with its effect:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Predictor (tt, 0.5 mA, schematic)
+     - ripple (error)
+     - mean error
+     - lowest VOUT
+   * - the bench
+     - 22.432 mV
+     - 1.899 mV
+     - 1.49032 V
+   * - map, delay, noise, start; 100 pF
+     - 21.856 mV (2.57%)
+     - 1.891 mV
+     - 1.49085 V
+   * - and the measured capacitance
+     - 22.008 mV (1.89%)
+     - 1.889 mV
+     - 1.49077 V
+   * - and the kickback
+     - 22.527 mV (0.42%)
+     - 1.898 mV
+     - 1.49028 V
+   * - and the trip point on the capacitance
+     - 22.527 mV (0.42%)
+     - 1.898 mV
+     - 1.49028 V
+
+Every row gave the run's code at every period start. The trip point of
++0.19 mV changed no decision of this run: no decision lay within it of VREF
+plus its noise sample. In the short run the full predictor gives 9.084 mV
+against 9.096 mV (0.13%) and the run's code at all six period starts.
+
+At 0.5 mA at the five corners, with ``signoff sim signoff/dldo_sky130.toml
+regulation --corner C --at iload=5e-4 -D stretch=none`` on the schematic
+and the same with ``-D dldo_layout=build/dldo_sky130/dldo.gds -D
+dldo_extracted=build/dldo_sky130/dldo_extracted.spice`` on our extraction
+(2026-12-24, in the working tree of this change; tt on the schematic is the
+run above, with its line step). Predicted against bench; "table" is the
+ripple of the table saved with the sizing (the unit table's map, the worst
+entry) and its error:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 16 16 16 16
+
+   * - Corner
+     - ripple, mV (error)
+     - mean error, mV
+     - lowest VOUT, V
+     - codes part at
+     - table, mV (error)
+   * - schematic tt
+     - 22.527 / 22.432 (0.42%)
+     - 1.898 / 1.899
+     - 1.49028 / 1.49032
+     - none
+     - 23.70 (5.7%)
+   * - schematic ss -40 C
+     - 20.956 / 20.833 (0.58%)
+     - 2.272 / 2.278
+     - 1.49146 / 1.49152
+     - none
+     - 24.39 (17.1%)
+   * - schematic ss 125 C
+     - 8.204 / 8.179 (0.30%)
+     - -1.887 / -1.873
+     - 1.49383 / 1.49383
+     - none
+     - 19.11 (133.6%)
+   * - schematic ff -40 C
+     - 12.190 / 12.175 (0.12%)
+     - 3.276 / 3.275
+     - 1.49693 / 1.49692
+     - none
+     - 10.45 (14.1%)
+   * - schematic ff 125 C
+     - 23.942 / 23.884 (0.24%)
+     - 1.263 / 1.263
+     - 1.48888 / 1.48889
+     - none
+     - 22.99 (3.8%)
+   * - extraction tt
+     - 21.633 / 21.390 (1.14%)
+     - 0.772 / 0.758
+     - 1.48955 / 1.48965
+     - none
+     - 23.70 (10.8%)
+   * - extraction ss -40 C
+     - 20.064 / 19.766 (1.50%)
+     - 1.030 / 1.019
+     - 1.49058 / 1.49072
+     - none
+     - 24.39 (23.4%)
+   * - extraction ss 125 C
+     - 19.203 / 19.006 (1.04%)
+     - -2.003 / 2.370
+     - 1.49300 / 1.49324
+     - period 6
+     - 19.11 (0.5%)
+   * - extraction ff -40 C
+     - 11.566 / 11.502 (0.55%)
+     - 1.968 / 1.971
+     - 1.49591 / 1.49593
+     - none
+     - 10.45 (9.1%)
+   * - extraction ff 125 C
+     - 23.048 / 22.866 (0.80%)
+     - 0.229 / 0.217
+     - 1.48827 / 1.48834
+     - none
+     - 22.99 (0.5%)
+
+The measured inputs moved with the corner: the capacitance on VOUT was
+87.5 (ff) to 111.1 pF (ss) on the schematic and 92.7 to 115.7 pF on our
+extraction (the kit's MIM corners with the wiring's own), the update delay
+3.2 to 4.6 ns on the schematic and 4.8 to 7.0 ns on our extraction, the map
+1.0 to 1.5% above the unit table at VREF, the kickback 0.65 to 0.94 mV and
+the trip point +0.14 to +0.23 mV.
+
+The one parting, on our extraction at ss 125 C: at period 5 VOUT lay
+0.90 mV above VREF plus its noise sample and the run's comparator decided
+up, where the predictor, with its trip point of +0.17 mV, decided down.
+The bench prints the bounds that the run's own decisions put on the trip
+point (``run_trip_above_mv``, ``run_trip_below_mv``): there +1.37 to
++1.46 mV, which the comparator alone does not give (+0.17 mV on its
+schematic, -0.20 mV on ``signoff``'s extraction of the cell under the
+regulator's clock, at ss 125 C). Everywhere else the bounds held the
+measured trip point. The comparator in the whole extracted block decides as
+if 1.2 to 1.3 mV more offset than the cell alone; the coupling into it from
+the nets around it in the flat netlist is the suspect, not traced yet. The
+predicted ripple still lay within 1.04%, because the run settled in the
+same four-period mode, but the mean error took the other sign (-2.00 mV
+predicted against +2.37 mV). This stays open in ``signoff/pending``
+(``hakdropsizer:part:loop_predictor``).
+
+The loop keeps the limit cycle it starts in. At tt and 0.5 mA on the
+schematic the bench ran once from each of the predictor's three entries
+(``-D entry=reset``, ``light`` and ``heavy``: from every switch off at 0 V,
+from code 6 at 1.5149 V and from code 48 at 1.4969 V, each settling over
+the predictor's 64 entry and 16 settling periods before the same 32-period
+window, 1,530 to 1,570 s of CPU each). All three reached the bench's own
+mode, 24 25 24 23 (two of them a period out of phase), with 22.432 to
+22.433 mV of ripple and 1.899 mV of mean error: no start reached a worse
+mode than the bench's, so the ripple rows keep the saved start. The
+predictor on those runs parts from their codes at periods 20 to 26 of the
+climb, where VOUT lies below the map's 1.4 V and the map holds its end
+value, and rejoins the same mode (22.53 mV, 0.42 to 0.44%).
+
+The saved table of the sizing is a different matter (design review S5): it
+predicts the worse mode at ss 125 C on the schematic, 19.11 mV against the
+bench's 8.18 mV, because its map is the unit table and its start the worst
+entry's, not the run's.
+
 Dropout bench
 -------------
 

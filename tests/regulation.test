@@ -111,11 +111,12 @@ test solver-options "the benches' own solver is KLU with the 1 Tohm shunts; bypa
         [::testing::message {::hakdropsizer::regulation::options nokit_solver}]
 } -result {{method=gear klu abstol=1e-10 rshunt=1e12} {method=gear klu abstol=1e-10 bypass=1} {no solver 'nokit_solver' (there are default, plain, bypass, shunt, sparse)}}
 
-test bench-options "the regulation bench refuses an unknown option, an option without a value and an unknown solver" -body {
+test bench-options "the regulation bench refuses an unknown option, an option without a value, an unknown solver and an unknown entry" -body {
     list [::testing::message {::hakdropsizer::regulation::command --steps all}] \
         [::testing::message {::hakdropsizer::regulation::command --stretch}] \
-        [::testing::message {::hakdropsizer::regulation::command --solver nokit_solver}]
-} -result {{no option '--steps' of the regulation bench (there are --stretch, --solver and --bubble)} {the option --stretch of the regulation bench needs a value} {no solver 'nokit_solver' (there are default, plain, bypass, shunt, sparse)}}
+        [::testing::message {::hakdropsizer::regulation::command --solver nokit_solver}] \
+        [::testing::message {::hakdropsizer::regulation::command --entry nokit_entry}]
+} -result {{no option '--steps' of the regulation bench (there are --stretch, --solver, --bubble and --entry)} {the option --stretch of the regulation bench needs a value} {no solver 'nokit_solver' (there are default, plain, bypass, shunt, sparse)} {no entry 'nokit_entry' of the regulation bench (there are worst, reset, light, heavy)}}
 
 test code-lines "one word of 16 units per row, a unit's bit set where its gate is below half the supply" -body {
     set lines [::hakdropsizer::regulation::code_lines $spec $kit]
@@ -163,6 +164,18 @@ test start-bubble "a bubble starts its bit off and leaves the rest of the code; 
 test start-state "the start state of a corner and load from the saved prediction" -body {
     ::hakdropsizer::regulation::start_state $spec tt 5e-4
 } -match regexp -result {^\d+ 1\.[45]\d*$}
+
+test entry-states "the predictor's entry states: reset at code 0 and 0 V, the light load's below the heavy load's; an unknown entry fails" -body {
+    lassign [::hakdropsizer::regulation::entry_state $spec tt light] light_code
+    lassign [::hakdropsizer::regulation::entry_state $spec tt heavy] heavy_code
+    list [::hakdropsizer::regulation::entry_state $spec tt reset] [expr {0 < $light_code && $light_code < $heavy_code && $heavy_code <= 64}] \
+        [::testing::message {::hakdropsizer::regulation::entry_state $spec tt nokit}]
+} -result {{0 0} 1 {no entry 'nokit' of the predictor (there are worst, reset, light, heavy)}}
+
+test schedule-settle "a run from an entry settles over the predictor's 80 periods before its window" -body {
+    set schedule [::hakdropsizer::regulation::schedule $spec 5e-4 0 80]
+    list [format %.3g [dict get $schedule start]] [format %.4g [dict get $schedule end]]
+} -result {8e-06 1.12e-05}
 
 test start-state-missing "a missing prediction fails" -body {
     file delete [file join $other_build prediction.tcl]
@@ -235,6 +248,57 @@ test codes-sense "the short run's codes: a thermometer from the start state, eac
     puts "  short run: codes [lmap words $codes {::hakdropsizer::regulation::code_count $words}], [llength $steps] steps judged"
     list [::hakdropsizer::regulation::code_count [lindex $codes 0]] [lsort -unique $thermometer] [lsort -unique $steps] [expr {[llength $steps] >= 3}]
 } -result [list [lindex [dict get $short state] 0] 1 1 1]
+
+# The bench's post step on the short run: the loop predictor on the run's own
+# map, update delay, noise, trip point and start state
+set inputs [::hakdropsizer::runprediction::inputs $spec $kit tt 7e-4 $header [file join $build dldo.spice] $short]
+set predicted [::hakdropsizer::runprediction::compare $spec 7e-4 $short $inputs]
+
+test prediction-short "the predictor on the short run's own inputs gives the run's code at every period start and its ripple within 5%" -body {
+    set figures [dict get $predicted figures]
+    puts [format "  short run predicted: codes %s against the run's %s; ripple %.3f mV against %.3f; update %.2f ns, trip %+.4f mV, kickback %.3f mV, C %.2f pF, map %+.2f%% of the unit table; %.1f s of CPU" \
+        [dict get $predicted codes] [dict get $predicted bench_codes] [dict get $figures predicted_ripple_mv] [dict get $predicted bench_ripple_mv] \
+        [dict get $figures update_delay_ns] [dict get $figures trip_mv] [dict get $figures kick_up_mv] [dict get $figures capacitance_pf] \
+        [dict get $figures map_against_table_pct] [dict get $inputs cpu_s]]
+    list [dict get $figures codes_part_at] [dict exists $figures prediction_error_pct] \
+        [expr {[::hakdropsizer::runprediction::error_pct [dict get $figures predicted_ripple_mv] [dict get $predicted bench_ripple_mv]] < 5}]
+} -result {-1 0 1}
+
+# The kickback against the run itself: VOUT's fall from a decision below
+# VREF to just before the update, where the code's own net current moves
+# VOUT by well under a microvolt, against the kickback's charge over the
+# capacitance
+test kick-against-run "the kickback's step of VOUT against the short run's fall over the decision, within 25%" -body {
+    lassign [::hakdropsizer::regulation::read_waveform [file join [dict get $short folder] waveform.txt]] t v
+    set period [dict get $short schedule period]
+    set delay [expr {[dict get $predicted figures update_delay_ns] * 1e-9}]
+    set falls {}
+    set codes [dict get $predicted bench_codes]
+    for {set k 0} {$k + 1 < [llength $codes]} {incr k} {
+        if {[lindex $codes $k+1] > [lindex $codes $k]} {
+            set edge [expr {($k + 0.5) * $period}]
+            set before [dict get [::hakdropsizer::regulation::span_figures $t $v $edge [expr {$edge + 1e-12}]] low]
+            set after [dict get [::hakdropsizer::regulation::span_figures $t $v [expr {$edge + 0.8 * $delay}] [expr {$edge + 0.8 * $delay + 1e-12}]] low]
+            lappend falls [expr {($before - $after) * 1e3}]
+        }
+    }
+    set kick [dict get $predicted figures kick_up_mv]
+    puts "  kickback [format %.3f $kick] mV by the kick deck, falls over the decisions up in the run [lmap fall $falls {format %.3f $fall}] mV"
+    list [expr {[llength $falls] > 0}] [lsort -unique [lmap fall $falls {expr {abs($fall - $kick) < 0.25 * $kick}}]]
+} -result {1 1}
+
+test prediction-noise-files "the post step fails on a run whose reference file is missing or whose code file is garbled" -body {
+    set copy [::testing::scratch regulation-copy]
+    foreach name {codes.txt waveform.txt} {
+        file copy [file join [dict get $short folder] $name] $copy
+    }
+    set broken [dict replace $short folder $copy]
+    set first [::testing::message {::hakdropsizer::runprediction::inputs $spec $kit tt 7e-4 $header [file join $build dldo.spice] $broken}]
+    file copy [file join [dict get $short folder] reference.txt] $copy
+    ::testing::write [file join $copy codes.txt] " 0 1 2\n"
+    set second [::testing::message {::hakdropsizer::runprediction::inputs $spec $kit tt 7e-4 $header [file join $build dldo.spice] $broken}]
+    list $first $second
+} -match glob -result {{the reference file */reference.txt is missing} {line 1 of the code file */codes.txt is garbled: 0 1 2}}
 
 test clocked-rows "the mean number of enabled rows: one inside a row, two at a boundary, one at each end" -body {
     set inside {65535 7 0 0}

@@ -28,9 +28,12 @@ namespace eval ::hakdropsizer::cli {
                            extraction of its layout; writes sky130/dldo_switches_wiring.tcl, which
                            the sizing reads in place of its estimate
   bench comparator_noise   the noise bench, as signoff's command (reads SIGNOFF_* variables)
-  bench regulation [--stretch CORNERS] [--solver NAME]
+  bench regulation [--stretch CORNERS] [--solver NAME] [--bubble BITS] [--entry NAME]
                            the whole regulator's regulation bench, as signoff's command; the steps
-                           at CORNERS (comma list, or all; tt by default), solver plain, bypass, shunt or sparse
+                           at CORNERS (comma list, all or none; tt by default), solver plain, bypass,
+                           shunt or sparse, BITS off below the start code, the start from the
+                           predictor's entry NAME (reset, light, heavy; worst by default); its post
+                           step runs the loop predictor on the run's own inputs
   bench dropout            the dropout bench (every switch on, the load ramped), likewise
   bench startup            the start-up bench (rst_n from a mixed code, the climb), likewise
   bench register_timing    the register's setup margin and its gated rows: the pair code turning

@@ -349,3 +349,70 @@ proc ::hakdropsizer::predictor::behavioural_deck {loop map state load first coun
         .endc .end]
     join $lines \n
 }
+
+# The loop on a bench's own time line, for the prediction of one regulation
+# run: from the state {code v} at time 0 the code holds until the first
+# decision half a period in, as the bench's clock rises there; at decision
+# k, at (k + 1/2) periods, VOUT is compared with VREF plus the run's noise
+# sample k plus the comparator's trip point (both in V), and the code moves
+# by one a delay later. Over the whole periods from first to last (less
+# than last) it gives VOUT's extremes and mean. Returns the code at the
+# start of each period (count + 1 of them, period 0 being the start state),
+# VOUT at each decision, and high, low and mean. kick gives the
+# comparator's kickback as steps of VOUT (V, positive down) for each
+# decision, {up {evaluate precharge} down {evaluate precharge}}: the first
+# just after the decision, the second at the end of the period, where the
+# clock falls.
+proc ::hakdropsizer::predictor::timeline {loop map state load noise trip delay count first last {kick {up {0.0 0.0} down {0.0 0.0}}}} {
+    lassign $state code volts
+    set period [dict get $loop period]
+    set vref [dict get $loop vref]
+    set units [dict get $loop units]
+    if {$delay <= 0 || $delay >= $period / 2} {
+        error "an update delay of [format %.4g [expr {$delay * 1e9}]] ns does not lie between 0 and half a period"
+    }
+    if {[llength $noise] < $count} {
+        error "the run has [llength $noise] noise samples, not the $count that its decisions need"
+    }
+    if {$first < 0 || $last > $count || $first >= $last} {
+        error "a window of periods $first to $last does not lie in a run of $count periods"
+    }
+    set codes [list $code]
+    set decided {}
+    set high -Inf
+    set low Inf
+    set area 0.0
+    for {set k 0} {$k < $count} {incr k} {
+        set measured [expr {$k >= $first && $k < $last}]
+        if {$measured} {
+            set high [expr {max($high, $volts)}]
+            set low [expr {min($low, $volts)}]
+        }
+        set parts {}
+        lassign [advance $loop $map $code $load $volts [expr {$period / 2}] 4] volts part
+        lappend parts $part $volts
+        lappend decided $volts
+        set down [expr {$volts > $vref + [lindex $noise $k] + $trip}]
+        lassign [dict get $kick [expr {$down ? "down" : "up"}]] evaluate precharge
+        set volts [expr {$volts - $evaluate}]
+        lappend parts 0.0 $volts
+        lassign [advance $loop $map $code $load $volts $delay 2] volts part
+        lappend parts $part $volts
+        set code [expr {$down ? max(0, $code - 1) : min($units, $code + 1)}]
+        lassign [advance $loop $map $code $load $volts [expr {$period / 2 - $delay}] 4] volts part
+        lappend parts $part $volts
+        set volts [expr {$volts - $precharge}]
+        lappend parts 0.0 $volts
+        lappend codes $code
+        if {$measured} {
+            # VOUT is monotonic while the code holds, so its extremes lie
+            # at the ends of the three parts
+            foreach {part end} $parts {
+                set area [expr {$area + $part}]
+                set high [expr {max($high, $end)}]
+                set low [expr {min($low, $end)}]
+            }
+        }
+    }
+    dict create codes $codes decided $decided high $high low $low mean [expr {$area / (($last - $first) * $period)}]
+}

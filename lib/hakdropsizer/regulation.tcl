@@ -83,6 +83,18 @@ proc ::hakdropsizer::regulation::testbench {spec kit symbol} {
 # The predicted start state {code vout} of a corner and load, from the
 # prediction saved with the sizing
 proc ::hakdropsizer::regulation::start_state {spec corner load} {
+    set state [dict get [saved_row $spec $corner $load] nominal start]
+    lassign $state code volts
+    if {[llength $state] != 2 || ![string is integer -strict $code] || ![string is double -strict $volts]
+            || $code < 0 || $code > [dict get $spec switch units]} {
+        set path [file join [::hakdropsizer::target::build_dir $spec] prediction.tcl]
+        error "the prediction $path gives the start state '$state' at $corner and [number $load] A, which is no code and voltage"
+    }
+    return $state
+}
+
+# The row of a corner and load in the prediction saved with the sizing
+proc ::hakdropsizer::regulation::saved_row {spec corner load} {
     set path [file join [::hakdropsizer::target::build_dir $spec] prediction.tcl]
     set tables [::hakdropsizer::target::read_dict $path prediction]
     if {[catch {dict size $tables}] || ![dict exists $tables $corner rows]} {
@@ -93,16 +105,24 @@ proc ::hakdropsizer::regulation::start_state {spec corner load} {
             error "the prediction $path has a garbled row at corner $corner"
         }
         if {abs([dict get $row load] - $load) <= 1e-6 * $load} {
-            set state [dict get $row nominal start]
-            lassign $state code volts
-            if {[llength $state] != 2 || ![string is integer -strict $code] || ![string is double -strict $volts]
-                    || $code < 0 || $code > [dict get $spec switch units]} {
-                error "the prediction $path gives the start state '$state' at $corner and [number $load] A, which is no code and voltage"
-            }
-            return $state
+            return $row
         }
     }
     error "the prediction $path holds no row for [number $load] A at corner $corner"
+}
+
+# The state {code vout} of one of the predictor's entries at a corner
+# (reset, light or heavy: every switch off at 0 V, or the end of its run at
+# the light or the heavy load), with the unit table's map as in its table
+proc ::hakdropsizer::regulation::entry_state {spec corner entry} {
+    set loop [::hakdropsizer::predictor::loop_parameters $spec]
+    set map [corner_map $spec $corner]
+    set states [::hakdropsizer::predictor::entry_states $loop $map [dict get $spec loop light_load] [dict get $spec iload_max]]
+    if {![dict exists $states $entry]} {
+        error "no entry '$entry' of the predictor (there are worst, [join [dict keys $states] {, }])"
+    }
+    lassign [dict get $states $entry] code volts
+    list $code [format %.6g $volts]
 }
 
 # .ic of a start state: VOUT, every register output, the storage nodes of
@@ -164,8 +184,9 @@ proc ::hakdropsizer::regulation::register_conditions {spec kit on up volts {inst
 }
 
 # Times of a run at a load: the window, and where stretch is true the step
-# and its figures' spans
-proc ::hakdropsizer::regulation::schedule {spec load {stretch 1}} {
+# and its figures' spans; settle gives other settling periods than the
+# bench's own
+proc ::hakdropsizer::regulation::schedule {spec load {stretch 1} {settle {}}} {
     variable settle_periods
     variable window_periods
     variable step_periods
@@ -173,7 +194,10 @@ proc ::hakdropsizer::regulation::schedule {spec load {stretch 1}} {
     variable line_settle_periods
     variable line_window_periods
     set period [expr {1.0 / [dict get $spec fclk]}]
-    set start [expr {$settle_periods * $period}]
+    if {$settle eq ""} {
+        set settle $settle_periods
+    }
+    set start [expr {$settle * $period}]
     set end [expr {$start + $window_periods * $period}]
     set schedule [dict create period $period start $start end $end stop $end kind plain]
     if {!$stretch} {
@@ -199,11 +223,11 @@ proc ::hakdropsizer::regulation::schedule {spec load {stretch 1}} {
 }
 
 # Parameters and control lines of a run at a load
-proc ::hakdropsizer::regulation::control {spec kit sigma load {stretch 1}} {
+proc ::hakdropsizer::regulation::control {spec kit sigma load {stretch 1} {settle {}}} {
     variable max_step
     variable heavy_load
     variable line_step
-    set schedule [schedule $spec $load $stretch]
+    set schedule [schedule $spec $load $stretch $settle]
     dict with schedule {}
     set parameters [list iload [number $load] istep [number $load] nsigma [number $sigma]]
     if {$kind eq "load_step"} {
@@ -213,7 +237,7 @@ proc ::hakdropsizer::regulation::control {spec kit sigma load {stretch 1}} {
         lappend parameters tline [number $step] dvin [number $line_step]
     }
     set window "from=[number $start] to=[number $end]"
-    set lines [list [save_line $spec {i(vccd)}] "tran [number [expr {$period / 100}]] [number $stop] 0 [number $max_step]" \
+    set lines [list [save_line $spec {i(vccd) v(vref)}] "tran [number [expr {$period / 100}]] [number $stop] 0 [number $max_step]" \
         "meas tran vout_mean avg v(vout) $window" \
         "meas tran vout_high max v(vout) $window" \
         "meas tran vout_low min v(vout) $window" \
@@ -226,7 +250,7 @@ proc ::hakdropsizer::regulation::control {spec kit sigma load {stretch 1}} {
         lappend lines "meas tran second_mean avg v(vout) from=[number $second_start] to=[number $second_end]"
         lappend wanted second_mean
     }
-    lappend lines "print [join $wanted { }]" "wrdata waveform.txt v(vout) i(vccd)" {*}[code_lines $spec $kit]
+    lappend lines "print [join $wanted { }]" "wrdata waveform.txt v(vout) i(vccd)" "wrdata reference.txt v(vref)" {*}[code_lines $spec $kit]
     list $parameters $lines $wanted $schedule
 }
 
@@ -509,16 +533,24 @@ proc ::hakdropsizer::regulation::stretched {corner stretch} {
 # temperature, seed and vdd. Returns the figures, the measured values, the
 # schedule, the start state, the code at the start of each period and the
 # run's CPU seconds. settings may give stretch (corners, or "all"), solver
-# (a name of the solver list) and bubble (bits below the start code that
-# start off).
+# (a name of the solver list), bubble (bits below the start code that
+# start off) and entry (worst, or an entry of the predictor to start from
+# with the predictor's entry and settling periods before the window).
 proc ::hakdropsizer::regulation::run {spec kit corner load header netlist {name regulation} {settings {}}} {
     variable stretch_corners
     variable word_bits
-    set settings [dict merge [dict create stretch $stretch_corners solver default bubble {}] $settings]
+    set settings [dict merge [dict create stretch $stretch_corners solver default bubble {} entry worst] $settings]
     set build [::hakdropsizer::target::build_dir $spec]
     set body [::hakdropsizer::benches::body [file join $build regulation.spice]]
-    set state [start_state $spec $corner $load]
-    lassign [control $spec $kit [noise_sigma $spec] $load [stretched $corner [dict get $settings stretch]]] parameters lines wanted schedule
+    if {[dict get $settings entry] eq "worst"} {
+        set state [start_state $spec $corner $load]
+        set settle {}
+    } else {
+        # the predictor's run: its entry periods and its settle before the window
+        set state [entry_state $spec $corner [dict get $settings entry]]
+        set settle [expr {[dict get $spec loop entry_periods] + [dict get $spec loop settle_periods]}]
+    }
+    lassign [control $spec $kit [noise_sigma $spec] $load [stretched $corner [dict get $settings stretch]] $settle] parameters lines wanted schedule
     set body [join [list {*}[cell_includes $spec $kit $netlist] $body ".option [options [dict get $settings solver]]" \
         [initial_conditions $spec $kit $state x1 [dict get $settings bubble]]] \n]
     set deck [::hakdropsizer::benches::deck "regulation at $corner, [number $load] A" $header $netlist $body $parameters $lines]
@@ -535,8 +567,11 @@ proc ::hakdropsizer::regulation::run {spec kit corner load header netlist {name 
 }
 
 # signoff's command bench at SIGNOFF_CORNER and SIGNOFF_ILOAD, with
-# --stretch CORNERS (a comma list, or all), --solver NAME and --bubble BITS
-# (a comma list, or none) before the target
+# --stretch CORNERS (a comma list, or all), --solver NAME, --bubble BITS
+# (a comma list, or none) and --entry NAME (worst, the saved prediction's
+# start; or one of the predictor's entries, reset, light or heavy, from
+# whose state the run settles over the predictor's entry and settling
+# periods before its window) before the target
 proc ::hakdropsizer::regulation::command {args} {
     set settings {}
     while {[string match --* [lindex $args 0]]} {
@@ -555,8 +590,14 @@ proc ::hakdropsizer::regulation::command {args} {
             --bubble {
                 dict set settings bubble [expr {$value eq "none" ? {} : [split $value ,]}]
             }
+            --entry {
+                if {$value ni {worst reset light heavy}} {
+                    error "no entry '$value' of the regulation bench (there are worst, reset, light, heavy)"
+                }
+                dict set settings entry $value
+            }
             default {
-                error "no option '$option' of the regulation bench (there are --stretch, --solver and --bubble)"
+                error "no option '$option' of the regulation bench (there are --stretch, --solver, --bubble and --entry)"
             }
         }
     }
@@ -565,9 +606,27 @@ proc ::hakdropsizer::regulation::command {args} {
     set result [run $spec $kit $::env(SIGNOFF_CORNER) $::env(SIGNOFF_ILOAD) \
         [file normalize $::env(SIGNOFF_HEADER)] [file normalize $::env(SIGNOFF_NETLIST)] regulation $settings]
     lassign [dict get $result state] code volts
-    puts "start state: code $code, VOUT [number $volts] V (predicted); CPU [format %.1f [dict get $result cpu_s]] s"
+    puts "start state: code $code, VOUT [number $volts] V (predicted, entry [expr {[dict exists $settings entry] ? [dict get $settings entry] : "worst"}]); CPU [format %.1f [dict get $result cpu_s]] s"
     puts "code at the start of each period: [lmap word [dict get $result codes] {code_count $word}]"
-    set figures [dict get $result figures]
+    # the bench's post step: the loop predictor on the run's own inputs
+    set started [clock milliseconds]
+    set inputs [::hakdropsizer::runprediction::inputs $spec $kit $::env(SIGNOFF_CORNER) $::env(SIGNOFF_ILOAD) \
+        [file normalize $::env(SIGNOFF_HEADER)] [file normalize $::env(SIGNOFF_NETLIST)] $result]
+    set prediction [::hakdropsizer::runprediction::compare $spec $::env(SIGNOFF_ILOAD) $result $inputs]
+    set seconds [expr {[dict get $inputs cpu_s] + ([clock milliseconds] - $started) / 1000.0}]
+    puts "predicted code at the start of each period: [dict get $prediction codes]"
+    puts [format "prediction: map from the netlist at code %d, trip point on %s, update delay %.2f to %.2f ns over %d changes; %.1f s of CPU against the run's %.1f s (%.3f)" \
+        [dict get $inputs map_code] [dict get $inputs trip_origin] [expr {[dict get $inputs delay least] * 1e9}] \
+        [expr {[dict get $inputs delay greatest] * 1e9}] [dict get $inputs delay changes] $seconds [dict get $result cpu_s] \
+        [expr {$seconds / max(1e-9, [dict get $result cpu_s])}]]
+    set figures [dict merge [dict get $result figures] [dict get $prediction figures] [dict create prediction_cpu_s $seconds]]
+    # the table saved with the sizing, at the unit table's map (design review S5)
+    set row [saved_row $spec $::env(SIGNOFF_CORNER) $::env(SIGNOFF_ILOAD)]
+    if {![dict exists $row nominal ripple_mv] || ![string is double -strict [dict get $row nominal ripple_mv]]} {
+        error "the saved prediction's row at $::env(SIGNOFF_CORNER) and $::env(SIGNOFF_ILOAD) A holds no ripple"
+    }
+    dict set figures table_ripple_mv [dict get $row nominal ripple_mv]
+    dict set figures table_error_pct [::hakdropsizer::runprediction::error_pct [dict get $row nominal ripple_mv] [dict get $prediction bench_ripple_mv]]
     if {[dict exists $figures settling_bound]} {
         if {[dict get $figures settling_bound]} {
             puts "VOUT was still outside the final band one period before it: settling_us is a lower bound"
