@@ -333,9 +333,14 @@ stands in ``signoff/pending``.
        0.5 mA on the schematic that error was 3.8 to 17.1% at four corners
        and 133.6% at ss 125 C, where the table predicts the four-period mode
        (19.11 mV) and the bench runs in the two-period one (8.18 mV; the
-       Regulator notes). The design figure that a user of ``predict`` has
-       (the worse mode within the map's uncertainty) is the plan's next
-       part, pending as ``hakdropsizer:part:loop_predictor``.
+       Regulator notes). The figure that a user of ``predict`` has is the
+       table's design figure, the worse mode within the map's uncertainty
+       (``design_mv``), by which the sizing ranks its units: at 0.5 mA it
+       bounds the bench at every corner on the schematic and on our
+       extraction but at ff 125 C on the schematic, 22.99 against 23.88 mV
+       (the Unit switch and loop predictor notes, "The design figure";
+       ``tests/predictor.test`` predictor-design-bounds-bench at tt). That
+       shortfall stands in ``hakdropsizer:part:loop_predictor``.
    * - S6
      - A 2-core machine has 120 core-minutes in the 60 minutes of CI. The items
        of the plan already add to 110 core-minutes, and about 45 more for the

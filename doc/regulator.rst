@@ -384,6 +384,12 @@ linearly to nothing at 0 V.
      - 1 mA
      - VREF less the lowest VOUT, plus three times the comparator's offset
        sigma as budgeted (2.67 mV, the target that the offset rows hold)
+   * - error_budget_mv
+     - all
+     - the magnitude of vout_error_mv plus three times the budgeted offset
+       sigma (2.67 mV); our row error_offset_budget holds it to 20 mV at
+       every corner and load, the share of the VOUT error row that the
+       comparator's offset may take
    * - undershoot_mv
      - 0.1 mA
      - VREF less the lowest VOUT after the load step
@@ -402,6 +408,16 @@ linearly to nothing at 0 V.
 The figures come from ngspice's ``meas`` in the run. ``tests/regulation.test``
 reads the same run's waveform a second time in Tcl and compares the mean,
 the extremes and the current.
+
+The comparator's share of the regulator's rows is held by two rows of our
+own beside ``comparator_offset_budget`` (offset sigma at most 2.667 mV)
+and ``offset_trough_budget``: ``comparator_noise_budget`` holds the
+comparator's noise figure, on its extraction, at every corner to the sigma
+that the regulation bench injects on VREF (at most 0.2745 mV, the
+comparator sizing's estimate of 0.2746 mV, which the bench reads;
+``tests/regulation.test`` noise-budget-limit checks that the two agree),
+so that no corner's comparator is noisier than the loop that the bench
+runs; and ``error_offset_budget`` holds error_budget_mv to 20 mV.
 
 The hand figure for iq is C V f over the nets that ``vccd`` charges once in
 every period, each net's capacitance taken from a small-signal run of the

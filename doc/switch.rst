@@ -182,7 +182,125 @@ load at each corner agrees within 0.5% with the sizing test's fresh run of
 64 separate units there. The output model is checked
 against the thesis's worked values (50 mV, 100 uA, 10 ohm and 100 nF).
 
-What is not done yet: the map of the extracted switch array, the update
-delay and noise samples measured in the regulation bench, and the
-comparison of the prediction with the transistor-level benches (the rows
-load_prediction and ripple_prediction).
+The dropout bench compares the table's maximum load with its own (row
+load_prediction), and the regulation bench's post step runs the predictor
+again on each run's own inputs (row ripple_prediction; the Regulator
+notes, "The predictor on the run's own inputs").
+
+The design figure
+-----------------
+
+The table's ``design_mv`` column is the ripple to design for: the worse
+limit-cycle mode within the map's measured uncertainty, the largest of the
+ripple at the nominal map and at 99% and 101% of it. The unit sizing ranks
+its candidates by the same figure, its worst over the corners. At 0.5 mA
+against the bench's ripple in the ``signoff sim`` runs of 2026-12-24
+(working tree of 01debab; schematic / our extraction):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Corner
+     - design_mv
+     - bench, schematic
+     - bench, our extraction
+   * - tt
+     - 23.70
+     - 22.43
+     - 21.39
+   * - ss -40 C
+     - 24.39
+     - 20.83
+     - 19.77
+   * - ss 125 C
+     - 20.50
+     - 8.18
+     - 19.01
+   * - ff -40 C
+     - 24.22
+     - 12.18
+     - 11.50
+   * - ff 125 C
+     - 22.99
+     - 23.88 (above it)
+     - 22.87
+
+It bounds the bench everywhere but at ff 125 C on the schematic, where it
+falls 0.89 mV short. That is about the comparator's kickback (0.8 to
+0.9 mV a decision, the Regulator notes), which the table's loop leaves out
+while the post step's loop has it. ``tests/predictor.test``
+predictor-design-bounds-bench checks the figure against the bench at tt,
+where the issue asks for it, from ``tests/cases/bench/ripple_tt_0p5ma.txt``.
+
+The thesis's loop, the second mode
+----------------------------------
+
+``hakdropsizer predict`` also runs the loop of the thesis's Figure 30
+(Section 5.2) in discrete time, and ``hakdropsizer thesis-loop`` runs it on
+any inputs (the clock, the unit current, the number of units, the load
+with its step, dV/I, R and C). At each clock edge the comparator latches
+the sign of VREF less VOUT. The integrator z/(z-1) adds it to the code,
+between 0 and all units, and a zero-order hold keeps the code over the
+period. The gain of one unit's current makes it a current, the load is
+taken off, and R(s) of Equation 12 turns the net current into VOUT less
+VREF. R(s) is discretised exactly for a current held over each period:
+with tp = (R + dV/I) C and tz = R C the pole's state moves as
+x(k+1) = a x(k) + (1 - a) i(k) with a = exp(-T/tp), and the output is
+dV/I (tz/tp i + (1 - tz/tp) x). ``tests/outputmodel.test`` checks a held
+current step against the closed form of R(s)'s step response at 0+, one
+and five periods, the limit cycle between two codes at a load between
+them, the climb after a load step, both ends of the code, and missing,
+non-positive, garbled and unknown inputs.
+
+Both modes at 0.5 mA, with the unit current of each corner's table at VREF,
+dV/I = 0.3 V / 0.5 mA = 600 ohm, 0.5 ohm and 100 pF (the build's
+``prediction.rpt``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 26 28
+
+   * - Corner
+     - map model, mV
+     - thesis's loop, mV
+     - bench, schematic, mV
+   * - tt
+     - 23.70
+     - 8.45
+     - 22.43
+   * - ss -40 C
+     - 24.39
+     - 8.45
+     - 20.83
+   * - ss 125 C
+     - 19.11
+     - 17.41
+     - 8.18
+   * - ff -40 C
+     - 10.45
+     - 9.44
+     - 12.18
+   * - ff 125 C
+     - 22.99
+     - 8.44
+     - 23.88
+
+Why they differ. R(s) is small-signal and linear in the current: the
+switches are a fixed dV/I, so VOUT settles within about one pole time
+constant (60 ns at 600 ohm and 100 pF, less than the 100 ns period) to
+dV/I times the net current, and one unit's 20.6 uA moves it by 12.4 mV. In
+the map model the capacitor integrates the code's current from the unit's
+I-V table less the load, so VOUT ramps through the period and the loop
+falls into the four-period mode 24 25 24 23, which the run of the
+transistor bench shows at tt; the thesis's loop sits in a two-period mode
+(24 25, or 21 22 at ff -40 C) at every corner but ss 125 C, where it cycles
+26 27 28 27. It also updates at the clock edge, where the
+map model and the circuit update 3 to 7 ns later. Its ESR zero (tz = 50 ps
+here) barely shows at 10 MHz. For the step from 0.1 to 1 mA the thesis's
+loop, with dV/I taken at the lower load (3 kohm, as the thesis does), gives
+a valley of about -2.2 V: the linear model is far outside its range there.
+The circuit's VOUT falls by 1,435 mV (the undershoot row's figure on the
+schematic, CI run of deed65e), to about 65 mV, because a climb of one code
+a period cannot follow the tenfold step on 100 pF. The map model is the one that the sizing and the benches
+use; the thesis's loop is printed beside it.

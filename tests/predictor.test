@@ -199,3 +199,37 @@ test predictor-r1-error "the sized unit's predicted mean error lies within 20 mV
         expr {[llength [dict get $table rows]] == 19 && $worst <= 20.0}
     }
 } -result {1 1 1 1 1}
+
+# The design figure: the worst of the three maps' ripple
+test predictor-design-ripple "the ripple to design for is the largest of the map's and +-1% of it, whichever holds it" -body {
+    list [::hakdropsizer::predictor::design_ripple {nominal {ripple_mv 10.0} low_ripple_mv 12.0 high_ripple_mv 11.0}] \
+        [::hakdropsizer::predictor::design_ripple {nominal {ripple_mv 12.0} low_ripple_mv 10.0 high_ripple_mv 11.0}] \
+        [::hakdropsizer::predictor::design_ripple {nominal {ripple_mv 11.0} low_ripple_mv 10.0 high_ripple_mv 12.0}] \
+        [::testing::message {::hakdropsizer::predictor::design_ripple {nominal {ripple_mv 11.0} low_ripple_mv 10.0}}]
+} -result {12.0 12.0 12.0 {a table row without its ripple at the map and at +-1% of it}}
+
+# Against the bench's ripple at tt and 0.5 mA, saved in tests/cases
+test predictor-design-bounds-bench "the saved table's design figure at tt and 0.5 mA bounds the bench's ripple on the schematic and on our extraction" -body {
+    set benches {}
+    foreach line [split [::hakdropsizer::views::read_text [file join $::testing::root tests cases bench ripple_tt_0p5ma.txt]] \n] {
+        if {[regexp {^(\w+) ([0-9.]+)$} $line -> netlist ripple]} {
+            dict set benches $netlist $ripple
+        }
+    }
+    set table [lsearch -inline -index 1 [lmap table $tables {list $table [dict get $table corner]}] tt]
+    set row [lsearch -inline -index 1 [lmap row [dict get [lindex $table 0] rows] {list $row [format %.6g [dict get $row load]]}] 0.0005]
+    set design [::hakdropsizer::predictor::design_ripple [lindex $row 0]]
+    puts [format "  design figure at tt, 0.5 mA: %.2f mV; bench %s" $design [join [lmap {netlist ripple} $benches {string cat "$netlist $ripple mV"}] {, }]]
+    list [dict size $benches] [lsort -unique [lmap {netlist ripple} $benches {expr {$design >= $ripple}}]]
+} -result {2 1}
+
+# The thesis's loop beside the map model at tt and 0.5 mA
+test predictor-two-modes "the saved table carries the thesis's loop at every corner, and the report prints both modes" -body {
+    set thesis [lmap table $tables {dict get $table thesis ripple_mv}]
+    set report [::hakdropsizer::predictor::report $spec $tables]
+    set tt [lsearch -inline -index 1 [lmap table $tables {list $table [dict get $table corner]}] tt]
+    set row [lsearch -inline -index 1 [lmap row [dict get [lindex $tt 0] rows] {list $row [format %.6g [dict get $row load]]}] 0.0005]
+    puts [format "  tt, 0.5 mA: map model %.2f mV, thesis's loop %.2f mV" [dict get [lindex $row 0] nominal ripple_mv] [dict get [lindex $tt 0] thesis ripple_mv]]
+    list [llength $thesis] [lsort -unique [lmap ripple $thesis {expr {$ripple > 0}}]] [string match "*The thesis's loop (Section 5.2, Figure 30)*" $report] \
+        [string match "*design_mv*" $report]
+} -result {5 1 1 1}

@@ -69,7 +69,7 @@ test figures-by-load "each figure at the loads of its rows, from the measured va
     set line [::hakdropsizer::regulation::figures $spec 5e-4 $measured [dict create kind line_step] {} 2.667e-3]
     list [lsort [dict keys $heavy]] [format %.3f [dict get $heavy vout_error_mv]] [format %.3f [dict get $heavy iq_ua]] \
         [format %.3f [dict get $heavy offset_trough_mv]] [format %.3f [dict get $line ripple_mv]] [format %.3f [dict get $line line_regulation_mv_per_v]]
-} -result {{iq_ua offset_trough_mv vout_error_mv vout_min_v} 5.000 20.000 18.001 30.000 2.000}
+} -result {{error_budget_mv iq_ua offset_trough_mv vout_error_mv vout_min_v} 5.000 20.000 18.001 30.000 2.000}
 
 test figures-line-both-senses "line regulation is the magnitude of the mean's change: a fall and a rise of 0.2 mV both read 2 mV/V" -body {
     set schedule [dict create kind line_step]
@@ -78,6 +78,27 @@ test figures-line-both-senses "line regulation is the magnitude of the mean's ch
         format %.3f [dict get [::hakdropsizer::regulation::figures $spec 5e-4 $measured $schedule {} 2.667e-3] line_regulation_mv_per_v]
     }
 } -result {2.000 2.000}
+
+# The error budget: the mean error's magnitude and three sigmas of the
+# budgeted offset (2.667 mV), held to 20 mV by an own row
+test figures-error-budget "a mean error of +-12.1 mV gives 20.101 mV, just past 20, in both senses; +-11.9 mV gives 19.901 mV" -body {
+    lmap mean {1.5121 1.4879 1.5119 1.4881} {
+        set measured [list vout_mean $mean vout_high 1.52 vout_low 1.49 vccd_current -2e-5]
+        format %.3f [dict get [::hakdropsizer::regulation::figures $spec 5e-4 $measured [dict create kind plain] {} 2.667e-3] error_budget_mv]
+    }
+} -result {20.101 20.101 19.901 19.901}
+
+# The noise row's limit is the sigma that the bench injects: the toml's
+# figure against the sizing's estimate, which the bench reads
+test noise-budget-limit "the comparator_noise_budget row's limit is the regulation bench's injected noise sigma, within 0.1%" -body {
+    set text [::hakdropsizer::views::read_text [file join $::testing::root signoff dldo_sky130.toml]]
+    if {![regexp {name = "comparator_noise_budget"\s+figure = "comparator_noise.noise_mv"\s+max = ([0-9.]+)} $text -> limit]} {
+        error "signoff/dldo_sky130.toml holds no comparator_noise_budget row with its limit"
+    }
+    set injected [expr {[::hakdropsizer::regulation::noise_sigma $spec] * 1e3}]
+    puts [format "  comparator_noise_budget at most %s mV rms; the bench injects %.4f mV" $limit $injected]
+    expr {abs($limit - $injected) <= 1e-3 * $injected && $limit <= $injected}
+} -result 1
 
 test figures-missing "a run without one of its measured values fails" -body {
     ::testing::message {::hakdropsizer::regulation::figures $spec 1e-3 {vout_mean 1.5 vout_high 1.52 vccd_current -2e-5} [dict create kind plain] {} 2.667e-3}

@@ -5,6 +5,12 @@ namespace eval ::hakdropsizer::cli {
                            comparator or switch sizes one and keeps the other); writes
                            build/NAME/sizing.tcl and sizing.rpt
   predict [SPEC]           the loop predictor's table per corner; writes build/NAME/prediction.rpt
+  thesis-loop NAME VALUE ...
+                           the thesis's loop (Section 5.2, Figure 30) on given inputs, for any
+                           target: fclk, unit_current, units, load, step_load, step_period,
+                           periods, window, dv_over_i, esr, capacitance (SI units), and
+                           start_code if wanted; prints the steady ripple, the peak or valley
+                           after the load step and the settling time
   sizing-test [SPEC]       a fresh run of the sized switch array at every corner and temperature
   models [--cells LIST] [SPEC]
                            the model check: one operating point of every device size of the
@@ -53,6 +59,9 @@ proc ::hakdropsizer::cli::main {argv} {
             }
             predict {
                 predict {*}$argv
+            }
+            thesis-loop {
+                puts [::hakdropsizer::outputmodel::loop_report [::hakdropsizer::outputmodel::loop {*}$argv]]
             }
             sizing-test {
                 lassign [::hakdropsizer::target::load {*}$argv] spec kit

@@ -260,7 +260,38 @@ proc ::hakdropsizer::predictor::corner_table {spec unit corner} {
         lappend rows [dict create load $load nominal [dict get $row 1.0] \
             low_ripple_mv [dict get $row 0.99 ripple_mv] high_ripple_mv [dict get $row 1.01 ripple_mv]]
     }
-    dict create corner [lindex $corner 0] max_load [maximum_load $loop $map [dict get $spec switch vout_min]] rows $rows
+    dict create corner [lindex $corner 0] max_load [maximum_load $loop $map [dict get $spec switch vout_min]] rows $rows \
+        thesis [thesis_point $spec $map]
+}
+
+# The ripple to design for of a table row: the worst of its three maps
+proc ::hakdropsizer::predictor::design_ripple {row} {
+    foreach key {low_ripple_mv high_ripple_mv} {
+        if {![dict exists $row $key] || ![dict exists $row nominal ripple_mv]} {
+            error "a table row without its ripple at the map and at +-1% of it"
+        }
+    }
+    expr {max([dict get $row nominal ripple_mv], [dict get $row low_ripple_mv], [dict get $row high_ripple_mv])}
+}
+
+# The thesis's loop at a corner: the steady ripple at the ripple row's load,
+# and the step from the light load to the maximum, with the unit current of
+# the map at VREF and dV/I from VIN less VREF over the load (the lower one
+# for the step, as the thesis takes)
+proc ::hakdropsizer::predictor::thesis_point {spec map} {
+    set loop [dict get $spec loop]
+    set unit [unit_current $map [dict get $spec vref]]
+    set drop [expr {[dict get $spec vin] - [dict get $spec vref]}]
+    set common [list fclk [dict get $spec fclk] unit_current $unit units [dict get $spec switch units] \
+        esr [dict get $loop cout_esr] capacitance [dict get $spec cout] window [dict get $loop window_periods]]
+    set ripple_load [dict get $loop ripple_load]
+    set steady [::hakdropsizer::outputmodel::loop {*}$common load $ripple_load step_load $ripple_load \
+        step_period 200 periods 200 dv_over_i [expr {$drop / $ripple_load}]]
+    set light [dict get $loop light_load]
+    set step [::hakdropsizer::outputmodel::loop {*}$common load $light step_load [dict get $spec iload_max] \
+        step_period 20 periods 220 dv_over_i [expr {$drop / $light}]]
+    dict create unit_current $unit ripple_mv [expr {[dict get $steady ripple] * 1e3}] \
+        valley_mv [expr {[dict get $step extreme] * 1e3}] settling_us [expr {[dict get $step settling] * 1e6}] settled [dict get $step settled]
 }
 
 # Every corner's table
@@ -278,14 +309,26 @@ proc ::hakdropsizer::predictor::report {spec tables} {
     foreach table $tables {
         lappend lines "" [format "Corner %s: maximum load %.3f mA (every unit on, VOUT %.3f V)" \
             [dict get $table corner] [expr {[dict get $table max_load] * 1e3}] [dict get $spec switch vout_min]]
-        lappend lines [format "  %-9s %-10s %-10s %-10s %-10s %-10s %-7s %s" load_ma ripple_mv at_-1% at_+1% error_mv vout_min entry start]
+        lappend lines [format "  %-9s %-10s %-10s %-10s %-10s %-10s %-10s %-7s %s" load_ma ripple_mv at_-1% at_+1% design_mv error_mv vout_min entry start]
         foreach row [dict get $table rows] {
             set nominal [dict get $row nominal]
-            lappend lines [format "  %-9.3f %-10.2f %-10.2f %-10.2f %-10.2f %-10.4f %-7s code %d, VOUT %.4f V" \
+            lappend lines [format "  %-9.3f %-10.2f %-10.2f %-10.2f %-10.2f %-10.2f %-10.4f %-7s code %d, VOUT %.4f V" \
                 [expr {[dict get $row load] * 1e3}] [dict get $nominal ripple_mv] [dict get $row low_ripple_mv] \
-                [dict get $row high_ripple_mv] [dict get $nominal worst_error_mv] [dict get $nominal vout_min] \
+                [dict get $row high_ripple_mv] [design_ripple $row] [dict get $nominal worst_error_mv] [dict get $nominal vout_min] \
                 [dict get $nominal entry] {*}[dict get $nominal start]]
         }
+    }
+    lappend lines "" "design_mv, the ripple to design for: the worse limit-cycle mode within the map's measured uncertainty (the largest of the" \
+        "nominal map and +-1% of it), by which the unit sizing ranks its candidates."
+    lappend lines "" [format "The thesis's loop (Section 5.2, Figure 30): comparator, z/(z-1), zero-order hold, %.0f units, R(s) of Equation 12 with dV/I" \
+        [dict get $spec switch units]] \
+        "at the load (at the lower load for the step), the unit current of the corner's table at VREF:"
+    lappend lines [format "  %-9s %-10s %-14s %-12s %-12s %-12s" corner unit_ua ripple_mv step_to_ma valley_mv settling_us]
+    foreach table $tables {
+        set thesis [dict get $table thesis]
+        lappend lines [format "  %-9s %-10.3f %-14.2f %-12.3f %-12.1f %s" [dict get $table corner] [expr {[dict get $thesis unit_current] * 1e6}] \
+            [dict get $thesis ripple_mv] [expr {[dict get $spec iload_max] * 1e3}] [dict get $thesis valley_mv] \
+            [expr {[dict get $thesis settled] ? [format %.2f [dict get $thesis settling_us]] : "not settled"}]]
     }
     lappend lines "" "Output model (small-signal resistance seen by VOUT), drop VIN - VREF, series resistance [dict get $spec loop cout_esr] ohm:"
     foreach load [list [dict get $spec loop light_load] [dict get $spec iload_max]] {

@@ -463,6 +463,8 @@ proc ::hakdropsizer::regulation::figures {spec load measured schedule waveform o
     set figures [dict create \
         vout_error_mv [expr {([dict get $measured vout_mean] - $vref) * 1e3}] \
         iq_ua [expr {-[dict get $measured vccd_current] * 1e6}]]
+    # the mean error's magnitude and three budgeted offset sigmas
+    dict set figures error_budget_mv [expr {abs([dict get $figures vout_error_mv]) + 3 * $offset_sigma * 1e3}]
     if {abs($load - [dict get $spec loop ripple_load]) <= 1e-6 * $load} {
         dict set figures ripple_mv [expr {([dict get $measured vout_high] - [dict get $measured vout_low]) * 1e3}]
     }

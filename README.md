@@ -22,7 +22,8 @@ The project needs tclsh 8.6 with tcllib, ngspice 45, xschem 3.4, Magic 8.3, Netg
 | Command | What it does |
 |---|---|
 | `bin/hakdropsizer size [--only PART] [SPEC]` | matching study and comparator sizing, and the unit switch sizing from DC sweeps at every corner and temperature; writes `build/NAME/sizing.tcl` and `sizing.rpt` (`--only comparator` or `--only switch` redoes one part) |
-| `bin/hakdropsizer predict [SPEC]` | the loop predictor's table of maximum load, ripple and mean error per corner for 0.1 to 1 mA; writes `build/NAME/prediction.rpt` |
+| `bin/hakdropsizer predict [SPEC]` | the loop predictor's table of maximum load, ripple and mean error per corner for 0.1 to 1 mA, with the design figure (the worse mode within +-1% of the map) and the thesis's loop (Section 5.2, Figure 30) as a second mode beside it; writes `build/NAME/prediction.rpt` |
+| `bin/hakdropsizer thesis-loop NAME VALUE ...` | the thesis's loop on given inputs for any target (fclk, unit_current, units, load, step_load, step_period, periods, window, dv_over_i, esr, capacitance): the steady ripple, the peak or valley after the load step and the settling time |
 | `bin/hakdropsizer reference` | the reference run of the cost accounting; writes its CPU seconds to `build/reference_cpu_s` |
 | `bin/hakdropsizer sizing-test [SPEC]` | the sizing test: a fresh run of the 64 sized units at every corner and temperature against the margin at VOUT 1.47 V |
 | `bin/hakdropsizer models [--cells LIST] [SPEC]` | the model check: one operating point of every device size in the netlists that we and `signoff` simulate, at tt, ss and ff and -40, 27 and 125 C, without `ng_nomodcheck`, beside the kit's separate corner files; fails on any model error and marks a wrong corner order or a current more than 25% from the separate files; writes `build/NAME/models.rpt` (`--cells` adds kit cells, to try a cell before using it) |
