@@ -130,14 +130,14 @@ test stretch-corners "the steps at tt alone by default, at every corner with all
 test solver-options "the benches' own solver is KLU with the 1 Tohm shunts; bypass adds bypass=1 to the plain one; an unknown one fails" -body {
     list [::hakdropsizer::regulation::options] [::hakdropsizer::regulation::options bypass] \
         [::testing::message {::hakdropsizer::regulation::options nokit_solver}]
-} -result {{method=gear klu abstol=1e-10 rshunt=1e12} {method=gear klu abstol=1e-10 bypass=1} {no solver 'nokit_solver' (there are default, plain, bypass, shunt, sparse)}}
+} -result {{method=gear klu abstol=1e-10 rshunt=1e12} {method=gear klu abstol=1e-10 bypass=1} {no solver 'nokit_solver' (there are default, plain, bypass, shunt, sparse, shunt_bypass, shunt_reltol, shunt_trtol)}}
 
 test bench-options "the regulation bench refuses an unknown option, an option without a value, an unknown solver and an unknown entry" -body {
     list [::testing::message {::hakdropsizer::regulation::command --steps all}] \
         [::testing::message {::hakdropsizer::regulation::command --stretch}] \
         [::testing::message {::hakdropsizer::regulation::command --solver nokit_solver}] \
         [::testing::message {::hakdropsizer::regulation::command --entry nokit_entry}]
-} -result {{no option '--steps' of the regulation bench (there are --stretch, --solver, --bubble and --entry)} {the option --stretch of the regulation bench needs a value} {no solver 'nokit_solver' (there are default, plain, bypass, shunt, sparse)} {no entry 'nokit_entry' of the regulation bench (there are worst, reset, light, heavy)}}
+} -result {{no option '--steps' of the regulation bench (there are --stretch, --solver, --bubble and --entry)} {the option --stretch of the regulation bench needs a value} {no solver 'nokit_solver' (there are default, plain, bypass, shunt, sparse, shunt_bypass, shunt_reltol, shunt_trtol)} {no entry 'nokit_entry' of the regulation bench (there are worst, reset, light, heavy)}}
 
 test code-lines "one word of 16 units per row, a unit's bit set where its gate is below half the supply" -body {
     set lines [::hakdropsizer::regulation::code_lines $spec $kit]

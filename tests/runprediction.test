@@ -222,3 +222,18 @@ test trip-bounds-bad "a garbled direction or unequal lists fail" -body {
     list [::testing::message {::hakdropsizer::runprediction::trip_bounds {0.1e-3} {sideways}}] \
         [::testing::message {::hakdropsizer::runprediction::trip_bounds {0.1e-3 0.2e-3} {up}}]
 } -result {{a decision's direction is up, down or none, not 'sideways'} {the trip bounds take one direction for each of one or more margins}}
+
+# The comparator carved out of a flat netlist: our extraction's devices
+# on xcomparator. nodes (its two dummies, all on vss, carry none)
+test carve-extraction "the comparator carved from our extraction of dldo holds its 19 working devices with the ports renamed" -body {
+    set text [::hakdropsizer::views::read_text [file join $build dldo_extracted.spice]]
+    set carved [::hakdropsizer::runprediction::carve_comparator $text]
+    set devices [llength [regexp -all -inline -line {^X\S*} $carved]]
+    list $devices [regexp -line {^\.subckt dldo_comparator clk inp inn outp outn vccd vss$} $carved] \
+        [regexp {xcomparator\.| vref | vout } $carved] [regexp -line {^X\S* tail inn intn vss sky130_fd_pr__nfet_01v8} $carved]
+} -result {19 1 0 1}
+
+test carve-bad "a flat netlist without the comparator's nodes, or one whose comparator touches a foreign net, fails" -body {
+    list [::testing::message {::hakdropsizer::runprediction::carve_comparator "X1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n"}] \
+        [::testing::message {::hakdropsizer::runprediction::carve_comparator "X1 xcomparator.tail\n+ gate5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n"}]
+} -result {{the flat netlist holds no device on a node of xcomparator.} {the comparator's X1 in the flat netlist lies on the net gate5, which is none of its ports}}

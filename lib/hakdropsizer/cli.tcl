@@ -37,7 +37,7 @@ namespace eval ::hakdropsizer::cli {
   bench regulation [--stretch CORNERS] [--solver NAME] [--bubble BITS] [--entry NAME]
                            the whole regulator's regulation bench, as signoff's command; the steps
                            at CORNERS (comma list, all or none; tt by default), solver plain, bypass,
-                           shunt or sparse, BITS off below the start code, the start from the
+                           shunt, sparse or a trial of the list, BITS off below the start code, the start from the
                            predictor's entry NAME (reset, light, heavy; worst by default); its post
                            step runs the loop predictor on the run's own inputs
   bench dropout            the dropout bench (every switch on, the load ramped), likewise

@@ -36,12 +36,18 @@ namespace eval ::hakdropsizer::regulation {
     # ngspice's Sparse 1.3 in place of KLU, which ran through as well at
     # 1.8 times the CPU. The trials are in the Run times notes ("The
     # extracted regulator"): on the schematic shunt gave plain's code at
-    # every period start at the three points of design review T5.
+    # every period start at the three points of design review T5. The last
+    # three are trials of the CI hour on our extraction (the Run times
+    # notes, "Solver trials on the extraction"): shunt with bypass, with
+    # reltol 2e-3 in place of 1e-3 and with trtol 14 in place of 7.
     variable solvers {
         plain {method=gear klu abstol=1e-10}
         bypass {method=gear klu abstol=1e-10 bypass=1}
         shunt {method=gear klu abstol=1e-10 rshunt=1e12}
         sparse {method=gear abstol=1e-10}
+        shunt_bypass {method=gear klu abstol=1e-10 rshunt=1e12 bypass=1}
+        shunt_reltol {method=gear klu abstol=1e-10 rshunt=1e12 reltol=2e-3}
+        shunt_trtol {method=gear klu abstol=1e-10 rshunt=1e12 trtol=14}
     }
     variable solver shunt
     # the register's code is read in words of this many bits

@@ -7,8 +7,8 @@
 #   the update delay: from the run's code file, the time from each rising
 #     clock edge to the gate that changes after it, averaged;
 #   the noise: the run's own VREF read back at each decision;
-#   the trip point: the comparator of the netlist (or the build's, where the
-#     netlist is flat) with the cells that its outputs drive, by bisection
+#   the trip point: the comparator of the netlist (carved out of it where
+#     the netlist is flat) with the cells that its outputs drive, by bisection
 #     with no mismatch, VOUT on that capacitance so that the kickback moves
 #     it as in the regulator;
 #   the kickback: the charge that the comparator draws from VOUT while it
@@ -255,8 +255,8 @@ proc ::hakdropsizer::runprediction::held_codes {path words} {
 }
 
 # The comparator as loaded in the controller: its netlist (the run's where
-# the comparator is a subcircuit there, else the build's schematic of the
-# cell, where the netlist is flat, as our extraction is), the lines of the
+# the comparator is a subcircuit there, else carved out of the run's flat
+# netlist, as our extraction is, into the runs folder), the lines of the
 # comparator with inp on VREF and inn on vout, and the three cells that its
 # outputs drive (the direction latch and the ready gate)
 proc ::hakdropsizer::runprediction::comparator_lines {spec kit netlist} {
@@ -264,11 +264,9 @@ proc ::hakdropsizer::runprediction::comparator_lines {spec kit netlist} {
     set source $netlist
     set origin "the run's netlist"
     if {![regexp -nocase -line {^\.subckt\s+dldo_comparator\s} $text]} {
-        set source [file normalize [file join [::hakdropsizer::target::build_dir $spec] dldo_comparator.spice]]
-        set origin "the comparator's schematic, the run's netlist being flat"
-        if {![file readable $source]} {
-            error "the comparator's netlist $source is missing: run hakdropsizer views"
-        }
+        set source [file join [::hakdropsizer::ngspice::runs_dir] comparator_carved.spice]
+        ::hakdropsizer::views::write_file $source [carve_comparator $text]
+        set origin "the comparator carved from the run's flat netlist"
     }
     set cells [dict get $kit stdcells]
     set nor [dict get $cells nor]
@@ -280,6 +278,69 @@ proc ::hakdropsizer::runprediction::comparator_lines {spec kit netlist} {
         [cell_line $kit xlatch_down nor [dict create [dict get $nor a] outp [dict get $nor b] direction [dict get $nor out] direction_b]] \
         [cell_line $kit xready or [dict create [dict get $or a] outp [dict get $or b] outn [dict get $or out] ready]]]
     list $source $lines $origin
+}
+
+# The comparator of a flat netlist (our extraction) as a subcircuit of its
+# own: every device and capacitor with a terminal on a node of the
+# comparator's instance (xcomparator.), its nets vref and vout renamed to
+# its inputs inp and inn. A device there on any other net than its ports
+# fails, as does a netlist without the instance's nodes.
+proc ::hakdropsizer::runprediction::carve_comparator {text {prefix xcomparator.}} {
+    set ports [dict create vref inp vout inn clk clk outp outp outn outn vccd vccd vss vss]
+    set joined {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && [llength $joined]} {
+            lset joined end "[lindex $joined end] [string range $line 1 end]"
+        } else {
+            lappend joined $line
+        }
+    }
+    set kept {}
+    set devices 0
+    foreach line $joined {
+        set fields [regexp -all -inline {\S+} $line]
+        set kind [string tolower [string index [lindex $fields 0] 0]]
+        if {$kind eq "x"} {
+            set model [lsearch -regexp $fields {^sky130_fd_pr__}]
+            if {$model < 2} {
+                continue
+            }
+            set nodes [lrange $fields 1 $model-1]
+        } elseif {$kind in {c r}} {
+            set nodes [lrange $fields 1 2]
+        } else {
+            continue
+        }
+        set inside 0
+        foreach node $nodes {
+            if {[string match $prefix* $node]} {
+                set inside 1
+            }
+        }
+        if {!$inside} {
+            continue
+        }
+        set renamed {}
+        foreach node $nodes {
+            if {[string match $prefix* $node]} {
+                lappend renamed [string range $node [string length $prefix] end]
+            } elseif {[dict exists $ports $node]} {
+                lappend renamed [dict get $ports $node]
+            } else {
+                error "the comparator's [lindex $fields 0] in the flat netlist lies on the net $node, which is none of its ports"
+            }
+        }
+        set count [llength $nodes]
+        lappend kept [join [list [lindex $fields 0] {*}$renamed {*}[lrange $fields [expr {$count + 1}] end]]]
+        if {$kind eq "x"} {
+            incr devices
+        }
+    }
+    if {!$devices} {
+        error "the flat netlist holds no device on a node of $prefix"
+    }
+    join [list "* dldo_comparator carved from a flat netlist by hakdropsizer: $devices devices" \
+        ".subckt dldo_comparator clk inp inn outp outn vccd vss" {*}$kept .ends ""] \n
 }
 
 # The trip deck: VOUT below VREF by vd, fed through 1 Mohm onto the

@@ -33,7 +33,7 @@ The project needs tclsh 8.6 with tcllib, ngspice 45, xschem 3.4, Magic 8.3, Netg
 | `bin/hakdropsizer wiring [SPEC]` | Magic's resistance extraction of the switch row, its network solved with each unit as a current source; writes the resistance per unit at the source and at the drain, with the hand figure beside them, to `sky130/dldo_switches_wiring.tcl`, which `size` reads in place of the target's estimate. The build must leave that committed file unchanged |
 | `bin/hakdropsizer centroid [SPEC]` | the centroid check of the input quad on Magic's flat extraction |
 | `bin/hakdropsizer bench comparator_noise` | the noise bench, run by `signoff` as a command bench |
-| `bin/hakdropsizer bench regulation [--stretch CORNERS] [--solver NAME] [--bubble BITS] [--entry NAME]` | the regulation bench of the whole regulator, run by `signoff` as a command bench at each corner and load (reads `SIGNOFF_CORNER` and `SIGNOFF_ILOAD`); the load and VIN steps of the stretch rows are appended at tt, or at the corners given (a comma list, or `all`, or `none`); the solver is one of the bench's list (`shunt`, the default, `plain`, `bypass`, `sparse`); the bits of BITS (a comma list, or `none`) start off below the predicted code; `--entry reset`, `light` or `heavy` starts from that entry state of the predictor and settles over its 80 periods before the window, in place of the saved worst start. Every run writes the register's code at each period's start to `codes.txt` and prints the unit counts; its post step runs the loop predictor on the run's own map, capacitance, update delay, noise, trip point, kickback and start state, prints the predicted code at each period start beside the run's, and prints the predicted ripple, mean error and lowest VOUT and, at 0.5 mA, `prediction_error_pct` (the Regulator notes, "The predictor on the run's own inputs"). In `signoff sim`, `-D stretch=all`, `-D solver=NAME`, `-D bubble=BITS` and `-D entry=NAME` set the four |
+| `bin/hakdropsizer bench regulation [--stretch CORNERS] [--solver NAME] [--bubble BITS] [--entry NAME]` | the regulation bench of the whole regulator, run by `signoff` as a command bench at each corner and load (reads `SIGNOFF_CORNER` and `SIGNOFF_ILOAD`); the load and VIN steps of the stretch rows are appended at tt, or at the corners given (a comma list, or `all`, or `none`); the solver is one of the bench's list (`shunt`, the default, `plain`, `bypass`, `sparse`, and the trials `shunt_bypass`, `shunt_reltol`, `shunt_trtol`); the bits of BITS (a comma list, or `none`) start off below the predicted code; `--entry reset`, `light` or `heavy` starts from that entry state of the predictor and settles over its 80 periods before the window, in place of the saved worst start. Every run writes the register's code at each period's start to `codes.txt` and prints the unit counts; its post step runs the loop predictor on the run's own map, capacitance, update delay, noise, trip point, kickback and start state, prints the predicted code at each period start beside the run's, and prints the predicted ripple, mean error and lowest VOUT and, at 0.5 mA, `prediction_error_pct` (the Regulator notes, "The predictor on the run's own inputs"). In `signoff sim`, `-D stretch=all`, `-D solver=NAME`, `-D bubble=BITS` and `-D entry=NAME` set the four |
 | `bin/hakdropsizer compare-codes RUN RUN [SPEC]` | two regulation runs' codes compared bit by bit at the start of each period (RUN: a run folder, or the `--out` folder of one `signoff sim` run); exits 1 where they part, naming the first period |
 | `bin/hakdropsizer bench dropout` | every switch on and the load ramped: the load at which VOUT falls to its limit, against the sizing table's figure (reads `SIGNOFF_CORNER`) |
 | `bin/hakdropsizer bench startup` | power-up with `rst_n` low from a mixed code, then the climb and the mean VOUT after it (reads `SIGNOFF_CORNER` and `SIGNOFF_ILOAD`) |
