@@ -105,7 +105,10 @@ Magic), LVS and extraction pass, and the centroid fault is caught.
 
 The locked offset row is judged at tt. The project's rows
 comparator_offset_corners and comparator_offset_budget hold the same 40
-samples at every corner, to the limit and to the budget.
+samples at every corner, to the limit and to the budget. The project's row
+comparator_noise_budget holds the noise figure at every corner to the
+sigma that the regulation bench injects on VREF (0.2745 mV; the Regulator
+notes, "Regulation bench").
 
 How the noise is measured
 -------------------------

@@ -6,7 +6,7 @@ of the plan and the specification added six cases (S1 to S6), whose
 severities are our own reading. The review of the regulator's schematic
 found a model defect under the delay chain (M1), the review of the
 revised plan five more faults (T1 to T5), and the review of the extraction
-and budget revision five more (U1 to U5). This table holds, for each
+and budget revision five more (U1 to U5); U6 is a finding of our own study. This table holds, for each
 finding, the failing case, its severity, the fix we build or the reason for
 none, and the test or run that covers it. Where the covering part does
 not exist yet, the step of the plan that adds it is named, and the item
@@ -113,7 +113,7 @@ stands in ``signoff/pending``.
        predictor on the run's own inputs, its map from a run of the same
        netlist with the register held at the run's code (1.0 to 1.5% above
        the unit table at VREF), and judges its ripple in ripple_prediction:
-       0.12 to 0.58% on the schematic and 0.55 to 1.50% on our extraction at
+       0.12 to 0.58% on the schematic and 0.58 to 1.51% on our extraction at
        0.5 mA at the five corners (the Regulator notes, "The predictor on the
        run's own inputs"; ``tests/runprediction.test``, and prediction-short
        and kick-against-run in ``tests/regulation.test``). The runs at 490
@@ -260,7 +260,12 @@ stands in ``signoff/pending``.
        comparator_offset_corners (40 samples at every corner) in ``signoff
        run``: 1.61 to 1.99 mV in the CI run of commit 2360888;
        ``tests/comparator.test`` comparator-offset-target. The trough budget
-       is the project's row offset_trough_budget, pending (step 3).
+       is the project's row offset_trough_budget, and the mean error with
+       three budgeted sigmas is its row error_offset_budget (the regulation
+       bench's error_budget_mv within 20 mV at every corner and load;
+       ``tests/regulation.test`` figures-error-budget), beside
+       comparator_noise_budget, which holds the comparator's noise at every
+       corner to the sigma that the bench injects.
    * - S2
      - A search that moves the input with ``alterparam`` and ``reset`` may draw
        new mismatch at every step. With a true sigma of 10 mV the fresh draws
@@ -572,7 +577,12 @@ stands in ``signoff/pending``.
      - blocks a requirement
      - The plan budgets the longest chain beside the total; one pool and a
        lighter start-up climb are the levers.
-     - Not yet: CI prints each part's wall time; the pool is the next step.
+     - In part: CI prints each part's wall time, and the tests share one
+       memory-bounded pool with the sign-off. The lighter climb was tried
+       and rejected: at 0.5 mA the start-up run climbed 25 periods in 875 s
+       of CPU against 48 periods in 1,306 s at 1 mA, but its lowest VOUT
+       (-0.049 mV) is not the climb's worst (-0.066 mV at 1 mA; the Run
+       times notes, "The CI hour").
    * - U5
      - The timer's column benches read the VOUT waveforms of the sky130
        regulation runs, so started beside them they fail on a fresh machine.
@@ -581,3 +591,29 @@ stands in ``signoff/pending``.
        waveform older than the regulator's netlist fails.
      - Not yet: the timer is not built (``rbltimer_sky130`` in
        ``signoff/pending``).
+   * - U6
+     - Our own finding, from the predictor on the run's own inputs: at ss
+       125 C and 0.5 mA on our extraction the run's comparator decided up
+       with VOUT 0.90 mV above VREF plus its noise sample, and the run's
+       decisions bound its trip point to +1.37 to +1.46 mV. The comparator
+       carved out of our extraction gives +1.08 to +1.69 mV at the five
+       corners; its schematic gives +0.15 to +0.23 mV and ``signoff``'s
+       extraction of the cell, with its coupling kept, +0.10 mV at tt. The
+       regulator signed off on our extraction therefore carries about
+       1.4 mV of systematic offset that the layout, by the cell's own
+       extraction, does not.
+     - costs margin (every row is still met; the mean error on our
+       extraction is biased up by about the offset)
+     - None yet. Lumping ``signoff``'s extraction of the cell to ``vss`` the
+       way ours does moves its trip point from +0.10 to +0.57 mV at tt, so
+       the lumping of the comparator's coupling is at least part of the
+       cause; keeping the comparator's coupling in our extraction is the
+       fix to try, against the cost that the Run times notes record for it
+       (the form with coupling did not end its first three periods).
+     - The post step prints ``run_trip_above_mv``,
+       ``run_trip_below_mv`` and ``trip_within_run_bounds`` on every run,
+       and carves the comparator out of a flat netlist for its trip point;
+       ``tests/runprediction.test`` carve-extraction, carve-bad,
+       trip-bounds and trip-bounds-bad. The figures are in the Regulator
+       notes, "The predictor on the run's own inputs"; the item stands in
+       ``signoff/pending`` under ``hakdropsizer:part:loop_predictor``.

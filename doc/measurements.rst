@@ -20,6 +20,126 @@ in the cost test a few minutes later, so that run's figures in reference
 runs are given for both. The
 same sample read through ``.lib`` took 10 to 11 s.
 
+The CI hour
+-----------
+
+The plan's line (section "CI and budgets" of the plan, as revised): the
+whole ``make test``, three configurations with every fault, within 60
+minutes on 8 cores, about 7,000 reference runs at 3.5 s; of it sky130
+4,000, SG13G2 2,500 and the timer 300. Measured in ``.ci/run`` of 8e5bbfa
+in a clean clone with an empty HOME on this 8-core machine (2026-12-24;
+reference run 3.79 s). That run failed its sign-off on one missing pending
+row (error_offset_budget, new in the same change; added since), not on a
+figure:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Item
+     - Budget
+     - Measured
+   * - whole ``make test``
+     - 3,600 s on 8 cores, about 7,000 reference runs
+     - 3,725 s of wall time, 16,984 s of CPU, 4,481 reference runs (sky130
+       alone)
+   * - sky130 configuration
+     - 4,000 reference runs
+     - 4,481: build 57, tests 390 (2,074 s of wall time beside the
+       sign-off), ``signoff run`` 4,032 (15,283 s, 3,636 s of wall time,
+       53% of the cores)
+   * - SG13G2
+     - 2,500
+     - not built
+   * - replica timer
+     - 300
+     - not built
+   * - the longest serial chain
+     - within the hour
+     - the start-up run, 1,306 s of CPU, which ``signoff`` starts after
+       the regulation runs; then the faults one after another
+
+That run was over the hour by 125 s, for two reasons outside its design:
+the controller's Magic extraction in ``signoff``'s pex took 9 minutes
+(06:32 to 06:41; 8 s in the CI runs before it), and seven of our trial runs
+(below) shared the machine with its faults for its last 7 minutes. The
+change itself added the regulation bench's post step, 1,421 s of CPU over
+the fifteen runs. The CI run of 856ac93, before it, took 2,952 s of wall
+time and 13,170 s of CPU (3,873 reference runs of 3.40 s).
+
+The levers, each tried as the plan orders:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Lever
+     - Trial and effect
+   * - one pool
+     - The tests run beside ``signoff run`` in one memory-bounded pool
+       (``make test``: room for 10 whole-block runs at 2.2 GiB, two for
+       the tests). Only the sky130 configuration exists, so there is no
+       second configuration to share it; the start-up run's place is set
+       by ``signoff``'s order of benches.
+   * - fewer starts
+     - Not tried. The register-timing bench runs 20 decks (four cases at
+       five corners); each start of the whole block is mostly its
+       operating point with ``.ic``, which differs per case, so one deck
+       per corner would save the parsing and expansion (about 20 s a start
+       on the schematic), not the operating point.
+   * - solver tolerances
+     - On our extraction at design review T5's three points (below):
+       ``reltol`` 2e-3 and ``trtol`` 14 each changed the code, at period 1
+       at tt 1 mA and at ff -40 C 0.5 mA, so both are rejected. ``bypass``
+       with the shunts kept every code at all three points and cost 27 to
+       34% less CPU.
+   * - start-up climb at 0.5 mA
+     - The climb took 25 periods against 48 at 1 mA and 875 s of CPU
+       against 1,306 s, but its lowest VOUT was -0.049 mV against
+       -0.066 mV at 1 mA: the lighter run does not see the climb's worst
+       VOUT, so the lever is rejected.
+
+Solver trials on the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/dldo_sky130.toml regulation --corner C --at iload=I
+-D dldo_layout=build/dldo_sky130/dldo.gds -D
+dldo_extracted=build/dldo_sky130/dldo_extracted.spice -D stretch=none``
+with ``-D solver=shunt_bypass``, ``shunt_reltol`` or ``shunt_trtol``
+(the bench's list: ``shunt`` with ``bypass=1``, ``reltol=2e-3`` or
+``trtol=14``), each against the same command with the bench's own
+``shunt``, on 2026-12-24 in the working tree of 8e5bbfa, seven runs side by
+side, compared with ``hakdropsizer compare-codes``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Point
+     - shunt and bypass
+     - reltol 2e-3
+     - trtol 14
+   * - ss -40 C, 0.1 mA
+     - the same code at all 37 period starts; mean error 1.648 / 1.646 mV;
+       531 / 735 s
+     - the same code; mean error 1.657 mV; 582 s
+     - parts at period 23 (3 against 5 units); mean error 1.205 mV
+   * - ff -40 C, 0.5 mA
+     - the same code; ripple 11.501 / 11.502 mV; 672 s (the shunt run
+       1,025 s, on a more loaded machine)
+     - parts at period 1 (21 against 23 units); ripple 29.59 mV
+     - parts at period 1; ripple 44.73 mV
+   * - tt, 1 mA
+     - the same code; mean error 1.353 / 1.352 mV, iq 24.26 / 24.21 uA;
+       576 / 795 s
+     - parts at period 1 (49 against 47 units); mean error 0.200 mV
+     - parts at period 1; mean error 0.199 mV
+
+By the plan's rule bypass may be taken on the extraction. The benches keep
+``shunt`` for now: CI judges the schematic, where ``bypass`` without the
+shunts flipped a decision at tt 1 mA ("Bypass trial" below), and the
+schematic trial with the shunts has not been run.
+
 Budget
 ------
 
@@ -780,10 +900,16 @@ the 8 cores:
      - 1,533 to 1,568
      - 0.04
 
+In the CI run of 8e5bbfa (schematic, with the sign-off's other runs and
+the tests beside it) the post step of the fifteen regulation runs took 70 to
+173 s of CPU against the runs' 450 to 1,282 s, a ratio of 0.06 (tt,
+0.1 mA, the longest run with its load step) to 0.24, and 1,421 s in all
+against the runs' 9,434 s (0.15).
+
 In ``tests/runprediction.test`` on a machine shared with one other run the
 map of the schematic at code 24 took 36.8 s, about ten reference runs; the
 trip point 1.4 s and the kickback 1.5 s. A DC sweep of the same circuit
-took about 10 s of CPU a point, against about 0.3 s a level here.
+took about 10 s of CPU a point, against 0.3 to 0.7 s a level here.
 
 Bypass trial
 ~~~~~~~~~~~~

@@ -455,7 +455,7 @@ is measured, none is fitted to the bench's answer:
        100 mV in 5 mV levels, each held 10 ns; the current into the source at
        the end of each level, divided by the code. A DC sweep of the same
        circuit gave the same current at 1.49 V to nine digits at tt, at
-       about ten times the CPU a point. ``map_against_table_pct`` compares
+       more than ten times the CPU a point. ``map_against_table_pct`` compares
        the map at VREF with the unit table.
    * - capacitance
      - From the same run: the charge that the source gives VOUT at each
@@ -468,9 +468,9 @@ is measured, none is fitted to the bench's answer:
      - The run's own VREF, written by the bench to ``reference.txt`` and
        read at each decision, less VREF's DC value.
    * - trip point
-     - The comparator of the run's netlist (the build's schematic of the
-       cell where the netlist is flat, as our extraction is) with the
-       direction latch and the ready gate on its outputs as in the
+     - The comparator of the run's netlist (carved out of it where the
+       netlist is flat, as our extraction is: every device and capacitor on
+       a node of the instance ``xcomparator``) with the direction latch and the ready gate on its outputs as in the
        controller, its inputs on VREF and VOUT as in the regulator, and
        VOUT fed through 1 Mohm onto the measured capacitance, so that the
        kickback moves it as in the regulator; the offset bench's bisection,
@@ -604,26 +604,26 @@ entry) and its error:
      - none
      - 22.99 (3.8%)
    * - extraction tt
-     - 21.633 / 21.390 (1.14%)
-     - 0.772 / 0.758
+     - 21.634 / 21.390 (1.14%)
+     - 0.771 / 0.758
      - 1.48955 / 1.48965
      - none
      - 23.70 (10.8%)
    * - extraction ss -40 C
-     - 20.064 / 19.766 (1.50%)
-     - 1.030 / 1.019
+     - 20.065 / 19.766 (1.51%)
+     - 1.028 / 1.019
      - 1.49058 / 1.49072
      - none
      - 24.39 (23.4%)
    * - extraction ss 125 C
-     - 19.203 / 19.006 (1.04%)
-     - -2.003 / 2.370
-     - 1.49300 / 1.49324
-     - period 6
+     - 19.202 / 19.006 (1.03%)
+     - 2.385 / 2.370
+     - 1.49319 / 1.49324
+     - period 10
      - 19.11 (0.5%)
    * - extraction ff -40 C
-     - 11.566 / 11.502 (0.55%)
-     - 1.968 / 1.971
+     - 11.569 / 11.502 (0.58%)
+     - 1.966 / 1.971
      - 1.49591 / 1.49593
      - none
      - 10.45 (9.1%)
@@ -634,28 +634,158 @@ entry) and its error:
      - none
      - 22.99 (0.5%)
 
+The extraction rows are those of the post step with the comparator carved
+out of the run's netlist (8e5bbfa), rerun on the runs' own files with
+their map runs kept; the first form, with the comparator's schematic for
+the trip point and the kickback, gave the same codes but at ss 125 C, where
+they parted at period 6 (below).
+
 The measured inputs moved with the corner: the capacitance on VOUT was
 87.5 (ff) to 111.1 pF (ss) on the schematic and 92.7 to 115.7 pF on our
 extraction (the kit's MIM corners with the wiring's own), the update delay
 3.2 to 4.6 ns on the schematic and 4.8 to 7.0 ns on our extraction, the map
-1.0 to 1.5% above the unit table at VREF, the kickback 0.65 to 0.94 mV and
-the trip point +0.14 to +0.23 mV.
+1.0 to 1.5% above the unit table at VREF, and the kickback 0.65 to
+0.94 mV. The trip point was +0.15 to +0.23 mV on the schematic and +1.08
+to +1.69 mV on our extraction.
 
-The one parting, on our extraction at ss 125 C: at period 5 VOUT lay
-0.90 mV above VREF plus its noise sample and the run's comparator decided
-up, where the predictor, with its trip point of +0.17 mV, decided down.
-The bench prints the bounds that the run's own decisions put on the trip
-point (``run_trip_above_mv``, ``run_trip_below_mv``): there +1.37 to
-+1.46 mV, which the comparator alone does not give (+0.17 mV on its
-schematic, -0.20 mV on ``signoff``'s extraction of the cell under the
-regulator's clock, at ss 125 C). Everywhere else the bounds held the
-measured trip point. The comparator in the whole extracted block decides as
-if 1.2 to 1.3 mV more offset than the cell alone; the coupling into it from
-the nets around it in the flat netlist is the suspect, not traced yet. The
-predicted ripple still lay within 1.04%, because the run settled in the
-same four-period mode, but the mean error took the other sign (-2.00 mV
-predicted against +2.37 mV). This stays open in ``signoff/pending``
-(``hakdropsizer:part:loop_predictor``).
+That last figure was found by the one parting. With the comparator's
+schematic in place of the extraction's, at ss 125 C on our extraction, VOUT
+lay 0.90 mV above VREF plus its noise sample at period 5 and the run's
+comparator decided up, where the predictor, with a trip point of +0.17 mV,
+decided down; the codes parted at period 6 and the predicted mean error
+took the other sign (-2.00 mV against +2.37 mV). The bench prints the
+bounds that the run's own decisions put on the trip point
+(``run_trip_above_mv``, ``run_trip_below_mv``, and
+``trip_within_run_bounds``): there +1.37 to +1.46 mV. The comparator
+alone did not give that: +0.17 mV on its schematic, +0.01 mV on
+``signoff``'s extraction of the cell (-0.20 mV under the regulator's own
+clock). The comparator carved out of our extraction gives +1.41 mV, inside
+the bounds, and with it the predicted mean error is +2.39 mV against the
+bench's +2.37 mV. So our extraction's comparator carries +1.1 to +1.7 mV of
+systematic offset that the cell's extraction with its coupling kept does
+not (+0.10 mV at tt). Our extraction lumps coupling capacitance to
+``vss`` (the Run times notes, "The extracted regulator"): the comparator's
+inner nodes couple unequally to its tail (5.2 fF from intn, 4.0 fF from
+intp in ``signoff``'s extraction), and lumping ``signoff``'s own extraction
+of the cell the same way moves its trip point from +0.10 to +0.57 mV at tt.
+The lumping is at least part of the cause; the rest is not traced (design
+review U6). The remaining parting at ss 125 C, at period 10, is a decision
+that the bench took 43 uV below its trip point, where the predicted VOUT
+lay 44 uV above the bench's: within the model's error at a decision.
+
+Every regulation run of CI runs the post step. In the CI run of 8e5bbfa
+(the schematic; predicted / bench):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 24 22 20 8
+
+   * - Corner
+     - Load
+     - ripple, mV
+     - mean error, mV
+     - lowest VOUT, V
+     - codes part at
+   * - tt
+     - 0.1 mA
+     - 93.83 / 93.06
+     - -1.307 / -1.286
+     - 1.45673 / 1.45711
+     - none
+   * - tt
+     - 0.5 mA
+     - 22.53 / 22.43 (0.42%)
+     - 1.898 / 1.899
+     - 1.49028 / 1.49032
+     - none
+   * - tt
+     - 1 mA
+     - 7.85 / 7.90
+     - -2.114 / -2.109
+     - 1.49372 / 1.49368
+     - none
+   * - ss -40 C
+     - 0.1 mA
+     - 86.95 / 86.26
+     - 2.229 / 0.367
+     - 1.46036 / 1.46000
+     - 20
+   * - ss -40 C
+     - 0.5 mA
+     - 20.96 / 20.83 (0.58%)
+     - 2.272 / 2.278
+     - 1.49146 / 1.49152
+     - none
+   * - ss -40 C
+     - 1 mA
+     - 7.61 / 7.64
+     - -2.072 / -2.067
+     - 1.49392 / 1.49390
+     - none
+   * - ss 125 C
+     - 0.1 mA
+     - 46.64 / 46.24
+     - 0.547 / 0.590
+     - 1.47853 / 1.47874
+     - none
+   * - ss 125 C
+     - 0.5 mA
+     - 8.20 / 8.18 (0.30%)
+     - -1.887 / -1.873
+     - 1.49383 / 1.49383
+     - none
+   * - ss 125 C
+     - 1 mA
+     - 6.44 / 6.48
+     - 1.634 / 1.639
+     - 1.49820 / 1.49816
+     - none
+   * - ff -40 C
+     - 0.1 mA
+     - 74.42 / 73.74
+     - 3.822 / 3.832
+     - 1.46881 / 1.46919
+     - none
+   * - ff -40 C
+     - 0.5 mA
+     - 12.19 / 12.18 (0.12%)
+     - 3.276 / 3.275
+     - 1.49693 / 1.49692
+     - none
+   * - ff -40 C
+     - 1 mA
+     - 9.46 / 9.52
+     - -1.595 / -1.590
+     - 1.49339 / 1.49334
+     - none
+   * - ff 125 C
+     - 0.1 mA
+     - 36.39 / 35.98
+     - 4.015 / 3.980
+     - 1.48551 / 1.48566
+     - none
+   * - ff 125 C
+     - 0.5 mA
+     - 23.94 / 23.88 (0.24%)
+     - 1.263 / 1.263
+     - 1.48888 / 1.48889
+     - none
+   * - ff 125 C
+     - 1 mA
+     - 8.09 / 8.13
+     - -2.499 / -2.494
+     - 1.49313 / 1.49310
+     - none
+
+Fourteen of the fifteen runs kept the run's code at every period start.
+At ss -40 C and 0.1 mA the run's decisions put its trip point below
++0.095 mV while the trip deck gives +0.152 mV: the bench decided down at
+period 19 with VOUT 0.095 mV above VREF plus its noise sample, where the
+predictor decided up, and the mean error then parted (2.23 against
+0.37 mV) while the ripple stayed within 0.8%. A difference of 57 uV in the
+trip point is not traced; the deck's clock (8 ns, 50 ps edges, as the
+comparator's own offset bench) and the regulator's (100 ns, 100 ps) moved
+the trip point by 8 uV at ss 125 C.
 
 The loop keeps the limit cycle it starts in. At tt and 0.5 mA on the
 schematic the bench ran once from each of the predictor's three entries

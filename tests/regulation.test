@@ -163,11 +163,28 @@ test codes-compare "the first period whose code differs, in both orders; none wh
         [::hakdropsizer::regulation::compare_codes $a $a] [::hakdropsizer::regulation::compare_codes $a [lrange $a 0 1]]
 } -result {{3 1} {3 1} {3 {}} {2 {}}}
 
+# The post step's map run writes a code file of its own, beside map.txt
+test codes-report-map "the run's code file is the one beside its waveform, not the map run's; none beside a waveform fails" -body {
+    set run [::testing::scratch codes-run]
+    file mkdir [file join $run regulation] [file join $run prediction-map]
+    file copy [file join $cases codes good.txt] [file join $run regulation codes.txt]
+    ::testing::write [file join $run regulation waveform.txt] ""
+    ::testing::write [file join $run prediction-map codes.txt] " 1.4 65535 3 0 0\n"
+    ::testing::write [file join $run prediction-map map.txt] ""
+    set bare [::testing::scratch codes-bare]
+    file copy [file join $cases codes good.txt] [file join $bare codes.txt]
+    list [file tail [file dirname [::hakdropsizer::regulation::code_file $run]]] \
+        [regsub {folder \S+} [::testing::message {::hakdropsizer::regulation::code_file $bare}] {folder F}]
+} -result {regulation {the folder F holds 0 code files (codes.txt), not one}}
+
 test codes-report "two runs of different length are not the same run; a missing run folder fails" -body {
     set one [::testing::scratch codes-one]
     set two [::testing::scratch codes-two]
     file copy [file join $cases codes good.txt] [file join $one codes.txt]
     ::testing::write [file join $two codes.txt] " 0.0 65535 3 0 0\n 1.0e-07 65535 3 0 0\n"
+    foreach folder [list $one $two] {
+        ::testing::write [file join $folder waveform.txt] ""
+    }
     list [lindex [split [lindex [::hakdropsizer::regulation::code_report $spec $one $two] 0] \n] end] \
         [lindex [::hakdropsizer::regulation::code_report $spec $one $two] 1] \
         [regsub {folder \S+} [::testing::message {::hakdropsizer::regulation::code_report $spec $one [file join $two absent]}] {folder F}]

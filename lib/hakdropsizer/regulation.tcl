@@ -909,7 +909,8 @@ proc ::hakdropsizer::regulation::corner_map {spec corner} {
 }
 
 # The one codes.txt of a regulation run under a folder (a run folder, or
-# the output folder of one signoff sim of one corner and load)
+# the output folder of one signoff sim of one corner and load), the one
+# that lies beside its run's waveform.txt
 proc ::hakdropsizer::regulation::code_file {folder} {
     if {![file isdirectory $folder]} {
         error "the folder $folder is missing"
@@ -921,7 +922,9 @@ proc ::hakdropsizer::regulation::code_file {folder} {
         foreach path [lsort [glob -nocomplain -directory $current *]] {
             if {[file isdirectory $path] && [file type $path] ne "link"} {
                 lappend pending $path
-            } elseif {[file tail $path] eq "codes.txt"} {
+            } elseif {[file tail $path] eq "codes.txt" && [file exists [file join $current waveform.txt]]} {
+                # a regulation run's, beside its waveform; the post step's
+                # map run writes a code file of its own beside map.txt
                 lappend found $path
             }
         }
