@@ -124,8 +124,14 @@ proc ::hakdropsizer::runprediction::read_map {path code vref} {
 
 # The points {times currents} of a map file
 proc ::hakdropsizer::runprediction::map_points {path} {
+    time_series $path map
+}
+
+# The points {times values} of a file of two columns, time and value, as
+# wrdata writes one vector; noun names the file in the errors
+proc ::hakdropsizer::runprediction::time_series {path noun} {
     if {![file readable $path]} {
-        error "the map $path is missing"
+        error "the $noun $path is missing"
     }
     set times {}
     set values {}
@@ -137,10 +143,10 @@ proc ::hakdropsizer::runprediction::map_points {path} {
         }
         incr count
         if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]] || ![string is double -strict [lindex $fields 1]]} {
-            error "line $count of the map $path is garbled: [string trim $line]"
+            error "line $count of the $noun $path is garbled: [string trim $line]"
         }
         if {[llength $times] && [lindex $fields 0] < [lindex $times end]} {
-            error "line $count of the map $path goes back in time: [string trim $line]"
+            error "line $count of the $noun $path goes back in time: [string trim $line]"
         }
         lappend times [lindex $fields 0]
         lappend values [lindex $fields 1]
@@ -403,27 +409,7 @@ proc ::hakdropsizer::runprediction::kick {spec kit header netlist {name predicti
 # count decisions ((k + 1/2) periods), less its DC value; each sample the
 # value of the last point at or before its decision
 proc ::hakdropsizer::runprediction::read_reference {path period count vref} {
-    if {![file readable $path]} {
-        error "the reference file $path is missing"
-    }
-    set times {}
-    set values {}
-    set line_count 0
-    foreach line [split [::hakdropsizer::views::read_text $path] \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields]} {
-            continue
-        }
-        incr line_count
-        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]] || ![string is double -strict [lindex $fields 1]]} {
-            error "line $line_count of the reference file $path is garbled: [string trim $line]"
-        }
-        if {[llength $times] && [lindex $fields 0] < [lindex $times end]} {
-            error "line $line_count of the reference file $path goes back in time: [string trim $line]"
-        }
-        lappend times [lindex $fields 0]
-        lappend values [lindex $fields 1]
-    }
+    lassign [time_series $path "reference file"] times values
     set last [expr {($count - 0.5) * $period}]
     if {![llength $times] || [lindex $times end] < $last * (1 - 1e-12)} {
         error "the reference file $path ends before the run's decision at [number $last] s"
