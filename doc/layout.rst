@@ -213,17 +213,14 @@ ohm), which misses the drain contacts and is a listed miss. So is the
 sense path, because ``ext2spice`` names both ends of the via stack between
 the top cell's ``vout`` and the comparator's input ``vout``.
 
-``signoff run`` with the cell's layout and our extraction named passes
-DRC, LVS and extraction on ``dldo`` (2026-12-24, outside CI, with
-``-D dldo_layout=... -D dldo_extracted=...``). Every regulation run on the
+Every CI run's ``signoff run`` names the cell's layout and our extraction
+and judges DRC, LVS and extraction on ``dldo`` (its first pass was on
+2026-12-24, outside CI). Every regulation run on the
 extraction with the benches' former solver (Gear and KLU) stopped with
 "timestep too small" at a rising clock edge, at 350 ns at tt and 1 mA;
 with 1 Tohm from every node to ground (ngspice's ``rshunt``) or with
 Sparse 1.3 in place of KLU the same runs go through (the Run times notes,
-"The extracted regulator"). The benches now take the shunts. CI still
-judges ``dldo`` on its schematic, because the extracted benches would end
-the CI hour; the configuration's comment gives the variables that sign it
-off on the extraction.
+"The extracted regulator"). The benches now take the shunts.
 
 Wiring of the switch row
 ------------------------

@@ -4,8 +4,10 @@ The regulator
 The whole regulator ``dldo`` is written by ``hakdropsizer views`` as an
 xschem schematic with its symbol, and netlisted by xschem into
 ``build/dldo_sky130/dldo.spice``, which carries the subcircuits of the
-comparator, the controller and the switch row after its own. Until it is laid out,
-``signoff`` judges every regulation row on this schematic.
+comparator, the controller and the switch row after its own. ``signoff``
+judges every row of the regulator on our extraction of its layout (the
+Layout notes), and this schematic is what that extraction must match in
+LVS.
 
 .. list-table::
    :header-rows: 1

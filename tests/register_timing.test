@@ -341,6 +341,66 @@ test timing-data-missing "a missing data waveform fails" -body {
     ::testing::message {::hakdropsizer::register_timing::read_data [file join [::testing::scratch timing-data] data.txt] 2}
 } -match glob -result {the data waveform * is missing}
 
+set netlist [file join $::testing::root build [dict get $spec name] dldo.spice]
+
+# The corner's deck: the alterparam lines before each reset, as name and value
+proc timing_deck_settings {deck} {
+    set settings {}
+    set current {}
+    foreach line [split $deck \n] {
+        if {[regexp {^alterparam (\S+)=(\S+)$} $line -> name value]} {
+            lappend current $name $value
+        } elseif {$line eq "reset"} {
+            lappend settings $current
+            set current {}
+        }
+    }
+    return $settings
+}
+
+test timing-one-deck "one deck for the corner's four cases: the first case's register state in the deck's parameters, each later one's set by alterparam before a reset, and each case's gates under its own name" -body {
+    lassign [::hakdropsizer::register_timing::deck $spec $kit tt header.spice $netlist] deck wanted
+    set cases [::hakdropsizer::register_timing::cases $spec]
+    set expected {}
+    foreach case $cases {
+        set values {}
+        foreach level [dict values [::hakdropsizer::regulation::register_terms $spec $kit [dict get $case on] [dict get $case up] {}]] {
+            lappend values [expr {double($level)}]
+        }
+        lappend expected $values
+    }
+    set found {}
+    foreach setting [timing_deck_settings $deck] {
+        lappend found [lmap {name value} $setting {if {![string match ic* $name]} continue; expr {double($value)}}]
+    }
+    set first [lmap line [split $deck \n] {
+        if {![regexp {^\.param (ic\d+)=(\S+)$} $line -> name value]} continue
+        expr {double($value)}
+    }]
+    list [regexp -all -line {^tran } $deck] [regexp -all -line {^reset$} $deck] [expr {$first eq [lindex $expected 0]}] \
+        [expr {$found eq [lrange $expected 1 end]}] [expr {[lindex $expected 1] ne [lindex $expected 2]}] \
+        [llength $wanted] [lindex $wanted 0] [lindex $wanted end] \
+        [lmap case $cases {regexp -line "^wrdata waves-[dict get $case name].txt " $deck}]
+} -result {4 3 1 1 1 640 pairs_gate0_0 boundary48_gate63_2 {1 1 1 1}}
+
+test timing-one-deck-decisions "each case's decisions set the reference's steps, and the pair case, one period long, repeats its decision down" -body {
+    lassign [::hakdropsizer::register_timing::deck $spec $kit tt header.spice $netlist] deck
+    set first [lmap line [split $deck \n] {
+        if {![regexp {^\.param (dv\d)=(\S+)$} $line -> name value]} continue
+        string cat $name=$value
+    }]
+    list $first {*}[lmap setting [timing_deck_settings $deck] {
+        lmap {name value} $setting {if {![string match dv* $name]} continue; string cat $name=$value}
+    }]
+} -result {{dv0=-0.01 dv1=-0.01 dv2=-0.01} {dv0=0.01 dv1=-0.01 dv2=-0.01} {dv0=0.01 dv1=-0.01 dv2=-0.01} {dv0=0.01 dv1=-0.01 dv2=-0.01}}
+
+test timing-solver "the bench keeps shunt without bypass by default, and takes another solver when given" -body {
+    lmap solver {default shunt_bypass} {
+        lassign [::hakdropsizer::register_timing::deck $spec $kit tt header.spice $netlist $solver] deck
+        regexp -inline -line {^\.option .*$} $deck
+    }
+} -result {{{.option method=gear klu abstol=1e-10 rshunt=1e12}} {{.option method=gear klu abstol=1e-10 rshunt=1e12 bypass=1}}}
+
 # The kit's Liberty at tt as the hand figure: the sum of the cells' table
 # delays along each path, each stage's output slew the next one's input
 proc liberty_group {text start} {

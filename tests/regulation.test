@@ -127,10 +127,10 @@ test stretch-corners "the steps at tt alone by default, at every corner with all
         [lmap corner {tt ss_cold ff_hot} {::hakdropsizer::regulation::stretched $corner {ss_cold ff_hot}}]
 } -result {{1 0 0} {1 1} {0 1 1}}
 
-test solver-options "the benches' own solver is KLU with the 1 Tohm shunts; bypass adds bypass=1 to the plain one; an unknown one fails" -body {
-    list [::hakdropsizer::regulation::options] [::hakdropsizer::regulation::options bypass] \
+test solver-options "the benches' own solver is KLU with the 1 Tohm shunts and bypass; shunt drops bypass; bypass adds bypass=1 to the plain one; an unknown one fails" -body {
+    list [::hakdropsizer::regulation::options] [::hakdropsizer::regulation::options shunt] [::hakdropsizer::regulation::options bypass] \
         [::testing::message {::hakdropsizer::regulation::options nokit_solver}]
-} -result {{method=gear klu abstol=1e-10 rshunt=1e12} {method=gear klu abstol=1e-10 bypass=1} {no solver 'nokit_solver' (there are default, plain, bypass, shunt, sparse, shunt_bypass, shunt_reltol, shunt_trtol)}}
+} -result {{method=gear klu abstol=1e-10 rshunt=1e12 bypass=1} {method=gear klu abstol=1e-10 rshunt=1e12} {method=gear klu abstol=1e-10 bypass=1} {no solver 'nokit_solver' (there are default, plain, bypass, shunt, sparse, shunt_bypass, shunt_reltol, shunt_trtol)}}
 
 test bench-options "the regulation bench refuses an unknown option, an option without a value, an unknown solver and an unknown entry" -body {
     list [::testing::message {::hakdropsizer::regulation::command --steps all}] \
@@ -138,6 +138,14 @@ test bench-options "the regulation bench refuses an unknown option, an option wi
         [::testing::message {::hakdropsizer::regulation::command --solver nokit_solver}] \
         [::testing::message {::hakdropsizer::regulation::command --entry nokit_entry}]
 } -result {{no option '--steps' of the regulation bench (there are --stretch, --solver, --bubble and --entry)} {the option --stretch of the regulation bench needs a value} {no solver 'nokit_solver' (there are default, plain, bypass, shunt, sparse, shunt_bypass, shunt_reltol, shunt_trtol)} {no entry 'nokit_entry' of the regulation bench (there are worst, reset, light, heavy)}}
+
+test bench-solver-option "the other whole-block benches take --solver NAME before the target, and refuse another option, a solver without a name and an unknown solver" -body {
+    list [::hakdropsizer::regulation::solver_option dropout {}] \
+        [::hakdropsizer::regulation::solver_option dropout {--solver shunt specs/x.tcl}] \
+        [::testing::message {::hakdropsizer::regulation::solver_option startup {--stretch all}}] \
+        [::testing::message {::hakdropsizer::regulation::solver_option startup {--solver}}] \
+        [::testing::message {::hakdropsizer::regulation::solver_option register_timing {--solver nokit_solver}}]
+} -result {{default {}} {shunt specs/x.tcl} {no option '--stretch' of the startup bench (there is --solver)} {the option --solver of the startup bench needs a value} {no solver 'nokit_solver' (there are default, plain, bypass, shunt, sparse, shunt_bypass, shunt_reltol, shunt_trtol)}}
 
 test code-lines "one word of 16 units per row, a unit's bit set where its gate is below half the supply" -body {
     set lines [::hakdropsizer::regulation::code_lines $spec $kit]

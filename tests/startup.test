@@ -121,6 +121,13 @@ test startup-garbled-waveform "a garbled waveform line fails" -body {
     ::testing::message {::hakdropsizer::regulation::read_waveform [file join $::testing::root tests cases waveform_garbled.txt]}
 } -match glob -result {line 2 of the waveform * is garbled: *}
 
+test startup-codes "the climb's run writes the register's code for a solver trial, and the reset's run does not" -body {
+    lmap given [list $kit {}] {
+        lassign [::hakdropsizer::startup::control $spec $schedule $vdd $given] lines
+        regexp -inline -all {wrdata \S+} [join $lines \n]
+    }
+} -result {{{wrdata waveform.txt} {wrdata codes.txt}} {{wrdata waveform.txt}}}
+
 test startup-mixed-code "the register wakes with every other unit on, from bit 0" -body {
     set code [::hakdropsizer::startup::mixed_code $spec]
     list [llength $code] [lrange $code 0 3] [tcl::mathop::+ {*}$code]

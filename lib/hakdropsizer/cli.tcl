@@ -36,14 +36,19 @@ namespace eval ::hakdropsizer::cli {
   bench comparator_noise   the noise bench, as signoff's command (reads SIGNOFF_* variables)
   bench regulation [--stretch CORNERS] [--solver NAME] [--bubble BITS] [--entry NAME]
                            the whole regulator's regulation bench, as signoff's command; the steps
-                           at CORNERS (comma list, all or none; tt by default), solver plain, bypass,
-                           shunt, sparse or a trial of the list, BITS off below the start code, the start from the
+                           at CORNERS (comma list, all or none; tt by default), solver shunt_bypass
+                           (the default), shunt, plain, bypass, sparse or a trial of the list, BITS
+                           off below the start code, the start from the
                            predictor's entry NAME (reset, light, heavy; worst by default); its post
                            step runs the loop predictor on the run's own inputs
-  bench dropout            the dropout bench (every switch on, the load ramped), likewise
-  bench startup            the start-up bench (rst_n from a mixed code, the climb), likewise
-  bench register_timing    the register's setup margin and its gated rows: the pair code turning
-                           down and a step up and two down at each row boundary, likewise
+  bench dropout [--solver NAME]
+                           the dropout bench (every switch on, the load ramped), likewise
+  bench startup [--solver NAME]
+                           the start-up bench (rst_n from a mixed code, the climb), likewise
+  bench register_timing [--solver NAME]
+                           the register's setup margin and its gated rows: the pair code turning
+                           down and a step up and two down at each row boundary, likewise (shunt
+                           by default)
   centroid [SPEC|FILE.ext] the centroid check of the input quad, on Magic's flat extraction
                            of build/NAME/dldo_comparator.gds or on a given .ext file
 SPEC is a target file under specs/; without one the embedded sky130 target is used.}

@@ -98,19 +98,19 @@ proc ::hakdropsizer::dropout::figures {spec measured predicted vdd} {
         ramp_load_ma [expr {[dict get $measured load_at_limit] * 1e3}]
 }
 
-proc ::hakdropsizer::dropout::run {spec kit corner header netlist vdd {name dropout}} {
+proc ::hakdropsizer::dropout::run {spec kit corner header netlist vdd {name dropout} {solver default}} {
     set build [::hakdropsizer::target::build_dir $spec]
     set predicted [predicted $spec $corner]
     set schedule [schedule $spec $predicted]
     lassign [control $spec $schedule] lines wanted
     set on [lrepeat [dict get $spec switch units] 1]
     set body [join [list {*}[::hakdropsizer::regulation::cell_includes $spec $kit $netlist] \
-        [::hakdropsizer::benches::body [file join $build dropout.spice]] ".option [::hakdropsizer::regulation::options]" \
+        [::hakdropsizer::benches::body [file join $build dropout.spice]] ".option [::hakdropsizer::regulation::options $solver]" \
         [::hakdropsizer::regulation::register_conditions $spec $kit $on 1 [dict get $spec vref]]] \n]
     set number ::hakdropsizer::regulation::number
     set parameters {}
-    foreach name {iload_low iload_high tsettle tramp} {
-        lappend parameters $name [$number [dict get $schedule $name]]
+    foreach parameter {iload_low iload_high tsettle tramp} {
+        lappend parameters $parameter [$number [dict get $schedule $parameter]]
     }
     set deck [::hakdropsizer::benches::deck "dropout at $corner" $header $netlist $body $parameters $lines]
     set outcome [::hakdropsizer::ngspice::run $name $deck $wanted]

@@ -8,6 +8,11 @@ namespace eval ::hakdropsizer::register_timing {
     variable difference 0.01
     # the gates are read this far into the period after a decision
     variable settled 0.45
+    # The bench keeps shunt without bypass. On our extraction at ss -40 C
+    # bypass left every bit as it was but moved the setup margin from
+    # 1.733 to 1.789 ns, more than the 20 ps within which two extractions
+    # must agree (the Run times notes, "Solver trials on the extraction").
+    variable solver shunt
 }
 
 # The code of the pair case: units on in pairs, from bit 0
@@ -130,23 +135,23 @@ proc ::hakdropsizer::register_timing::waves {spec rows case} {
     return $waves
 }
 
-# Control lines of a case's run and the figures that it prints: every
-# gate's level in each period
-proc ::hakdropsizer::register_timing::control {spec rows case} {
+# Control lines of a case's run and the figures that it prints, each name
+# led by prefix: every gate's level in each period. The waveforms go to
+# the file given.
+proc ::hakdropsizer::register_timing::control {spec rows case {prefix {}} {file waves.txt}} {
     variable settled
     set number ::hakdropsizer::regulation::number
     set period [expr {1.0 / [dict get $spec fclk]}]
     set waves [waves $spec $rows $case]
     set stop [expr {[llength [dict get $case decisions]] * $period}]
-    set lines [list [::hakdropsizer::regulation::save_line $spec [dict values $waves]] \
-        "tran [$number [expr {$period / 1000}]] [$number $stop] 0 [$number [expr {$period / 100}]]"]
+    set lines [list "tran [$number [expr {$period / 1000}]] [$number $stop] 0 [$number [expr {$period / 100}]]"]
     set wanted {}
     set k 0
     foreach entry [periods $spec $case] {
         set at [$number [expr {[dict get $entry edge] + $settled * $period}]]
         foreach bit [::hakdropsizer::regulation::bits $spec] {
-            lappend lines "meas tran gate${bit}_$k find v(x1.gate$bit) at=$at"
-            lappend wanted gate${bit}_$k
+            lappend lines "meas tran ${prefix}gate${bit}_$k find v(x1.gate$bit) at=$at"
+            lappend wanted ${prefix}gate${bit}_$k
         }
         incr k
     }
@@ -155,7 +160,7 @@ proc ::hakdropsizer::register_timing::control {spec rows case} {
     # because a row that is not enabled never clocks and a register
     # clocked too early changes its muxes' inputs so that some data never
     # cross, and a failed measure would void the run.
-    lappend lines "print [join $wanted { }]" "wrdata waves.txt [join [dict values $waves] { }]"
+    lappend lines "print [join $wanted { }]" "wrdata $file [join [dict values $waves] { }]"
     list $lines $wanted
 }
 
@@ -384,43 +389,100 @@ proc ::hakdropsizer::register_timing::figures {spec rows measured vdd} {
         bits_wrong $wrong row_clocks_wrong $clocks_wrong data_unchanged $unchanged
 }
 
-# The case's title in its deck
-proc ::hakdropsizer::register_timing::title {corner case} {
-    set steps [join [lmap up [dict get $case decisions] {expr {$up ? "up" : "down"}}] ", "]
-    if {[dict get $case name] eq "pairs"} {
-        return "register timing at $corner, units on in pairs, $steps"
-    }
-    format "register timing at %s, code %d, %s" $corner [::tcl::mathop::+ {*}[dict get $case on]] $steps
-}
-
-proc ::hakdropsizer::register_timing::run {spec kit corner header netlist vdd {name register_timing}} {
+# The corner's cases in one deck, one after another: the deck's .ic holds
+# the first case's register state as parameters, and each later case sets
+# its own with alterparam and reset. A reset repeats the operating point
+# but not the loading of the kit, which took about 40 of the 70 s of a
+# start on our extraction.
+proc ::hakdropsizer::register_timing::deck {spec kit corner header netlist {solver default}} {
     variable difference
+    if {$solver eq "default"} {
+        set solver $::hakdropsizer::register_timing::solver
+    }
     set build [::hakdropsizer::target::build_dir $spec]
     set rows [dict get [::hakdropsizer::controller::cell $spec $kit] rows]
-    set jobs {}
-    foreach case [cases $spec] {
-        lassign [control $spec $rows $case] lines wanted
-        set body [join [list {*}[::hakdropsizer::regulation::cell_includes $spec $kit $netlist] \
-            [::hakdropsizer::benches::body [file join $build register_timing.spice]] ".option [::hakdropsizer::regulation::options]" \
-            [::hakdropsizer::regulation::register_conditions $spec $kit [dict get $case on] [dict get $case up] {}]] \n]
-        set parameters {}
-        set k 0
-        foreach up [dict get $case decisions] {
-            lappend parameters dv$k [expr {$up ? $difference : -$difference}]
-            incr k
+    set cases [cases $spec]
+
+    # each case's state and decisions as values of the deck's parameters
+    set nets {}
+    set settings {}
+    foreach case $cases {
+        set terms [::hakdropsizer::regulation::register_terms $spec $kit [dict get $case on] [dict get $case up] {}]
+        if {![llength $nets]} {
+            set nets [dict keys $terms]
+        } elseif {[dict keys $terms] ne $nets} {
+            error "the register-timing case [dict get $case name] sets other nodes than the first case"
         }
-        set deck [::hakdropsizer::benches::deck [title $corner $case] $header $netlist $body $parameters $lines]
-        lappend jobs [list $name-[dict get $case name] $deck $wanted]
+        set values {}
+        set index 0
+        foreach level [dict values $terms] {
+            lappend values ic$index $level
+            incr index
+        }
+        # a case shorter than the source repeats its last decision
+        set decisions [dict get $case decisions]
+        for {set k 0} {$k < [period_count $spec]} {incr k} {
+            set up [lindex $decisions [expr {min($k, [llength $decisions] - 1)}]]
+            lappend values dv$k [expr {$up ? $difference : -$difference}]
+        }
+        lappend settings $values
+    }
+    set conditions {}
+    set index 0
+    foreach net $nets {
+        lappend conditions "+ v($net)={ic$index}"
+        incr index
     }
 
-    set measured {}
-    set cpu 0.0
-    foreach outcome [::hakdropsizer::ngspice::pool $jobs] case [cases $spec] job $jobs {
-        set cpu [expr {$cpu + [dict get $outcome cpu_s]}]
-        set path [file join [::hakdropsizer::ngspice::runs_dir] [lindex $job 0] waves.txt]
-        dict set measured [dict get $case name] [dict merge [dict get $outcome figures] [measure $spec $rows $case $path $vdd]]
+    # the save line, then the cases
+    set vectors {}
+    foreach case $cases {
+        lappend vectors {*}[dict values [waves $spec $rows $case]]
     }
-    dict create figures [figures $spec $rows $measured $vdd] cpu_s $cpu
+    set lines [list [::hakdropsizer::regulation::save_line $spec [lsort -unique $vectors]]]
+    set wanted {}
+    set first 1
+    foreach case $cases values $settings {
+        set label [dict get $case name]
+        if {!$first} {
+            foreach {parameter value} $values {
+                lappend lines "alterparam $parameter=$value"
+            }
+            lappend lines reset
+        }
+        lassign [control $spec $rows $case ${label}_ waves-$label.txt] case_lines case_wanted
+        lappend lines {*}$case_lines
+        lappend wanted {*}$case_wanted
+        set first 0
+    }
+    set body [join [list {*}[::hakdropsizer::regulation::cell_includes $spec $kit $netlist] \
+        [::hakdropsizer::benches::body [file join $build register_timing.spice]] \
+        ".option [::hakdropsizer::regulation::options $solver]" .ic {*}$conditions] \n]
+    set deck [::hakdropsizer::benches::deck "register timing at $corner, [llength $cases] cases" $header $netlist $body \
+        [lindex $settings 0] $lines]
+    list $deck $wanted
+}
+
+# The bench at a corner: the deck's run, then each case's figures under
+# their own names
+proc ::hakdropsizer::register_timing::run {spec kit corner header netlist vdd {name register_timing} {solver default}} {
+    set rows [dict get [::hakdropsizer::controller::cell $spec $kit] rows]
+    lassign [deck $spec $kit $corner $header $netlist $solver] deck wanted
+    set outcome [::hakdropsizer::ngspice::run $name $deck $wanted]
+    set folder [file join [::hakdropsizer::ngspice::runs_dir] $name]
+    set figures [dict get $outcome figures]
+    set measured {}
+    foreach case [cases $spec] {
+        set label [dict get $case name]
+        set values {}
+        dict for {key value} $figures {
+            if {[string match ${label}_* $key]} {
+                dict set values [string range $key [string length ${label}_] end] $value
+            }
+        }
+        dict set measured $label [dict merge $values [measure $spec $rows $case [file join $folder waves-$label.txt] $vdd]]
+    }
+    dict create figures [figures $spec $rows $measured $vdd] cpu_s [dict get $outcome cpu_s]
 }
 
 # signoff's command bench at SIGNOFF_CORNER

@@ -40,6 +40,9 @@ namespace eval ::hakdropsizer::regulation {
     # three are trials of the CI hour on our extraction (the Run times
     # notes, "Solver trials on the extraction"): shunt with bypass, with
     # reltol 2e-3 in place of 1e-3 and with trtol 14 in place of 7.
+    # shunt_bypass, the benches' choice now, kept every code at the three
+    # points of design review T5 and in the start-up run, and cost 25 to
+    # 34% less CPU; reltol and trtol each changed a code.
     variable solvers {
         plain {method=gear klu abstol=1e-10}
         bypass {method=gear klu abstol=1e-10 bypass=1}
@@ -49,7 +52,7 @@ namespace eval ::hakdropsizer::regulation {
         shunt_reltol {method=gear klu abstol=1e-10 rshunt=1e12 reltol=2e-3}
         shunt_trtol {method=gear klu abstol=1e-10 rshunt=1e12 trtol=14}
     }
-    variable solver shunt
+    variable solver shunt_bypass
     # the register's code is read in words of this many bits
     variable word_bits 16
     variable heavy_load 1e-3
@@ -151,6 +154,15 @@ proc ::hakdropsizer::regulation::initial_conditions {spec kit state {instance x1
 # .ic (or .nodeset) of a register state: a list of one flag per bit, 1 where
 # the switch is on, the direction (1 for up) and VOUT, left out when empty
 proc ::hakdropsizer::regulation::register_conditions {spec kit on up volts {instance x1} {keyword .ic}} {
+    set lines {}
+    foreach {net level} [register_terms $spec $kit $on $up $volts $instance] {
+        lappend lines "+ v($net)=$level"
+    }
+    return "$keyword\n[join $lines \n]"
+}
+
+# The nets and levels of a register state, as register_conditions sets them
+proc ::hakdropsizer::regulation::register_terms {spec kit on up volts {instance x1}} {
     set cells [dict get $kit stdcells]
     set vdd [dict get $kit vdd]
     set flop [dict get $cells flop]
@@ -163,7 +175,7 @@ proc ::hakdropsizer::regulation::register_conditions {spec kit on up volts {inst
     }
     set terms {}
     if {$volts ne ""} {
-        lappend terms "v(vout)=[number $volts]"
+        lappend terms vout [number $volts]
     }
     set bit 0
     foreach flag $on {
@@ -176,17 +188,12 @@ proc ::hakdropsizer::regulation::register_conditions {spec kit on up volts {inst
             } else {
                 set net $instance.xcontroller.xflop$bit.$node
             }
-            lappend terms "v($net)=[expr {$level * $vdd}]"
+            lappend terms $net [expr {$level * $vdd}]
         }
         incr bit
     }
-    lappend terms "v($instance.xcontroller.direction)=[expr {$up * $vdd}]" \
-        "v($instance.xcontroller.direction_b)=[expr {(1 - $up) * $vdd}]"
-    set lines {}
-    foreach term $terms {
-        lappend lines "+ $term"
-    }
-    return "$keyword\n[join $lines \n]"
+    lappend terms $instance.xcontroller.direction [expr {$up * $vdd}] \
+        $instance.xcontroller.direction_b [expr {(1 - $up) * $vdd}]
 }
 
 # Times of a run at a load: the window, and where stretch is true the step
@@ -883,12 +890,32 @@ proc ::hakdropsizer::regulation::signoff_environment {names} {
     set ::env(HAKDROPSIZER_JOBS) 1
 }
 
+# The leading --solver NAME of a whole-block command bench other than the
+# regulation bench: the solver (default where none is given) and the
+# arguments after it
+proc ::hakdropsizer::regulation::solver_option {name arguments} {
+    set solver default
+    while {[string match --* [lindex $arguments 0]]} {
+        set arguments [lassign $arguments option value]
+        if {$option ne "--solver"} {
+            error "no option '$option' of the $name bench (there is --solver)"
+        }
+        if {$value eq ""} {
+            error "the option --solver of the $name bench needs a value"
+        }
+        options $value
+        set solver $value
+    }
+    list $solver $arguments
+}
+
 # A command bench that runs once per corner: NAME::run and its figures
 proc ::hakdropsizer::regulation::corner_command {name args} {
+    lassign [solver_option $name $args] solver args
     signoff_environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD}
     lassign [::hakdropsizer::target::load {*}$args] spec kit
     set result [::hakdropsizer::${name}::run $spec $kit $::env(SIGNOFF_CORNER) [file normalize $::env(SIGNOFF_HEADER)] \
-        [file normalize $::env(SIGNOFF_NETLIST)] $::env(SIGNOFF_VDD)]
+        [file normalize $::env(SIGNOFF_NETLIST)] $::env(SIGNOFF_VDD) $name $solver]
     puts "CPU [format %.1f [dict get $result cpu_s]] s"
     print [dict get $result figures]
 }

@@ -25,6 +25,9 @@ namespace eval ::hakdropsizer::runprediction {
     variable map_edge 1e-9
     # VOUT's distance from VREF in the kickback runs, in V
     variable kick_offset 5e-3
+    # The map keeps shunt without bypass, the solver of the trials that
+    # judged the post step; bypass has not been tried on it.
+    variable map_solver shunt
 }
 
 proc ::hakdropsizer::runprediction::number {value} {
@@ -56,6 +59,7 @@ proc ::hakdropsizer::runprediction::cell_line {kit name role pins} {
 # about ten times the CPU a point, and gave the same current to 1e-9 at
 # 1.49 V at tt.
 proc ::hakdropsizer::runprediction::map_deck {spec kit header netlist code} {
+    variable map_solver
     variable map_half_range
     variable map_step
     variable map_flat
@@ -84,7 +88,7 @@ proc ::hakdropsizer::runprediction::map_deck {spec kit header netlist code} {
     set body [join [list {*}[::hakdropsizer::regulation::cell_includes $spec $kit $netlist] \
         "VIN vin 0 {vdd}" "VCCD vccd 0 {vdd}" "VSS vss 0 0" "VREF vref 0 [number $vref]" "VCLK clk 0 0" "VRST rst_n 0 {vdd}" \
         "VOUT vout 0 pwl([join $points { }])" "x1 vin vccd vss vref vout clk rst_n dldo" \
-        ".option [::hakdropsizer::regulation::options]" \
+        ".option [::hakdropsizer::regulation::options $map_solver]" \
         [::hakdropsizer::regulation::register_conditions $spec $kit $on 1 {} x1 .ic]] \n]
     set control [list [::hakdropsizer::regulation::save_line $spec {i(VOUT)}] \
         "tran [number [expr {$map_edge / 10}]] [number $stop] 0 [number $map_flat]" \

@@ -68,7 +68,10 @@ proc ::hakdropsizer::startup::schedule {spec climb} {
         stop [expr {($reset_periods + $allowed + $settle_periods + $window_periods) * $period}]
 }
 
-proc ::hakdropsizer::startup::control {spec schedule vdd} {
+# Control lines and the figures that they print. Given the kit, the run
+# also writes the register's code (codes.txt), which a solver trial compares
+# period by period.
+proc ::hakdropsizer::startup::control {spec schedule vdd {kit {}}} {
     set number ::hakdropsizer::regulation::number
     dict with schedule {}
     set lines [list [::hakdropsizer::regulation::save_line $spec {}] \
@@ -87,6 +90,9 @@ proc ::hakdropsizer::startup::control {spec schedule vdd} {
         lappend lines [expr {$bit == 0 ? "let code = $term" : "let code = code + $term"}]
     }
     lappend lines "print [join $wanted { }]" "wrdata waveform.txt v(vout) code"
+    if {$kit ne ""} {
+        lappend lines {*}[::hakdropsizer::regulation::code_lines $spec $kit]
+    }
     list $lines $wanted
 }
 
@@ -176,7 +182,7 @@ proc ::hakdropsizer::startup::figures {spec measured waveform schedule vdd} {
 # whole run from power-up through the climb and the window. A register
 # that did not reset gives only gates_off, and the climb is not run,
 # because its figures would not describe a start from reset.
-proc ::hakdropsizer::startup::run {spec kit corner load header netlist vdd {name startup}} {
+proc ::hakdropsizer::startup::run {spec kit corner load header netlist vdd {name startup} {solver default}} {
     set build [::hakdropsizer::target::build_dir $spec]
     set climb [predicted_climb $spec $corner $load]
     set schedule [schedule $spec $climb]
@@ -184,11 +190,11 @@ proc ::hakdropsizer::startup::run {spec kit corner load header netlist vdd {name
     set parameters [list iload [$number $load] trelease [$number [dict get $schedule release]] \
         nsigma [$number [::hakdropsizer::regulation::noise_sigma $spec]]]
     set body [join [list {*}[::hakdropsizer::regulation::cell_includes $spec $kit $netlist] \
-        [::hakdropsizer::benches::body [file join $build startup.spice]] ".option [::hakdropsizer::regulation::options]" \
+        [::hakdropsizer::benches::body [file join $build startup.spice]] ".option [::hakdropsizer::regulation::options $solver]" \
         [::hakdropsizer::regulation::register_conditions $spec $kit [mixed_code $spec] 1 0]] \n]
     set cpu 0.0
     foreach {part part_schedule} [list reset [dict replace $schedule stop [dict get $schedule release]] whole $schedule] {
-        lassign [control $spec $part_schedule $vdd] lines wanted
+        lassign [control $spec $part_schedule $vdd [expr {$part eq "whole" ? $kit : ""}]] lines wanted
         set deck [::hakdropsizer::benches::deck "start-up at $corner, [$number $load] A, $part" $header $netlist $body $parameters $lines]
         set outcome [::hakdropsizer::ngspice::run $name-$part $deck $wanted]
         set cpu [expr {$cpu + [dict get $outcome cpu_s]}]
@@ -208,10 +214,11 @@ proc ::hakdropsizer::startup::run {spec kit corner load header netlist vdd {name
 
 # signoff's command bench at SIGNOFF_CORNER and SIGNOFF_ILOAD
 proc ::hakdropsizer::startup::command {args} {
+    lassign [::hakdropsizer::regulation::solver_option startup $args] solver args
     ::hakdropsizer::regulation::signoff_environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_ILOAD SIGNOFF_VDD}
     lassign [::hakdropsizer::target::load {*}$args] spec kit
     set result [run $spec $kit $::env(SIGNOFF_CORNER) $::env(SIGNOFF_ILOAD) [file normalize $::env(SIGNOFF_HEADER)] \
-        [file normalize $::env(SIGNOFF_NETLIST)] $::env(SIGNOFF_VDD)]
+        [file normalize $::env(SIGNOFF_NETLIST)] $::env(SIGNOFF_VDD) startup $solver]
     puts "predicted climb [dict get $result predicted_climb] periods; CPU [format %.1f [dict get $result cpu_s]] s"
     if {[dict get $result reset_only]} {
         puts "the register did not reset: [dict get $result figures gates_off] of [dict get $spec switch units] gates held off; the climb was not run, so the other figures are missing"

@@ -1,6 +1,6 @@
 # hakdropsizer
 
-hakdropsizer sizes a comparator-based digital LDO for an SRAM supply domain and writes its views. It is a Tcl tool run under tclsh. It drives ngspice in batch for characterisation, writes xschem schematics, symbols and testbenches, and writes the Magic Tcl that draws the layout. The first target is the sky130 regulator (VIN 1.8 V, VREF 1.5 V, 10 MHz clock, 100 pF MIM output capacitor). Its first cell, the StrongARM comparator `dldo_comparator`, is sized, drawn, laid out and signed off today. The unit switch is sized and the loop predictor gives the regulator's ripple and mean error per corner and load. The whole regulator `dldo` (comparator, the 64-bit controller `dldo_controller` on `sky130_fd_sc_hd` with its rows clocked only where the code's edge is, the switch row `dldo_switches` of 64 unit switches and the MIM capacitor array `dldo_capacitor`) is laid out whole: the controller and the switch row under the capacitor's plates, the comparator in the place that the array's last row leaves empty. Each cell is signed off in DRC, LVS and extraction. The build also writes our own extraction of the whole block, which carries Magic's resistance on `vin`, `vout` and the controller's row-spanning nets and the capacitance of every net. The whole-block benches run with 1 Tohm from every node to ground (ngspice's `rshunt`), without which every regulation run on our extraction stopped at a clock edge. On our extraction those benches cost 1.1 to 1.9 times their CPU on the schematic and would end past the CI hour, so CI judges the regulation, dropout, start-up and register-timing rows on the whole block's schematic, and the sign-off on our extraction runs outside CI (below). The switch row's extracted wiring resistance goes back into the unit sizing.
+hakdropsizer sizes a comparator-based digital LDO for an SRAM supply domain and writes its views. It is a Tcl tool run under tclsh. It drives ngspice in batch for characterisation, writes xschem schematics, symbols and testbenches, and writes the Magic Tcl that draws the layout. The first target is the sky130 regulator (VIN 1.8 V, VREF 1.5 V, 10 MHz clock, 100 pF MIM output capacitor). Its first cell, the StrongARM comparator `dldo_comparator`, is sized, drawn, laid out and signed off today. The unit switch is sized and the loop predictor gives the regulator's ripple and mean error per corner and load. The whole regulator `dldo` (comparator, the 64-bit controller `dldo_controller` on `sky130_fd_sc_hd` with its rows clocked only where the code's edge is, the switch row `dldo_switches` of 64 unit switches and the MIM capacitor array `dldo_capacitor`) is laid out whole: the controller and the switch row under the capacitor's plates, the comparator in the place that the array's last row leaves empty. Each cell is signed off in DRC, LVS and extraction. The build also writes our own extraction of the whole block, which carries Magic's resistance on `vin`, `vout` and the controller's row-spanning nets and the capacitance of every net. The whole-block benches run with 1 Tohm from every node to ground (ngspice's `rshunt`), without which every regulation run on our extraction stopped at a clock edge, and all but the register-timing bench with ngspice's `bypass`, which kept every code the same period by period in its trials. Every CI run judges the whole regulator on its layout: DRC, LVS and extraction of `dldo`, and every row on our extraction at the five corners. The switch row's extracted wiring resistance goes back into the unit sizing.
 
 ## Set-up
 
@@ -15,7 +15,7 @@ hakdropsizer sizes a comparator-based digital LDO for an SRAM supply domain and 
 
 The project needs tclsh 8.6 with tcllib, ngspice 45, xschem 3.4, Magic 8.3, Netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. `.ci/run` installs the Debian packages that are missing.
 
-`signoff run signoff/dldo_sky130.toml` judges the design: DRC, LVS and extraction of each cell, and our benches on the extracted netlists over corners and mismatch. Its last line is the verdict. Only a last line `SIGNOFF PASS` is signed off. With `-D dldo_layout=build/dldo_sky130/dldo.gds -D dldo_extracted=build/dldo_sky130/dldo_extracted.spice` it judges the whole regulator on its layout and our extraction in place of its schematic (4,542 s of wall time on 8 cores on 2026-12-24, outside CI). `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell and fault of the specification that is not built or not met yet.
+`signoff run signoff/dldo_sky130.toml` judges the design: DRC, LVS and extraction of each cell, and our benches on the extracted netlists over corners and mismatch. Its last line is the verdict. Only a last line `SIGNOFF PASS` is signed off. It judges the whole regulator on its layout and our extraction (`dldo_layout` and `dldo_extracted` in its `[vars]`). `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell and fault of the specification that is not built or not met yet.
 
 ## Commands
 
@@ -33,11 +33,11 @@ The project needs tclsh 8.6 with tcllib, ngspice 45, xschem 3.4, Magic 8.3, Netg
 | `bin/hakdropsizer wiring [SPEC]` | Magic's resistance extraction of the switch row, its network solved with each unit as a current source; writes the resistance per unit at the source and at the drain, with the hand figure beside them, to `sky130/dldo_switches_wiring.tcl`, which `size` reads in place of the target's estimate. The build must leave that committed file unchanged |
 | `bin/hakdropsizer centroid [SPEC]` | the centroid check of the input quad on Magic's flat extraction |
 | `bin/hakdropsizer bench comparator_noise` | the noise bench, run by `signoff` as a command bench |
-| `bin/hakdropsizer bench regulation [--stretch CORNERS] [--solver NAME] [--bubble BITS] [--entry NAME]` | the regulation bench of the whole regulator, run by `signoff` as a command bench at each corner and load (reads `SIGNOFF_CORNER` and `SIGNOFF_ILOAD`); the load and VIN steps of the stretch rows are appended at tt, or at the corners given (a comma list, or `all`, or `none`); the solver is one of the bench's list (`shunt`, the default, `plain`, `bypass`, `sparse`, and the trials `shunt_bypass`, `shunt_reltol`, `shunt_trtol`); the bits of BITS (a comma list, or `none`) start off below the predicted code; `--entry reset`, `light` or `heavy` starts from that entry state of the predictor and settles over its 80 periods before the window, in place of the saved worst start. Every run writes the register's code at each period's start to `codes.txt` and prints the unit counts; its post step runs the loop predictor on the run's own map, capacitance, update delay, noise, trip point, kickback and start state, prints the predicted code at each period start beside the run's, and prints the predicted ripple, mean error and lowest VOUT and, at 0.5 mA, `prediction_error_pct` (the Regulator notes, "The predictor on the run's own inputs"). In `signoff sim`, `-D stretch=all`, `-D solver=NAME`, `-D bubble=BITS` and `-D entry=NAME` set the four |
+| `bin/hakdropsizer bench regulation [--stretch CORNERS] [--solver NAME] [--bubble BITS] [--entry NAME]` | the regulation bench of the whole regulator, run by `signoff` as a command bench at each corner and load (reads `SIGNOFF_CORNER` and `SIGNOFF_ILOAD`); the load and VIN steps of the stretch rows are appended at tt, or at the corners given (a comma list, or `all`, or `none`); the solver is one of the bench's list (`shunt_bypass`, the default, `shunt`, `plain`, `bypass`, `sparse`, and the trials `shunt_reltol`, `shunt_trtol`); the bits of BITS (a comma list, or `none`) start off below the predicted code; `--entry reset`, `light` or `heavy` starts from that entry state of the predictor and settles over its 80 periods before the window, in place of the saved worst start. Every run writes the register's code at each period's start to `codes.txt` and prints the unit counts; its post step runs the loop predictor on the run's own map, capacitance, update delay, noise, trip point, kickback and start state, prints the predicted code at each period start beside the run's, and prints the predicted ripple, mean error and lowest VOUT and, at 0.5 mA, `prediction_error_pct` (the Regulator notes, "The predictor on the run's own inputs"). In `signoff sim`, `-D stretch=all`, `-D solver=NAME`, `-D bubble=BITS` and `-D entry=NAME` set the four |
 | `bin/hakdropsizer compare-codes RUN RUN [SPEC]` | two regulation runs' codes compared bit by bit at the start of each period (RUN: a run folder, or the `--out` folder of one `signoff sim` run); exits 1 where they part, naming the first period |
-| `bin/hakdropsizer bench dropout` | every switch on and the load ramped: the load at which VOUT falls to its limit, against the sizing table's figure (reads `SIGNOFF_CORNER`) |
-| `bin/hakdropsizer bench startup` | power-up with `rst_n` low from a mixed code, then the climb and the mean VOUT after it (reads `SIGNOFF_CORNER` and `SIGNOFF_ILOAD`) |
-| `bin/hakdropsizer bench register_timing` | the register's setup margin and its gated rows: the pair code turning down, in which two rows must hold, and a step up and two down at each row boundary, every bit checked after each step (reads `SIGNOFF_CORNER`) |
+| `bin/hakdropsizer bench dropout [--solver NAME]` | every switch on and the load ramped: the load at which VOUT falls to its limit, against the sizing table's figure (reads `SIGNOFF_CORNER`) |
+| `bin/hakdropsizer bench startup [--solver NAME]` | power-up with `rst_n` low from a mixed code, then the climb and the mean VOUT after it (reads `SIGNOFF_CORNER` and `SIGNOFF_ILOAD`); the climb's run writes the register's code at each period's start to `codes.txt`, which `compare-codes` reads |
+| `bin/hakdropsizer bench register_timing [--solver NAME]` | the register's setup margin and its gated rows: the pair code turning down, in which two rows must hold, and a step up and two down at each row boundary, every bit checked after each step, the four cases of a corner in one deck (reads `SIGNOFF_CORNER`; `shunt` by default) |
 
 A target (`specs/*.tcl`) is a Tcl dict. Without one the tool takes `specs/dldo_sky130.tcl`. Kit tables are in `kits/`.
 
