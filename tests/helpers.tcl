@@ -40,3 +40,30 @@ proc ::testing::scratch {name} {
 proc ::testing::off {a b} {
     expr {abs($a - $b) / abs($b)}
 }
+
+# A script run with the pool starting each distinct job once: jobs of the
+# same deck, figures and options take the outcome of the first of them.
+# This holds only for decks that give the same figures at every start (a
+# fixed seed, trrandom and no trnoise), and the later jobs leave no folder.
+proc ::testing::once_per_deck {script} {
+    rename ::hakdropsizer::ngspice::pool ::hakdropsizer::ngspice::pool_of_every_job
+    proc ::hakdropsizer::ngspice::pool {jobs} {
+        set distinct {}
+        set places {}
+        foreach job $jobs {
+            set key [lrange $job 1 end]
+            if {![dict exists $places $key]} {
+                dict set places $key [llength $distinct]
+                lappend distinct $job
+            }
+        }
+        set outcomes [pool_of_every_job $distinct]
+        lmap job $jobs {lindex $outcomes [dict get $places [lrange $job 1 end]]}
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        rename ::hakdropsizer::ngspice::pool {}
+        rename ::hakdropsizer::ngspice::pool_of_every_job ::hakdropsizer::ngspice::pool
+    }
+}

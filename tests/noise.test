@@ -24,7 +24,10 @@ set base [dict create header $header netlist [file join $build dldo_comparator.s
 set cases [list [dict replace $base prefix noise-clean] [dict replace $base prefix noise-half step_scale 0.5] \
     [dict replace $base prefix noise-paired cycles 1000] [dict replace $base prefix noise-plus cycles 1000 vos 1e-3] \
     [dict replace $base prefix noise-minus cycles 1000 vos -1e-3] [dict replace $base prefix noise-double cycles 1000 noise_scale 2.0]]
-lassign [::hakdropsizer::benches::noise_figures $cases] clean half paired plus minus double
+# The clean, halving, paired and doubling cases share the decks of their
+# trip point and integration time, and every case but the halving one the
+# deck of its static case, so each such deck starts once.
+lassign [::testing::once_per_deck {::hakdropsizer::benches::noise_figures $cases}] clean half paired plus minus double
 puts "noise emulation at tt: [join [lmap name {clean half paired plus minus double} {format {%s %.4f mV} $name [dict get [set $name] noise_mv]}] {, }]"
 
 test noise-shares "both decision shares of the clean case lie within 0.05 to 0.95" -body {

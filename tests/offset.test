@@ -15,10 +15,29 @@ proc trip {name header vos} {
     set deck [::hakdropsizer::benches::deck "offset bench" $header $::netlist $::body [list vos $vos] {}]
     list $name $deck offset_mv
 }
-set jobs [list [trip offset-plain $plain 0] [trip offset-plain-plus $plain 3e-3] [trip offset-plain-minus $plain -3e-3] \
-    [trip offset-sample $sample 0] [trip offset-sample-plus $sample 3e-3] [trip offset-sample-again $sample 0]]
-lassign [lmap outcome [::hakdropsizer::ngspice::pool $jobs] {dict get $outcome figures offset_mv}] \
-    plain plain_plus plain_minus drawn drawn_plus drawn_again
+
+# Several trip searches in one run, the series offset set by alter before
+# each as the search sets vd, so that the models are read once. The figures
+# equal those of a run for each search.
+proc trips {name header offsets} {
+    regsub {(?s)\.control.*\.endc} $::body {} plain_body
+    set control {}
+    set wanted {}
+    foreach {figure vos} $offsets {
+        lappend control "alter vos dc = $vos" {*}[::hakdropsizer::benches::trip_control $figure]
+        lappend wanted $figure
+    }
+    set deck [::hakdropsizer::benches::deck "offset bench, [llength $wanted] searches" $header $::netlist $plain_body {} $control]
+    list $name $deck $wanted
+}
+
+# the repeat stays a run of its own, since it checks the draw of a new start
+set jobs [list [trips offset-plain $plain {plain 0 plain_plus 3e-3 plain_minus -3e-3}] \
+    [trips offset-sample $sample {drawn 0 drawn_plus 3e-3}] [trip offset-sample-again $sample 0]]
+lassign [lmap outcome [::hakdropsizer::ngspice::pool $jobs] {dict get $outcome figures}] plain_figures sample_figures again_figures
+lassign [lmap name {plain plain_plus plain_minus} {dict get $plain_figures $name}] plain plain_plus plain_minus
+lassign [lmap name {drawn drawn_plus} {dict get $sample_figures $name}] drawn drawn_plus
+set drawn_again [dict get $again_figures offset_mv]
 puts [format "offset bench: plain %.4f mV (+3 mV planted: %.4f, -3 mV: %.4f); sample 5 %.4f mV (+3 mV planted: %.4f)" \
     $plain $plain_plus $plain_minus $drawn $drawn_plus]
 

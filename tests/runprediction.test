@@ -180,22 +180,26 @@ test capacitance-hand "the capacitance on VOUT from the map run against the MIM 
 } -result 1
 
 # The trip point's sense: the comparator decides down a little above it and
-# up a little below it, each from its own run at a fixed input
+# up a little below it, both at a fixed input in one run, set by alter as in
+# the trip search
 test trip-sense "the comparator decides down 50 uV above its trip point and up 50 uV below it" -body {
     set farad [dict get $mapped capacitance]
     set tripped [::hakdropsizer::runprediction::trip $spec $kit $header $netlist $farad runprediction-trip]
     set trip [dict get $tripped trip]
     lassign [::hakdropsizer::runprediction::trip_deck $spec $kit $header $netlist $farad] deck
     set sample [expr {$::hakdropsizer::benches::period + [::hakdropsizer::benches::sample_offset]}]
-    set decisions {}
-    foreach above {50e-6 -50e-6} {
+    set control {}
+    set wanted {}
+    foreach above {50e-6 -50e-6} side {above below} {
         set vd [expr {-($trip + $above)}]
-        set control [list "alter vd dc = $vd" "tran 10p [expr {2 * $::hakdropsizer::benches::period}] 0 50p" \
-            "meas tran side_p find v(outp) at=$sample" "meas tran side_n find v(outn) at=$sample" "let down = side_n - side_p" "print down"]
-        regsub {(?s)\.control.*\.endc} $deck [join [list .control {*}$control .endc] \n] fixed
-        set name runprediction-trip[expr {$above > 0 ? "-above" : "-below"}]
-        lappend decisions [expr {[dict get [::hakdropsizer::ngspice::run $name $fixed down] figures down] > 0 ? "down" : "up"}]
+        lappend control "alter vd dc = $vd" "tran 10p [expr {2 * $::hakdropsizer::benches::period}] 0 50p" \
+            "meas tran side_p find v(outp) at=$sample" "meas tran side_n find v(outn) at=$sample" \
+            "let down_$side = side_n - side_p" "print down_$side" "destroy all"
+        lappend wanted down_$side
     }
+    regsub {(?s)\.control.*\.endc} $deck [join [list .control {*}$control .endc] \n] fixed
+    set figures [dict get [::hakdropsizer::ngspice::run runprediction-trip-sides $fixed $wanted] figures]
+    set decisions [lmap name $wanted {expr {[dict get $figures $name] > 0 ? "down" : "up"}}]
     puts [format "  trip point at tt on the schematic: %+.4f mV (%s)" [expr {$trip * 1e3}] [dict get $tripped origin]]
     list [expr {abs($trip) < 2e-3}] $decisions
 } -result {1 {down up}}
