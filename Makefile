@@ -61,7 +61,9 @@ SIGNOFF_JOBS := $(shell n=$$(( $(RUNS_IN_MEMORY) - $(TEST_RUNS) )); [ $$n -gt $(
 # All that CI runs: the reference run, the build (whose committed views must
 # come out unchanged), then our tests beside the sign-off, and the open
 # items. Each part's CPU and wall time and share of the cores are printed,
-# the CPU in seconds and in reference runs. The tests run two files at a
+# the CPU in seconds and in reference runs, then the sign-off's stretches
+# from its folders' file times and CI's wall time scaled to the slowest
+# recorded reference runs. The tests run two files at a
 # time with one ngspice run each, at a lower priority, so that they take
 # the cores that the sign-off leaves idle (its last benches run one or a
 # few at a time) without slowing its runs; their output is printed whole
@@ -82,6 +84,8 @@ test:
 	[ "$$(cat build/tests.status 2>/dev/null)" = 0 ] || { echo "the tests failed or did not end"; status=1; }; \
 	exit $$status
 	@tests/cost --total
+	@echo "Stretches of the sign-off and the estimates at slower reference runs:"
+	@$(TOOL) run-times $(SPEC)
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 

@@ -5,8 +5,10 @@ The review of the plan found twelve faults (R1 to R12), and a second reading
 of the plan and the specification added six cases (S1 to S6), whose
 severities are our own reading. The review of the regulator's schematic
 found a model defect under the delay chain (M1), the review of the
-revised plan five more faults (T1 to T5), and the review of the extraction
-and budget revision five more (U1 to U5); U6 is a finding of our own study. This table holds, for each
+revised plan five more faults (T1 to T5), the review of the extraction
+and budget revision five more (U1 to U5), and the review of the
+layout-in-CI revision five more (V1 to V5); U6 is a finding of our own
+study. This table holds, for each
 finding, the failing case, its severity, the fix we build or the reason for
 none, and the test or run that covers it. Where the covering part does
 not exist yet, the step of the plan that adds it is named, and the item
@@ -500,8 +502,13 @@ stands in ``signoff/pending``.
        compare-codes``): the codes were the same, every bit, over 37 period
        starts at ss -40 C and 0.1 mA and at ff -40 C and 0.5 mA, but at
        tt and 1 mA bypass flipped the decision of period 14 and the mean
-       error moved from 1.33 to 0.82 mV. No bench uses ``bypass``; the trial
-       is to be repeated on the extracted netlist. ``tests/regulation.test``
+       error moved from 1.33 to 0.82 mV. Repeated on our extraction with
+       the shunts, ``bypass`` kept every code at the three points and, in
+       the start-up run, at all 105 period starts, so the regulation,
+       dropout and start-up benches take it; the register-timing bench
+       does not, because it moved the setup margin by 56 ps at ss -40 C
+       (the Run times notes, "Solver trials on the extraction").
+       ``tests/regulation.test``
        (codes-read, codes-bad, codes-compare, codes-report, codes-sense)
        covers the code's reading and comparison.
    * - U1
@@ -521,12 +528,14 @@ stands in ``signoff/pending``.
        levers (one pool, fewer starts, solver settings judged by the codes,
        a lighter start-up climb, the gated SG13G2 register) are tried one
        by one.
-     - Not yet: the levers are the next step of the plan. The Run times
-       notes give the cost of the extracted regulator: in the sign-off run
-       on our extraction outside CI (2026-12-24) the four whole-block
-       benches took 15,933 s of CPU, 4,295 reference runs of 3.71 s, and
-       the run 4,542 s of wall time on 8 cores, so CI judges ``dldo`` on
-       its schematic until the levers land.
+     - In part. The levers of the plan's first and third items are built
+       (the start-up run with ``bypass``, the half-width fault on the ss
+       corners, the register-timing cases in one deck, fewer starts in
+       three test files), and CI judges ``dldo`` on its layout:
+       ``.ci/run`` of 8e1a033 took 3,309 s of wall time and 21,150 s of
+       CPU for sky130 (the Run times notes, "The CI hour on the layout").
+       SG13G2 and the timer are not built, so ``hakdropsizer:ci:hour``
+       stands in ``signoff/pending``.
    * - U3
      - The own extraction had no completed second opinion: signoff's "rc"
        of the whole top cell stopped with "timestep too small" inside a row's
@@ -563,9 +572,10 @@ stands in ``signoff/pending``.
        1.50 ns at ff -40 C to 2.06 ns at ss 125 C; ``half_unit_width``
        was caught by max_load, and ``set_b_tied_high`` gave no value there
        until its patch kept ``rst_n`` in every row (the Run times notes).
-       CI judges ``dldo`` on
-       its schematic, because the extracted benches would end the CI hour
-       (U2). ``tests/extraction.test`` holds the extraction's capacitance
+       Since 8e1a033 every CI run judges ``dldo`` this way; in its CI run
+       every row was met but the register-timing rows, whose runs gave no
+       value (U2's notes), and both faults were caught.
+       ``tests/extraction.test`` holds the extraction's capacitance
        against signoff's "c" (ratio 1.02) and its resistances against
        hand figures (two listed misses). The second opinion stands in
        ``signoff/pending`` as
@@ -577,12 +587,17 @@ stands in ``signoff/pending``.
      - blocks a requirement
      - The plan budgets the longest chain beside the total; one pool and a
        lighter start-up climb are the levers.
-     - In part: CI prints each part's wall time, and the tests share one
-       memory-bounded pool with the sign-off. The lighter climb was tried
+     - CI prints each part's wall time and ``hakdropsizer run-times`` the
+       start-up run's start and end against the bench runs, and the tests
+       share one memory-bounded pool with the sign-off. With ``bypass``
+       the start-up run took 2,187 s in ``.ci/run`` of 8e1a033 and ended
+       590 s before the last bench run, so it was not the critical path;
+       ``signoff`` started it 46 s after the first wave, not first. The
+       lighter climb was tried
        and rejected: at 0.5 mA the start-up run climbed 25 periods in 875 s
        of CPU against 48 periods in 1,306 s at 1 mA, but its lowest VOUT
        (-0.049 mV) is not the climb's worst (-0.066 mV at 1 mA; the Run
-       times notes, "The CI hour").
+       times notes, "The CI hour on the schematic").
    * - U5
      - The timer's column benches read the VOUT waveforms of the sky130
        regulation runs, so started beside them they fail on a fresh machine.
@@ -617,3 +632,79 @@ stands in ``signoff/pending``.
        trip-bounds and trip-bounds-bad. The figures are in the Regulator
        notes, "The predictor on the run's own inputs"; the item stands in
        ``signoff/pending`` under ``hakdropsizer:part:loop_predictor``.
+   * - V1
+     - The 120-minute guard turned CPU into wall time at 3.5 s a reference
+       run and 85% of the cores, while CI runs have seen up to 5.9 s a
+       reference run and used 53 to 57% of the cores; the sky130
+       configuration on our extraction, about 3,200 s on the quiet
+       machine, would take about 90 minutes at 5.9 s.
+     - blocks a requirement
+     - CI prints its wall time scaled to the slowest reference run of the
+       last three recorded CI runs (``tests/ci_runs``) and to 5.9 s, each
+       with the longest serial chain and where it stands against the hour,
+       90 minutes and 120 minutes, beside each part's share of the cores.
+       A configuration joins CI with its measured cost.
+     - ``hakdropsizer run-times`` at the end of ``make test``;
+       ``tests/runtimes.test`` (the limits and one second past each, the
+       slowest of the last three recorded runs in either order and an
+       older slower one left out, 3,000 s scaled from 3.40 to 5.9 s
+       against the hand figure, a made-up sign-off's stretches against
+       hand figures, and a missing or garbled record, cost file, spec
+       folder or start marker, which fail). On the folder of ``.ci/run`` of
+       8e1a033 (3,309 s of wall time with a reference run of 4.99 s) it
+       gives 2,513 s at 3.79 s and 3,912 s at 5.9 s, past the hour and
+       within 90 minutes, with a longest chain of 2,662 s (the Run times
+       notes, "The CI hour on the layout").
+   * - V2
+     - The locked file now holds the three start-up rows, which our
+       configuration also defined, so ``signoff validate`` stopped with
+       "the [[spec]] row 'startup_gates_off' needs a name of its own";
+       sixteen pending rows saying "not judged on the layout in CI" would
+       fail with nothing failing under them once the layout is the
+       default.
+     - blocks a requirement
+     - One commit (8e1a033) copies the lock, deletes our three start-up
+       rows, names the layout and our extraction by default, and drops
+       those pending rows.
+     - ``.ci/run`` of 8e1a033: the lock check passed and every pending
+       row had a failing item under it; the run failed only on the
+       register-timing bench's output (the Run times notes).
+   * - V3
+     - The benches set each flip-flop's storage nodes by the schematic's
+       names, which our extraction keeps and signoff's does not, so on
+       signoff's "rc" the register would start wherever the operating
+       point leaves it and the codes would differ from the first period.
+     - blocks a requirement
+     - The second opinion finds the storage nodes in signoff's netlist
+       through its LVS match and sets them as in ours, and compares codes
+       from the first period start at which both hold the same code.
+     - Not yet: the second-opinion step, which stands in
+       ``signoff/pending`` as
+       ``hakdropsizer:part:extraction_second_opinion``.
+   * - V4
+     - On our extraction at ss -40 C and 0.1 mA the run with KLU and the
+       1 pS shunts and the run with Sparse and no shunts parted at the
+       start of period 5 (3 against 5 units). Bypass was then judged
+       against shunted runs only, and a second opinion that takes the same
+       shunts cannot stop, so it can never show a stop's cause.
+     - blocks a requirement
+     - A Sparse run with the shunts at that point separates the shunts from
+       the solver, and the second opinion runs that point on signoff's
+       "rc" with Sparse and no shunts as well.
+     - Not yet: the second-opinion step
+       (``hakdropsizer:part:extraction_second_opinion``).
+   * - V5
+     - The regulation and start-up benches allowed 90 minutes a run, so a
+       netlist as slow as the earlier forms of our extraction would hold
+       sixteen runs to 90 minutes in two waves on eight slots and pass the
+       120 minutes with no verdict.
+     - blocks a requirement
+     - Each whole-block bench's time-out is its slowest measured run on
+       our extraction times 1.5, in wall time under CI's load: regulation
+       51 minutes (2,023 s at tt and 0.1 mA with the load step), start-up
+       55 (2,187 s), dropout 6 (238 s at ff 125 C) and register timing 12
+       (466 s at ff -40 C), from ``.ci/run`` of 8e1a033. A runaway start-up
+       run, started first, fails at about 56 minutes, and the last wave of
+       regulation runs, started by 18:00 in that run, within 90.
+     - ``signoff/dldo_sky130.toml``, whose comments give each measured
+       run.

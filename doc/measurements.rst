@@ -11,8 +11,9 @@ each part (the build with its sizing, each test file, ``signoff run``) and
 of the whole in seconds and in reference runs. CPU time is user plus
 system time of a command and its children.
 
-Every figure below comes from the 8-core machine that ran this project's
-sessions of 2026-12-21 and 2026-12-22, which is of the slower kind. There the
+Each figure below names its run and day. The figures of 2026-12-21 and
+2026-12-22 come from the 8-core machine of those days, which is of the
+slower kind. There the
 reference run took 4.8 to 6.6 s, depending on the load of its host, so a
 figure in reference runs from one run carries a spread of about 15%. In the
 CI run of 3e3f4fe it took 8.21 s at the start of ``make test`` and 5.45 s
@@ -20,8 +21,181 @@ in the cost test a few minutes later, so that run's figures in reference
 runs are given for both. The
 same sample read through ``.lib`` took 10 to 11 s.
 
-The CI hour
------------
+The CI hour on the layout
+-------------------------
+
+Since 8e1a033 every CI run judges ``dldo`` on its layout and our
+extraction. ``.ci/run`` of 8e1a033 in a clean clone with an empty HOME on
+this 8-core machine (2026-12-24, 17:18 to 18:13) took 3,309 s of wall time
+and 21,150 s of CPU, 4,238 reference runs of 4.99 s. Its reference run
+was slow because one of our test files ran beside it, and for 22 minutes
+of its sign-off two of our test runs shared the machine (the
+register-timing test before and after its change, below). It failed on
+one fault of ours, which the next commit mends: the register-timing runs
+on our extraction needed gmin stepping at the operating point after each
+reset, ngspice's note of it on stderr cut a printed line that was still in
+stdout's buffer, and four of the five corners gave "pairs_gate51_0 =
+-9.34Note:" where a number was due (the driver now runs ngspice with
+stdout line-buffered, ``tests/ngspice.test`` ngspice-note-between-lines).
+Their runs went to the end, so their time is in the figures. Every other
+row was met at the five corners, and the four faults were caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 24 24
+
+   * - Part
+     - CPU
+     - Wall time
+     - Share of 8 cores
+   * - reference run
+     - 5.1 s
+     - 5.1 s
+     - 12%
+   * - build (``make all``)
+     - 257 s, 52 reference runs
+     - 96 s
+     - 34%
+   * - test files, two at a time at a lower priority
+     - 1,610 s, 323 reference runs
+     - 2,908 s, beside the sign-off
+     - 7%
+   * - ``signoff run -j 8``
+     - 19,277 s, 3,863 reference runs
+     - 3,209 s
+     - 75%
+   * - whole ``make test``
+     - 21,150 s, 4,238 reference runs
+     - 3,309 s
+     - 80%
+
+The stretches of the sign-off, from ``hakdropsizer run-times`` on its
+folder (the command that ``make test`` now runs at its end):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Stretch
+     - Start and end
+     - Notes
+   * - extraction and LVS of the five cells
+     - 17:20:12 to 17:20:30
+     - pex 21 s, LVS 21 s in signoff's own count
+   * - DRC
+     - 17:20:16 to 17:21:18
+     - it held one of the eight slots while the first runs started
+   * - the 231 bench runs
+     - 17:20:32 to 18:07:38
+     - 2,826 s
+   * - start-up run
+     - 17:21:18 to 17:57:45
+     - 2,187 s of wall time, 1,900 s of CPU; 7 regulation runs started
+       before it, at 17:20:32, and it took the slot that DRC left
+   * - faults
+     - 18:07:40 to 18:13:37
+     - half_unit_width 357 s (its build and two dropout runs, 0.736 and
+       0.667 mA at ss -40 and 125 C), set_b_tied_high 100 s,
+       ff_unit_current 22 s, centroid_pair_moved 2 s
+
+``signoff`` did not start the start-up run first, although its rows now
+lead the locked file: it queued every run at 17:20:32 and started the
+regulation runs at ss -40 C, ss 125 C and tt in the first wave, beside
+DRC, and the start-up run 46 s later. It ended 590 s before the last
+bench run, so it was not the critical path. The longest serial chain (the
+build, the sign-off up to its first bench run, the start-up run and the
+longest fault) was 2,662 s.
+
+Estimates at slower machines, scaled by the reference run (``hakdropsizer
+run-times``; the longest chain beside each):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Reference run
+     - Wall time
+     - Longest chain
+   * - 4.99 s, as measured
+     - 3,309 s
+     - 2,662 s
+   * - 3.79 s, the slowest of the three CI runs before it (8e5bbfa)
+     - 2,513 s
+     - 2,022 s
+   * - 5.9 s, the slowest ever recorded
+     - 3,912 s, past the hour and within 90 minutes
+     - 3,147 s
+
+So the sky130 configuration on its layout fits the hour on this machine
+and fits 90 minutes at 5.9 s. The levers that brought it there, against
+the 4,238 s of the sign-off of the layout outside CI (the notes below):
+
+- The start-up run with ``bypass``: 1,755 s of CPU against 2,306 s in the
+  trial, 1,900 s in this run, and it started in the first wave.
+- The half-width fault on ``max_load_ss`` at the two ss corners: 357 s
+  for the fault with its build, where its five dropout runs on the
+  extraction had taken about 15 minutes one after another.
+- ``bypass`` in the regulation and dropout runs. Here it does not show:
+  the fifteen regulation runs' transients took 11,819 s of CPU (their post
+  steps 2,512 s more), against 11,221 s with the shunts alone in the
+  sign-off outside CI, and the dropout runs 1,046 s against 966 s. Both
+  runs had eight whole-block runs and test files beside them, and the CPU
+  of a run moves with what shares the memory bus; in the trials, run side
+  by side in pairs, bypass took 24 to 34% off each run.
+- The register-timing cases in one deck, and fewer starts in three test
+  files (below).
+
+The hour for the whole first release stays open: SG13G2 and the replica
+timer are not built, and the plan's estimate for the three configurations
+is about 80 minutes on 8 cores.
+
+Fewer starts in the test files
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each file's kit starts counted and its CPU measured one file at a time
+(2026-12-24, niced, beside the sign-off trials; the register-timing test
+beside CI run of 8e1a033). A start of a comparator deck costs only about
+0.3 s, so most of the test files' CPU is in their analyses; the
+whole-block start on the schematic costs about 15 s and on our extraction
+about 40 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 20 40
+
+   * - File
+     - Kit starts
+     - CPU
+     - What changed
+   * - ``register_timing.test``
+     - 12 to 3
+     - 834 to 690 s
+     - the bench's one deck a corner (tt, ss -40 C and the patched copy
+       at ff 125 C); every figure the same
+   * - ``noise.test``
+     - 27 to 17
+     - 501 to 486 s
+     - the trip, integration and static decks that its cases share start
+       once
+   * - ``offset.test``
+     - 8 to 5
+     - 17.0 to 16.5 s
+     - the three plain searches in one deck, the two sample searches in
+       another
+   * - ``runprediction.test``
+     - 5 to 4
+     - 42.1 to 35.4 s
+     - both decisions of the trip-sense test from one run; most of the
+       difference is the map run's own spread
+   * - the others
+     - unchanged
+     -
+     - each start is a case of its own: 40 seeded pairs, one device list
+       per corner and library, the two ways of reading the models, a run
+       that must fail
+
+The CI hour on the schematic
+----------------------------
 
 The plan's line (section "CI and budgets" of the plan, as revised): the
 whole ``make test``, three configurations with every fault, within 60
@@ -82,11 +256,10 @@ The levers, each tried as the plan orders:
        second configuration to share it; the start-up run's place is set
        by ``signoff``'s order of benches.
    * - fewer starts
-     - Not tried. The register-timing bench runs 20 decks (four cases at
-       five corners); each start of the whole block is mostly its
-       operating point with ``.ic``, which differs per case, so one deck
-       per corner would save the parsing and expansion (about 20 s a start
-       on the schematic), not the operating point.
+     - Taken since (the section above): the register-timing cases of a
+       corner in one deck, with each later case's ``.ic`` set by
+       ``alterparam`` and ``reset``, which repeats the operating point
+       but not the loading of the kit.
    * - solver tolerances
      - On our extraction at design review T5's three points (below):
        ``reltol`` 2e-3 and ``trtol`` 14 each changed the code, at period 1
@@ -135,10 +308,72 @@ side, compared with ``hakdropsizer compare-codes``:
      - parts at period 1 (49 against 47 units); mean error 0.200 mV
      - parts at period 1; mean error 0.199 mV
 
-By the plan's rule bypass may be taken on the extraction. The benches keep
-``shunt`` for now: CI judges the schematic, where ``bypass`` without the
-shunts flipped a decision at tt 1 mA ("Bypass trial" below), and the
-schematic trial with the shunts has not been run.
+By the plan's rule bypass may be taken on the extraction for the
+regulation runs. The other whole-block benches were tried the same way
+with ``signoff sim`` of the bench with ``-D solver=shunt`` and ``-D
+solver=shunt_bypass`` on our extraction (2026-12-24, working tree of
+2720aca with the lock copied, the layout named by default and the
+benches' ``--solver`` option, six runs side by side with one test file
+beside them). The start-up run's code was
+read from its ``codes.txt``, which the climb's run now writes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Bench and point
+     - shunt against shunt and bypass
+     - Taken
+   * - start-up, tt, 1 mA
+     - the same code, every bit, at all 105 period starts (a climb of 49
+       periods, then 47 to 49); 64 gates off in both; lowest VOUT -0.0642
+       and -0.0619 mV; mean error 2.734 and 2.735 mV; 2,306 and 1,755 s
+     - yes
+   * - dropout, ss 125 C
+     - every unit on throughout; maximum load 1.2897 mA in both; 234 and
+       173 s
+     - yes
+   * - register timing, ss -40 C
+     - no bit wrong and no row clock wrong in either; setup margin 1.733
+       and 1.789 ns, direction to data 1.754 and 1.771 ns, ready to clock
+       4.581 and 4.591 ns, enable margin 97.384 and 97.437 ns; 550 and
+       409 s
+     - no
+
+The register-timing bench keeps ``shunt`` alone. Bypass kept every bit,
+but it moved the setup margin by 56 ps, more than the 20 ps within which
+the second opinion must bring two extractions together, and in the
+optimistic sense, so its figures would no longer say what the layout
+does. The bench cost about a sixth of the regulation runs' CPU in the
+sign-off on our extraction below (1,914 against 11,221 s), so what bypass
+would save there is small.
+
+The map run of the regulation bench's post step keeps ``shunt`` too,
+because bypass has not been tried on it and its currents feed the
+predictor, whose limit cycle can change mode with a 2% change of unit
+current.
+
+Fewer starts of the register-timing bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each start of the whole block on our extraction reads the kit and the
+netlist, expands it and finds the operating point with ``.ic``. The
+register-timing deck at ss -40 C run to 1 ps took 70.5 s of CPU; the same
+deck with its ``.ic`` as parameters and three more cases, each set by
+``alterparam`` and ``reset`` and run to 1 ps, took 162.4 s, so a reset
+and its operating point cost 31 s against 70.5 s for a start (2026-12-24,
+beside five other runs). The bench therefore runs a corner's four cases
+in one deck, one after another: the deck's ``.ic`` holds the first case's
+register state as parameters, and each later case sets its own before a
+reset. On the schematic at ss -40 C the four cases gave waveforms equal
+byte for byte to those of their own decks, and the corner cost 197.4 s
+against 231.3 s (the two side by side, 2026-12-24). On our extraction at
+ss -40 C (``signoff sim`` of the bench, with the driver's line-buffered
+output of the next commit) the one deck gave the four decks' figures to
+every printed digit (setup margin 1.7334 ns, direction to data 1.7537 ns,
+ready to clock 4.5814 ns, enable margin 97.384 ns, no bit wrong) in
+384.8 s of CPU against 549.6 s; at ff -40 C it gave a setup margin of
+1.499 ns in 430.8 s.
 
 Budget
 ------

@@ -867,7 +867,12 @@ Register-timing bench
 VOUT is held by a source at VREF's nominal level, and VREF lies 10 mV above
 or below it in each period (a PWL that changes at the start of the
 period), so every decision goes the way that the case asks. Each corner
-runs four cases, one ngspice start each:
+runs four cases one after another in one deck. The deck's ``.ic`` holds
+the register state as parameters, and each case after the first sets its
+own with ``alterparam`` before a ``reset``, which saves the loading of the
+kit and the netlist (about 40 s a case on our extraction). The bench
+runs with the shunts and without ``bypass`` (the Run times notes,
+"Solver trials on the extraction").
 
 .. list-table::
    :header-rows: 1

@@ -33,6 +33,32 @@ test ngspice-raw "a raw job returns its log and status unjudged, where a judged 
     list [lsort [dict keys $outcome]] [expr {[llength [::hakdropsizer::ngspice::errors [dict get $outcome log]]] > 0}]
 } -result {{cpu_s log status} 1}
 
+# Over 40 kB of printed figures, and a note on stderr between two prints,
+# where block buffering used to cut a line
+test ngspice-note-between-lines "a note on stderr between printed lines leaves every figure whole" -body {
+    set lines [list "* note between prints" "v1 a 0 1" "r1 a 0 1k" .control op]
+    set names {}
+    for {set k 0} {$k < 2000} {incr k} {
+        lappend lines "let value$k = $k.123456789"
+        lappend names value$k
+    }
+    for {set first 0} {$first < 2000} {incr first 100} {
+        if {$first == 1000} {
+            lappend lines "shell echo Note: written on stderr 1>&2"
+        }
+        lappend lines "print [join [lrange $names $first [expr {$first + 99}]] { }]"
+    }
+    lappend lines .endc .end
+    set figures [dict get [::hakdropsizer::ngspice::run driver-note [join $lines \n] $names] figures]
+    set wrong 0
+    dict for {name value} $figures {
+        if {abs($value - ([string range $name 5 end] + 0.123456789)) > 1e-6} {
+            incr wrong
+        }
+    }
+    list [dict size $figures] $wrong
+} -result {2000 0}
+
 test ngspice-missing-figure "a figure that was not printed fails and names the run folder" -body {
     ::testing::message {::hakdropsizer::ngspice::run driver-missing $divider {half quarter}}
 } -match glob -result "ngspice run */driver-missing printed no figure quarter"

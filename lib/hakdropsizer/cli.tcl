@@ -24,6 +24,9 @@ namespace eval ::hakdropsizer::cli {
                            two regulation runs' codes at the start of each period, bit by bit
                            (RUN: a run folder or a signoff sim output folder of one run)
   reference                the reference run of the cost accounting; writes build/reference_cpu_s
+  run-times [SPEC]         the stretches of the last signoff run (build/signoff/NAME) from its
+                           folders' file times, the longest serial chain, and the wall time of
+                           make test scaled to slower reference runs (build/costs, tests/ci_runs)
   views [SPEC]             write the xschem schematics, symbols and benches, and their netlists
   layout [--only comparator] [SPEC]
                            run the generated Magic scripts; writes the GDS of the comparator, the
@@ -112,6 +115,9 @@ proc ::hakdropsizer::cli::main {argv} {
             }
             wiring {
                 puts [::hakdropsizer::wiring::command {*}[::hakdropsizer::target::load {*}$argv]]
+            }
+            run-times {
+                puts [::hakdropsizer::runtimes::command {*}$argv]
             }
             reference {
                 set outcome [::hakdropsizer::benches::reference]

@@ -193,10 +193,13 @@ proc ::hakdropsizer::ngspice::pool {jobs} {
 
 # The shell stays until ngspice ends and then prints its exit status, so
 # the pipe closes only when the run is over
+# ngspice's output is line-buffered: buffered in blocks, a printed line
+# could be cut by a note on stderr, such as the gmin stepping of an
+# operating point after a reset, and its figure read as text.
 proc ::hakdropsizer::ngspice::start {index folder wanted} {
     variable running
     variable output
-    set command [list sh -c "OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=. ngspice -b deck.sp > run.log 2>&1; status=\$?; times > cpu.txt; echo status=\$status"]
+    set command [list sh -c "OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=. stdbuf -oL ngspice -b deck.sp > run.log 2>&1; status=\$?; times > cpu.txt; echo status=\$status"]
     set here [pwd]
     cd $folder
     try {
