@@ -7,8 +7,8 @@ severities are our own reading. The review of the regulator's schematic
 found a model defect under the delay chain (M1), the review of the
 revised plan five more faults (T1 to T5), the review of the extraction
 and budget revision five more (U1 to U5), and the review of the
-layout-in-CI revision five more (V1 to V5); U6 is a finding of our own
-study. This table holds, for each
+layout-in-CI revision five more (V1 to V5); U6 and U7 are findings of
+our own study. This table holds, for each
 finding, the failing case, its severity, the fix we build or the reason for
 none, and the test or run that covers it. Where the covering part does
 not exist yet, the step of the plan that adds it is named, and the item
@@ -532,10 +532,10 @@ stands in ``signoff/pending``.
        (the start-up run with ``bypass``, the half-width fault on the ss
        corners, the register-timing cases in one deck, fewer starts in
        three test files), and CI judges ``dldo`` on its layout:
-       ``.ci/run`` of 8e1a033 took 3,309 s of wall time and 21,150 s of
-       CPU for sky130 (the Run times notes, "The CI hour on the layout").
-       SG13G2 and the timer are not built, so ``hakdropsizer:ci:hour``
-       stands in ``signoff/pending``.
+       ``.ci/run`` of e9210f1 took 3,247 s of wall time and 22,043 s of
+       CPU for sky130 and ended with ``SIGNOFF PASS`` (the Run times notes,
+       "The CI hour on the layout"). SG13G2 and the timer are not built,
+       so ``hakdropsizer:ci:hour`` stands in ``signoff/pending``.
    * - U3
      - The own extraction had no completed second opinion: signoff's "rc"
        of the whole top cell stopped with "timestep too small" inside a row's
@@ -572,9 +572,8 @@ stands in ``signoff/pending``.
        1.50 ns at ff -40 C to 2.06 ns at ss 125 C; ``half_unit_width``
        was caught by max_load, and ``set_b_tied_high`` gave no value there
        until its patch kept ``rst_n`` in every row (the Run times notes).
-       Since 8e1a033 every CI run judges ``dldo`` this way; in its CI run
-       every row was met but the register-timing rows, whose runs gave no
-       value (U2's notes), and both faults were caught.
+       Since 8e1a033 every CI run judges ``dldo`` this way; in the CI run
+       of e9210f1 every row was met and both faults were caught.
        ``tests/extraction.test`` holds the extraction's capacitance
        against signoff's "c" (ratio 1.02) and its resistances against
        hand figures (two listed misses). The second opinion stands in
@@ -590,9 +589,9 @@ stands in ``signoff/pending``.
      - CI prints each part's wall time and ``hakdropsizer run-times`` the
        start-up run's start and end against the bench runs, and the tests
        share one memory-bounded pool with the sign-off. With ``bypass``
-       the start-up run took 2,187 s in ``.ci/run`` of 8e1a033 and ended
-       590 s before the last bench run, so it was not the critical path;
-       ``signoff`` started it 46 s after the first wave, not first. The
+       the start-up run took 2,048 s in ``.ci/run`` of e9210f1, started in
+       the first wave and ended 630 s before the last bench run (in that of
+       8e1a033 ``signoff`` started it 46 s after the first wave). The
        lighter climb was tried
        and rejected: at 0.5 mA the start-up run climbed 25 periods in 875 s
        of CPU against 48 periods in 1,306 s at 1 mA, but its lowest VOUT
@@ -632,6 +631,25 @@ stands in ``signoff/pending``.
        trip-bounds and trip-bounds-bad. The figures are in the Regulator
        notes, "The predictor on the run's own inputs"; the item stands in
        ``signoff/pending`` under ``hakdropsizer:part:loop_predictor``.
+   * - U7
+     - Our own finding, from the CI runs of 8e1a033 and e9210f1: our
+       extraction of the same layout is not the same text from build to
+       build. Magic's resistance extraction numbers the nodes of each
+       network (``xcontroller.clock2.t7`` in one build, ``.t3`` in the
+       next) and the elements in another order, with the same 2,066
+       resistors and 21,132 capacitors of the same total. The two runs'
+       figures part in the fourth digit (line regulation 33.09 and
+       33.06 mV/V, the start-up run's mean error 2.7352 and 2.7356 mV,
+       ripple at ff 125 C 22.859 and 22.861 mV), because the matrix is
+       ordered otherwise, while the code is the same, every bit, at every
+       period start of all fifteen regulation runs and the start-up run
+       (``hakdropsizer compare-codes`` on the two runs' folders).
+     - costs time (a figure cannot be compared between two builds to its
+       last digit)
+     - None yet: naming the nodes of each network by their place, so that
+       the extraction is the same text each build, is the fix to try.
+     - The comparison of the two CI runs above. A test that builds the
+       extraction twice and compares the two is not written.
    * - V1
      - The 120-minute guard turned CPU into wall time at 3.5 s a reference
        run and 85% of the cores, while CI runs have seen up to 5.9 s a
@@ -640,7 +658,8 @@ stands in ``signoff/pending``.
        machine, would take about 90 minutes at 5.9 s.
      - blocks a requirement
      - CI prints its wall time scaled to the slowest reference run of the
-       last three recorded CI runs (``tests/ci_runs``) and to 5.9 s, each
+       last three recorded CI runs (``tests/ci_runs``), to 5.9 s and to the
+       record's slowest where it is slower, each
        with the longest serial chain and where it stands against the hour,
        90 minutes and 120 minutes, beside each part's share of the cores.
        A configuration joins CI with its measured cost.
@@ -650,11 +669,11 @@ stands in ``signoff/pending``.
        older slower one left out, 3,000 s scaled from 3.40 to 5.9 s
        against the hand figure, a made-up sign-off's stretches against
        hand figures, and a missing or garbled record, cost file, spec
-       folder or start marker, which fail). On the folder of ``.ci/run`` of
-       8e1a033 (3,309 s of wall time with a reference run of 4.99 s) it
-       gives 2,513 s at 3.79 s and 3,912 s at 5.9 s, past the hour and
-       within 90 minutes, with a longest chain of 2,662 s (the Run times
-       notes, "The CI hour on the layout").
+       folder or start marker, which fail). ``.ci/run`` of e9210f1 printed
+       3,247 s of wall time at a reference run of 6.27 s, the slowest yet
+       recorded, and 3,055 s scaled to 5.9 s, both within the hour, with a
+       longest chain of 2,607 s (the Run times notes, "The CI hour on the
+       layout").
    * - V2
      - The locked file now holds the three start-up rows, which our
        configuration also defined, so ``signoff validate`` stopped with
@@ -666,9 +685,9 @@ stands in ``signoff/pending``.
      - One commit (8e1a033) copies the lock, deletes our three start-up
        rows, names the layout and our extraction by default, and drops
        those pending rows.
-     - ``.ci/run`` of 8e1a033: the lock check passed and every pending
-       row had a failing item under it; the run failed only on the
-       register-timing bench's output (the Run times notes).
+     - ``.ci/run`` of 8e1a033 passed the lock check, and failed only on
+       the register-timing bench's output (the Run times notes); that of
+       e9210f1 ended with ``SIGNOFF PASS``.
    * - V3
      - The benches set each flip-flop's storage nodes by the schematic's
        names, which our extraction keeps and signoff's does not, so on
@@ -700,11 +719,12 @@ stands in ``signoff/pending``.
        120 minutes with no verdict.
      - blocks a requirement
      - Each whole-block bench's time-out is its slowest measured run on
-       our extraction times 1.5, in wall time under CI's load: regulation
-       51 minutes (2,023 s at tt and 0.1 mA with the load step), start-up
-       55 (2,187 s), dropout 6 (238 s at ff 125 C) and register timing 12
-       (466 s at ff -40 C), from ``.ci/run`` of 8e1a033. A runaway start-up
-       run, started first, fails at about 56 minutes, and the last wave of
-       regulation runs, started by 18:00 in that run, within 90.
+       our extraction times 1.5, in wall time under CI's load, the slowest
+       of the CI runs of 8e1a033 and e9210f1: regulation 51 minutes (2,023
+       s at tt and 0.1 mA with the load step), start-up 55 (2,187 s),
+       dropout 7 (250 s at ff 125 C) and register timing 12 (466 s at ff
+       -40 C). A runaway start-up run, started in the first wave, fails at
+       about 56 minutes, and one of the last regulation runs, which started
+       by 19:27 in the CI run of e9210f1, about 79 minutes into it.
      - ``signoff/dldo_sky130.toml``, whose comments give each measured
        run.

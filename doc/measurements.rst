@@ -25,20 +25,13 @@ The CI hour on the layout
 -------------------------
 
 Since 8e1a033 every CI run judges ``dldo`` on its layout and our
-extraction. ``.ci/run`` of 8e1a033 in a clean clone with an empty HOME on
-this 8-core machine (2026-12-24, 17:18 to 18:13) took 3,309 s of wall time
-and 21,150 s of CPU, 4,238 reference runs of 4.99 s. Its reference run
-was slow because one of our test files ran beside it, and for 22 minutes
-of its sign-off two of our test runs shared the machine (the
-register-timing test before and after its change, below). It failed on
-one fault of ours, which the next commit mends: the register-timing runs
-on our extraction needed gmin stepping at the operating point after each
-reset, ngspice's note of it on stderr cut a printed line that was still in
-stdout's buffer, and four of the five corners gave "pairs_gate51_0 =
--9.34Note:" where a number was due (the driver now runs ngspice with
-stdout line-buffered, ``tests/ngspice.test`` ngspice-note-between-lines).
-Their runs went to the end, so their time is in the figures. Every other
-row was met at the five corners, and the four faults were caught.
+extraction. ``.ci/run`` of e9210f1 in a clean clone with an empty HOME on
+this 8-core machine, with nothing else running (2026-12-24, 18:58 to
+19:53), ended green with ``SIGNOFF PASS``: every row met on our
+extraction at the five corners and every fault of CI caught. It took
+3,247 s of wall time and 22,043 s of CPU, 3,516 reference runs of 6.27 s.
+That reference run is the slowest yet recorded, although the machine was
+quiet, so a figure in reference runs from one CI run carries its spread.
 
 .. list-table::
    :header-rows: 1
@@ -49,28 +42,28 @@ row was met at the five corners, and the four faults were caught.
      - Wall time
      - Share of 8 cores
    * - reference run
-     - 5.1 s
-     - 5.1 s
+     - 6.4 s
+     - 6.4 s
      - 12%
    * - build (``make all``)
-     - 257 s, 52 reference runs
-     - 96 s
-     - 34%
+     - 237 s, 38 reference runs
+     - 91 s
+     - 33%
    * - test files, two at a time at a lower priority
-     - 1,610 s, 323 reference runs
-     - 2,908 s, beside the sign-off
+     - 1,616 s, 258 reference runs
+     - 2,818 s, beside the sign-off
      - 7%
    * - ``signoff run -j 8``
-     - 19,277 s, 3,863 reference runs
-     - 3,209 s
-     - 75%
-   * - whole ``make test``
-     - 21,150 s, 4,238 reference runs
-     - 3,309 s
+     - 20,184 s, 3,219 reference runs
+     - 3,150 s
      - 80%
+   * - whole ``make test``
+     - 22,043 s, 3,516 reference runs
+     - 3,247 s
+     - 85%
 
-The stretches of the sign-off, from ``hakdropsizer run-times`` on its
-folder (the command that ``make test`` now runs at its end):
+The stretches of the sign-off, as ``hakdropsizer run-times`` printed them
+at the end of that run:
 
 .. list-table::
    :header-rows: 1
@@ -80,34 +73,33 @@ folder (the command that ``make test`` now runs at its end):
      - Start and end
      - Notes
    * - extraction and LVS of the five cells
-     - 17:20:12 to 17:20:30
-     - pex 21 s, LVS 21 s in signoff's own count
+     - 19:00:17 to 19:00:37
+     - pex 23 s, LVS 23 s in signoff's own count
    * - DRC
-     - 17:20:16 to 17:21:18
-     - it held one of the eight slots while the first runs started
+     - 19:00:21 to 19:01:23
+     - 67 s
    * - the 231 bench runs
-     - 17:20:32 to 18:07:38
-     - 2,826 s
+     - 19:00:39 to 19:45:17
+     - 2,678 s
    * - start-up run
-     - 17:21:18 to 17:57:45
-     - 2,187 s of wall time, 1,900 s of CPU; 7 regulation runs started
-       before it, at 17:20:32, and it took the slot that DRC left
+     - 19:00:39 to 19:34:47
+     - 2,048 s of wall time, 1,970 s of CPU; it started in the first wave,
+       with no bench run before it, and was the longest run
    * - faults
-     - 18:07:40 to 18:13:37
-     - half_unit_width 357 s (its build and two dropout runs, 0.736 and
-       0.667 mA at ss -40 and 125 C), set_b_tied_high 100 s,
-       ff_unit_current 22 s, centroid_pair_moved 2 s
+     - 19:45:19 to 19:52:44
+     - half_unit_width 445 s (its build and two dropout runs, which gave
+       the 1 mA row's figure below 1 mA at both ss corners),
+       set_b_tied_high 114 s, ff_unit_current 23 s, centroid_pair_moved
+       3 s
 
-``signoff`` did not start the start-up run first, although its rows now
-lead the locked file: it queued every run at 17:20:32 and started the
-regulation runs at ss -40 C, ss 125 C and tt in the first wave, beside
-DRC, and the start-up run 46 s later. It ended 590 s before the last
-bench run, so it was not the critical path. The longest serial chain (the
-build, the sign-off up to its first bench run, the start-up run and the
-longest fault) was 2,662 s.
+The longest serial chain (the build, the sign-off up to its first bench
+run, the longest bench run, here the start-up run, and the longest fault)
+was 2,607 s. The slowest runs of each whole-block bench: regulation 1,898
+s (tt, 0.1 mA, with the load step), dropout 250 s (ff 125 C), register
+timing 422 s (ff -40 C, its four cases in one deck).
 
-Estimates at slower machines, scaled by the reference run (``hakdropsizer
-run-times``; the longest chain beside each):
+Estimates at other machines, scaled by the reference run (``hakdropsizer
+run-times``, with the longest chain beside each):
 
 .. list-table::
    :header-rows: 1
@@ -116,29 +108,45 @@ run-times``; the longest chain beside each):
    * - Reference run
      - Wall time
      - Longest chain
-   * - 4.99 s, as measured
-     - 3,309 s
-     - 2,662 s
-   * - 3.79 s, the slowest of the three CI runs before it (8e5bbfa)
-     - 2,513 s
-     - 2,022 s
-   * - 5.9 s, the slowest ever recorded
-     - 3,912 s, past the hour and within 90 minutes
-     - 3,147 s
+   * - 6.27 s, as measured, the slowest of the last three CI runs and the
+       slowest ever recorded
+     - 3,247 s
+     - 2,607 s
+   * - 5.9 s, the slowest recorded before the record of CI runs
+     - 3,055 s
+     - 2,453 s
 
-So the sky130 configuration on its layout fits the hour on this machine
-and fits 90 minutes at 5.9 s. The levers that brought it there, against
-the 4,238 s of the sign-off of the layout outside CI (the notes below):
+The CI run of 8e1a033 before it (17:18 to 18:13, the same machine) took
+3,309 s of wall time and 21,150 s of CPU, 4,238 reference runs of 4.99 s,
+with two of our test runs beside its sign-off for 22 minutes. It failed
+on one fault of ours, mended in e9210f1: the register-timing runs on our
+extraction needed gmin stepping at the operating point after each reset,
+ngspice's note of it on stderr cut a printed line that was still in
+stdout's buffer, and four of the five corners gave "pairs_gate51_0 =
+-9.34Note:" where a number was due (the driver now runs ngspice with
+stdout line-buffered, ``tests/ngspice.test`` ngspice-note-between-lines).
+There ``signoff`` queued every run at once and started seven regulation
+runs beside DRC in the first wave, and the start-up run 46 s later, when
+DRC freed its slot; it ran 2,187 s and ended 590 s before the last bench
+run. In e9210f1 it started in the first wave. ``signoff`` takes the runs
+in an order of its own; the locked rows' order did not put the start-up
+run ahead of the others in either run.
+
+So the sky130 configuration on its layout fits the hour on this machine,
+also at the slowest reference run recorded. The levers that brought it
+there, against the 4,238 s of the sign-off of the layout outside CI (the
+notes below):
 
 - The start-up run with ``bypass``: 1,755 s of CPU against 2,306 s in the
-  trial, 1,900 s in this run, and it started in the first wave.
-- The half-width fault on ``max_load_ss`` at the two ss corners: 357 s
-  for the fault with its build, where its five dropout runs on the
+  trial, 1,900 and 1,970 s in the two CI runs.
+- The half-width fault on ``max_load_ss`` at the two ss corners: 357 and
+  445 s for the fault with its build, where its five dropout runs on the
   extraction had taken about 15 minutes one after another.
-- ``bypass`` in the regulation and dropout runs. Here it does not show:
-  the fifteen regulation runs' transients took 11,819 s of CPU (their post
-  steps 2,512 s more), against 11,221 s with the shunts alone in the
-  sign-off outside CI, and the dropout runs 1,046 s against 966 s. Both
+- ``bypass`` in the regulation and dropout runs. In CI it does not show:
+  the fifteen regulation runs' transients took 11,819 s of CPU in the CI
+  run of 8e1a033 (their post steps 2,512 s more), against 11,221 s with
+  the shunts alone in the sign-off outside CI, and the dropout runs
+  1,046 s against 966 s. Both
   runs had eight whole-block runs and test files beside them, and the CPU
   of a run moves with what shares the memory bus; in the trials, run side
   by side in pairs, bypass took 24 to 34% off each run.

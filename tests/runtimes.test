@@ -94,11 +94,23 @@ test runtimes-startup-missing "a sign-off without a start-up run, or with two, f
         [::testing::message {::hakdropsizer::runtimes::startup_place {{startup a 22 900} {startup b 22 900}}}]
 } -result {{the signoff run holds 0 start-up runs, not one} {the signoff run holds 2 start-up runs, not one}}
 
+test runtimes-longest-run "the run of the longest wall time, listed first or last" -body {
+    set runs {{regulation a 22 900} {startup b 60 1800} {regulation c 23 2000}}
+    list [::hakdropsizer::runtimes::longest_run $runs] [::hakdropsizer::runtimes::longest_run [lreverse $runs]] \
+        [::hakdropsizer::runtimes::longest_run [lrange $runs 0 1]]
+} -result {{regulation/c 1977} {regulation/c 1977} {startup/b 1740}}
+
 test runtimes-slowest-recent "the slowest reference run of the last three recorded, wherever it stands among them; an older slower one is left out" -body {
     set runs [::hakdropsizer::runtimes::read_history $history]
     set reversed [lreverse [lrange $runs 1 end]]
     list [::hakdropsizer::runtimes::slowest_recent $runs] [::hakdropsizer::runtimes::slowest_recent [list [lindex $runs 0] {*}$reversed]]
 } -result {{3.90 c} {3.90 c}}
+
+test runtimes-slowest-ever "the slowest reference run of the record where it is slower than 5.9 s, in either order, and 5.9 s where none is" -body {
+    set runs [::hakdropsizer::runtimes::read_history $history]
+    list [::hakdropsizer::runtimes::slowest_ever $runs] [::hakdropsizer::runtimes::slowest_ever [lreverse $runs]] \
+        [::hakdropsizer::runtimes::slowest_ever [lrange $runs 1 end]]
+} -result {{6.00 a} {6.00 a} {5.9 {before the record}}}
 
 test runtimes-history-bad "a missing record, a garbled line, a time that is not positive and fewer than three runs fail" -body {
     set folder [::testing::scratch runtimes-history-bad]
@@ -126,7 +138,7 @@ test runtimes-report "the report of a made-up sign-off against hand figures" -bo
     set root [signoff_tree runtimes-report]
     set costs [cost_files runtimes-report-costs]
     split [::hakdropsizer::runtimes::report $root $costs $history [expr {$base + 2280}]] \n
-} -result {{sign-off cells               17:00:02 to 17:00:15, 13 s} {sign-off drc                 17:00:05 to 17:01:10, 65 s} {bench runs (3)               17:00:22 to 17:30:00, 1778 s} {start-up run                 17:01:00 to 17:30:00, 1740 s; 2 bench runs started before it} {fault half_unit_width        17:30:10 to 17:36:40, 390 s} {fault set_b_tied_high        17:30:05 to 17:31:40, 95 s} {faults                       17:30:05 to 17:36:40, 395 s} {longest serial chain: 2252 s (the build 100, the sign-off to its first bench run 22, the start-up run 1740, the longest fault 390)} {make test: 2400 s of wall time with a reference run of 3.40 s, within the hour} {at a reference run of 3.90 s (the slowest of the last three recorded CI runs, c): 2753 s of wall time, within the hour; the chain 2583 s} {at a reference run of 5.90 s (the slowest ever recorded): 4165 s of wall time, past the hour; the chain 3908 s}}
+} -result {{sign-off cells               17:00:02 to 17:00:15, 13 s} {sign-off drc                 17:00:05 to 17:01:10, 65 s} {bench runs (3)               17:00:22 to 17:30:00, 1778 s} {start-up run                 17:01:00 to 17:30:00, 1740 s; 2 bench runs started before it} {fault half_unit_width        17:30:10 to 17:36:40, 390 s} {fault set_b_tied_high        17:30:05 to 17:31:40, 95 s} {faults                       17:30:05 to 17:36:40, 395 s} {longest serial chain: 2252 s (the build 100, the sign-off to its first bench run 22, the longest bench run 1740 (startup/tt_iload_0.001), the longest fault 390)} {make test: 2400 s of wall time with a reference run of 3.40 s, within the hour} {at a reference run of 3.90 s (the slowest of the last three recorded CI runs, c): 2753 s of wall time, within the hour; the chain 2583 s} {at a reference run of 5.90 s (the slowest recorded before the record of CI runs): 4165 s of wall time, past the hour; the chain 3908 s} {at a reference run of 6.00 s (the slowest ever recorded, a): 4235 s of wall time, past the hour; the chain 3974 s}}
 
 test runtimes-report-startup-first "with the start-up run first, no run started before it" -body {
     set root [signoff_tree runtimes-report-first {21 1800}]

@@ -192,10 +192,10 @@ proc ::hakdropsizer::ngspice::pool {jobs} {
 }
 
 # The shell stays until ngspice ends and then prints its exit status, so
-# the pipe closes only when the run is over
-# ngspice's output is line-buffered: buffered in blocks, a printed line
-# could be cut by a note on stderr, such as the gmin stepping of an
-# operating point after a reset, and its figure read as text.
+# the pipe closes only when the run is over. ngspice's stdout is
+# line-buffered, because in blocks a printed line could be cut by a note
+# on stderr, such as the gmin stepping of an operating point after a
+# reset, and its figure read as text.
 proc ::hakdropsizer::ngspice::start {index folder wanted} {
     variable running
     variable output

@@ -41,7 +41,7 @@ namespace eval ::hakdropsizer::regulation {
     # notes, "Solver trials on the extraction"): shunt with bypass, with
     # reltol 2e-3 in place of 1e-3 and with trtol 14 in place of 7.
     # shunt_bypass, the benches' choice now, kept every code at the three
-    # points of design review T5 and in the start-up run, and cost 25 to
+    # points of design review T5 and in the start-up run, and cost 24 to
     # 34% less CPU; reltol and trtol each changed a code.
     variable solvers {
         plain {method=gear klu abstol=1e-10}

@@ -6,7 +6,8 @@
 # A deck bench's folder holds no folder and is written as its run starts.
 # Either run ends when its last file is written.
 namespace eval ::hakdropsizer::runtimes {
-    # the slowest reference run ever recorded, on a loaded machine, in s
+    # the slowest reference run recorded before the record of CI runs, on
+    # a loaded machine, in s
     variable slowest_reference 5.9
     # CI's landing limit and the point at which its cost is a design fault, in s
     variable landing_limit 7200
@@ -120,34 +121,26 @@ proc ::hakdropsizer::runtimes::startup_place {runs} {
     dict create start $start end $end before $before first $first last $last count [llength $runs]
 }
 
-# The parts of make test from its cost file: a dict of label and {cpu wall}
-proc ::hakdropsizer::runtimes::read_costs {path} {
-    if {![file readable $path]} {
-        error "the cost file $path is missing"
-    }
-    set parts {}
-    set number 0
-    foreach line [split [::hakdropsizer::views::read_text $path] \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
+# The bench run of the longest wall time: {bench/run seconds}
+proc ::hakdropsizer::runtimes::longest_run {runs} {
+    set longest {}
+    foreach run $runs {
+        lassign $run bench name start end
+        if {![llength $longest] || $end - $start > [lindex $longest 1]} {
+            set longest [list $bench/$name [expr {$end - $start}]]
         }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 3 || ![string is double -strict [lindex $fields 1]] || ![string is double -strict [lindex $fields 2]]} {
-            error "line $number of the cost file $path is garbled: $line"
-        }
-        dict set parts [lindex $fields 0] [lrange $fields 1 2]
     }
-    return $parts
+    return $longest
 }
 
-# The recorded CI runs, oldest first: a list of dicts of commit, date,
-# reference (s), wall (s) and cpu (s)
-proc ::hakdropsizer::runtimes::read_history {path} {
+# The rows of a table file that a description names: each a list of its
+# fields, with count fields, of which the first text ones are words and
+# the rest numbers; blank lines and comments are skipped
+proc ::hakdropsizer::runtimes::read_rows {path what count words {positive 0}} {
     if {![file readable $path]} {
-        error "the record of CI runs $path is missing"
+        error "$what $path is missing"
     }
-    set runs {}
+    set rows {}
     set number 0
     foreach line [split [::hakdropsizer::views::read_text $path] \n] {
         incr number
@@ -155,10 +148,35 @@ proc ::hakdropsizer::runtimes::read_history {path} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 5 || [lsearch -not [lmap field [lrange $fields 2 end] {expr {[string is double -strict $field] && $field > 0}}] 1] >= 0} {
-            error "line $number of the record of CI runs $path is garbled: $line"
+        set bad [expr {[llength $fields] != $count}]
+        foreach field [lrange $fields $words end] {
+            if {![string is double -strict $field] || ($positive && $field <= 0)} {
+                set bad 1
+            }
         }
-        lassign $fields commit date reference wall cpu
+        if {$bad} {
+            error "line $number of $what $path is garbled: $line"
+        }
+        lappend rows $fields
+    }
+    return $rows
+}
+
+# The parts of make test from its cost file: a dict of label and {cpu wall}
+proc ::hakdropsizer::runtimes::read_costs {path} {
+    set parts {}
+    foreach row [read_rows $path "the cost file" 3 1] {
+        dict set parts [lindex $row 0] [lrange $row 1 2]
+    }
+    return $parts
+}
+
+# The recorded CI runs, oldest first: a list of dicts of commit, date,
+# reference (s), wall (s) and cpu (s)
+proc ::hakdropsizer::runtimes::read_history {path} {
+    set runs {}
+    foreach row [read_rows $path "the record of CI runs" 5 2 1] {
+        lassign $row commit date reference wall cpu
         lappend runs [dict create commit $commit date $date reference $reference wall $wall cpu $cpu]
     }
     if {[llength $runs] < 3} {
@@ -172,6 +190,19 @@ proc ::hakdropsizer::runtimes::slowest_recent {history} {
     set slowest {}
     foreach run [lrange $history end-2 end] {
         if {![llength $slowest] || [dict get $run reference] > [lindex $slowest 0]} {
+            set slowest [list [dict get $run reference] [dict get $run commit]]
+        }
+    }
+    return $slowest
+}
+
+# The slowest reference run ever recorded: {seconds source}, the record's
+# slowest where it is slower than the one before the record
+proc ::hakdropsizer::runtimes::slowest_ever {history} {
+    variable slowest_reference
+    set slowest [list $slowest_reference "before the record"]
+    foreach run $history {
+        if {[dict get $run reference] > [lindex $slowest 0]} {
             set slowest [list [dict get $run reference] [dict get $run commit]]
         }
     }
@@ -221,8 +252,9 @@ proc ::hakdropsizer::runtimes::read_start {path} {
 }
 
 # The text of the report: the sign-off's stretches, the longest serial
-# chain (the build, the sign-off up to its first bench run, the start-up
-# run and the longest fault) and the estimates at slower reference runs.
+# chain (the build, the sign-off up to its first bench run, the longest
+# bench run and the longest fault) and the estimates at slower reference
+# runs.
 # costs is make test's cost file, beside which lie the noted start and the
 # reference run's CPU seconds; now is the end of make test.
 proc ::hakdropsizer::runtimes::report {root costs history {now {}}} {
@@ -266,7 +298,6 @@ proc ::hakdropsizer::runtimes::report {root costs history {now {}}} {
         lappend lines [format "%-28s %s to %s, %.0f s" "bench runs ($count)" [clock_time $first] [clock_time $last] [expr {$last - $first}]]
         lappend lines [format "%-28s %s to %s, %.0f s; %s" "start-up run" [clock_time $start] [clock_time $end] [expr {$end - $start}] \
             [expr {$before ? "$before bench runs started before it" : "no bench run started before it"}]]
-        set startup_wall [expr {$end - $start}]
         set first_run $first
     }
     set longest_fault 0.0
@@ -290,13 +321,20 @@ proc ::hakdropsizer::runtimes::report {root costs history {now {}}} {
     }
 
     # the chain and the estimates
+    lassign [longest_run $runs] longest_name longest_wall
     lassign [dict get $parts build] - build_wall
-    set chain [expr {$build_wall + ($first_run - $signoff_started) + $startup_wall + $longest_fault}]
-    lappend lines [format "longest serial chain: %.0f s (the build %.0f, the sign-off to its first bench run %.0f, the start-up run %.0f, the longest fault %.0f)" \
-        $chain $build_wall [expr {$first_run - $signoff_started}] $startup_wall $longest_fault]
+    set chain [expr {$build_wall + ($first_run - $signoff_started) + $longest_wall + $longest_fault}]
+    lappend lines [format "longest serial chain: %.0f s (the build %.0f, the sign-off to its first bench run %.0f, the longest bench run %.0f (%s), the longest fault %.0f)" \
+        $chain $build_wall [expr {$first_run - $signoff_started}] $longest_wall $longest_name $longest_fault]
     lappend lines [format "make test: %.0f s of wall time with a reference run of %s s, %s" $wall $measured [verdict $wall]]
     lassign [slowest_recent $history] recent commit
-    foreach {reference why} [list $recent "the slowest of the last three recorded CI runs, $commit" $slowest_reference "the slowest ever recorded"] {
+    lassign [slowest_ever $history] slowest source
+    set references [list $recent "the slowest of the last three recorded CI runs, $commit" \
+        $slowest_reference "the slowest recorded before the record of CI runs"]
+    if {$source ne "before the record"} {
+        lappend references $slowest "the slowest ever recorded, $source"
+    }
+    foreach {reference why} $references {
         set estimate [scaled $wall $measured $reference]
         lappend lines [format "at a reference run of %.2f s (%s): %.0f s of wall time, %s; the chain %.0f s" \
             $reference $why $estimate [verdict $estimate] [scaled $chain $measured $reference]]

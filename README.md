@@ -25,7 +25,7 @@ The project needs tclsh 8.6 with tcllib, ngspice 45, xschem 3.4, Magic 8.3, Netg
 | `bin/hakdropsizer predict [SPEC]` | the loop predictor's table of maximum load, ripple and mean error per corner for 0.1 to 1 mA, with the design figure (the worse mode within +-1% of the map) and the thesis's loop (Section 5.2, Figure 30) as a second mode beside it; writes `build/NAME/prediction.rpt` |
 | `bin/hakdropsizer thesis-loop NAME VALUE ...` | the thesis's loop on given inputs for any target (fclk, unit_current, units, load, step_load, step_period, periods, window, dv_over_i, esr, capacitance): the steady ripple, the peak or valley after the load step and the settling time |
 | `bin/hakdropsizer reference` | the reference run of the cost accounting; writes its CPU seconds to `build/reference_cpu_s` |
-| `bin/hakdropsizer run-times [SPEC]` | the stretches of the last `signoff run` from its folders' file times (extraction, DRC, the bench runs, the start-up run against them, each fault), the longest serial chain, and the wall time of `make test` scaled to the slowest reference run of the last three CI runs in `tests/ci_runs` and to 5.9 s, against the hour, 90 and 120 minutes |
+| `bin/hakdropsizer run-times [SPEC]` | the stretches of the last `signoff run` from its folders' file times (extraction, DRC, the bench runs, the start-up run against them, each fault), the longest serial chain, and the wall time of `make test` scaled to the slowest reference run of the last three CI runs in `tests/ci_runs`, to 5.9 s and to the record's slowest where it is slower, against the hour, 90 and 120 minutes |
 | `bin/hakdropsizer sizing-test [SPEC]` | the sizing test: a fresh run of the 64 sized units at every corner and temperature against the margin at VOUT 1.47 V |
 | `bin/hakdropsizer models [--cells LIST] [SPEC]` | the model check: one operating point of every device size in the netlists that we and `signoff` simulate, at tt, ss and ff and -40, 27 and 125 C, without `ng_nomodcheck`, beside the kit's separate corner files; fails on any model error and marks a wrong corner order or a current more than 25% from the separate files; writes `build/NAME/models.rpt` (`--cells` adds kit cells, to try a cell before using it) |
 | `bin/hakdropsizer compare-models BENCH CORNER [SPEC]` | the register_timing or dropout bench at one corner with the kit's combined library and with its separate corner files, side by side, for a size that the model check marked |
