@@ -666,7 +666,9 @@ stands in ``signoff/pending``.
      - ``hakdropsizer run-times`` at the end of ``make test``;
        ``tests/runtimes.test`` (the limits and one second past each, the
        slowest of the last three recorded runs in either order and an
-       older slower one left out, 3,000 s scaled from 3.40 to 5.9 s
+       older slower one left out, the slowest of the record against
+       5.9 s, the longest bench run in either order, 3,000 s scaled from
+       3.40 to 5.9 s
        against the hand figure, a made-up sign-off's stretches against
        hand figures, and a missing or garbled record, cost file, spec
        folder or start marker, which fail). ``.ci/run`` of e9210f1 printed
@@ -727,4 +729,4 @@ stands in ``signoff/pending``.
        about 56 minutes, and one of the last regulation runs, which started
        by 19:27 in the CI run of e9210f1, about 79 minutes into it.
      - ``signoff/dldo_sky130.toml``, whose comments give each measured
-       run.
+       run; no run timed out in the CI runs of e9210f1 and bb5e7c1.

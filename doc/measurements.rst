@@ -119,7 +119,7 @@ run-times``, with the longest chain beside each):
 The CI run of 8e1a033 before it (17:18 to 18:13, the same machine) took
 3,309 s of wall time and 21,150 s of CPU, 4,238 reference runs of 4.99 s,
 with two of our test runs beside its sign-off for 22 minutes. It failed
-on one fault of ours, mended in e9210f1: the register-timing runs on our
+on one defect of ours, mended in e9210f1: the register-timing runs on our
 extraction needed gmin stepping at the operating point after each reset,
 ngspice's note of it on stderr cut a printed line that was still in
 stdout's buffer, and four of the five corners gave "pairs_gate51_0 =
@@ -132,8 +132,16 @@ run. In e9210f1 it started in the first wave. ``signoff`` takes the runs
 in an order of its own; the locked rows' order did not put the start-up
 run ahead of the others in either run.
 
-So the sky130 configuration on its layout fits the hour on this machine,
-also at the slowest reference run recorded. The levers that brought it
+The CI run of bb5e7c1 after it (20:02 to 20:54, the same machine, nothing
+else running) ended with ``SIGNOFF PASS`` too, in 3,102 s of wall time and
+21,114 s of CPU, 5,201 reference runs of 4.06 s; its start-up run started
+in the first wave and took 1,986 s, its faults 401 s, and its longest
+chain was 2,484 s. Scaled to the 6.27 s of e9210f1 that is 4,790 s, past
+the hour and within 90 minutes: the two quiet runs took about the same
+wall time, while their reference runs differ by half, so the scaled
+figures spread as widely as the one sample that each rests on.
+
+So the sky130 configuration on its layout fits the hour on this machine. The levers that brought it
 there, against the 4,238 s of the sign-off of the layout outside CI (the
 notes below):
 
