@@ -6,7 +6,7 @@ TOOL := bin/hakdropsizer
 SIZING_SOURCES := $(addprefix lib/hakdropsizer/,target.tcl ngspice.tcl stats.tcl circuit.tcl comparator.tcl switches.tcl predictor.tcl) \
 	kits/sky130.tcl specs/dldo_sky130.tcl $(wildcard sky130/dldo_switches_wiring.tcl)
 
-.PHONY: all size predict views layout wiring models check-centroid check-sizing test tests signoff clean
+.PHONY: all size predict views layout wiring models check-centroid check-sizing datasheet test tests signoff clean
 
 all: layout wiring predict models
 
@@ -43,6 +43,16 @@ check-sizing:
 
 tests:
 	tclsh tests/all.tcl
+
+# The datasheet from the tables of the CI run that tests/fixtures/datasheet
+# keeps; the committed doc/datasheet.rst must be its output
+DATASHEET_RUN := ci-2525cc8
+datasheet:
+	$(TOOL) datasheet --table tests/fixtures/datasheet/$(DATASHEET_RUN)/table.md \
+		--values tests/fixtures/datasheet/$(DATASHEET_RUN)/values.csv \
+		--prediction tests/fixtures/datasheet/$(DATASHEET_RUN)/prediction.rpt \
+		--pending signoff/pending --config signoff/$(NAME).toml \
+		--run "CI run of 2525cc8 (2026-12-24)" -o doc/datasheet.rst
 
 signoff:
 	signoff run signoff/$(NAME).toml
@@ -88,6 +98,11 @@ test:
 	@$(TOOL) run-times $(SPEC)
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
+	@echo "The datasheet from this run's tables against the committed one:"
+	@$(TOOL) datasheet --table build/signoff/$(NAME)/spec/table.md --values build/signoff/$(NAME)/spec/values.csv \
+		--prediction $(BUILD)/prediction.rpt --pending signoff/pending --config signoff/$(NAME).toml \
+		--run "this CI run" -o $(BUILD)/datasheet.rst
+	@$(TOOL) datasheet-compare doc/datasheet.rst $(BUILD)/datasheet.rst
 
 clean:
 	rm -rf build

@@ -648,8 +648,19 @@ stands in ``signoff/pending``.
        last digit)
      - None yet: naming the nodes of each network by their place, so that
        the extraction is the same text each build, is the fix to try.
+       Meanwhile the datasheet is written from the tables of one named CI
+       run, kept under ``tests/fixtures/datasheet``, and each CI run writes
+       its own from its tables and must hold every row's limit and status
+       and its worst figure within 1% of the committed one
+       (``hakdropsizer datasheet-compare``). The worst figures of the CI
+       runs of e9210f1 and bb5e7c1 held within 1% of those of 2525cc8,
+       while single figures moved more (the mean error at ss 125 C and
+       0.5 mA, 2.292 mV in bb5e7c1 and 2.369 mV in 2525cc8).
      - The comparison of the two CI runs above. A test that builds the
        extraction twice and compares the two is not written.
+       ``tests/datasheet.test`` datasheet-compare-share holds a worst
+       figure just past 1% of its scale, and just within it, in both
+       orders.
    * - V1
      - The 120-minute guard turned CPU into wall time at 3.5 s a reference
        run and 85% of the cores, while CI runs have seen up to 5.9 s a

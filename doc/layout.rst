@@ -160,6 +160,31 @@ moves two input units ten pitches along the row, which widens the
 comparator past that place, so the fault's build draws the comparator
 alone (``hakdropsizer layout --only comparator``).
 
+The LEF view
+------------
+
+An SoC places ``dldo`` by its LEF, ``sky130/dldo.lef``, which Magic writes
+from the top cell at the end of its script (``lef write dldo -hide``) and
+the build commits. Each port is a pin on the metal of its label, with the
+port's direction and use (``vin`` and ``vccd`` power, ``vss`` ground), and
+every other shape lies under a solid obstruction on its layer, from the
+n-well to met4. The pins therefore sit where the labels are: ``vin``,
+``vref`` and ``clk`` on met2, ``rst_n`` on met1 and ``vccd`` and ``vss`` on
+met3 at the channel's left edge, and ``vout`` on the met4 bus along the top.
+Written shape by shape instead, the LEF took 12,194 rectangles (563 kB),
+which a router at the level above has no use for, because it must not
+enter the block. The abstract is 263.64 by 221.39 um, and its left edge,
+the channel's, lies 9 um left of the cell's origin at the capacitor
+array's corner (``ORIGIN 9.000 0.000``).
+
+The build checks Magic's file before it commits it: one whole macro with a
+size, every port a pin of its direction with a shape, and no other pin
+(``tests/layout_top.test`` plants a missing pin, a changed direction, a
+pin that is no port, a missing size and a cut file, each of which fails).
+``signoff``'s lef check reads the committed file in every CI run: its size,
+each pin on its own net's metal, and no metal under neither a pin nor an
+obstruction. The build must leave the committed LEF unchanged.
+
 Our extraction
 --------------
 

@@ -141,6 +141,14 @@ the hour and within 90 minutes: the two quiet runs took about the same
 wall time, while their reference runs differ by half, so the scaled
 figures spread as widely as the one sample that each rests on.
 
+The CI run of 2525cc8 (20:58 to 21:49, the same machine, nothing else
+running) ended with ``SIGNOFF PASS`` in 3,056 s of wall time and 20,783 s
+of CPU, 4,833 reference runs of 4.30 s, with 481 tests passed and the four
+listed misses. Its start-up run started 1 s after the first bench run,
+with four bench runs started before it, and took 1,901 s; the faults took
+386 s (21:41:40 to 21:48:06, the half-width fault the longest), and the
+longest chain was 2,391 s. Scaled to 6.27 s that is 4,456 s.
+
 So the sky130 configuration on its layout fits the hour on this machine. The levers that brought it
 there, against the 4,238 s of the sign-off of the layout outside CI (the
 notes below):

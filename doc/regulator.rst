@@ -1137,6 +1137,50 @@ undershot by 1449.96 mV and settled in 4.73 us, and the mean moved by
 31.18 mV/V over the VIN step. iq is highest at ff 125 C and 1 mA
 (13.4 uA), where the code straddles the row boundary at 48 as at tt.
 
+The behavioural Verilog model
+-----------------------------
+
+An SoC's digital simulation takes the regulator as ``sky130/dldo.v``, with
+its parameters in ``sky130/dldo_parameters.vh``; ``hakdropsizer views``
+writes both from the target and the sizing, and the build must leave them
+unchanged. The model has the symbol's ports, the supplies, ``vref`` and
+``vout`` as SystemVerilog ``real`` ports (``iverilog -g2012``), ``clk`` and
+``rst_n`` as wires. At each rising clock edge the comparator takes the sign
+of VOUT minus VREF, and 5 ns later (the sizing's update delay) the 64-bit
+register steps once, a 0 entering at bit 0 on "up" and a 1 at bit 63 on
+"down", so it saturates at both ends. ``rst_n`` low sets every bit, so
+every switch is off, and holds them. Between these events VOUT is
+integrated with the code held, from the unit current map at tt 27 C (181
+points of the sized unit's I-V table, 0 to 1.8 V in 10 mV steps, as the
+loop predictor reads it), the load and 100 pF, in the predictor's
+Runge-Kutta steps. The load is no port of the symbol, so a testbench sets
+it in amperes (``dut.iload``). The map holds for VIN and ``vccd`` at 1.8 V,
+and the model prints a warning when either lies more than 10% away. It
+carries neither the comparator's noise nor its offset, so its limit cycle
+is the noise-free one of the predictor at tt.
+
+``tests/verilog_model.test`` runs the model under Icarus Verilog 13:
+
+- fed the decisions of the regulation run at tt and 0.5 mA of the CI run of
+  2525cc8 (on our extraction, from code 24 and 1.49276 V, with the VIN step
+  after period 36), the register gives the run's code at all 61 period
+  starts. ``hakdropsizer decisions`` writes that case from the run folder
+  (``tests/fixtures/dldo_model/``): the code at each period start and VOUT
+  minus VREF at each rising edge, where VREF carries the run's noise. Every
+  step of the run followed the sign, the closest margins being -2.04 and
+  +3.39 mV against the comparator's trip point of +1.35 mV at tt;
+- ``rst_n`` low gives code 0 and holds it over three edges of "up", and the
+  code climbs after the release; 63 units and two "up" decisions give 64
+  and 64, one unit and two "down" decisions give 0 and 0;
+- with the code held at 24 and no load, VOUT rises over one period by
+  24 I T / C of the map within 1% (0.16% off), and with no unit on the
+  0.5 mA load discharges it along the roll-off's exponential;
+- the model's own loop at tt and 0.5 mA without noise gives the
+  predictor's code at each of 41 period starts, and VOUT within 0.1 mV;
+- a missing parameter file or a cut line of it fails the compile, and a
+  capacitance of 0 or an update delay past half the period stops the run
+  with ``$fatal`` before the first edge.
+
 Faults of the switch width and the capacitor
 --------------------------------------------
 

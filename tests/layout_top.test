@@ -121,3 +121,36 @@ test layout-top-rst-n-column "the controller's rst_n on its met2 column is drawn
     dict set plan labels $labels
     list $good [::testing::message {floorplan_with $plan}]
 } -result {1 {layout_top: the controller's rst_n label lies on m1, not on a met2 column}}
+
+# The built LEF without its first line, as Magic wrote it, and the same
+# with one change
+proc lef_case {name {from {}} {to {}}} {
+    set lines [lrange [split [::hakdropsizer::views::read_text [file join $::testing::root sky130 dldo.lef]] \n] 1 end]
+    set text [join $lines \n]
+    if {$from ne ""} {
+        set text [regsub -line $from $text $to]
+    }
+    ::testing::write [file join [::testing::scratch lef-$name] dldo.lef] $text
+}
+
+set top [::hakdropsizer::regulator::cell $spec $kit [::hakdropsizer::views::sizing $spec switch] $capacitor]
+
+test layout-top-lef "the committed LEF is the built one: seven pins of the ports' directions, headed by its command, the rest hidden under obstructions" -body {
+    set text [::hakdropsizer::layout_top::lef_view [lef_case good] $top "hakdropsizer layout from dldo_sky130.tcl"]
+    list [string equal $text [::hakdropsizer::views::read_text [file join $::testing::root sky130 dldo.lef]]] \
+        [regexp -all -line {^  PIN } $text] [regexp -all -line {^  OBS$} $text] [lindex [split $text \n] 0]
+} -result {1 7 1 {# Written by hakdropsizer layout from dldo_sky130.tcl: Magic's lef write -hide of dldo}}
+
+test layout-top-lef-errors "a missing LEF, a missing pin, a pin of another direction, a pin that is no port, no size and a cut file fail" -body {
+    set command "hakdropsizer layout"
+    list [::testing::message {::hakdropsizer::layout_top::lef_view [file join [::testing::scratch lef-none] dldo.lef] $top $command}] \
+        [::testing::message {::hakdropsizer::layout_top::lef_view [lef_case no-pin {^(\s*)(PIN|END) rst_n$} {\1\2 reset}] $top $command}] \
+        [::testing::message {::hakdropsizer::layout_top::lef_view [lef_case direction {^(\s*DIRECTION) OUTPUT ;} {\1 INOUT ;}] $top $command}] \
+        [::testing::message {::hakdropsizer::layout_top::lef_view [lef_case no-size {^\s*SIZE .*$} {}] $top $command}] \
+        [::testing::message {::hakdropsizer::layout_top::lef_view [lef_case cut {^END LIBRARY$} {}] $top $command}]
+} -match glob -result {{layout_top: Magic wrote no LEF at */lef-none/dldo.lef} {layout_top: the LEF */lef-no-pin/dldo.lef has no pin rst_n} {layout_top: the LEF */lef-direction/dldo.lef gives the pin vout no shape or not the direction OUTPUT} {layout_top: the LEF */lef-no-size/dldo.lef gives no size of dldo} {layout_top: the LEF */lef-cut/dldo.lef is not one whole macro dldo}}
+
+test layout-top-lef-extra-pin "a pin that is no port of dldo fails" -body {
+    set text [lef_case extra-pin {^  PIN clk$} "  PIN test\n    DIRECTION INPUT ;\n    PORT\n      LAYER met2 ;\n        RECT 0 0 1 1 ;\n    END\n  END test\n  PIN clk"]
+    ::testing::message {::hakdropsizer::layout_top::lef_view $text $top "hakdropsizer layout"}
+} -match glob -result {layout_top: the LEF */lef-extra-pin/dldo.lef has pins that are no ports of dldo: test}

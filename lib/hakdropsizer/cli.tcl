@@ -23,6 +23,17 @@ namespace eval ::hakdropsizer::cli {
   compare-codes RUN RUN [SPEC]
                            two regulation runs' codes at the start of each period, bit by bit
                            (RUN: a run folder or a signoff sim output folder of one run)
+  decisions RUN [SPEC]     a regulation run's decisions as a case for the Verilog model: the code
+                           at each period start and VOUT less VREF at its decision (RUN: a run
+                           folder or a signoff sim output folder of one run)
+  datasheet --table T --values V --prediction P --pending F --config C --run TEXT [-o OUT]
+                           the datasheet from a signoff run's spec/table.md and spec/values.csv,
+                           the predictor's prediction.rpt, signoff/pending and the configuration,
+                           its figures named as those of run TEXT; prints it, or writes OUT
+  datasheet-compare FILE FILE
+                           two datasheets' specification rows: exits 1 where a row is in one
+                           only, its limit or status differs, or its worst figure moved by more
+                           than 1% of the larger of its limits and the figure
   reference                the reference run of the cost accounting; writes build/reference_cpu_s
   run-times [SPEC]         the stretches of the last signoff run (build/signoff/NAME) from its
                            folders' file times, the longest serial chain, and the wall time of
@@ -99,6 +110,28 @@ proc ::hakdropsizer::cli::main {argv} {
                 lassign [::hakdropsizer::regulation::code_report $spec $first $second] text same
                 puts $text
                 return [expr {$same ? 0 : 1}]
+            }
+            datasheet {
+                puts -nonewline [::hakdropsizer::datasheet::command {*}$argv]
+            }
+            datasheet-compare {
+                if {[llength $argv] != 2} {
+                    error "datasheet-compare needs two datasheets"
+                }
+                set differences [::hakdropsizer::datasheet::compare {*}$argv]
+                if {[llength $differences]} {
+                    puts "the datasheets [join $argv { and }] part:\n[join $differences \n]"
+                    return 1
+                }
+                puts "the datasheets [join $argv { and }] agree on every row's limit and status, and on its worst figure within 1%"
+            }
+            decisions {
+                set argv [lassign $argv folder]
+                if {$folder eq ""} {
+                    error "decisions needs a run folder"
+                }
+                lassign [::hakdropsizer::target::load {*}$argv] spec kit
+                puts -nonewline [::hakdropsizer::verilog_model::decisions $spec $folder]
             }
             views {
                 ::hakdropsizer::views::write {*}[::hakdropsizer::target::load {*}$argv]

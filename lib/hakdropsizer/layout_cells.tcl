@@ -113,10 +113,11 @@ proc ::hakdropsizer::layout_cells::label_lines {cell ports placed use um names} 
     return $lines
 }
 
-# The last lines of a cell's Magic script: save the cell, write its GDS,
-# and close the catch that the script opens, so that an error exits 1
-proc ::hakdropsizer::layout_cells::script_end {name} {
-    list "select top cell" "save $name" "gds write $name" "\} message\]\} \{" \
+# The last lines of a cell's Magic script: save the cell, write its GDS
+# and any further views, and close the catch that the script opens, so
+# that an error exits 1
+proc ::hakdropsizer::layout_cells::script_end {name {views {}}} {
+    list "select top cell" "save $name" "gds write $name" {*}$views "\} message\]\} \{" \
         "    puts stderr \"hakdropsizer layout error: \$message\"" "    exit 1" "\}" "quit -noprompt"
 }
 

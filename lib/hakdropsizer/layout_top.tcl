@@ -396,12 +396,54 @@ proc ::hakdropsizer::layout_top::drawing {cell plan {children {}}} {
     return $lines
 }
 
-# The Magic script that draws the top cell and writes its .mag and GDS
+# The Magic script that draws the top cell and writes its .mag, GDS and
+# LEF. The LEF hides the inside: each port is a pin on the metal of its
+# label, and every other shape lies under a solid obstruction on its
+# layer. Listed shape by shape, the obstructions took 12,194 rectangles
+# (563 kB), and a router at the level above has no business inside.
 proc ::hakdropsizer::layout_top::script {kit cell plan outdir} {
     set name [dict get $cell name]
     set lines [list "# $name, written by hakdropsizer" "if \{\[catch \{" [list cd [file normalize $outdir]] \
         "snap internal" "drc off" "file delete -force $name.mag $name.gds" "load $name -silent" "box values 0 0 0 0"]
     lappend lines {*}[drawing $cell $plan]
-    lappend lines {*}[::hakdropsizer::layout_cells::script_end $name]
+    lappend lines {*}[::hakdropsizer::layout_cells::script_end $name [list "file delete -force $name.lef" "lef write $name -hide"]]
     return "[join $lines \n]\n"
+}
+
+# The LEF that Magic wrote for the top cell, checked against the cell's
+# ports and headed by the command that wrote it: every port a pin of its
+# direction with at least one rectangle, no other pin, a size, and the
+# file's ends
+proc ::hakdropsizer::layout_top::lef_view {path cell command} {
+    if {![file readable $path]} {
+        error "layout_top: Magic wrote no LEF at $path"
+    }
+    set text [::hakdropsizer::views::read_text $path]
+    set name [dict get $cell name]
+    if {![regexp -line "^MACRO $name\$" $text] || ![regexp -line "^END $name\$" $text] || ![regexp -line {^END LIBRARY$} $text]} {
+        error "layout_top: the LEF $path is not one whole macro $name"
+    }
+    if {![regexp -line {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]
+            || ![string is double -strict $width] || ![string is double -strict $height] || $width <= 0 || $height <= 0} {
+        error "layout_top: the LEF $path gives no size of $name"
+    }
+    set pins [dict create]
+    foreach {block pin body} [regexp -all -inline -line {^\s*PIN (\S+)$((?:.|\n)*?)^\s*END \1$} $text] {
+        dict set pins $pin $body
+    }
+    foreach {port direction} [dict get $cell ports] {
+        if {![dict exists $pins $port]} {
+            error "layout_top: the LEF $path has no pin $port"
+        }
+        set body [dict get $pins $port]
+        set wanted [dict get {in INPUT out OUTPUT inout INOUT} $direction]
+        if {![regexp "DIRECTION $wanted ;" $body] || ![regexp {RECT } $body]} {
+            error "layout_top: the LEF $path gives the pin $port no shape or not the direction $wanted"
+        }
+        dict unset pins $port
+    }
+    if {[dict size $pins]} {
+        error "layout_top: the LEF $path has pins that are no ports of $name: [dict keys $pins]"
+    }
+    return "# Written by $command: Magic's lef write -hide of $name\n$text"
 }

@@ -93,6 +93,9 @@ proc ::hakdropsizer::views::regulator {spec kit} {
         switches [file join $views dldo_switches.sym] capacitors [file join $views dldo_capacitor.sym]]
     write_file [file join $views dldo.sch] [::hakdropsizer::regulator::schematic $kit $top $symbols $command]
     write_file [file join $views dldo.sym] [::hakdropsizer::xschem::symbol $top $command]
+    set model [::hakdropsizer::verilog_model::parameters $spec]
+    write_file [file join $views dldo_parameters.vh] [::hakdropsizer::verilog_model::parameter_file $model $command]
+    write_file [file join $views dldo.v] [::hakdropsizer::verilog_model::model $command]
 
     set benches {regulation dropout startup register_timing}
     foreach name $benches {
@@ -175,7 +178,11 @@ proc ::hakdropsizer::views::layout {spec kit {place {}} {folder {}} {only {}}} {
     set script [file join $folder dldo_layout.tcl]
     write_file $script [::hakdropsizer::layout_top::script $kit $top $top_plan $folder]
     ::hakdropsizer::layout_cells::run_magic $kit $script $folder dldo
-    puts "wrote [file join $folder dldo.gds]"
+    set lef [::hakdropsizer::layout_top::lef_view [file join $folder dldo.lef] $top \
+        "hakdropsizer layout from [file tail [dict get $spec path]]"]
+    write_file [file join $folder dldo.lef] $lef
+    write_file [file join [view_dir $kit] dldo.lef] $lef
+    puts "wrote [file join $folder dldo.gds] and [file join [view_dir $kit] dldo.lef]"
     set extracted [::hakdropsizer::extraction::run $spec $kit $controller $plan $top $top_plan $folder]
     puts [format "wrote %s: %d resistors, %d capacitors of %.1f pF in all, %d kit nodes named as in the schematic" \
         [dict get $extracted path] [expr {[::tcl::mathop::+ {*}[dict values [dict get $extracted resistors]]] / 2}] \
