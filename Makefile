@@ -47,12 +47,14 @@ tests:
 # The datasheet from the tables of the CI run that tests/fixtures/datasheet
 # keeps; the committed doc/datasheet.rst must be its output
 DATASHEET_RUN := ci-2525cc8
+DATASHEET_STRETCH := --stretch tests/fixtures/datasheet/stretch-2026-12-24 \
+	--stretch-run "stretch run of 2026-12-24 (signoff sim -D stretch=all)"
 datasheet:
 	$(TOOL) datasheet --table tests/fixtures/datasheet/$(DATASHEET_RUN)/table.md \
 		--values tests/fixtures/datasheet/$(DATASHEET_RUN)/values.csv \
 		--prediction tests/fixtures/datasheet/$(DATASHEET_RUN)/prediction.rpt \
 		--pending signoff/pending --config signoff/$(NAME).toml \
-		--run "CI run of 2525cc8 (2026-12-24)" -o doc/datasheet.rst
+		--run "CI run of 2525cc8 (2026-12-24)" $(DATASHEET_STRETCH) -o doc/datasheet.rst
 
 signoff:
 	signoff run signoff/$(NAME).toml
@@ -101,7 +103,7 @@ test:
 	@echo "The datasheet from this run's tables against the committed one:"
 	@$(TOOL) datasheet --table build/signoff/$(NAME)/spec/table.md --values build/signoff/$(NAME)/spec/values.csv \
 		--prediction $(BUILD)/prediction.rpt --pending signoff/pending --config signoff/$(NAME).toml \
-		--run "this CI run" -o $(BUILD)/datasheet.rst
+		--run "this CI run" $(DATASHEET_STRETCH) -o $(BUILD)/datasheet.rst
 	@$(TOOL) datasheet-compare doc/datasheet.rst $(BUILD)/datasheet.rst
 
 clean:

@@ -2,7 +2,8 @@
    2525cc8 (2026-12-24): tests/fixtures/datasheet/ci-2525cc8/table.md,
    tests/fixtures/datasheet/ci-2525cc8/values.csv,
    tests/fixtures/datasheet/ci-2525cc8/prediction.rpt, signoff/pending,
-   signoff/dldo_sky130.limits.toml and signoff/dldo_sky130.toml
+   signoff/dldo_sky130.limits.toml, signoff/dldo_sky130.toml and
+   tests/fixtures/datasheet/stretch-2026-12-24
 
 dldo_sky130 datasheet
 =====================
@@ -343,6 +344,51 @@ below). A stretch row gates nothing.
      - CI run of 2525cc8 (2026-12-24)
      - met
 
+Stretch rows at every corner
+----------------------------
+
+The stretch rows are judged at tt, and the stretch run of 2026-12-24
+(signoff sim -D stretch=all) measured them at the other corners, with the
+load and VIN steps appended at every corner. Each figure at a corner where
+the CI run of 2525cc8 (2026-12-24) measured the row is that run's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 8 13 13 13 13 13
+
+   * - Row
+     - Limit
+     - Unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``undershoot``
+     - at most 100
+     - mV
+     - 1449.66
+     - 1453.44
+     - 1429.14
+     - 1449.04
+     - 1442.65
+   * - ``settling``
+     - at most 5
+     - us
+     - 4.92513
+     - 4.92504
+     - 4.93199
+     - 4.82503
+     - 4.82846
+   * - ``line_regulation``
+     - at most 5
+     - mV/V
+     - 33.08
+     - 23.16
+     - 21.17
+     - 58.6
+     - 5.16
+
 Loop prediction
 ---------------
 
@@ -500,10 +546,10 @@ Every row of ``signoff/pending`` is open, as the file gives it.
      - planted and missed: with 27 of 55 units the ripple at 0.5 mA was 16.3 (tt), 32.5 (ss -40 C), 13.3 (ss 125 C), 18.8 (ff -40 C) and 16.7 mV (ff 125 C) on the schematic (signoff run --only faults, 2026-12-23) and 31.0 (tt), 31.0 (ss -40 C), 12.7 (ss 125 C), 18.0 (ff -40 C) and 30.9 mV (ff 125 C) on our extraction of the patched layout (the fault's build, then signoff sim of the ripple row at each corner with the layout named, 2026-12-24), all under the 40 mV limit; the predictor at 49.1 pF gives 13.2 to 25.9 mV with the nominal map and at most 34.5 mV at +-1% of it, so it expected the miss; its entry runs at a release only, because its five regulation runs do not fit the CI hour
      - open
    * - ``hakdropsizer:stretch:undershoot``
-     - missed: 1450 mV on our extraction (1449.7 mV, .ci/run of 2525cc8) after the step from 0.1 to 1 mA at tt, against 100 mV
+     - missed: 1450 mV on our extraction (1449.7 mV, .ci/run of 2525cc8) after the step from 0.1 to 1 mA at tt, against 100 mV, and 1429 to 1453 mV at the other four corners (stretch run of 2026-12-24)
      - open
    * - ``hakdropsizer:stretch:line_regulation``
-     - missed: 33.1 mV/V on our extraction (33.08 mV/V, .ci/run of 2525cc8) for the 0.1 V VIN step at tt and 0.5 mA, against 5 mV/V
+     - missed: 33.1 mV/V on our extraction (33.08 mV/V, .ci/run of 2525cc8) for the 0.1 V VIN step at tt and 0.5 mA, against 5 mV/V, and 5.16 to 58.6 mV/V at the other four corners (stretch run of 2026-12-24)
      - open
    * - ``hakdropsizer:part:extraction_second_opinion``
      - signoff's full "rc" of the whole dldo has not been compared with our extraction at the three points of design review T5; its first run stopped with "timestep too small" inside a row's clock gate after 3.5 periods, before the benches took 1 Tohm shunts at every node, and no trace shows its netlist at fault
@@ -512,7 +558,7 @@ Every row of ``signoff/pending`` is open, as the file gives it.
      - the predictor runs in the regulation bench's post step on the run's own map, capacitance, update delay, noise, trip point, kickback and start state (ripple_prediction), the thesis's loop is its second mode and the table gives the design figure; open: the comparator carved out of our extraction trips at +1.08 to +1.69 mV against +0.10 mV for signoff's extraction of the cell at tt, at least partly from our extraction's lumping of its coupling capacitance to vss (design review U6), the rest not traced; and the design figure at 0.5 mA falls 0.89 mV short of the bench at ff 125 C on the schematic (22.99 against 23.88 mV), about the kickback that the table's loop leaves out
      - open
    * - ``hakdropsizer:part:crossings``
-     - the corner crossings have not been run outside CI yet
+     - the crossings ran outside CI on our extraction (the Regulator notes, "Corner crossings", 2026-12-24); open: at VIN and vccd 1.71 V, 5% below the 1.8 V that the specification names, the 64 units carry 0.904 mA at ss 125 C and 1.009 mA at ff 125 C with VOUT at 1.47 V, so at 1 mA the code stays at the top and VOUT settles at 1.4376 V (ss 125 C, mean error -61.9 mV) and 1.4718 V (ff 125 C, mean error -27.7 mV); the unit is sized at 1.8 V (design review U8)
      - open
    * - ``hakdropsizer:part:replica_count``
      - the tool does not choose the number of replica cells yet; the choice is to include fixed-seed mismatch of the accessed and replica cells

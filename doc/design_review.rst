@@ -7,7 +7,7 @@ severities are our own reading. The review of the regulator's schematic
 found a model defect under the delay chain (M1), the review of the
 revised plan five more faults (T1 to T5), the review of the extraction
 and budget revision five more (U1 to U5), and the review of the
-layout-in-CI revision five more (V1 to V5); U6 and U7 are findings of
+layout-in-CI revision five more (V1 to V5); U6 to U9 are findings of
 our own study. This table holds, for each
 finding, the failing case, its severity, the fix we build or the reason for
 none, and the test or run that covers it. Where the covering part does
@@ -661,6 +661,38 @@ stands in ``signoff/pending``.
        ``tests/datasheet.test`` datasheet-compare-share holds a worst
        figure just past 1% of its scale, and just within it, in both
        orders.
+   * - U8
+     - Our own finding, from the corner crossings (the Regulator notes,
+       "Corner crossings", 2026-12-24): at VIN and ``vccd`` 1.71 V, 5%
+       below the 1.8 V that the specification names, the unit carries a
+       third less current at VOUT = VREF (14.1 against 20.9 uA at
+       ff 125 C), so the 64 units carry 0.904 mA at ss 125 C and 1.009 mA
+       at ff 125 C with VOUT at 1.47 V. At 1 mA the code stays at the top
+       and VOUT settles at 1.4376 V at ss 125 C (mean error -61.9 mV) and
+       1.4718 V at ff 125 C (-27.7 mV).
+     - outside the specification, which names VIN 1.8 V only; blocks use
+       on a rail held to 5%
+     - None in this release. Sizing the unit at the rail's low end with
+       the same 1.25 margin takes about 1.4 times the present array's
+       current there (1.25 mA against 0.904 mA at ss 125 C), so a wider
+       unit or about 90 units, which raises the step of the limit cycle
+       at 1.8 V and needs the layout drawn again.
+     - The crossing runs at ``ff_hot_1v71`` and ``ss_hot_1v71``
+       (``signoff/dldo_sky130_crossings.toml``); the item stands in
+       ``signoff/pending`` under ``hakdropsizer:part:crossings``.
+   * - U9
+     - Our own finding, from the same crossings: the passives' corner
+       moves only the MIM capacitor (92.8 pF low, 115.8 pF high). Our
+       extraction's wiring resistance and capacitance, like ``signoff``'s,
+       are Magic's nominal figures, so the setup margin, the comparator's
+       noise and its offset at ss -40 C with the passives low equal those
+       with the passives high to every printed digit.
+     - costs margin unseen (a slow wiring corner is not simulated)
+     - None yet. Scaling the extracted wiring by the kit's corner spread
+       of each layer's sheet resistance and capacitance is the step to
+       try.
+     - The crossing runs at ``ss_cold_rc_low`` against the CI run of
+       2525cc8 at ``ss_cold``. No test covers it.
    * - V1
      - The 120-minute guard turned CPU into wall time at 3.5 s a reference
        run and 85% of the cores, while CI runs have seen up to 5.9 s a

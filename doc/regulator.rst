@@ -1137,6 +1137,213 @@ undershot by 1449.96 mV and settled in 4.73 us, and the mean moved by
 31.18 mV/V over the VIN step. iq is highest at ff 125 C and 1 mA
 (13.4 uA), where the code straddles the row boundary at 48 as at tt.
 
+Corner crossings
+----------------
+
+Before the corners count as closed, each bench ran once outside CI at the
+crossings that the specification's ranges allow, on our extraction of the
+layout (2026-12-24, commit 323e590 with the crossing corners' lookup of the
+commit after it). ``signoff/dldo_sky130_crossings.toml`` is the sign-off's
+configuration with three corners more:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 12 12 22 22
+
+   * - Corner
+     - Process
+     - Temperature
+     - VIN, ``vccd``
+     - Resistors, capacitors
+     - What it crosses
+   * - ``ss_cold_rc_low``
+     - ss
+     - -40 C
+     - 1.8 V
+     - low
+     - slow and cold with the passives against the transistors
+   * - ``ff_hot_1v71``
+     - ff
+     - 125 C
+     - 1.71 V
+     - high
+     - fast and hot at a supply 5% low
+   * - ``ss_hot_1v71``
+     - ss
+     - 125 C
+     - 1.71 V
+     - high
+     - the weakest unit switch at a supply 5% low
+
+The specification names VIN 1.8 V only, so 1.71 V, a rail's usual
+tolerance, is our own choice, and a miss there is a finding rather than a
+failed row. The tool's tables know the five corners of the specification,
+so a crossing corner takes the prediction and the unit map of the tool's
+corner of the same process and temperature (``target::tool_corner``); its
+models, temperature and supply come with ``signoff``'s header as for any
+corner.
+
+The runs, each with its own output folder under ``build/crossings``:
+
+- ``signoff sim signoff/dldo_sky130_crossings.toml regulation --corner
+  ss_cold_rc_low,ff_hot_1v71,ss_hot_1v71 --at iload=0.0005,0.001 -j 6``
+- the same at ``ff_hot_1v71`` and ``ss_hot_1v71`` with ``-D entry=heavy``
+  (below)
+- ``signoff sim signoff/dldo_sky130_crossings.toml dropout register_timing
+  comparator_noise comparator_offset --corner
+  ss_cold_rc_low,ff_hot_1v71,ss_hot_1v71 -j 2``
+- ``signoff sim signoff/dldo_sky130_crossings.toml startup --corner
+  ss_cold_rc_low``
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - ``ss_cold_rc_low``
+     - ``ff_hot_1v71``
+     - ``ss_hot_1v71``
+   * - ripple at 0.5 mA (mV)
+     - 23.59
+     - 5.45
+     - 10.53
+   * - mean error at 0.5 mA (mV)
+     - 0.974
+     - 0.165
+     - 1.041
+   * - lowest VOUT at 1 mA (V)
+     - 1.4917
+     - 1.4718
+     - **1.4376**
+   * - mean error at 1 mA (mV)
+     - 1.058
+     - **-27.66**
+     - **-61.90**
+   * - iq at 0.5 and 1 mA (uA)
+     - 16.91, 23.33
+     - 20.37, 16.14
+     - 18.04, 14.91
+   * - maximum load (mA)
+     - 1.424
+     - 1.009
+     - **0.904**
+   * - setup margin (ns)
+     - 1.733
+     - 1.862
+     - 2.339
+   * - row enable before its clock (ns)
+     - 97.38
+     - 98.32
+     - 97.57
+   * - bits and row clocks wrong
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - comparator noise (mV rms)
+     - 0.138
+     - 0.238
+     - 0.219
+   * - comparator offset, sigma of 40 (mV)
+     - 1.614
+     - 2.304
+     - 2.109
+   * - output capacitance in the run (pF)
+     - 92.8
+     - 115.8
+     - 115.9
+   * - unit current at VOUT = VREF (uA)
+     - 20.89
+     - 14.09
+     - 12.64
+
+The start-up run at ``ss_cold_rc_low`` held all 64 gates off while
+``rst_n`` was low, its lowest VOUT was -61 uV, it climbed in 49 periods
+(the predictor's figure) and settled at +0.89 mV. Everything at the slow
+and cold crossing holds. Its margins are those of ``ss_cold`` but for the
+ripple, which rises from 19.8 to 23.6 mV with the smaller capacitor.
+
+At 1.71 V the unit carries a third less current at VOUT = VREF (14.1 uA
+at ff 125 C against 20.9 uA at 1.8 V), because its source-drain voltage
+falls from 0.30 to 0.21 V in the triode region. So the 64 units carry
+1.009 mA at ff 125 C and 0.904 mA at ss 125 C when VOUT is 1.47 V, and at
+1 mA the code runs to the top and stays there: VOUT settles at 1.4718 V at
+ff 125 C, which still meets the 1 mA row, and at 1.4376 V at ss 125 C,
+which misses it, with mean errors of -27.7 and -61.9 mV. At 0.5 mA the loop
+works and its ripple is smaller than at 1.8 V (5.5 and 10.5 mV against 22.9
+and 19.0 mV), because a unit's current now falls steeply as VOUT rises,
+which damps the limit cycle. These misses stand in ``signoff/pending``
+under ``hakdropsizer:part:crossings``, and design review U8 gives the
+cure, a unit sized at the rail's low end. The sizing's 1.25 margin at
+1.8 V covers process and temperature, not the supply.
+
+The first regulation runs at 1.71 V started from the saved prediction of
+the neighbouring 1.8 V corner (code 24 at ff 125 C and 0.5 mA), 12 codes
+below the run's own level, and the bench's 4 settling periods did not
+reach it, so the window held the climb (82.0 mV of ripple and -9.0 mV of
+mean error at ff 125 C and 0.5 mA). The figures above come from the
+runs with ``-D entry=heavy``, which start from the predictor's state at
+1 mA and settle over 80 periods before the window; the predictor on the
+runs' own inputs gave their ripple within 0.26 and 0.51%.
+
+The passives' corner reaches only the MIM capacitor (92.8 pF at
+``ss_cold_rc_low``, 115.8 pF at the high corner, against 104 pF at tt).
+Our extraction's wiring resistance and capacitance are Magic's nominal
+figures, so the setup margin, the comparator's noise and its offset at
+``ss_cold_rc_low`` equal those at ``ss_cold`` to every printed digit.
+
+The stretch rows are judged at tt in CI. ``signoff sim
+signoff/dldo_sky130_crossings.toml regulation -D stretch=all --corner
+ss_cold,ss_hot,ff_cold,ff_hot --at iload=0.0001,0.0005 -j 5`` measured
+them at the other four corners, with the load step at 0.1 mA and the VIN
+step at 0.5 mA appended to the runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Row
+     - tt (CI)
+     - ss -40 C
+     - ss 125 C
+     - ff -40 C
+     - ff 125 C
+   * - undershoot (mV)
+     - 1449.7
+     - 1453.4
+     - 1429.1
+     - 1449.0
+     - 1442.7
+   * - settling (us)
+     - 4.93
+     - 4.93
+     - 4.93
+     - 4.83
+     - 4.83
+   * - line regulation (mV/V)
+     - 33.08
+     - 23.16
+     - 21.17
+     - 58.6
+     - 5.16
+
+The tt column is the CI run of 2525cc8. The undershoot misses its 100 mV
+at every corner for the reason given under the stretch rows (a climb of
+one code a period cannot follow a tenfold load step), and so does the
+line regulation against its 5 mV/V, narrowly at ff 125 C, where the 0.1 V
+VIN step moves the mean by 0.52 mV, and most at ff -40 C (5.9 mV).
+
+The crossing and stretch runs took 72 minutes of wall time on 8 cores
+(23:07 to 00:19) and about 27,300 s of CPU in their transients (4,330 s
+for the first six regulation runs, 7,380 s for the four that settled over
+80 periods, 11,700 s for the eight stretch runs, 2,050 s for the start-up
+run and 1,870 s for the rest), about 6,300 reference runs of 4.30 s. None
+of it is in CI.
+
+The datasheet prints this table from the stretch run's logs, kept with the
+CI run's tables in ``tests/fixtures/datasheet``. ``signoff``'s own
+``values.csv`` of that sweep leaves the stretch rows out, because the runs
+at the load that does not step print none of their figures.
+
 The behavioural Verilog model
 -----------------------------
 

@@ -51,7 +51,9 @@ test datasheet-document "the datasheet written from the CI run's fixtures is doc
     set written [file join $folder datasheet.rst]
     ::hakdropsizer::datasheet::command --table [file join $fixtures table.md] --values [file join $fixtures values.csv] \
         --prediction [file join $fixtures prediction.rpt] --pending [file join $::testing::root signoff pending] \
-        --config [file join $::testing::root signoff dldo_sky130.toml] --run $ci_run -o $written
+        --config [file join $::testing::root signoff dldo_sky130.toml] --run $ci_run \
+        --stretch [file join $::testing::root tests fixtures datasheet stretch-2026-12-24] \
+        --stretch-run "stretch run of 2026-12-24 (signoff sim -D stretch=all)" -o $written
     set texts {}
     foreach path [list $written [file join $::testing::root doc datasheet.rst]] {
         set channel [open $path rb]
@@ -196,7 +198,7 @@ test datasheet-options "an unknown option, a missing option and an option withou
     list [::testing::message {::hakdropsizer::datasheet::command {*}[small] --title x}] \
         [::testing::message {::hakdropsizer::datasheet::command {*}[dict remove [small] --run]}] \
         [::testing::message {::hakdropsizer::datasheet::command {*}[small] -o}]
-} -result {{unknown option '--title'; the options are --table, --values, --prediction, --pending, --config, --run, -o} {--run is required} {-o needs a value}}
+} -result {{unknown option '--title'; the options are --table, --values, --prediction, --pending, --config, --run, --stretch, --stretch-run, -o} {--run is required} {-o needs a value}}
 
 # The committed datasheet with one line of a row changed: the row's cell
 # at offset (1 description, 3 worst, 7 status) set to a text, or the cell
@@ -244,3 +246,34 @@ test datasheet-compare-garbled "a row with a cell missing, a worst figure that i
         [::testing::message {::hakdropsizer::datasheet::compare $committed $none}] \
         [::testing::message {::hakdropsizer::datasheet::compare $committed [file join [::testing::scratch datasheet-compare-missing] datasheet.rst]}]
 } -match glob -result {{line * of datasheet */datasheet-compare-cell/datasheet.rst can't be parsed (the row iq has 7 cells, not 8): *} {line * of datasheet */datasheet-compare-word/datasheet.rst can't be parsed (the worst figure of iq is 'low', no number): *} {the datasheet */datasheet-compare-none/datasheet.rst has no Specification section} {datasheet */datasheet-compare-missing/datasheet.rst is missing}}
+
+test datasheet-stretch "a stretch run's figures of the stretch rows land at their corners beside the sign-off's tt, and a corner that neither ran says so" -body {
+    set text [::hakdropsizer::datasheet::command {*}[small --stretch [file join $cases stretch_run] --stretch-run "stretch run"]]
+    set section [string range $text [string first "Stretch rows at every corner" $text] [string first "Loop prediction" $text]]
+    list [cells $section ``undershoot``] [regexp -all {``vout_error``|``ripple``} $section] \
+        [string match "*tt, and the stretch run measured them*" [join [split $section \n] " "]]
+} -result {{``undershoot`` {at most 100} mV 1449.66 1450.25 {not run}} 0 1}
+
+# A copy of the small stretch run with one file replaced (none where the
+# text is empty)
+proc stretch_with {name file text} {
+    set folder [file join [::testing::scratch datasheet-stretch-$name] run]
+    file copy [file join $::cases stretch_run] $folder
+    set path [file join $folder spec regulation ss_hot_iload_0.0001 $file]
+    file delete $path
+    if {$text ne ""} {
+        ::testing::write $path $text
+    }
+    return $folder
+}
+
+test datasheet-stretch-errors "a stretch run without its name, one of no stretch row, a garbled figure, a missing header or log, a header with no place and a folder with no run fail" -body {
+    set options {--stretch-run "stretch run"}
+    list [::testing::message {::hakdropsizer::datasheet::command {*}[small --stretch [file join $cases stretch_run]]}] \
+        [::testing::message {::hakdropsizer::datasheet::command {*}[small --stretch [stretch_with none command.log "ripple_mv = 19\n"] {*}$options]}] \
+        [::testing::message {::hakdropsizer::datasheet::command {*}[small --stretch [stretch_with garbled command.log "undershoot_mv = 1450.2x\n"] {*}$options]}] \
+        [::testing::message {::hakdropsizer::datasheet::command {*}[small --stretch [stretch_with no-log command.log ""] {*}$options]}] \
+        [::testing::message {::hakdropsizer::datasheet::command {*}[small --stretch [stretch_with no-header header.spice ""] {*}$options]}] \
+        [::testing::message {::hakdropsizer::datasheet::command {*}[small --stretch [stretch_with no-place header.spice ".temp 125\n"] {*}$options]}] \
+        [::testing::message {::hakdropsizer::datasheet::command {*}[small --stretch [::testing::scratch datasheet-stretch-empty] {*}$options]}]
+} -match glob -result {{--stretch and --stretch-run go together} {the stretch run holds no figure of a stretch row} {line 1 of the log */command.log can't be parsed (the figure '1450.2x'): undershoot_mv = 1450.2x} {the log */command.log is missing} {the header */header.spice is missing} {line 1 of the header */header.spice can't be parsed (no place): .temp 125} {the runs */datasheet-stretch-empty hold no run folder spec/BENCH/RUN}}

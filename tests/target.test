@@ -133,3 +133,36 @@ test target-model-same-figure "a unit's current comes out the same through .lib 
         [dict get $one figures unit] [dict get $one cpu_s] [dict get $two figures unit] [dict get $two cpu_s]]
     expr {[dict get $one figures unit] == [dict get $two figures unit]}
 } -result 1
+
+# tool_corner under the given SIGNOFF_PROCESS and SIGNOFF_TEMP (none where
+# empty), the variables put back after
+proc tool_corner_with {corner process temperature} {
+    set saved {}
+    foreach {name value} [list SIGNOFF_PROCESS $process SIGNOFF_TEMP $temperature] {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        }
+        if {$value eq ""} {
+            unset -nocomplain ::env($name)
+        } else {
+            set ::env($name) $value
+        }
+    }
+    set failed [catch {::hakdropsizer::target::tool_corner $corner} result]
+    foreach name {SIGNOFF_PROCESS SIGNOFF_TEMP} {
+        unset -nocomplain ::env($name)
+        if {[dict exists $saved $name]} {
+            set ::env($name) [dict get $saved $name]
+        }
+    }
+    return $result
+}
+
+test target-tool-corner "a corner of the tool's list is itself; a crossing corner takes the tool's corner of its process and temperature, cold and hot alike" -body {
+    list [tool_corner_with ff_hot ss -40] [tool_corner_with ss_cold_low_rc ss -40] [tool_corner_with ff_hot_1v71 ff 125] \
+        [tool_corner_with ss_hot_1v71 ss 125.0]
+} -result {ff_hot ss_cold ff_hot ss_hot}
+
+test target-tool-corner-unknown "a crossing corner with no process or temperature, a garbled temperature, or one that no corner of the list has, fails" -body {
+    list [tool_corner_with odd "" ""] [tool_corner_with odd ss cold] [tool_corner_with odd sf 27] [tool_corner_with odd tt 85]
+} -result {{no corner 'odd' in the tool's corner list, and no SIGNOFF_PROCESS to place it by} {SIGNOFF_TEMP is 'cold', not a temperature} {no corner of the tool's list is sf at 27 C, as corner 'odd' is} {no corner of the tool's list is tt at 85 C, as corner 'odd' is}}

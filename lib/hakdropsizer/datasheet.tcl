@@ -412,7 +412,7 @@ proc ::hakdropsizer::datasheet::read_specs {config_paths} {
                 set where "\[\[spec\]\] $row of $path"
                 set spec [dict create name $row about [toml_key $entries about string $where ""] \
                     min [toml_key $entries min number $where ""] max [toml_key $entries max number $where ""] \
-                    unit [toml_key $entries unit string $where ""]]
+                    unit [toml_key $entries unit string $where ""] figure [toml_key $entries figure string $where ""]]
                 if {$row in [lmap other $specs {dict get $other name}]} {
                     error "the configuration names the \[\[spec\]\] row $row twice"
                 }
@@ -837,8 +837,11 @@ proc ::hakdropsizer::datasheet::gather {options} {
         pins [read_pins $symbol] \
         target [::hakdropsizer::target::load_spec [::hakdropsizer::target::default_spec]] \
         run [dict get $options run] \
+        stretch [expr {[dict exists $options stretch] ? [read_runs [dict get $options stretch] $specs] : {}}] \
+        stretch_run [expr {[dict exists $options stretch_run] ? [dict get $options stretch_run] : ""}] \
         sources [list [dict get $options table] [dict get $options values] [dict get $options prediction] \
-            [dict get $options pending] {*}[dict get $specs sources]]
+            [dict get $options pending] {*}[dict get $specs sources] \
+            {*}[expr {[dict exists $options stretch] ? [list [dict get $options stretch]] : {}}]]
 }
 
 # The comment that names the generator, the inputs and the run, and the
@@ -973,10 +976,95 @@ proc ::hakdropsizer::datasheet::open_section {inputs} {
         [expr {[llength $table] ? [list_table {30 60 10} {Key Reason Status} $table] : "None."}]
 }
 
+# The figures of a signoff sim's runs (its output folder) as values of the
+# configuration's rows: each run folder spec/BENCH/RUN gives its place in
+# the first line of header.spice and its figures in the lines
+# "name = number" of command.log. signoff's own values.csv leaves out a
+# row that some runs of a sweep do not print, as the stretch rows are at
+# the load that does not step.
+proc ::hakdropsizer::datasheet::read_runs {folder specs} {
+    set rows {}
+    foreach spec [dict get $specs specs] {
+        if {[dict get $spec figure] ne ""} {
+            dict lappend rows [dict get $spec figure] $spec
+        }
+    }
+    set runs [lsort [glob -nocomplain -types d -directory [file join $folder spec] */*]]
+    if {![llength $runs]} {
+        error "the runs $folder hold no run folder spec/BENCH/RUN"
+    }
+    set values {}
+    foreach run $runs {
+        set bench [file tail [file dirname $run]]
+        set header [read_lines [file join $run header.spice] "the header"]
+        if {![regexp {^\* (\S.*)$} [lindex $header 0] -> where]} {
+            garbled "the header" [file join $run header.spice] 1 [lindex $header 0] "no place"
+        }
+        set log [file join $run command.log]
+        set number 0
+        foreach line [read_lines $log "the log"] {
+            incr number
+            if {![regexp {^(\w+) = (.*)$} $line -> name value]} {
+                continue
+            }
+            if {![is_number $value]} {
+                garbled "the log" $log $number $line "the figure '$value'"
+            }
+            if {[dict exists $rows $bench.$name]} {
+                foreach spec [dict get $rows $bench.$name] {
+                    lappend values [dict create row [dict get $spec name] where $where value $value \
+                        unit [dict get $spec unit] netlist layout]
+                }
+            }
+        }
+    }
+    return $values
+}
+
+# The stretch rows that the sign-off measures at one corner, at every
+# corner: the sign-off's figure where it has one, else the stretch run's;
+# "not run" where neither has. Nothing without a stretch run.
+proc ::hakdropsizer::datasheet::stretch_section {inputs} {
+    set stretch [dict get $inputs stretch]
+    if {![llength $stretch]} {
+        return {}
+    }
+    set rows [dict get $inputs rows]
+    set corners [lmap corner [dict get $inputs corners] {dict get $corner name}]
+    set figures {}
+    foreach value $stretch {
+        set name [dict get $value row]
+        if {![dict exists $rows $name] || ![string match "* (stretch)" [dict get $rows $name status]]} {
+            continue
+        }
+        dict set figures $name [lindex [dict get $value where] 0] [figure [dict get $value value]]
+    }
+    if {![dict size $figures]} {
+        error "the stretch run holds no figure of a stretch row"
+    }
+    set table {}
+    dict for {name measured} $figures {
+        set row [dict get $rows $name]
+        foreach pair [dict get $row values] {
+            lassign $pair value where
+            dict set measured [lindex $where 0] [figure $value]
+        }
+        lappend table [list ``$name`` [escape [dict get $row limit]] [escape [dict get $row unit]] {*}[lmap corner $corners {
+            expr {[dict exists $measured $corner] ? [dict get $measured $corner] : "not run"}
+        }]]
+    }
+    set width [expr {(100 - 34) / [llength $corners]}]
+    list [heading "Stretch rows at every corner" -] \
+        [wrap "The stretch rows are judged at tt, and the [dict get $inputs stretch_run] measured them at the other\
+            corners, with the load and VIN steps appended at every corner. Each figure at a corner where the\
+            [dict get $inputs run] measured the row is that run's."] \
+        [list_table "16 10 8 [lrepeat [llength $corners] $width]" [list Row Limit Unit {*}$corners] $table]
+}
+
 # The datasheet's text from the inputs that gather reads
 proc ::hakdropsizer::datasheet::render {inputs} {
     set parts {}
-    foreach section {opening pins_section conditions_section spec_section prediction_section open_section} {
+    foreach section {opening pins_section conditions_section spec_section stretch_section prediction_section open_section} {
         lappend parts {*}[$section $inputs]
     }
     return [join $parts \n\n]\n
@@ -985,7 +1073,8 @@ proc ::hakdropsizer::datasheet::render {inputs} {
 # hakdropsizer datasheet --table T --values V --prediction P --pending F
 # --config C --run TEXT [-o OUT]: the text to print
 proc ::hakdropsizer::datasheet::command {args} {
-    set names {--table table --values values --prediction prediction --pending pending --config config --run run -o output}
+    set names {--table table --values values --prediction prediction --pending pending --config config --run run
+        --stretch stretch --stretch-run stretch_run -o output}
     set options {}
     while {[llength $args]} {
         set args [lassign $args option]
@@ -1003,9 +1092,12 @@ proc ::hakdropsizer::datasheet::command {args} {
         dict set options $key $value
     }
     foreach {option key} $names {
-        if {$key ne "output" && ![dict exists $options $key]} {
+        if {$key ni {output stretch stretch_run} && ![dict exists $options $key]} {
             error "$option is required"
         }
+    }
+    if {[dict exists $options stretch] != [dict exists $options stretch_run]} {
+        error "--stretch and --stretch-run go together"
     }
     if {[string trim [dict get $options run]] eq ""} {
         error "--run names no run"

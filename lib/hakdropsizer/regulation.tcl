@@ -102,8 +102,10 @@ proc ::hakdropsizer::regulation::start_state {spec corner load} {
     return $state
 }
 
-# The row of a corner and load in the prediction saved with the sizing
+# The row of a corner and load in the prediction saved with the sizing (a
+# crossing corner's that of the tool's corner beside it)
 proc ::hakdropsizer::regulation::saved_row {spec corner load} {
+    set corner [::hakdropsizer::target::tool_corner $corner]
     set path [file join [::hakdropsizer::target::build_dir $spec] prediction.tcl]
     set tables [::hakdropsizer::target::read_dict $path prediction]
     if {[catch {dict size $tables}] || ![dict exists $tables $corner rows]} {
@@ -926,8 +928,10 @@ proc ::hakdropsizer::regulation::print {figures} {
     }
 }
 
-# The predictor's map of the sized unit at a corner of the tool's list
+# The predictor's map of the sized unit at a corner of the tool's list (a
+# crossing corner's that of the tool's corner beside it)
 proc ::hakdropsizer::regulation::corner_map {spec corner} {
+    set corner [::hakdropsizer::target::tool_corner $corner]
     set triple [lsearch -inline -index 0 $::hakdropsizer::target::corners $corner]
     if {$triple eq ""} {
         error "no corner '$corner' in the tool's corner list"

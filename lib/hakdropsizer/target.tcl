@@ -171,6 +171,36 @@ proc ::hakdropsizer::target::load {args} {
     list $spec [load_kit [dict get $spec kit]]
 }
 
+# The tool's corner for a corner that signoff names: the same name where
+# the tool knows it, or else the tool's corner of the same process and
+# temperature, which signoff gives in SIGNOFF_PROCESS and SIGNOFF_TEMP. A
+# crossing corner (ss -40 C with low passives, or a supply 5% low) thus
+# starts from its neighbour's prediction and map, while its own models,
+# temperature and supply come with signoff's header.
+proc ::hakdropsizer::target::tool_corner {corner} {
+    variable corners
+    if {[lsearch -index 0 $corners $corner] >= 0} {
+        return $corner
+    }
+    foreach name {SIGNOFF_PROCESS SIGNOFF_TEMP} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "no corner '$corner' in the tool's corner list, and no $name to place it by"
+        }
+    }
+    set process $::env(SIGNOFF_PROCESS)
+    set temperature $::env(SIGNOFF_TEMP)
+    if {![string is double -strict $temperature]} {
+        error "SIGNOFF_TEMP is '$temperature', not a temperature"
+    }
+    foreach triple $corners {
+        lassign $triple name section degrees
+        if {$section eq $process && $degrees == $temperature} {
+            return $name
+        }
+    }
+    error "no corner of the tool's list is $process at $temperature C, as corner '$corner' is"
+}
+
 proc ::hakdropsizer::target::build_dir {spec} {
     set folder [file join $::hakdropsizer::root build [dict get $spec name]]
     file mkdir $folder

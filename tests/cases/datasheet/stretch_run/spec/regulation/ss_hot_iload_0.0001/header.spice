@@ -1,0 +1,2 @@
+* ss_hot iload=0.0001
+.temp 125

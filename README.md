@@ -24,7 +24,7 @@ The project needs tclsh 8.6 with tcllib, ngspice 45, xschem 3.4, Magic 8.3, Netg
 | `bin/hakdropsizer size [--only PART] [SPEC]` | matching study and comparator sizing, and the unit switch sizing from DC sweeps at every corner and temperature; writes `build/NAME/sizing.tcl` and `sizing.rpt` (`--only comparator` or `--only switch` redoes one part) |
 | `bin/hakdropsizer predict [SPEC]` | the loop predictor's table of maximum load, ripple and mean error per corner for 0.1 to 1 mA, with the design figure (the worse mode within +-1% of the map) and the thesis's loop (Section 5.2, Figure 30) as a second mode beside it; writes `build/NAME/prediction.rpt` |
 | `bin/hakdropsizer thesis-loop NAME VALUE ...` | the thesis's loop on given inputs for any target (fclk, unit_current, units, load, step_load, step_period, periods, window, dv_over_i, esr, capacitance): the steady ripple, the peak or valley after the load step and the settling time |
-| `bin/hakdropsizer datasheet --table T --values V --prediction P --pending F --config C --run TEXT [-o OUT]` | the datasheet of the regulator from a `signoff run`'s `spec/table.md` and `spec/values.csv`, the predictor's `prediction.rpt`, `signoff/pending` and the configuration: pins, operating conditions and corners, every row of the specification with its limit, worst figure, place and status (a row of `signoff/pending` as open), the prediction beside the benches, and the open items. `make datasheet` writes `doc/datasheet.rst` from the tables of the CI run kept in `tests/fixtures/datasheet/` |
+| `bin/hakdropsizer datasheet --table T --values V --prediction P --pending F --config C --run TEXT [--stretch FOLDER --stretch-run TEXT] [-o OUT]` | the datasheet of the regulator from a `signoff run`'s `spec/table.md` and `spec/values.csv`, the predictor's `prediction.rpt`, `signoff/pending` and the configuration: pins, operating conditions and corners, every row of the specification with its limit, worst figure, place and status (a row of `signoff/pending` as open), the stretch rows at every corner from the run logs of a `signoff sim -D stretch=all` (its `--out` folder), the prediction beside the benches, and the open items. `make datasheet` writes `doc/datasheet.rst` from the tables of the CI run kept in `tests/fixtures/datasheet/` |
 | `bin/hakdropsizer datasheet-compare FILE FILE` | two datasheets' specification rows; exits 1 where a row is in one only, its limit or status differs, or its worst figure moved by more than 1% of the larger of its limits and the figure. `make test` writes the datasheet of its own run to `build/NAME/datasheet.rst` and compares it with the committed one |
 | `bin/hakdropsizer reference` | the reference run of the cost accounting; writes its CPU seconds to `build/reference_cpu_s` |
 | `bin/hakdropsizer run-times [SPEC]` | the stretches of the last `signoff run` from its folders' file times (extraction, DRC, the bench runs, the start-up run against them, each fault), the longest serial chain, and the wall time of `make test` scaled to the slowest reference run of the last three CI runs in `tests/ci_runs`, to 5.9 s and to the record's slowest where it is slower, against the hour, 90 and 120 minutes |
@@ -52,6 +52,6 @@ A target (`specs/*.tcl`) is a Tcl dict. Without one the tool takes `specs/dldo_s
 | `bin/`, `lib/hakdropsizer/` | the tool |
 | `kits/`, `specs/` | kit tables and targets |
 | `sky130/` | generated views, committed: xschem schematics, symbols and benches, the LEF and the Verilog model; each says which command wrote it |
-| `signoff/` | sign-off configuration, the locked limits and `pending` |
+| `signoff/` | sign-off configuration, the locked limits and `pending`, and the configuration of the corner crossings (`dldo_sky130_crossings.toml`), which `signoff sim` runs outside CI |
 | `tests/` | tcltest files; `cases/` for inputs we write, `faults/` for planted test bugs |
 | `doc/` | the datasheet (generated), design review table, measurements and notes |
