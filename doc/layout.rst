@@ -182,8 +182,8 @@ size, every port a pin of its direction with a shape, and no other pin
 (``tests/layout_top.test`` plants a missing pin, a changed direction, a
 pin that is no port, a missing size and a cut file, each of which fails).
 ``signoff``'s lef check reads the committed file in every CI run: its size,
-each pin on its own net's metal, and no metal under neither a pin nor an
-obstruction. The build must leave the committed LEF unchanged.
+each pin on its own net's metal, and every piece of metal under a pin or
+an obstruction. The build must leave the committed LEF unchanged.
 
 Our extraction
 --------------

@@ -1256,6 +1256,8 @@ The runs, each with its own output folder under ``build/crossings``:
      - 14.09
      - 12.64
 
+A figure in bold misses its row's limit.
+
 The start-up run at ``ss_cold_rc_low`` held all 64 gates off while
 ``rst_n`` was low, its lowest VOUT was -61 uV, it climbed in 49 periods
 (the predictor's figure) and settled at +0.89 mV. Everything at the slow

@@ -27,11 +27,12 @@ namespace eval ::hakdropsizer::cli {
                            at each period start and VOUT less VREF at its decision (RUN: a run
                            folder or a signoff sim output folder of one run)
   datasheet --table T --values V --prediction P --pending F --config C --run TEXT
-            [--stretch V --stretch-run TEXT] [-o OUT]
+            [--stretch FOLDER --stretch-run TEXT] [-o OUT]
                            the datasheet from a signoff run's spec/table.md and spec/values.csv,
                            the predictor's prediction.rpt, signoff/pending and the configuration,
                            its figures named as those of run TEXT, with the stretch rows at every
-                           corner from a stretch run's values.csv; prints it, or writes OUT
+                           corner from the run logs in the --out FOLDER of a signoff sim of the
+                           regulation bench with -D stretch=all; prints it, or writes OUT
   datasheet-compare FILE FILE
                            two datasheets' specification rows: exits 1 where a row is in one
                            only, its limit or status differs, or its worst figure moved by more

@@ -32,7 +32,7 @@ The project needs tclsh 8.6 with tcllib, ngspice 45, xschem 3.4, Magic 8.3, Netg
 | `bin/hakdropsizer models [--cells LIST] [SPEC]` | the model check: one operating point of every device size in the netlists that we and `signoff` simulate, at tt, ss and ff and -40, 27 and 125 C, without `ng_nomodcheck`, beside the kit's separate corner files; fails on any model error and marks a wrong corner order or a current more than 25% from the separate files; writes `build/NAME/models.rpt` (`--cells` adds kit cells, to try a cell before using it) |
 | `bin/hakdropsizer compare-models BENCH CORNER [SPEC]` | the register_timing or dropout bench at one corner with the kit's combined library and with its separate corner files, side by side, for a size that the model check marked |
 | `bin/hakdropsizer views [SPEC]` | xschem schematics, symbols and testbenches of the comparator, the controller, the switch row, the capacitor, the top cell `dldo` and its regulation, dropout, start-up and register-timing benches, and the behavioural Verilog model `dldo.v` with its parameters `dldo_parameters.vh` (SystemVerilog real ports, `iverilog -g2012`), under `sky130/`, netlists under `build/NAME/` |
-| `bin/hakdropsizer layout [--only comparator] [SPEC]` | writes and runs the Magic scripts of the comparator, the controller, the switch row, the capacitor array and the whole regulator `dldo`, then our extraction of `dldo`; `build/NAME/dldo_comparator.gds`, `dldo_controller.gds`, `dldo_switches.gds`, `dldo_capacitor.gds`, `dldo.gds`, `dldo.lef`, `dldo_extracted.spice` and `floorplan.rpt`, and the committed LEF `sky130/dldo.lef` (Magic's `lef write -hide`: the ports' label shapes as pins, every other shape under an obstruction), which sets the rows' outline against the capacitor's and gives the whole block's area (`--only comparator` draws the comparator alone) |
+| `bin/hakdropsizer layout [--only comparator] [SPEC]` | writes and runs the Magic scripts of the comparator, the controller, the switch row, the capacitor array and the whole regulator `dldo`, then our extraction of `dldo`; `build/NAME/dldo_comparator.gds`, `dldo_controller.gds`, `dldo_switches.gds`, `dldo_capacitor.gds`, `dldo.gds`, `dldo.lef`, `dldo_extracted.spice` and `floorplan.rpt`, which sets the rows' outline against the capacitor's and gives the whole block's area, and the committed LEF `sky130/dldo.lef` (Magic's `lef write -hide`: the ports' label shapes as pins, every other shape under an obstruction); `--only comparator` draws the comparator alone |
 | `bin/hakdropsizer wiring [SPEC]` | Magic's resistance extraction of the switch row, its network solved with each unit as a current source; writes the resistance per unit at the source and at the drain, with the hand figure beside them, to `sky130/dldo_switches_wiring.tcl`, which `size` reads in place of the target's estimate. The build must leave that committed file unchanged |
 | `bin/hakdropsizer centroid [SPEC]` | the centroid check of the input quad on Magic's flat extraction |
 | `bin/hakdropsizer bench comparator_noise` | the noise bench, run by `signoff` as a command bench |
