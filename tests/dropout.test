@@ -90,4 +90,4 @@ test dropout-table-hand "the table's least maximum load over the corners lies ju
 
 test dropout-corner-unknown "a corner outside the tool's list fails" -body {
     ::testing::message {::hakdropsizer::dropout::predicted $spec nokit_corner}
-} -result {no corner 'nokit_corner' in the tool's corner list}
+} -result {no corner 'nokit_corner' in the tool's corner list, and no SIGNOFF_PROCESS to place it by}
