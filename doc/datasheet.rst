@@ -38,7 +38,7 @@ Pins
      - ground of the comparator, the controller and the MIM bottom plates
    * - ``vref``
      - in
-     - reference that VOUT follows
+     - reference that VOUT follows, from a low-impedance source. The comparator draws charge from it at every rising clock edge. A resistive reference must be decoupled at the pin; undecoupled, its dip shifts the trip point and the mean VOUT error leaves the specification's limit.
    * - ``vout``
      - out
      - regulated output, the switch drains and the MIM top plates
@@ -47,7 +47,7 @@ Pins
      - clock of the comparator, whose decision clocks the register
    * - ``rst_n``
      - in
-     - active-low reset, which holds every unit switch off while low
+     - active-low reset, which holds every unit switch off while low. Hold it low until vccd is up, because the register has no power-on preset.
 
 Operating conditions
 --------------------
@@ -62,6 +62,8 @@ Operating conditions
      - 1.8 V
    * - VREF
      - 1.5 V
+   * - VREF source
+     - low impedance (every figure here is taken with an ideal 1.5 V source)
    * - Clock (``clk``)
      - 10 MHz
    * - Load current

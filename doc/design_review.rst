@@ -7,7 +7,7 @@ severities are our own reading. The review of the regulator's schematic
 found a model defect under the delay chain (M1), the review of the
 revised plan five more faults (T1 to T5), the review of the extraction
 and budget revision five more (U1 to U5), and the review of the
-layout-in-CI revision five more (V1 to V5); U6 to U9 are findings of
+layout-in-CI revision five more (V1 to V5); U6 to U10 are findings of
 our own study. This table holds, for each
 finding, the failing case, its severity, the fix we build or the reason for
 none, and the test or run that covers it. Where the covering part does
@@ -693,6 +693,12 @@ stands in ``signoff/pending``.
        try.
      - The crossing runs at ``ss_cold_rc_low`` against the CI run of
        2525cc8 at ``ss_cold``. No test covers it.
+   * - U10
+     - Undecoupled behind 1 kohm, VREF's dip at each clock edge moves the
+       mean VOUT error past its limit; the register has no power-on preset.
+     - outside the benches' drive
+     - The datasheet's pins and conditions say how to drive both.
+     - No test.
    * - V1
      - The 120-minute guard turned CPU into wall time at 3.5 s a reference
        run and 85% of the cores, while CI runs have seen up to 5.9 s a

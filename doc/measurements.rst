@@ -149,6 +149,14 @@ with four bench runs started before it, and took 1,901 s; the faults took
 386 s (21:41:40 to 21:48:06, the half-width fault the longest), and the
 longest chain was 2,391 s. Scaled to 6.27 s that is 4,456 s.
 
+The CI run of e9c4d9f (2026-12-25, 01:17 to 02:08, the same machine,
+nothing else running) ended with ``SIGNOFF PASS`` in 3,064 s of wall time
+and 21,038 s of CPU, 4,583 reference runs of 4.59 s, with 536 tests
+passed and the four listed misses. Its start-up run took 2,021 s, with no
+bench run started before it; the faults took 373 s (02:02:05 to
+02:08:18), and the longest chain was 2,507 s. Scaled to 6.27 s that is
+4,185 s. The 3,056 s of 2525cc8 stays the best.
+
 So the sky130 configuration on its layout fits the hour on this machine. The levers that brought it
 there, against the 4,238 s of the sign-off of the layout outside CI (the
 notes below):

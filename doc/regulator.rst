@@ -27,7 +27,8 @@ LVS.
      - comparator, controller and the MIM bottom plates
    * - vref
      - in
-     - comparator input ``inp``
+     - comparator input ``inp``: the reference that VOUT follows, from a
+       low-impedance source
    * - vout
      - out
      - comparator input ``inn``, switch drains, MIM top plates

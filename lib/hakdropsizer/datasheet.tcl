@@ -20,10 +20,13 @@ namespace eval ::hakdropsizer::datasheet {
         vin   "input supply, the sources and n-wells of the unit switches"
         vccd  "supply of the comparator and the controller"
         vss   "ground of the comparator, the controller and the MIM bottom plates"
-        vref  "reference that VOUT follows"
+        vref  "reference that VOUT follows, from a low-impedance source. The comparator draws charge from it\
+            at every rising clock edge. A resistive reference must be decoupled at the pin; undecoupled, its\
+            dip shifts the trip point and the mean VOUT error leaves the specification's limit."
         vout  "regulated output, the switch drains and the MIM top plates"
         clk   "clock of the comparator, whose decision clocks the register"
-        rst_n "active-low reset, which holds every unit switch off while low"
+        rst_n "active-low reset, which holds every unit switch off while low. Hold it low until vccd is up,\
+            because the register has no power-on preset."
     }
 }
 
@@ -898,6 +901,8 @@ proc ::hakdropsizer::datasheet::conditions_section {inputs} {
     list [heading "Operating conditions" -] \
         [list_table {40 60} {Condition Value} [list \
             [list VIN "[dict get $conditions vin] V"] [list VREF "[dict get $conditions vref] V"] \
+            [list "VREF source" "low impedance (every figure here is taken with an ideal\
+                [dict get $conditions vref] V source)"] \
             [list "Clock (``clk``)" "[dict get $conditions clock] MHz"] \
             [list "Load current" "[dict get $conditions loads] mA"] \
             [list "Output capacitor" "[dict get $conditions capacitance] pF MIM"]]] \
